@@ -1,0 +1,10 @@
+"""Power-down-safe pad slice library for IHP SG13G2."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+
+
+class ZapadError(Exception):
+    """A user-facing failure: bad input or a missing tool or kit file."""

@@ -1,0 +1,31 @@
+"""The library's cells."""
+
+from dataclasses import dataclass
+
+from . import ROOT, ZapadError
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    rail: str = ""          # the supply that a clamp clamps to VSS
+    width_um: float = 0.0
+    height_um: float = 180.0
+
+    @property
+    def schematic(self):
+        return ROOT / "cells" / f"{self.name}.spice"
+
+
+CELLS = {
+    "clamp_vdd": Cell("clamp_vdd", ("VDD", "VDD_ESD", "VSS"), rail="VDD", width_um=160.0),
+    "clamp_esdbus": Cell("clamp_esdbus", ("VDD", "VDD_ESD", "VSS"), rail="VDD_ESD", width_um=160.0),
+}
+
+
+def cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise ZapadError(f"unknown cell '{name}'; choose one of {', '.join(CELLS)}") from None

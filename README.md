@@ -1,0 +1,43 @@
+# zapadfailsafe
+
+zapadfailsafe is a thick-oxide IHP SG13G2 library for a pad slice that stays safe while its chip is powered down. A host may keep driving 3.3 V lines into the chip with VDD off, and no pad may leak into VDD or wake the core. The library follows the VDD_ESD bus scheme of Ker and Lin ("Design on ESD Protection Scheme for IC with Power-Down-Mode Operation", section II): every pad charges a separate ESD bus through diodes, and one RC-triggered BigFET clamp guards each bus. All devices are sg13_hv_nmos and sg13_hv_pmos, with the kit's ESD diodes.
+
+The first cells are the two rail clamps.
+
+| Cell | Size | Ports | Clamps |
+|---|---|---|---|
+| clamp_vdd | 160 × 180 µm | VDD, VDD_ESD, VSS | VDD to VSS |
+| clamp_esdbus | 160 × 180 µm | VDD, VDD_ESD, VSS | VDD_ESD to VSS |
+
+Each clamp carries all three buses straight across its width, so that clamps and pad blocks abut in a ring. The user guide is in [doc/index.rst](doc/index.rst), and the specification's rows are in [signoff/zapadfailsafe.limits.toml](signoff/zapadfailsafe.limits.toml).
+
+## Building and testing
+
+On a fresh machine with the tools below, two commands do everything, including the set-up of the Python environment:
+
+    make            # builds every cell: build/gds, build/lef, build/cdl
+    make test       # runs every test: pytest, extraction and signoff run
+
+`make test` ends with `signoff run signoff/zapadfailsafe.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), the one list of unmet figures and of the cells, blocks and faults that are not built yet. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints that list.
+
+You can also run single steps:
+
+    python -m zapadfailsafe build clamp_vdd
+    python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
+    make extract
+
+The modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS). It simulates build/extracted/CELL.spice, which `make extract` writes, or the schematic with `--netlist schematic`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification's benches |
+| IHP SG13G2 PDK under $PDK_ROOT | devices, models, DRC deck |
+| ngspice, Magic, Netgen, KLayout | simulation, extraction, DRC |
+| Python 3.12 with uv | the environment in .venv (requirements.txt, pinned by `make lock` from requirements.in) |
+| gdsfactory 9.51, ihp-gdsfactory 2.0.1 | layout generators (ihp-gdsfactory is installed with --no-deps) |
+
+## Layout route
+
+The route that was tried first, and what it gave, is recorded here as the generators grow.
