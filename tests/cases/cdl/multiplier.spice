@@ -1,0 +1,4 @@
+* schematic with a multiplier
+.subckt clamp_vdd VDD VDD_ESD VSS
+xbig1 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100 m=6
+.ends clamp_vdd

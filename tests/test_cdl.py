@@ -1,0 +1,48 @@
+# CDL view
+
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from zapadfailsafe import ZapadError
+from zapadfailsafe.cdl import write_cdl
+from zapadfailsafe.cells import CELLS
+
+CASES = Path(__file__).parent / "cases" / "cdl"
+
+
+class Schematic:
+    def __init__(self, cell, path):
+        self.name = cell.name
+        self.schematic = path
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_clamp_cdl(name, tmp_path):
+    print(f"writing CDL of {name}")
+    cell = CELLS[name]
+    out = tmp_path / f"{name}.cdl"
+    write_cdl(cell, out)
+    lines = out.read_text().splitlines()
+    assert lines[1].startswith(f".SUBCKT {name} VDD VDD_ESD VSS")
+    assert lines[-1] == f".ENDS {name}".upper()
+    bigfets = [line for line in lines if line.startswith("Mbig")]
+    assert len(bigfets) == 6
+    assert all("w=1000u" in line and "ng=100" in line for line in bigfets)
+    resistors = [line for line in lines if line.startswith("Rr")]
+    assert len(resistors) == 8 and all("$[rppd]" in line and "$SUB=VSS" in line for line in resistors)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_ends.spice", "no complete subcircuit"),
+    ("multiplier.spice", "m="),
+    ("three_node_mos.spice", "four nodes"),
+    ("absent.spice", "schematic missing"),
+])
+def test_bad_schematic_fails(case, message, tmp_path):
+    print(f"bad schematic {case}")
+    cell = Schematic(CELLS["clamp_vdd"], CASES / case)
+    with pytest.raises(ZapadError, match=message):
+        write_cdl(cell, tmp_path / "out.cdl")
+    assert not (tmp_path / "out.cdl").exists()
