@@ -1,9 +1,10 @@
 # specification table in the user guide
 
+import tomllib
+
 import pytest
 
-from zapadfailsafe.spectable import LIMITS, TABLE, main, render
-import tomllib
+from zapadfailsafe.spectable import LIMITS, TABLE, render
 
 
 def test_table_is_current():
