@@ -1,0 +1,36 @@
+* clamp_vdd and clamp_esdbus, human-body discharge of +2 kV into the unpowered rail
+.param zap_volts=2000
+
+* The 100 pF is charged by a 10 ps step in series rather than by an initial condition.
+* The operating point then holds every node at 0 V without uic, which runs into
+* "timestep too small" near 45 ps.
+.subckt hbm out ret
+vcharge source ret pwl(0 0 10p {zap_volts})
+chbm source charge 100p
+rhbm charge series 1500
+lhbm series out 2u
+.ends hbm
+
+* clamp_vdd
+xzap_vdd vdd_rail 0 hbm
+xdut_vdd vdd_rail vdd_other 0 clamp_vdd
+rvdd_other vdd_other 0 1meg
+
+* clamp_esdbus
+xzap_esdbus esdbus_rail 0 hbm
+xdut_esdbus esdbus_other esdbus_rail 0 clamp_esdbus
+resdbus_other esdbus_other 0 1meg
+
+* Tighten reltol to resolve the rail peak near 0.2 ns, which default steps read about 1 % low.
+* Run past 1 us so that the release of the BigFET is seen.
+.option reltol=1e-4
+.tran 0.1n 2u
+
+* Peaks, with VSS at ground so that vds is the rail at the cell
+.meas tran vdd_rail_peak_v max par('abs(v(vdd_rail))')
+.meas tran vdd_gate_peak_v max par('abs(v(xdut_vdd.gate))')
+.meas tran vdd_vds_peak_v max par('abs(v(vdd_rail)-v(0))')
+.meas tran esdbus_rail_peak_v max par('abs(v(esdbus_rail))')
+.meas tran esdbus_gate_peak_v max par('abs(v(xdut_esdbus.gate))')
+.meas tran esdbus_vds_peak_v max par('abs(v(esdbus_rail)-v(0))')
+.end

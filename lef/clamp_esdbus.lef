@@ -1,0 +1,221 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO clamp_esdbus
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN clamp_esdbus 0 0 ;
+  SIZE 160 BY 180 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 66 160 69.875 ;
+        RECT 0 69.875 79.685 69.985 ;
+        RECT 83.915 69.875 84.885 114.425 ;
+        RECT 89.115 69.875 91.985 114.425 ;
+        RECT 96.215 69.875 97.185 114.425 ;
+        RECT 101.415 69.875 160 92.915 ;
+        RECT 0 69.985 8.485 115.015 ;
+        RECT 12.715 69.985 13.685 115.015 ;
+        RECT 17.915 69.985 20.785 115.015 ;
+        RECT 25.015 69.985 25.985 115.015 ;
+        RECT 30.215 69.985 33.085 115.015 ;
+        RECT 37.315 69.985 38.285 115.015 ;
+        RECT 42.515 69.985 45.385 115.015 ;
+        RECT 49.615 69.985 50.585 115.015 ;
+        RECT 54.815 69.985 57.685 115.015 ;
+        RECT 61.915 69.985 62.885 115.015 ;
+        RECT 67.115 69.985 69.985 115.015 ;
+        RECT 74.215 69.985 75.185 115.015 ;
+        RECT 79.415 69.985 79.685 114.425 ;
+        RECT 101.415 92.915 104.285 112.985 ;
+        RECT 108.515 92.915 109.485 112.985 ;
+        RECT 113.715 92.915 146.085 98.835 ;
+        RECT 146.085 92.915 160 113.115 ;
+        RECT 113.715 98.835 116.585 110.265 ;
+        RECT 120.815 98.835 121.785 110.265 ;
+        RECT 126.015 98.835 146.085 108.885 ;
+        RECT 126.015 108.885 140.415 113.115 ;
+        RECT 113.715 110.265 126.015 112.985 ;
+        RECT 101.415 112.985 126.015 113.115 ;
+        RECT 101.415 113.115 160 114.425 ;
+        RECT 79.415 114.425 160 115.015 ;
+        RECT 0 115.015 160 119 ;
+      LAYER Metal4 ;
+        RECT 0 66 160 69.875 ;
+        RECT 0 69.875 79.685 69.985 ;
+        RECT 83.915 69.875 84.885 114.425 ;
+        RECT 89.115 69.875 91.985 114.425 ;
+        RECT 96.215 69.875 97.185 114.425 ;
+        RECT 101.415 69.875 160 92.915 ;
+        RECT 0 69.985 8.485 115.015 ;
+        RECT 12.715 69.985 13.685 115.015 ;
+        RECT 17.915 69.985 20.785 115.015 ;
+        RECT 25.015 69.985 25.985 115.015 ;
+        RECT 30.215 69.985 33.085 115.015 ;
+        RECT 37.315 69.985 38.285 115.015 ;
+        RECT 42.515 69.985 45.385 115.015 ;
+        RECT 49.615 69.985 50.585 115.015 ;
+        RECT 54.815 69.985 57.685 115.015 ;
+        RECT 61.915 69.985 62.885 115.015 ;
+        RECT 67.115 69.985 69.985 115.015 ;
+        RECT 74.215 69.985 75.185 115.015 ;
+        RECT 79.415 69.985 79.685 114.425 ;
+        RECT 101.415 92.915 104.285 112.985 ;
+        RECT 108.515 92.915 109.485 112.985 ;
+        RECT 113.715 92.915 146.085 98.835 ;
+        RECT 146.085 92.915 160 113.115 ;
+        RECT 113.715 98.835 116.585 110.265 ;
+        RECT 120.815 98.835 121.785 110.265 ;
+        RECT 126.015 98.835 146.085 108.885 ;
+        RECT 126.015 108.885 140.415 113.115 ;
+        RECT 113.715 110.265 126.015 112.985 ;
+        RECT 101.415 112.985 126.015 113.115 ;
+        RECT 101.415 113.115 160 114.425 ;
+        RECT 79.415 114.425 160 115.015 ;
+        RECT 0 115.015 160 119 ;
+      LAYER Metal5 ;
+        RECT 0 66 160 69.875 ;
+        RECT 0 69.875 79.685 69.985 ;
+        RECT 83.915 69.875 84.885 114.425 ;
+        RECT 89.115 69.875 91.985 114.425 ;
+        RECT 96.215 69.875 97.185 114.425 ;
+        RECT 101.415 69.875 160 92.915 ;
+        RECT 0 69.985 8.485 115.015 ;
+        RECT 12.715 69.985 13.685 115.015 ;
+        RECT 17.915 69.985 20.785 115.015 ;
+        RECT 25.015 69.985 25.985 115.015 ;
+        RECT 30.215 69.985 33.085 115.015 ;
+        RECT 37.315 69.985 38.285 115.015 ;
+        RECT 42.515 69.985 45.385 115.015 ;
+        RECT 49.615 69.985 50.585 115.015 ;
+        RECT 54.815 69.985 57.685 115.015 ;
+        RECT 61.915 69.985 62.885 115.015 ;
+        RECT 67.115 69.985 69.985 115.015 ;
+        RECT 74.215 69.985 75.185 115.015 ;
+        RECT 79.415 69.985 79.685 114.425 ;
+        RECT 101.415 92.915 104.285 112.985 ;
+        RECT 108.515 92.915 109.485 112.985 ;
+        RECT 113.715 92.915 146.085 98.835 ;
+        RECT 146.085 92.915 160 113.115 ;
+        RECT 113.715 98.835 116.585 110.265 ;
+        RECT 120.815 98.835 121.785 110.265 ;
+        RECT 126.015 98.835 146.085 108.885 ;
+        RECT 126.015 108.885 140.415 113.115 ;
+        RECT 113.715 110.265 126.015 112.985 ;
+        RECT 101.415 112.985 126.015 113.115 ;
+        RECT 101.415 113.115 160 114.425 ;
+        RECT 79.415 114.425 160 115.015 ;
+        RECT 0 115.015 160 119 ;
+    END
+  END VDD
+  PIN VDD_ESD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0 66 160 119 ;
+      LAYER TopMetal2 ;
+        RECT 0 66 160 119 ;
+    END
+  END VDD_ESD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 7 160 60 ;
+        RECT 0 126 160 134 ;
+      LAYER Metal4 ;
+        RECT 0 7 160 60 ;
+        RECT 0 126 160 134 ;
+      LAYER Metal5 ;
+        RECT 0 7 160 60 ;
+        RECT 0 126 160 134 ;
+      LAYER TopMetal1 ;
+        RECT 0 7 160 60 ;
+        RECT 0 126 160 134 ;
+      LAYER TopMetal2 ;
+        RECT 0 7 160 60 ;
+        RECT 0 126 160 134 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 6.06 4 153.1 124.5 ;
+    LAYER Metal2 ;
+      RECT 6.9 4 153.1 124.5 ;
+    LAYER Metal3 ;
+      RECT 80.685 70.875 82.915 113.425 ;
+      RECT 85.885 70.875 88.115 113.425 ;
+      RECT 92.985 70.875 95.215 113.425 ;
+      RECT 98.185 70.875 100.415 113.425 ;
+      RECT 9.485 70.985 11.715 114.015 ;
+      RECT 14.685 70.985 16.915 114.015 ;
+      RECT 21.785 70.985 24.015 114.015 ;
+      RECT 26.985 70.985 29.215 114.015 ;
+      RECT 34.085 70.985 36.315 114.015 ;
+      RECT 39.285 70.985 41.515 114.015 ;
+      RECT 46.385 70.985 48.615 114.015 ;
+      RECT 51.585 70.985 53.815 114.015 ;
+      RECT 58.685 70.985 60.915 114.015 ;
+      RECT 63.885 70.985 66.115 114.015 ;
+      RECT 70.985 70.985 73.215 114.015 ;
+      RECT 76.185 70.985 78.415 114.015 ;
+      RECT 105.285 93.915 107.515 111.985 ;
+      RECT 110.485 93.915 112.715 111.985 ;
+      RECT 117.585 99.835 119.815 109.265 ;
+      RECT 122.785 99.835 125.015 109.265 ;
+      RECT 141.415 109.885 145.085 112.115 ;
+    LAYER Metal4 ;
+      RECT 80.685 70.875 82.915 113.425 ;
+      RECT 85.885 70.875 88.115 113.425 ;
+      RECT 92.985 70.875 95.215 113.425 ;
+      RECT 98.185 70.875 100.415 113.425 ;
+      RECT 9.485 70.985 11.715 114.015 ;
+      RECT 14.685 70.985 16.915 114.015 ;
+      RECT 21.785 70.985 24.015 114.015 ;
+      RECT 26.985 70.985 29.215 114.015 ;
+      RECT 34.085 70.985 36.315 114.015 ;
+      RECT 39.285 70.985 41.515 114.015 ;
+      RECT 46.385 70.985 48.615 114.015 ;
+      RECT 51.585 70.985 53.815 114.015 ;
+      RECT 58.685 70.985 60.915 114.015 ;
+      RECT 63.885 70.985 66.115 114.015 ;
+      RECT 70.985 70.985 73.215 114.015 ;
+      RECT 76.185 70.985 78.415 114.015 ;
+      RECT 105.285 93.915 107.515 111.985 ;
+      RECT 110.485 93.915 112.715 111.985 ;
+      RECT 117.585 99.835 119.815 109.265 ;
+      RECT 122.785 99.835 125.015 109.265 ;
+      RECT 141.415 109.885 145.085 112.115 ;
+    LAYER Metal5 ;
+      RECT 80.685 70.875 82.915 113.425 ;
+      RECT 85.885 70.875 88.115 113.425 ;
+      RECT 92.985 70.875 95.215 113.425 ;
+      RECT 98.185 70.875 100.415 113.425 ;
+      RECT 9.485 70.985 11.715 114.015 ;
+      RECT 14.685 70.985 16.915 114.015 ;
+      RECT 21.785 70.985 24.015 114.015 ;
+      RECT 26.985 70.985 29.215 114.015 ;
+      RECT 34.085 70.985 36.315 114.015 ;
+      RECT 39.285 70.985 41.515 114.015 ;
+      RECT 46.385 70.985 48.615 114.015 ;
+      RECT 51.585 70.985 53.815 114.015 ;
+      RECT 58.685 70.985 60.915 114.015 ;
+      RECT 63.885 70.985 66.115 114.015 ;
+      RECT 70.985 70.985 73.215 114.015 ;
+      RECT 76.185 70.985 78.415 114.015 ;
+      RECT 105.285 93.915 107.515 111.985 ;
+      RECT 110.485 93.915 112.715 111.985 ;
+      RECT 117.585 99.835 119.815 109.265 ;
+      RECT 122.785 99.835 125.015 109.265 ;
+      RECT 141.415 109.885 145.085 112.115 ;
+  END
+END clamp_esdbus
+
+END LIBRARY

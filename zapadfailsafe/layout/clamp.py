@@ -1,0 +1,364 @@
+"""RC-triggered rail clamp."""
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from . import devices
+from .drawing import Drawing, span
+from .layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                     THICKGATEOX, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4,
+                     pin_of, text_of)
+
+# All lengths are in nm.
+WIDTH = 160_000
+HEIGHT = 180_000
+
+VSS_BANDS = [(7_000, 60_000), (126_000, 134_000)]
+RAIL_BAND = (66_000, 119_000)
+VSS_METALS = [METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+VDD_METALS = [METAL3, METAL4, METAL5]
+ESD_METALS = [TOPMETAL1, TOPMETAL2]
+
+# device columns
+SLOT_X0 = 6_000
+SLOT_PITCH = 12_300
+TAP = 400
+TAP_GAP = 500
+FINGER = 10_000
+BAR_GAP = 180
+BAR = 460
+STRAP = (260, 560)
+STRIPES = [(0, 2_200, "S"), (2_600, 4_800, "D"), (5_200, 7_400, "S"), (7_800, 10_000, "D")]
+
+# local buses on Metal2
+BOTTOM_BUS = (4_000, 8_000)
+TOP_BUS = (121_500, 124_500)
+
+# where Via2 may land on a bus, and the VDD_ESD islands cut into the VDD bus
+VSS_WINDOWS = [(band[0] + 500, band[1] - 500) for band in VSS_BANDS]
+VDD_WINDOW = (RAIL_BAND[0] + 500, RAIL_BAND[1] - 500)
+ISLAND_WINDOW = (71_000, 114_000)
+ISLAND_MARGIN = 300
+HOLE_CLEARANCE = 1_000
+
+CONT_SIZE, CONT_PITCH = 160, 340
+VIA_SIZE = 190
+VIA1_PITCH = 410
+VIA_PITCH = 480
+BUS_VIA_PITCH = 1_000
+TOPVIA1_SIZE, TOPVIA1_PITCH = 420, 1_680
+TOPVIA2_SIZE, TOPVIA2_PITCH = 900, 2_500
+
+# rppd ladder
+RPPD_LENGTH = 24_000
+RPPD_WIDTH = 500
+RPPD_PITCH = 1_500
+RPPD_Y = 85_000
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A stack of horizontal fingers that share diffusion, sources in the even rows."""
+    kind: str
+    length: int
+    fingers: int
+    y: int
+    source: str
+    drain: str
+
+    @property
+    def pitch(self):
+        return self.length + 380
+
+    @property
+    def top(self):
+        return self.y + self.fingers * self.pitch + 300
+
+    def row_net(self, row):
+        return self.source if row % 2 == 0 else self.drain
+
+    def row_centre(self, row):
+        return self.y + row * self.pitch + 150
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One column of devices beside a tap spine, gates tied by a poly bar on the right."""
+    devices: tuple
+    gate: str
+    gate_end: str           # bus that the gate strap reaches: "top" or "bottom"
+    drain_end: str = ""     # bus that the drain stripes reach, if any
+
+
+def schematic_sizes(path):
+    """[(model, w_um, l_um, ng)] of every MOS in a schematic, for the tests and the floorplan check."""
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or len(words) < 6:
+            continue
+        if "mos" not in words[5]:
+            continue
+        values = dict(word.split("=") for word in words[6:] if "=" in word)
+        found.append((words[5], float(values["w"].rstrip("u")), float(values["l"].rstrip("u")), int(values.get("ng", 1))))
+    return found
+
+
+def floorplan(rail):
+    """The twelve columns, left to right: BigFET, the three inverters, the capacitor, the rppd ladder."""
+    big = Slot((Mos("nmos", 600, 100, 16_000, "VSS", rail),), "GATE", "bottom")
+    stage3a = Slot((Mos("nmos", 600, 10, 14_000, "VSS", "GATE"),
+                    Mos("pmos", 500, 75, 47_000, rail, "GATE")), "N2", "top", "bottom")
+    stage3b = Slot((Mos("pmos", 500, 75, 47_000, rail, "GATE"),), "N2", "top", "bottom")
+    stage2 = Slot((Mos("nmos", 600, 80, 13_000, "VSS", "N2"),
+                   Mos("pmos", 500, 20, 94_000, rail, "N2")), "N1", "bottom", "top")
+    stage1 = Slot((Mos("nmos", 600, 1, 14_000, "VSS", "N1"),
+                   Mos("pmos", 500, 10, 100_000, rail, "N1")), "RC", "top", "bottom")
+    capacitor = Slot((Mos("nmos", 5_000, 20, 11_000, "VSS", "VSS"),), "RC", "top")
+    return [big] * 6 + [stage3a, stage3b, stage2, stage1, capacitor]
+
+
+def slot_x(index):
+    return SLOT_X0 + index * SLOT_PITCH
+
+
+def active_x(index):
+    left = slot_x(index) + TAP + TAP_GAP
+    return left, left + FINGER
+
+
+class Clamp:
+    def __init__(self, name, rail):
+        if rail not in ("VDD", "VDD_ESD"):
+            raise ValueError(f"a clamp's rail is VDD or VDD_ESD, not {rail!r}")
+        self.name = name
+        self.rail = rail
+        self.islands = rail == "VDD_ESD"
+        self.drawing = Drawing()
+        self.slots = floorplan(rail)
+        self.rail_cuts = []       # Metal2 areas that reach the rail through Via2
+        self.island_areas = kdb.Region()
+
+    def draw(self):
+        for index, slot in enumerate(self.slots):
+            self.draw_slot(index, slot)
+        self.draw_ladder(len(self.slots))
+        self.draw_local_buses()
+        self.draw_wells()
+        self.draw_rail_connections()
+        self.draw_supply_buses()
+        self.draw_labels()
+        return self.drawing
+
+    # devices
+
+    def draw_mos(self, index, mos):
+        shapes = devices.finger(mos.kind, mos.length)
+        left, _ = active_x(index)
+        for finger in range(mos.fingers):
+            # Swapping axes lays each finger along x, so the stack grows upwards.
+            move = kdb.Trans(left, mos.y + finger * mos.pitch) * kdb.Trans.M45
+            for layer, region in shapes.items():
+                self.drawing.add(layer, region.transformed(move))
+
+    def draw_slot(self, index, slot):
+        draw = self.drawing
+        x = slot_x(index)
+        left, right = active_x(index)
+        strap_left, strap_right = right + STRAP[0], right + STRAP[1]
+
+        for mos in slot.devices:
+            self.draw_mos(index, mos)
+
+            # tap spine
+            draw.rect(ACTIV, x, mos.y, x + TAP, mos.top)
+            draw.rect(METAL1, x + 60, mos.y, x + TAP - 60, mos.top)
+            for y in span(mos.y, mos.top, CONT_SIZE, CONT_PITCH, 100):
+                draw.rect(CONT, x + 120, y - 80, x + 280, y + 80)
+            if mos.kind == "nmos":
+                draw.rect(PSD, x - 50, mos.y - 50, x + TAP + 50, mos.top + 50)
+
+            # gate bar
+            draw.rect(GATPOLY, right + BAR_GAP, mos.y, right + BAR_GAP + BAR, mos.top)
+            for y in span(mos.y, mos.top, CONT_SIZE, CONT_PITCH, 100):
+                draw.rect(CONT, right + 330, y - 80, right + 490, y + 80)
+
+            # source and drain rows, sources joined to the spine
+            for row in range(mos.fingers + 1):
+                centre = mos.row_centre(row)
+                start = x + 60 if mos.row_net(row) == mos.source else left
+                draw.rect(METAL1, start, centre - 150, right, centre + 150)
+
+        # gate strap to its bus
+        low = min(mos.y for mos in slot.devices)
+        high = max(mos.top for mos in slot.devices)
+        bus = TOP_BUS if slot.gate_end == "top" else BOTTOM_BUS
+        draw.rect(METAL1, strap_left, min(low, bus[0]), strap_right, max(high, bus[1]))
+        draw.cuts(VIA1, strap_left, bus[0], strap_right, bus[1], VIA_SIZE, VIA_PITCH, 55)
+
+        # Metal2 stripes over the fingers
+        for mos in slot.devices:
+            for offset_low, offset_high, role in STRIPES:
+                net = mos.source if role == "S" else mos.drain
+                x0, x1 = left + offset_low, left + offset_high
+                if role == "D" and slot.drain_end:
+                    continue
+                draw.rect(METAL2, x0, mos.y, x1, mos.top)
+                self.stripe_vias(mos, net, x0, x1)
+                self.supply_cuts(net, x0, mos.y, x1, mos.top)
+
+        # drain stripes run on to their bus
+        if slot.drain_end:
+            bus = TOP_BUS if slot.drain_end == "top" else BOTTOM_BUS
+            for offset_low, offset_high, role in STRIPES:
+                if role != "D":
+                    continue
+                x0, x1 = left + offset_low, left + offset_high
+                draw.rect(METAL2, x0, min(low, bus[0]), x1, max(high, bus[1]))
+                for mos in slot.devices:
+                    self.stripe_vias(mos, mos.drain, x0, x1)
+
+    def stripe_vias(self, mos, net, x0, x1):
+        for row in range(mos.fingers + 1):
+            if mos.row_net(row) != net:
+                continue
+            centre = mos.row_centre(row)
+            for x in span(x0, x1, VIA_SIZE, VIA1_PITCH, 100):
+                self.drawing.rect(VIA1, x - 95, centre - 95, x + 95, centre + 95)
+
+    def supply_cuts(self, net, x0, y0, x1, y1):
+        """Via2 from a Metal2 piece up to the bus of its supply, where one lies above it."""
+        if net == "VSS":
+            windows = VSS_WINDOWS
+        elif net == self.rail:
+            windows = [ISLAND_WINDOW if self.islands else VDD_WINDOW]
+        else:
+            return
+        for low, high in windows:
+            bottom, top = max(y0, low), min(y1, high)
+            if top - bottom < VIA_SIZE + 200:
+                continue
+            cuts = self.drawing.cuts(VIA2, x0, bottom, x1, top, VIA_SIZE, VIA_PITCH, 100)
+            if net == self.rail and self.islands and not cuts.is_empty():
+                self.island_areas.insert(cuts.bbox().enlarged(ISLAND_MARGIN, ISLAND_MARGIN))
+
+    def draw_ladder(self, index):
+        """Eight rppd segments in series, both ends at the top: the rail on the left, RC on the right."""
+        draw = self.drawing
+        segment = devices.rppd_segment(RPPD_LENGTH, RPPD_WIDTH)
+        first = slot_x(index) + 600
+        bars = [first + n * RPPD_PITCH for n in range(8)]
+        for x in bars:
+            for layer, region in segment.items():
+                draw.add(layer, region.moved(x, RPPD_Y))
+
+        # links between segments
+        low = (RPPD_Y - 430, RPPD_Y - 130)
+        high = (RPPD_Y + RPPD_LENGTH + 130, RPPD_Y + RPPD_LENGTH + 430)
+        for n in range(7):
+            ends = low if n % 2 == 0 else high
+            draw.rect(METAL1, bars[n] + 20, ends[0], bars[n + 1] + 480, ends[1])
+
+        # rail end
+        pad_low, pad_high = high[1] + 570, high[1] + 2_570
+        draw.rect(METAL1, bars[0] + 20, high[0], bars[0] + 480, pad_high)
+        draw.rect(METAL1, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
+        draw.rect(METAL2, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
+        draw.cuts(VIA1, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high, VIA_SIZE, VIA_PITCH, 100)
+        self.supply_cuts(self.rail, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
+
+        # RC end, up to the top bus
+        draw.rect(METAL1, bars[7] + 20, high[0], bars[7] + 480, pad_high)
+        draw.rect(METAL1, bars[7] - 200, pad_low, bars[7] + 700, pad_high)
+        draw.rect(METAL2, bars[7] - 200, pad_low, bars[7] + 700, TOP_BUS[1])
+        draw.cuts(VIA1, bars[7] - 200, pad_low, bars[7] + 700, pad_high, VIA_SIZE, VIA_PITCH, 100)
+        self.ladder_right = bars[7] + 700
+
+    def draw_local_buses(self):
+        """Metal2 buses at both ends of the columns; each joins the slots that share its net."""
+        ends = {}
+        for index, slot in enumerate(self.slots):
+            left, right = active_x(index)
+            stripes = left, right
+            strap = left, right + STRAP[1]
+            ends.setdefault((slot.gate, slot.gate_end), []).append(strap)
+            if slot.drain_end:
+                ends.setdefault((slot.devices[0].drain, slot.drain_end), []).append(stripes)
+        ends[("RC", "top")].append((active_x(len(self.slots))[0], self.ladder_right))
+        for (net, end), pieces in ends.items():
+            bus = TOP_BUS if end == "top" else BOTTOM_BUS
+            x0 = min(piece[0] for piece in pieces)
+            x1 = max(piece[1] for piece in pieces)
+            self.drawing.rect(METAL2, x0, bus[0], x1, bus[1])
+            self.drawing.label(text_of(METAL2), net, (x0 + x1) // 2, (bus[0] + bus[1]) // 2)
+
+    def draw_wells(self):
+        draw = self.drawing
+        wells = kdb.Region()
+        lowest, highest = HEIGHT, 0
+        for index, slot in enumerate(self.slots):
+            x = slot_x(index)
+            _, right = active_x(index)
+            for mos in slot.devices:
+                lowest, highest = min(lowest, mos.y), max(highest, mos.top)
+                if mos.kind == "pmos":
+                    wells.insert(kdb.Box(x - 620, mos.y - 620, right + 620, mos.top + 620))
+        # Close the gaps between neighbouring wells, which are narrower than NW.b allows.
+        draw.add(NWELL, wells.sized(400).sized(-400))
+
+        # One thick-oxide field over all MOS columns, short of the rppd ladder.
+        _, last = active_x(len(self.slots) - 1)
+        draw.rect(THICKGATEOX, slot_x(0) - 800, lowest - 1_000, last + BAR_GAP + BAR + 300, highest + 1_000)
+
+    def draw_rail_connections(self):
+        """VDD_ESD islands in Metal3 to Metal5, cut out of the VDD bus and tied up to TopMetal1."""
+        if not self.islands:
+            return
+        draw = self.drawing
+        islands = self.island_areas.merged()
+        for layer in VDD_METALS:
+            draw.add(layer, islands)
+        for layer in (VIA3, VIA4):
+            draw.cuts_in(layer, islands, VIA_SIZE, VIA_PITCH, 100)
+        draw.cuts_in(TOPVIA1, islands, TOPVIA1_SIZE, TOPVIA1_PITCH // 2, 100)
+
+    def draw_supply_buses(self):
+        draw = self.drawing
+        vss = kdb.Region()
+        for low, high in VSS_BANDS:
+            vss.insert(kdb.Box(0, low, WIDTH, high))
+        rail = kdb.Region(kdb.Box(0, RAIL_BAND[0], WIDTH, RAIL_BAND[1]))
+        holes = self.island_areas.merged().sized(HOLE_CLEARANCE)
+        vdd = rail - holes
+
+        for layer in VSS_METALS:
+            draw.add(layer, vss)
+        for layer in VDD_METALS:
+            draw.add(layer, vdd)
+        for layer in ESD_METALS:
+            draw.add(layer, rail)
+        self.buses = {"VSS": (vss, VSS_METALS), "VDD": (vdd, VDD_METALS), "VDD_ESD": (rail, ESD_METALS)}
+
+        # bus via stacks
+        for layer in (VIA3, VIA4):
+            draw.cuts_in(layer, vss, VIA_SIZE, BUS_VIA_PITCH, 400, (500, 0))
+            draw.cuts_in(layer, vdd, VIA_SIZE, BUS_VIA_PITCH, 400, (500, 0))
+        draw.cuts_in(TOPVIA1, vss, TOPVIA1_SIZE, TOPVIA1_PITCH, 600, (600, 0))
+        draw.cuts_in(TOPVIA2, vss, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
+        draw.cuts_in(TOPVIA2, rail, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
+
+    def draw_labels(self):
+        draw = self.drawing
+        places = {"VSS": [(WIDTH // 2, 33_500), (WIDTH // 2, 130_000)],
+                  "VDD": [(WIDTH // 2, RAIL_BAND[0] + 1_500)],
+                  "VDD_ESD": [(WIDTH // 2, (RAIL_BAND[0] + RAIL_BAND[1]) // 2)]}
+        for net, (region, metals) in self.buses.items():
+            for layer in metals:
+                draw.add(pin_of(layer), region)
+                for x, y in places[net]:
+                    draw.label(text_of(layer), net, x, y)
+
+
+def draw(name, rail):
+    return Clamp(name, rail).draw()
