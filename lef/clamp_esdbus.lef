@@ -13,12 +13,13 @@ MACRO clamp_esdbus
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 66 160 69.875 ;
+        RECT 0 66 157.35 69.875 ;
+        RECT 157.35 66 160 115.015 ;
         RECT 0 69.875 79.685 69.985 ;
         RECT 83.915 69.875 84.885 114.425 ;
         RECT 89.115 69.875 91.985 114.425 ;
         RECT 96.215 69.875 97.185 114.425 ;
-        RECT 101.415 69.875 160 92.915 ;
+        RECT 101.415 69.875 157.35 91.25 ;
         RECT 0 69.985 8.485 115.015 ;
         RECT 12.715 69.985 13.685 115.015 ;
         RECT 17.915 69.985 20.785 115.015 ;
@@ -32,26 +33,33 @@ MACRO clamp_esdbus
         RECT 67.115 69.985 69.985 115.015 ;
         RECT 74.215 69.985 75.185 115.015 ;
         RECT 79.415 69.985 79.685 114.425 ;
+        RECT 101.415 91.25 113.715 92.915 ;
+        RECT 113.715 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 127.15 93.75 ;
+        RECT 132.45 91.25 135.45 93.75 ;
+        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 149.05 91.25 152.05 93.75 ;
         RECT 101.415 92.915 104.285 112.985 ;
         RECT 108.515 92.915 109.485 112.985 ;
-        RECT 113.715 92.915 146.085 98.835 ;
-        RECT 146.085 92.915 160 113.115 ;
+        RECT 113.715 93.75 146.085 98.835 ;
+        RECT 146.085 93.75 157.35 113.115 ;
         RECT 113.715 98.835 116.585 110.265 ;
         RECT 120.815 98.835 121.785 110.265 ;
         RECT 126.015 98.835 146.085 108.885 ;
         RECT 126.015 108.885 140.415 113.115 ;
         RECT 113.715 110.265 126.015 112.985 ;
         RECT 101.415 112.985 126.015 113.115 ;
-        RECT 101.415 113.115 160 114.425 ;
-        RECT 79.415 114.425 160 115.015 ;
+        RECT 101.415 113.115 157.35 114.425 ;
+        RECT 79.415 114.425 157.35 115.015 ;
         RECT 0 115.015 160 119 ;
       LAYER Metal4 ;
-        RECT 0 66 160 69.875 ;
+        RECT 0 66 157.35 69.875 ;
+        RECT 157.35 66 160 115.015 ;
         RECT 0 69.875 79.685 69.985 ;
         RECT 83.915 69.875 84.885 114.425 ;
         RECT 89.115 69.875 91.985 114.425 ;
         RECT 96.215 69.875 97.185 114.425 ;
-        RECT 101.415 69.875 160 92.915 ;
+        RECT 101.415 69.875 157.35 91.25 ;
         RECT 0 69.985 8.485 115.015 ;
         RECT 12.715 69.985 13.685 115.015 ;
         RECT 17.915 69.985 20.785 115.015 ;
@@ -65,26 +73,33 @@ MACRO clamp_esdbus
         RECT 67.115 69.985 69.985 115.015 ;
         RECT 74.215 69.985 75.185 115.015 ;
         RECT 79.415 69.985 79.685 114.425 ;
+        RECT 101.415 91.25 113.715 92.915 ;
+        RECT 113.715 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 127.15 93.75 ;
+        RECT 132.45 91.25 135.45 93.75 ;
+        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 149.05 91.25 152.05 93.75 ;
         RECT 101.415 92.915 104.285 112.985 ;
         RECT 108.515 92.915 109.485 112.985 ;
-        RECT 113.715 92.915 146.085 98.835 ;
-        RECT 146.085 92.915 160 113.115 ;
+        RECT 113.715 93.75 146.085 98.835 ;
+        RECT 146.085 93.75 157.35 113.115 ;
         RECT 113.715 98.835 116.585 110.265 ;
         RECT 120.815 98.835 121.785 110.265 ;
         RECT 126.015 98.835 146.085 108.885 ;
         RECT 126.015 108.885 140.415 113.115 ;
         RECT 113.715 110.265 126.015 112.985 ;
         RECT 101.415 112.985 126.015 113.115 ;
-        RECT 101.415 113.115 160 114.425 ;
-        RECT 79.415 114.425 160 115.015 ;
+        RECT 101.415 113.115 157.35 114.425 ;
+        RECT 79.415 114.425 157.35 115.015 ;
         RECT 0 115.015 160 119 ;
       LAYER Metal5 ;
-        RECT 0 66 160 69.875 ;
+        RECT 0 66 157.35 69.875 ;
+        RECT 157.35 66 160 115.015 ;
         RECT 0 69.875 79.685 69.985 ;
         RECT 83.915 69.875 84.885 114.425 ;
         RECT 89.115 69.875 91.985 114.425 ;
         RECT 96.215 69.875 97.185 114.425 ;
-        RECT 101.415 69.875 160 92.915 ;
+        RECT 101.415 69.875 157.35 91.25 ;
         RECT 0 69.985 8.485 115.015 ;
         RECT 12.715 69.985 13.685 115.015 ;
         RECT 17.915 69.985 20.785 115.015 ;
@@ -98,18 +113,24 @@ MACRO clamp_esdbus
         RECT 67.115 69.985 69.985 115.015 ;
         RECT 74.215 69.985 75.185 115.015 ;
         RECT 79.415 69.985 79.685 114.425 ;
+        RECT 101.415 91.25 113.715 92.915 ;
+        RECT 113.715 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 127.15 93.75 ;
+        RECT 132.45 91.25 135.45 93.75 ;
+        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 149.05 91.25 152.05 93.75 ;
         RECT 101.415 92.915 104.285 112.985 ;
         RECT 108.515 92.915 109.485 112.985 ;
-        RECT 113.715 92.915 146.085 98.835 ;
-        RECT 146.085 92.915 160 113.115 ;
+        RECT 113.715 93.75 146.085 98.835 ;
+        RECT 146.085 93.75 157.35 113.115 ;
         RECT 113.715 98.835 116.585 110.265 ;
         RECT 120.815 98.835 121.785 110.265 ;
         RECT 126.015 98.835 146.085 108.885 ;
         RECT 126.015 108.885 140.415 113.115 ;
         RECT 113.715 110.265 126.015 112.985 ;
         RECT 101.415 112.985 126.015 113.115 ;
-        RECT 101.415 113.115 160 114.425 ;
-        RECT 79.415 114.425 160 115.015 ;
+        RECT 101.415 113.115 157.35 114.425 ;
+        RECT 79.415 114.425 157.35 115.015 ;
         RECT 0 115.015 160 119 ;
     END
   END VDD
@@ -118,9 +139,51 @@ MACRO clamp_esdbus
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0 66 160 119 ;
+        RECT 0 66 160 91.25 ;
+        RECT 0 91.25 2.65 93.75 ;
+        RECT 7.95 91.25 10.95 93.75 ;
+        RECT 16.25 91.25 19.25 93.75 ;
+        RECT 24.55 91.25 27.55 93.75 ;
+        RECT 32.85 91.25 35.85 93.75 ;
+        RECT 41.15 91.25 44.15 93.75 ;
+        RECT 49.45 91.25 52.45 93.75 ;
+        RECT 57.75 91.25 60.75 93.75 ;
+        RECT 66.05 91.25 69.05 93.75 ;
+        RECT 74.35 91.25 77.35 93.75 ;
+        RECT 82.65 91.25 85.65 93.75 ;
+        RECT 90.95 91.25 93.95 93.75 ;
+        RECT 99.25 91.25 102.25 93.75 ;
+        RECT 107.55 91.25 110.55 93.75 ;
+        RECT 115.85 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 127.15 93.75 ;
+        RECT 132.45 91.25 135.45 93.75 ;
+        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 149.05 91.25 152.05 93.75 ;
+        RECT 157.35 91.25 160 119 ;
+        RECT 0 93.75 157.35 119 ;
       LAYER TopMetal2 ;
-        RECT 0 66 160 119 ;
+        RECT 0 66 160 91.25 ;
+        RECT 0 91.25 2.65 93.75 ;
+        RECT 7.95 91.25 10.95 93.75 ;
+        RECT 16.25 91.25 19.25 93.75 ;
+        RECT 24.55 91.25 27.55 93.75 ;
+        RECT 32.85 91.25 35.85 93.75 ;
+        RECT 41.15 91.25 44.15 93.75 ;
+        RECT 49.45 91.25 52.45 93.75 ;
+        RECT 57.75 91.25 60.75 93.75 ;
+        RECT 66.05 91.25 69.05 93.75 ;
+        RECT 74.35 91.25 77.35 93.75 ;
+        RECT 82.65 91.25 85.65 93.75 ;
+        RECT 90.95 91.25 93.95 93.75 ;
+        RECT 99.25 91.25 102.25 93.75 ;
+        RECT 107.55 91.25 110.55 93.75 ;
+        RECT 115.85 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 127.15 93.75 ;
+        RECT 132.45 91.25 135.45 93.75 ;
+        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 149.05 91.25 152.05 93.75 ;
+        RECT 157.35 91.25 160 119 ;
+        RECT 0 93.75 157.35 119 ;
     END
   END VDD_ESD
   PIN VSS
@@ -128,19 +191,124 @@ MACRO clamp_esdbus
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT 0 7 160 60 ;
+        RECT 0 7 160 32.25 ;
+        RECT 0 32.25 2.65 34.75 ;
+        RECT 7.95 32.25 10.95 34.75 ;
+        RECT 16.25 32.25 19.25 34.75 ;
+        RECT 24.55 32.25 27.55 34.75 ;
+        RECT 32.85 32.25 35.85 34.75 ;
+        RECT 41.15 32.25 44.15 34.75 ;
+        RECT 49.45 32.25 52.45 34.75 ;
+        RECT 57.75 32.25 60.75 34.75 ;
+        RECT 66.05 32.25 69.05 34.75 ;
+        RECT 74.35 32.25 77.35 34.75 ;
+        RECT 82.65 32.25 85.65 34.75 ;
+        RECT 90.95 32.25 93.95 34.75 ;
+        RECT 99.25 32.25 102.25 34.75 ;
+        RECT 107.55 32.25 110.55 34.75 ;
+        RECT 115.85 32.25 118.85 34.75 ;
+        RECT 124.15 32.25 127.15 34.75 ;
+        RECT 132.45 32.25 135.45 34.75 ;
+        RECT 140.75 32.25 143.75 34.75 ;
+        RECT 149.05 32.25 152.05 34.75 ;
+        RECT 157.35 32.25 160 60 ;
+        RECT 0 34.75 157.35 60 ;
         RECT 0 126 160 134 ;
       LAYER Metal4 ;
-        RECT 0 7 160 60 ;
+        RECT 0 7 160 32.25 ;
+        RECT 0 32.25 2.65 34.75 ;
+        RECT 7.95 32.25 10.95 34.75 ;
+        RECT 16.25 32.25 19.25 34.75 ;
+        RECT 24.55 32.25 27.55 34.75 ;
+        RECT 32.85 32.25 35.85 34.75 ;
+        RECT 41.15 32.25 44.15 34.75 ;
+        RECT 49.45 32.25 52.45 34.75 ;
+        RECT 57.75 32.25 60.75 34.75 ;
+        RECT 66.05 32.25 69.05 34.75 ;
+        RECT 74.35 32.25 77.35 34.75 ;
+        RECT 82.65 32.25 85.65 34.75 ;
+        RECT 90.95 32.25 93.95 34.75 ;
+        RECT 99.25 32.25 102.25 34.75 ;
+        RECT 107.55 32.25 110.55 34.75 ;
+        RECT 115.85 32.25 118.85 34.75 ;
+        RECT 124.15 32.25 127.15 34.75 ;
+        RECT 132.45 32.25 135.45 34.75 ;
+        RECT 140.75 32.25 143.75 34.75 ;
+        RECT 149.05 32.25 152.05 34.75 ;
+        RECT 157.35 32.25 160 60 ;
+        RECT 0 34.75 157.35 60 ;
         RECT 0 126 160 134 ;
       LAYER Metal5 ;
-        RECT 0 7 160 60 ;
+        RECT 0 7 160 32.25 ;
+        RECT 0 32.25 2.65 34.75 ;
+        RECT 7.95 32.25 10.95 34.75 ;
+        RECT 16.25 32.25 19.25 34.75 ;
+        RECT 24.55 32.25 27.55 34.75 ;
+        RECT 32.85 32.25 35.85 34.75 ;
+        RECT 41.15 32.25 44.15 34.75 ;
+        RECT 49.45 32.25 52.45 34.75 ;
+        RECT 57.75 32.25 60.75 34.75 ;
+        RECT 66.05 32.25 69.05 34.75 ;
+        RECT 74.35 32.25 77.35 34.75 ;
+        RECT 82.65 32.25 85.65 34.75 ;
+        RECT 90.95 32.25 93.95 34.75 ;
+        RECT 99.25 32.25 102.25 34.75 ;
+        RECT 107.55 32.25 110.55 34.75 ;
+        RECT 115.85 32.25 118.85 34.75 ;
+        RECT 124.15 32.25 127.15 34.75 ;
+        RECT 132.45 32.25 135.45 34.75 ;
+        RECT 140.75 32.25 143.75 34.75 ;
+        RECT 149.05 32.25 152.05 34.75 ;
+        RECT 157.35 32.25 160 60 ;
+        RECT 0 34.75 157.35 60 ;
         RECT 0 126 160 134 ;
       LAYER TopMetal1 ;
-        RECT 0 7 160 60 ;
+        RECT 0 7 160 32.25 ;
+        RECT 0 32.25 2.65 34.75 ;
+        RECT 7.95 32.25 10.95 34.75 ;
+        RECT 16.25 32.25 19.25 34.75 ;
+        RECT 24.55 32.25 27.55 34.75 ;
+        RECT 32.85 32.25 35.85 34.75 ;
+        RECT 41.15 32.25 44.15 34.75 ;
+        RECT 49.45 32.25 52.45 34.75 ;
+        RECT 57.75 32.25 60.75 34.75 ;
+        RECT 66.05 32.25 69.05 34.75 ;
+        RECT 74.35 32.25 77.35 34.75 ;
+        RECT 82.65 32.25 85.65 34.75 ;
+        RECT 90.95 32.25 93.95 34.75 ;
+        RECT 99.25 32.25 102.25 34.75 ;
+        RECT 107.55 32.25 110.55 34.75 ;
+        RECT 115.85 32.25 118.85 34.75 ;
+        RECT 124.15 32.25 127.15 34.75 ;
+        RECT 132.45 32.25 135.45 34.75 ;
+        RECT 140.75 32.25 143.75 34.75 ;
+        RECT 149.05 32.25 152.05 34.75 ;
+        RECT 157.35 32.25 160 60 ;
+        RECT 0 34.75 157.35 60 ;
         RECT 0 126 160 134 ;
       LAYER TopMetal2 ;
-        RECT 0 7 160 60 ;
+        RECT 0 7 160 32.25 ;
+        RECT 0 32.25 2.65 34.75 ;
+        RECT 7.95 32.25 10.95 34.75 ;
+        RECT 16.25 32.25 19.25 34.75 ;
+        RECT 24.55 32.25 27.55 34.75 ;
+        RECT 32.85 32.25 35.85 34.75 ;
+        RECT 41.15 32.25 44.15 34.75 ;
+        RECT 49.45 32.25 52.45 34.75 ;
+        RECT 57.75 32.25 60.75 34.75 ;
+        RECT 66.05 32.25 69.05 34.75 ;
+        RECT 74.35 32.25 77.35 34.75 ;
+        RECT 82.65 32.25 85.65 34.75 ;
+        RECT 90.95 32.25 93.95 34.75 ;
+        RECT 99.25 32.25 102.25 34.75 ;
+        RECT 107.55 32.25 110.55 34.75 ;
+        RECT 115.85 32.25 118.85 34.75 ;
+        RECT 124.15 32.25 127.15 34.75 ;
+        RECT 132.45 32.25 135.45 34.75 ;
+        RECT 140.75 32.25 143.75 34.75 ;
+        RECT 149.05 32.25 152.05 34.75 ;
+        RECT 157.35 32.25 160 60 ;
+        RECT 0 34.75 157.35 60 ;
         RECT 0 126 160 134 ;
     END
   END VSS
@@ -148,7 +316,7 @@ MACRO clamp_esdbus
     LAYER Metal1 ;
       RECT 6.06 4 153.1 124.5 ;
     LAYER Metal2 ;
-      RECT 6.9 4 153.1 124.5 ;
+      RECT 1 4 159 133.5 ;
     LAYER Metal3 ;
       RECT 80.685 70.875 82.915 113.425 ;
       RECT 85.885 70.875 88.115 113.425 ;

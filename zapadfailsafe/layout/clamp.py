@@ -35,9 +35,30 @@ STRIPES = [(0, 2_200, "S"), (2_600, 4_800, "D"), (5_200, 7_400, "S"), (7_800, 10
 BOTTOM_BUS = (4_000, 8_000)
 TOP_BUS = (121_500, 124_500)
 
+# Slits: a row of holes across the middle of each wide band, in every bus metal, so that no
+# metal is wider than rule Slt.c allows. Bridges are 3 um between holes and 5.3 um across an abutment.
+SLIT_ROWS = [(32_250, 34_750), (91_250, 93_750)]
+SLIT_X0, SLIT_LENGTH, SLIT_PITCH = 2_650, 5_300, 8_300
+SLIT_CLEARANCE = 1_000
+
+# VSS straps on Metal2 at both sides, which join the two VSS bands inside the cell
+VSS_STRAPS = [(1_000, 5_000), (155_000, 159_000)]
+
+
+def windows(low, high, margin=500):
+    """Parts of [low, high] clear of the slit rows, for Via2 onto a bus."""
+    pieces, start = [], low + margin
+    for row_low, row_high in SLIT_ROWS:
+        if start < row_low < high:
+            pieces.append((start, row_low - SLIT_CLEARANCE))
+            start = row_high + SLIT_CLEARANCE
+    pieces.append((start, high - margin))
+    return pieces
+
+
 # where Via2 may land on a bus, and the VDD_ESD islands cut into the VDD bus
-VSS_WINDOWS = [(band[0] + 500, band[1] - 500) for band in VSS_BANDS]
-VDD_WINDOW = (RAIL_BAND[0] + 500, RAIL_BAND[1] - 500)
+VSS_WINDOWS = [piece for band in VSS_BANDS for piece in windows(*band)]
+VDD_WINDOWS = windows(*RAIL_BAND)
 ISLAND_WINDOW = (71_000, 114_000)
 ISLAND_MARGIN = 300
 HOLE_CLEARANCE = 1_000
@@ -117,6 +138,16 @@ def floorplan(rail):
                    Mos("pmos", 500, 10, 100_000, rail, "N1")), "RC", "top", "bottom")
     capacitor = Slot((Mos("nmos", 5_000, 20, 11_000, "VSS", "VSS"),), "RC", "top")
     return [big] * 6 + [stage3a, stage3b, stage2, stage1, capacitor]
+
+
+def slit_holes():
+    holes = kdb.Region()
+    for low, high in SLIT_ROWS:
+        x = SLIT_X0
+        while x + SLIT_LENGTH <= WIDTH:
+            holes.insert(kdb.Box(x, low, x + SLIT_LENGTH, high))
+            x += SLIT_PITCH
+    return holes
 
 
 def slot_x(index):
@@ -230,12 +261,12 @@ class Clamp:
     def supply_cuts(self, net, x0, y0, x1, y1):
         """Via2 from a Metal2 piece up to the bus of its supply, where one lies above it."""
         if net == "VSS":
-            windows = VSS_WINDOWS
+            places = VSS_WINDOWS
         elif net == self.rail:
-            windows = [ISLAND_WINDOW if self.islands else VDD_WINDOW]
+            places = [ISLAND_WINDOW] if self.islands else VDD_WINDOWS
         else:
             return
-        for low, high in windows:
+        for low, high in places:
             bottom, top = max(y0, low), min(y1, high)
             if top - bottom < VIA_SIZE + 200:
                 continue
@@ -321,16 +352,20 @@ class Clamp:
             draw.add(layer, islands)
         for layer in (VIA3, VIA4):
             draw.cuts_in(layer, islands, VIA_SIZE, VIA_PITCH, 100)
-        draw.cuts_in(TOPVIA1, islands, TOPVIA1_SIZE, TOPVIA1_PITCH // 2, 100)
+        draw.cuts_in(TOPVIA1, islands - slit_holes().sized(SLIT_CLEARANCE), TOPVIA1_SIZE, TOPVIA1_PITCH // 2, 100)
 
     def draw_supply_buses(self):
         draw = self.drawing
         vss = kdb.Region()
         for low, high in VSS_BANDS:
             vss.insert(kdb.Box(0, low, WIDTH, high))
-        rail = kdb.Region(kdb.Box(0, RAIL_BAND[0], WIDTH, RAIL_BAND[1]))
+        slits = slit_holes()
+        vss -= slits
+        band = kdb.Region(kdb.Box(0, RAIL_BAND[0], WIDTH, RAIL_BAND[1]))
+        rail = band - slits
         holes = self.island_areas.merged().sized(HOLE_CLEARANCE)
-        vdd = rail - holes
+        # Where an island already breaks the VDD metal, a slit beside it would leave slivers.
+        vdd = band - holes - slits.not_interacting(holes.sized(SLIT_CLEARANCE))
 
         for layer in VSS_METALS:
             draw.add(layer, vss)
@@ -348,11 +383,17 @@ class Clamp:
         draw.cuts_in(TOPVIA2, vss, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
         draw.cuts_in(TOPVIA2, rail, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
 
+        # straps that join the VSS bands
+        for x0, x1 in VSS_STRAPS:
+            draw.rect(METAL2, x0, VSS_BANDS[0][0] + 500, x1, VSS_BANDS[-1][1] - 500)
+            for low, high in VSS_WINDOWS:
+                draw.cuts(VIA2, x0, low, x1, high, VIA_SIZE, VIA_PITCH, 100)
+
     def draw_labels(self):
         draw = self.drawing
-        places = {"VSS": [(WIDTH // 2, 33_500), (WIDTH // 2, 130_000)],
+        places = {"VSS": [(WIDTH // 2, 20_000), (WIDTH // 2, 130_000)],
                   "VDD": [(WIDTH // 2, RAIL_BAND[0] + 1_500)],
-                  "VDD_ESD": [(WIDTH // 2, (RAIL_BAND[0] + RAIL_BAND[1]) // 2)]}
+                  "VDD_ESD": [(WIDTH // 2, 105_000)]}
         for net, (region, metals) in self.buses.items():
             for layer in metals:
                 draw.add(pin_of(layer), region)
