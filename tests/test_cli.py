@@ -39,3 +39,62 @@ def test_no_command():
     result = run()
     assert result.returncode != 0
     assert "usage" in result.stderr
+
+
+def test_stress_unknown_cell():
+    before = build_listing()
+    result = run("stress", "clamp_nokit", "--mode", "pos")
+    assert result.returncode != 0
+    assert "unknown cell 'clamp_nokit'" in result.stderr
+    assert build_listing() == before
+
+
+def test_stress_unknown_mode():
+    before = build_listing()
+    result = run("stress", "clamp_vdd", "--mode", "cdm")
+    assert result.returncode != 0
+    assert "unknown mode 'cdm'" in result.stderr
+    assert build_listing() == before
+
+
+def test_stress_unknown_corner():
+    before = build_listing()
+    result = run("stress", "clamp_vdd", "--mode", "pos", "--corner", "nokit_tt")
+    assert result.returncode != 0
+    assert "unknown corner 'nokit_tt'" in result.stderr
+    assert build_listing() == before
+
+
+def test_stress_unknown_netlist():
+    result = run("stress", "clamp_vdd", "--mode", "pos", "--netlist", "layout")
+    assert result.returncode != 0
+    assert "invalid choice: 'layout'" in result.stderr
+
+
+def test_stress_missing_kit(tmp_path):
+    before = build_listing()
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    result = run("stress", "clamp_vdd", "--mode", "clamp", "--netlist", "schematic", env=env)
+    assert result.returncode != 0
+    assert "kit not found" in result.stderr
+    assert build_listing() == before
+
+
+def test_stress_missing_extracted_netlist(tmp_path, monkeypatch, capsys):
+    from zapadfailsafe.__main__ import main
+    from zapadfailsafe.benches import stress
+    monkeypatch.setattr(stress, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
+    assert main(["stress", "clamp_vdd", "--mode", "pos"]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+    assert not (tmp_path / "benches").exists()
+
+
+def test_stress_missing_deck(tmp_path, monkeypatch, capsys):
+    from zapadfailsafe.__main__ import main
+    from zapadfailsafe.benches import stress
+    monkeypatch.setattr(stress, "DECKS", tmp_path)
+    monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
+    assert main(["stress", "clamp_vdd", "--mode", "clamp", "--netlist", "schematic"]) == 1
+    assert "bench deck missing" in capsys.readouterr().err
+    assert not (tmp_path / "benches").exists()

@@ -1,0 +1,227 @@
+# clamp benches: the human-body source, the trigger time constant, the figure parser and the decks
+
+import re
+
+import pytest
+
+from zapadfailsafe import ROOT, ZapadError
+from zapadfailsafe import kit
+from zapadfailsafe.benches import stress
+
+CASES = ROOT / "tests" / "cases" / "benches"
+TYP = kit.corner("typ")
+
+
+def hbm_source(deck):
+    """The .subckt hbm ... .ends block of a stress deck."""
+    text = (ROOT / "benches" / deck).read_text()
+    found = re.search(r"(?ims)^\.subckt hbm\b.*?^\.ends hbm\b", text)
+    assert found, f"{deck} has no human-body source"
+    return found[0]
+
+
+def zap_volts(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    return float(re.search(r"(?im)^\.param zap_volts=(\S+)", text)[1])
+
+
+def short_deck(deck):
+    return f"""* the human-body source of {deck} into a short
+.param zap_volts={zap_volts(deck)}
+{hbm_source(deck)}
+xzap out 0 hbm
+vshort out 0 0
+.control
+tran 10p 60n
+let zap = abs(i(vshort))
+meas tran peak_a max zap
+let low = 0.1 * peak_a
+let high = 0.9 * peak_a
+meas tran rise_s trig zap val=$&low rise=1 targ zap val=$&high rise=1
+.endc
+.end
+"""
+
+
+# Hand figures: the peak is 2 kV / 1500 ohm = 1.333 A less the droop of the 100 pF over the
+# rise (time constant 1500 ohm x 100 pF = 150 ns), about 1.30 A. The rise is that of an L/R
+# circuit, 2.2 x 2 uH / 1500 ohm = 2.93 ns from 10 to 90 %.
+@pytest.mark.parametrize("deck", ["stress_pos.sp", "stress_neg.sp"])
+def test_hbm_into_short(deck, tmp_path):
+    log = stress.simulate(short_deck(deck), tmp_path)
+    figures = stress.parse_figures(log, ["peak_a", "rise_s"])
+    assert abs(zap_volts(deck)) == 2000
+    assert figures["peak_a"] == pytest.approx(1.30, rel=0.03)
+    assert figures["rise_s"] == pytest.approx(2.93e-9, rel=0.10)
+
+
+def schematic_lines(cell, pattern):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    return [line for line in text.splitlines() if re.match(pattern, line, re.I)]
+
+
+def resistance(cell, folder):
+    """The rppd ladder of the schematic alone, by an operating point at 1 V."""
+    ladder = schematic_lines(cell, r"^xr\d+\s")
+    assert len(ladder) == 8
+    rail = ladder[0].split()[1]
+    deck = "\n".join([f"* {cell}: trigger resistor", stress.header(TYP).rstrip(), *ladder,
+                      f"vtop {rail} 0 1", "vrc RC 0 0", "vvss VSS 0 0",
+                      ".control", "op", "let r_ohm = 1 / abs(i(vtop))", "print r_ohm", ".endc", ".end", ""])
+    folder.mkdir()
+    return stress.parse_figures(stress.simulate(deck, folder), ["r_ohm"])["r_ohm"]
+
+
+def capacitance(cell, folder):
+    """The trigger capacitor of the schematic alone, by an AC run at 2 V, where the ramp bench reads."""
+    line, = schematic_lines(cell, r"^xcap\s")
+    deck = "\n".join([f"* {cell}: trigger capacitor", stress.header(TYP).rstrip(), line,
+                      "vrc RC 0 dc 2 ac 1", "vvss VSS 0 0",
+                      ".control", "ac lin 1 1meg 1meg",
+                      "let c_f = abs(imag(i(vrc))) / (2 * pi * 1e6)", "print c_f", ".endc", ".end", ""])
+    folder.mkdir()
+    return stress.parse_figures(stress.simulate(deck, folder), ["c_f"])["c_f"]
+
+
+# The ramp bench reads the lag of RC behind a steady ramp, which for a first-order RC is R x C.
+# The first inverter's gate adds about 5 % to C.
+def test_tau_is_r_times_c(tmp_path):
+    r_ohm = resistance("clamp_vdd", tmp_path / "r")
+    c_f = capacitance("clamp_vdd", tmp_path / "c")
+    assert 70e3 < r_ohm < 140e3
+    assert 3e-12 < c_f < 7e-12
+    figures = dict(stress.run_mode("clamp_vdd", "ramp", TYP, netlist="schematic", folder=tmp_path / "ramp"))
+    assert figures["vdd_tau_s"] == pytest.approx(r_ohm * c_f, rel=0.15)
+
+
+# figure parser
+
+def test_parse_reads_values():
+    log = "noise\nvdd_vds_1a33_v      =  3.010000e+00\nvdd_rail_peak_v = 4.47e+00 at= 2.1e-10\n"
+    assert stress.parse_figures(log, ["vdd_vds_1a33_v", "vdd_rail_peak_v"]) == {
+        "vdd_vds_1a33_v": 3.01, "vdd_rail_peak_v": 4.47}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("", "printed no line"),
+    ("vdd_vds_1a33_v = \n", "not a number"),
+    ("vdd_vds_1a33_v = 3.0x\n", "not a number"),
+    ("vdd_vds_1a33_v = nan\n", "not a number"),
+    ("vdd_vds_1a33_v = inf\n", "not a number"),
+    ("vdd_vds_1a33_v = failed\n", "measure failed"),
+    ("Error: measure  vdd_vds_1a33_v  (FIND) : out of interval\n", "measure failed"),
+    ("vdd_vds_1a33_v = -3.0\n", "magnitudes"),
+    ("vdd_vds_1a33_v = 3.0\nvdd_vds_1a33_v = 2.0\n", "different values"),
+    ("vdd_vds_1a33_v = 2.0\nvdd_vds_1a33_v = 3.0\n", "different values"),
+    ("Error: no such vector v(xdut_vdd.gate)\nvdd_vds_1a33_v = 3.0\n", "ngspice"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 4.5e-11\nvdd_vds_1a33_v = 3.0\n", "ngspice"),
+    ("simulation(s) aborted\nvdd_vds_1a33_v = 3.0\n", "ngspice"),
+])
+def test_parse_refuses(log, message):
+    with pytest.raises(ZapadError, match=message):
+        stress.parse_figures(log, ["vdd_vds_1a33_v"])
+
+
+def test_misses_just_past_each_limit():
+    bounds = {"a": (None, 3.0, False), "b": (1.0, None, False), "c": (None, 0.3, True)}
+    assert stress.misses({"a": 3.0, "b": 1.0, "c": 0.31}, bounds) == []
+    assert stress.misses({"a": 3.001, "b": 0.999}, bounds) == [
+        "a = 3.001, above its limit of 3", "b = 0.999, below its limit of 1"]
+    assert stress.misses({"c": 0.301}, bounds, stretch=True) == ["c = 0.301, above its limit of 0.3"]
+
+
+def test_limits_of_the_specification():
+    found = stress.limits("clamp")
+    assert found["vdd_vds_1a33_v"] == (None, 3.0, False)
+    assert found["esdbus_vds_1a33_v"] == (None, 3.0, False)
+    assert stress.limits("ramp")["vdd_ramp10us_gate_v"][2] is True
+
+
+def test_limits_missing_or_garbled(tmp_path):
+    with pytest.raises(ZapadError, match="can't read"):
+        stress.limits("clamp", tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    with pytest.raises(ZapadError, match="can't read"):
+        stress.limits("clamp", garbled)
+
+
+# the decks themselves, on stand-in clamps with known answers
+
+def run_cases(mode, netlist, folder, extra=""):
+    cases = [CASES / netlist]
+    if extra:
+        (folder / "params.spice").parent.mkdir(parents=True, exist_ok=True)
+        (folder / "params.spice").write_text(f"* test parameters\n{extra}\n")
+        cases.insert(0, folder / "params.spice")
+    wanted = stress.figure_names("clamp_vdd", mode) + stress.figure_names("clamp_esdbus", mode)
+    return stress.run_deck(mode, TYP, cases, folder / "run", wanted)
+
+
+def test_clamp_deck_reads_either_side_of_the_limit(tmp_path):
+    figures = run_cases("clamp", "fake_clamps_dc.spice", tmp_path)
+    assert figures["vdd_vds_1a33_v"] == pytest.approx(3.01, abs=0.002)
+    assert figures["esdbus_vds_1a33_v"] == pytest.approx(2.99, abs=0.002)
+    assert [text.split(" =")[0] for text in stress.misses(figures, stress.limits("clamp"))] == ["vdd_vds_1a33_v"]
+
+
+def test_clamp_deck_fails_when_the_current_is_never_reached(tmp_path):
+    with pytest.raises(ZapadError, match="measure failed"):
+        run_cases("clamp", "weak_clamps_dc.spice", tmp_path)
+
+
+def test_ramp_deck_picks_the_peak_in_either_order(tmp_path):
+    figures = run_cases("ramp", "fake_clamps_ramp.spice", tmp_path)
+    # the later peak is the larger for clamp_vdd, the earlier for clamp_esdbus
+    assert figures["vdd_ramp1ms_gate_v"] == pytest.approx(0.31, abs=0.005)
+    assert figures["esdbus_ramp1ms_gate_v"] == pytest.approx(0.29, abs=0.005)
+    # an ideal 100 kOhm and 5 pF lag a ramp by R x C = 0.5 us
+    assert figures["vdd_tau_s"] == pytest.approx(0.5e-6, rel=0.02)
+    assert figures["esdbus_tau_s"] == pytest.approx(0.5e-6, rel=0.02)
+    # a 3.3 V ramp over 10 us charges 5 pF with 1.65 uA and loads 1 MOhm with up to 3.3 uA
+    assert figures["vdd_ramp10us_current_a"] == pytest.approx(3.3e-6 + 1.65e-6, rel=0.05)
+    names = [text.split(" =")[0] for text in stress.misses(figures, stress.limits("ramp"))]
+    assert names == ["vdd_ramp1ms_gate_v"]
+
+
+@pytest.mark.parametrize("mode", ["pos", "neg"])
+def test_stress_decks_pick_the_larger_magnitude_in_either_order(mode, tmp_path):
+    figures = run_cases(mode, "fake_clamps_stress.spice", tmp_path, ".param fake_rail=5.31 fake_gate=6.01")
+    for prefix in ("vdd", "esdbus"):
+        assert figures[f"{prefix}_rail_peak_v"] == pytest.approx(5.31, abs=0.005)
+        assert figures[f"{prefix}_vds_peak_v"] == pytest.approx(5.31, abs=0.005)
+        assert figures[f"{prefix}_gate_peak_v"] == pytest.approx(6.01, abs=0.005)
+    assert len(stress.misses(figures, stress.limits(mode))) == 6
+    figures = run_cases(mode, "fake_clamps_stress.spice", tmp_path, ".param fake_rail=5.29 fake_gate=5.99")
+    assert stress.misses(figures, stress.limits(mode)) == []
+
+
+def test_deck_fails_on_a_missing_clamp(tmp_path):
+    with pytest.raises(ZapadError, match="ngspice"):
+        run_cases("clamp", "only_clamp_vdd.spice", tmp_path)
+
+
+def test_simulation_fails_on_a_time_out(tmp_path):
+    endless = ("* a transient of 10^11 steps\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n"
+               ".control\ntran 10p 1\n.endc\n.end\n")
+    with pytest.raises(ZapadError, match="timed out"):
+        stress.simulate(endless, tmp_path, timeout=2)
+
+
+def test_flat_nodes():
+    deck = "xdut_vdd a b 0 clamp_vdd\n.meas tran g max v(xdut_vdd.x1.gate)\n.meas tran r max v(xdut_vdd.rc)\n"
+    flat = stress.flat_nodes(deck, ["clamp_vdd"])
+    assert "v(xdut_vdd.x1_gate)" in flat
+    assert "v(xdut_vdd.rc)" in flat
+
+
+def test_compose_needs_a_title():
+    with pytest.raises(ZapadError, match="title"):
+        stress.compose("vsource a 0 1\n.end\n", TYP, [])
+
+
+def test_compose_includes_models_and_corner():
+    text = stress.compose("* title\nr1 a 0 1\n.end\n", kit.corner("slow"), [CASES / "only_clamp_vdd.spice"])
+    assert text.startswith("* title\n")
+    assert "mos_ss" in text and ".temp 125" in text and ".param vdd=3.0" in text
+    assert text.count(".end\n") == 1

@@ -1,0 +1,81 @@
+# layout generator: cut arrays, slit rows, the floorplan against the schematic, and the LEF writer
+
+from dataclasses import replace
+
+import klayout.db as kdb
+import pytest
+
+from zapadfailsafe import ROOT, ZapadError
+from zapadfailsafe.cells import CELLS
+from zapadfailsafe.layout import build, clamp, lef
+from zapadfailsafe.layout.drawing import span
+
+
+def test_span_fits_cuts():
+    assert span(0, 1_000, 200, 400, 100) == [300, 700]
+    # one nm short of room for a single cut
+    assert span(0, 399, 200, 400, 100) == []
+    assert span(0, 400, 200, 400, 100) == [200]
+
+
+def test_windows_skip_the_slit_rows():
+    low, high = clamp.SLIT_ROWS[0]
+    pieces = clamp.windows(7_000, 60_000)
+    assert pieces == [(7_500, low - clamp.SLIT_CLEARANCE), (high + clamp.SLIT_CLEARANCE, 59_500)]
+    # a band that holds no slit row keeps one window
+    assert clamp.windows(126_000, 134_000) == [(126_500, 133_500)]
+
+
+def test_slit_rows_are_symmetric():
+    holes = sorted(clamp.slit_holes().each(), key=lambda one: (one.bbox().bottom, one.bbox().left))
+    row = [one.bbox() for one in holes if one.bbox().bottom == clamp.SLIT_ROWS[0][0]]
+    assert row[0].left == clamp.WIDTH - row[-1].right
+    assert len(holes) == 2 * len(row)
+
+
+def total_width(devices):
+    return sum(mos.fingers * clamp.FINGER for mos in devices)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_floorplan_matches_the_schematic(name):
+    """Each device's total width in the floorplan equals the schematic's, summed by drain, gate and source."""
+    cell = CELLS[name]
+    drawn = {}
+    for slot in clamp.floorplan(cell.rail):
+        for mos in slot.devices:
+            key = (mos.kind, mos.length, slot.gate, frozenset((mos.source, mos.drain)))
+            drawn[key] = drawn.get(key, 0) + mos.fingers * clamp.FINGER
+    wanted = {}
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if not words or "mos" not in " ".join(words[5:6]):
+            continue
+        drain, gate, source = words[1:4]
+        values = dict(word.split("=") for word in words[6:])
+        key = (words[5].split("_")[-1], round(float(values["l"].rstrip("u")) * 1000), gate,
+               frozenset((source, drain)))
+        wanted[key] = wanted.get(key, 0) + round(float(values["w"].rstrip("u")) * 1000)
+    assert drawn == wanted
+
+
+def test_clamp_refuses_another_rail():
+    with pytest.raises(ValueError, match="VDD or VDD_ESD"):
+        clamp.Clamp("clamp_nokit", "VDDO")
+
+
+def test_build_refuses_a_planned_size_that_differs():
+    cell = replace(CELLS["clamp_vdd"], width_um=80.0)
+    with pytest.raises(ZapadError, match="planned 80 by 180"):
+        build.check(cell)
+
+
+def test_lef_rectangles_cover_a_region_with_a_hole():
+    region = kdb.Region(kdb.Box(0, 0, 10_000, 10_000)) - kdb.Region(kdb.Box(4_000, 4_000, 6_000, 6_000))
+    boxes = lef.rectangles(region)
+    tiled = kdb.Region()
+    for one in boxes:
+        tiled.insert(one)
+    assert (tiled ^ region).is_empty()
+    assert sum(one.area() for one in boxes) == region.area()
+    assert lef.microns(-0) == "0" and lef.microns(1_250) == "1.25"
