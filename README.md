@@ -40,4 +40,6 @@ The modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms a
 
 ## Layout route
 
-The route that was tried first, and what it gave, is recorded here as the generators grow.
+The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps, and no kit PCell is needed. The generator in zapadfailsafe/layout takes single devices from ihp-gdsfactory (one 10 µm finger of `nmos_hv` or `pmos_hv`, and one `rppd` segment), keeps their drawing layers as KLayout regions, and places the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. Both clamps drawn this way pass the kit's DRC and LVS in `signoff run`.
+
+ihp-gdsfactory 2.0.1 also requires gdsfactoryplus, which the generators don't use. As the plan says, it is installed with `--no-deps` from requirements-nodeps.txt, after its other requirements (gdsfactory, gplugins[sax], pdk-schema and scikit-rf) are installed from the pinned requirements.txt.
