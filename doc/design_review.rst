@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 and R13 were found by simulation while the two rail clamps were sized.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -77,13 +77,19 @@ Findings
    * - R12
      - On the schematic at slow (ss, 125 °C), the first inverter chain (pMOS/nMOS of 10/5, 40/20 and 200/50 µm) let the rail of a clamp alone reach about 5.9 V about 0.2 ns into a positive 2 kV human-body stress, before the BigFET gate had charged. Node N2 is coupled up through the large pMOS of the last stage, and the nMOS of the middle inverter is too small to hold it.
      - high (the 5.3 V row fails)
-     - Stronger stages: 100/10 µm in the first inverter, 200/800 µm in the second and 1500/100 µm in the third. One schematic run at each corner gave about 4.5 V at slow, 3.9 V at typ and 3.6 V at fast.
+     - Stronger stages: 100/10 µm in the first inverter, 200/800 µm in the second and 1500/100 µm in the third. The stress bench on the schematic (``python -m zapadfailsafe stress clamp_vdd --mode pos --netlist schematic``) now reads 3.72 V at typ and 3.74 V at slow.
      - Rows clamp_vdd_pos_rail_peak and clamp_esdbus_pos_rail_peak on the extracted netlists (benches/stress_pos.sp).
    * - R13
      - ngspice stops with "timestep too small" about 45 ps into the stress transient when the 6000 µm BigFET is one sg13_hv_nmos instance with ng=600.
      - medium
      - The schematic holds six instances with ng=100. The extracted netlist carries the drawn fingers.
      - The stress decks benches/stress_pos.sp and benches/stress_neg.sp running to completion at every corner. The bench code (zapadfailsafe/benches/stress.py) treats "timestep too small" in the log as an error, so a stopped run fails.
+
+   * - R14
+     - On the extracted netlists, the rail of each clamp peaks at 5.19 V at slow in a positive 2 kV stress, against 3.74 V on the schematic. The peak comes about 0.25 ns into the pulse, before the chain has charged the BigFET gate, and leaves 0.11 V to the 5.3 V row.
+     - medium (passes with a thin margin)
+     - None yet. The row passes at every corner, so the clamps are not redrawn now. A faster trigger chain is the fix if a later change to the layout or the models eats the margin.
+     - Rows clamp_vdd_pos_rail_peak and clamp_esdbus_pos_rail_peak in every signoff run. The figures are in :doc:`clamps`.
 
 Checks of the hand figures
 --------------------------
