@@ -152,4 +152,4 @@ You can run any bench on one clamp and corner from the command line. The run fol
    .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
    .venv/bin/python -m zapadfailsafe stress clamp_esdbus --mode ramp --netlist schematic
 
-The modes are clamp, ramp, pos and neg, and the corners are typ, slow and fast. Figures outside their specification rows are printed as they are read.
+The modes are clamp, ramp, pos, neg and pd, and the corners are typ, slow and fast. The pd mode discharges 2 kV into VDD_ESD against a grounded VDD with VSS floating, so the current crosses clamp_esdbus and then clamp_vdd backwards. This is the clamps' share of a PD discharge on a pad, and it has no specification row yet (see :doc:`design_review`). Figures outside their specification rows are printed as they are read.

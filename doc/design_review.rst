@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -90,6 +90,21 @@ Findings
      - medium (passes with a thin margin)
      - None yet. The row passes at every corner, so the clamps are not redrawn now. A faster trigger chain is the fix if a later change to the layout or the models eats the margin.
      - Rows clamp_vdd_pos_rail_peak and clamp_esdbus_pos_rail_peak in every signoff run. The figures are in :doc:`clamps`.
+   * - R15
+     - A host toggles a shared line on the PAD of an unpowered iosafe_out at 50 MHz, with VDD floating. Mp_out's channel follows the pad and couples each edge into its gate, and the unpowered pre-driver clamps that gate a diode above VDD on rising edges. Up to 0.6 pC a cycle, about 30 µA at first, is pumped into VDD. No row limits VDD itself, and the powerdown benches hold VDD at 0 V or read only the output pad.
+     - high
+     - Rows toggle_in_vdd_float and toggle_out_vdd_float: the settled floating VDD while a host toggles one pad of each type at 50 MHz, at most 0.3 V. The pre-driver of iosafe_out must be designed to meet it.
+     - Not covered yet: the toggle bench comes with iosafe_in and iosafe_out, and both rows are on the list of open items.
+   * - R16
+     - At 3.0 V and −40 °C, D2 drops about 0.94 V at 2 mA, which leaves Mp_out only about 0.06 V, so PAD can sit below the receiver's 2.0 V high level. No corner pairs the low supply with the low temperature, so the swing, rate and slice rows would pass while the cell fails on a cold board.
+     - high
+     - A cold corner (ss, 3.0 V, −40 °C) binds the swing, rate and slice rows, and Mp_out and D2 are sized there. The corner is added with iosafe_out, because no built cell has a row that it changes.
+     - Not covered yet: release:corner:cold on the list of open items, with iosafe_out.
+   * - R17
+     - PD stress, positive on a pad against VDD with VSS floating, sends the current through D3, clamp_esdbus and then clamp_vdd backwards from VSS to VDD. The plan budgeted PS only. In the pd mode of the stress command on the extracted netlists, the clamp pair alone reads 5.73 V from VDD_ESD to VDD at typ and 6.23 V at slow (``python -m zapadfailsafe stress clamp_esdbus --mode pd``). The pair peaks about 0.27 ns into the pulse, when clamp_esdbus alone takes 5.28 V at slow, as in PS. clamp_vdd's backward path adds 1.83 V at slow and 1.89 V at typ at its own peak near 6 ns. With D3's 1.9 V, the pad would reach about 8 V against the 5.3 V rows iosafe_in_pd_pad_peak and iosafe_out_pd_pad_peak.
+     - high
+     - None yet. The pair's share of a 5.3 V pad row is about 3.3 V, which needs a much stronger path from VSS to VDD and a faster, wider clamp_esdbus. That is a change of the scheme, which is reviewed before it is drawn.
+     - Not covered yet: the PD rows of both pads, which are on the list of open items and name this finding. The stress_pd deck (benches/stress_pd.sp) reads the pair's share.
 
 Checks of the hand figures
 --------------------------

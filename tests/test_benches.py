@@ -225,3 +225,13 @@ def test_compose_includes_models_and_corner():
     assert text.startswith("* title\n")
     assert "mos_ss" in text and ".temp 125" in text and ".param vdd=3.0" in text
     assert text.count(".end\n") == 1
+
+
+def test_pd_deck_splits_the_pair_by_clamp(tmp_path):
+    wanted = stress.figure_names("clamp_vdd", "pd") + stress.figure_names("clamp_esdbus", "pd")[:1]
+    figures = stress.run_deck("pd", TYP, [CASES / "fake_clamps_pd.spice"], tmp_path, wanted)
+    # 3 ohm in all, so the human-body peak of about 1.30 A gives about 3.9 V
+    assert figures["pair_pd_peak_v"] == pytest.approx(3 * 1.30, rel=0.03)
+    assert figures["esdbus_pd_vds_peak_v"] == pytest.approx(2 * figures["vdd_pd_vds_peak_v"], rel=0.01)
+    assert figures["pair_pd_peak_v"] == pytest.approx(
+        figures["esdbus_pd_vds_peak_v"] + figures["vdd_pd_vds_peak_v"], rel=0.01)

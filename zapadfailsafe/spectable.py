@@ -24,6 +24,7 @@ Every binding row holds at every corner on the extracted netlists. Stretch rows 
      - Process
      - Supply (V)
      - Temperature (°C)
+     - Resistors and capacitors
 """
 
 
@@ -35,7 +36,8 @@ def render(limits):
     lines = [HEAD.rstrip("\n")]
     for corner in limits["corner"]:
         lines += [f"   * - {corner['name']}", f"     - {corner['process']}",
-                  f"     - {number(corner['vdd'])}", f"     - {number(corner['temp'])}"]
+                  f"     - {number(corner['vdd'])}", f"     - {number(corner['temp'])}",
+                  f"     - {corner.get('res', 'typ')} and {corner.get('cap', 'typ')}"]
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
               "   * - Row", "     - Figure", "     - Limit", "     - Cell", "     - Meaning"]
     for row in limits["spec"]:

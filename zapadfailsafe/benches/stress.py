@@ -26,6 +26,7 @@ TIMEOUT_S = 900
 class Mode:
     bench: str
     figures: tuple
+    shared: tuple = ()      # figures of both clamps together, printed without a prefix
 
     @property
     def deck(self):
@@ -38,6 +39,7 @@ MODES = {
                           "ramp10us_current_a", "tau_s")),
     "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
     "neg": Mode("stress_neg", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
+    "pd": Mode("stress_pd", ("pd_vds_peak_v",), ("pair_pd_peak_v",)),
 }
 
 PREFIXES = {"clamp_vdd": "vdd", "clamp_esdbus": "esdbus"}
@@ -67,7 +69,8 @@ def prefix(cell):
 
 
 def figure_names(cell, mode_name):
-    return [f"{prefix(cell)}_{figure}" for figure in mode(mode_name).figures]
+    chosen = mode(mode_name)
+    return [f"{prefix(cell)}_{figure}" for figure in chosen.figures] + list(chosen.shared)
 
 
 def header(corner):
