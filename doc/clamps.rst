@@ -56,7 +56,7 @@ The buses, their slits and the VSS straps follow the pad-ring geometry of the :d
 Figures
 -------
 
-The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .ci/run on a clean clone of commit e8ee1dc, on the netlists that signoff extracts from the layout (parasitic capacitance only). Each bench runs both clamps in one deck. The two clamps read the same to three digits, so one column per corner serves both, and the larger of the two is given. The limits are those of :doc:`specification`.
+The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .ci/run on a clean clone of commit 42ff132, on the netlists that signoff extracts from the layout (parasitic capacitance only). Each bench runs both clamps in one deck. The two clamps read the same to three digits, so one column per corner serves both, and the larger of the two is given. The limits are those of :doc:`specification`.
 
 .. list-table:: Clamp bench: BigFET alone, gate at the rail
    :header-rows: 1
@@ -98,12 +98,12 @@ The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .c
    * - peak clamp current, 10 µs ramp (µA)
      - 10.3
      - 3.9
-     - 18.7
+     - 19.2
      -
    * - trigger time constant (µs)
      - 0.452
-     - 0.441
-     - 0.469
+     - 0.485
+     - 0.423
      -
 
 .. list-table:: Stress benches: 2 kV human-body discharge from the rail to VSS, unpowered
