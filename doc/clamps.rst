@@ -141,6 +141,35 @@ When the trigger releases the BigFET, a few hundred nanoseconds into the pulse, 
 
 The ramp bench reads the trigger time constant as the delay of RC behind the rail at 2 V on the 10 µs ramp. tests/test_benches.py compares it with R × C from separate simulations of the schematic's ladder and capacitor at typ. In its run for this commit, the delay was 0.437 µs against 98.6 kΩ × 4.39 pF = 0.433 µs.
 
+Compared with the kit's clamp
+-----------------------------
+
+The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggered clamp in 80 × 180 µm: a BigFET of 172 fingers of 4.4 µm (757 µm) at L = 0.6 µm behind one inverter. The kit mode of the stress command sweeps each clamp with its trigger held, so that the gate sits at the rail, and reads the current at 3.0 V and at 5.3 V. The kit's clamp is simulated from the kit's schematic netlist, and this library's clamps from their extracted netlists.
+
+.. list-table:: BigFET current with the gate at the rail (A)
+   :header-rows: 1
+
+   * - Clamp
+     - Area (µm²)
+     - 3.0 V, typ
+     - 3.0 V, slow
+     - 5.3 V, typ
+     - 5.3 V, slow
+   * - clamp_vdd, clamp_esdbus
+     - 28,800
+     - 2.35
+     - 1.63
+     - 5.35
+     - 3.94
+   * - the kit's sg13g2_IOPadIOVdd
+     - 14,400
+     - 0.294
+     - 0.204
+     - 0.666
+     - 0.490
+
+The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` at typ and slow, and clamp_esdbus reads the same. The kit's clamp carries well under 1.33 A below 5.3 V, so on its own it cannot hold a 2 kV discharge within this library's limits. This library's clamps carry eight times its current in twice its area.
+
 Running the benches
 -------------------
 
@@ -152,4 +181,4 @@ You can run any bench on one clamp and corner from the command line. The run fol
    .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
    .venv/bin/python -m zapadfailsafe stress clamp_esdbus --mode ramp --netlist schematic
 
-The modes are clamp, ramp, pos, neg and pd, and the corners are typ, slow and fast. The pd mode discharges 2 kV into VDD_ESD against a grounded VDD with VSS floating, so the current crosses clamp_esdbus and then clamp_vdd backwards. This is the clamps' share of a PD discharge on a pad, and it has no specification row yet (see :doc:`design_review`). Figures outside their specification rows are printed as they are read.
+The modes are clamp, ramp, pos, neg, pd and kit, and the corners are typ, slow and fast. The pd mode discharges 2 kV into VDD_ESD against a grounded VDD with VSS floating, so the current crosses clamp_esdbus and then clamp_vdd backwards. This is the clamps' share of a PD discharge on a pad, and it has no specification row yet (see :doc:`design_review`). Figures outside their specification rows are printed as they are read.

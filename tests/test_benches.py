@@ -235,3 +235,20 @@ def test_pd_deck_splits_the_pair_by_clamp(tmp_path):
     assert figures["esdbus_pd_vds_peak_v"] == pytest.approx(2 * figures["vdd_pd_vds_peak_v"], rel=0.01)
     assert figures["pair_pd_peak_v"] == pytest.approx(
         figures["esdbus_pd_vds_peak_v"] + figures["vdd_pd_vds_peak_v"], rel=0.01)
+
+
+def test_kit_deck_reads_each_clamp_at_its_voltage(tmp_path):
+    wanted = stress.figure_names("clamp_vdd", "kit") + stress.figure_names("clamp_esdbus", "kit")[:2]
+    figures = stress.run_deck("kit", TYP, [CASES / "fake_kit_clamps.spice"], tmp_path, wanted)
+    assert figures["vdd_current_3v0_a"] == pytest.approx(1.5, rel=0.01)
+    assert figures["vdd_current_5v3_a"] == pytest.approx(2.65, rel=0.01)
+    assert figures["esdbus_current_3v0_a"] == pytest.approx(1.2, rel=0.01)
+    assert figures["kit_current_3v0_a"] == pytest.approx(0.3, rel=0.01)
+    assert figures["kit_current_5v3_a"] == pytest.approx(0.53, rel=0.01)
+
+
+def test_kit_mode_needs_the_kit_io_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(stress, "KIT_IO", "libs.ref/sg13g2_io/spice/nokit_io.spi")
+    with pytest.raises(ZapadError, match="kit file missing"):
+        stress.run_mode("clamp_vdd", "kit", TYP, netlist="schematic", folder=tmp_path / "run")
+    assert not (tmp_path / "run").exists()

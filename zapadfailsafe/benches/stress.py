@@ -27,6 +27,7 @@ class Mode:
     bench: str
     figures: tuple
     shared: tuple = ()      # figures of both clamps together, printed without a prefix
+    kit_cells: bool = False # the deck also instantiates the kit's I/O cells
 
     @property
     def deck(self):
@@ -40,7 +41,11 @@ MODES = {
     "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
     "neg": Mode("stress_neg", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
     "pd": Mode("stress_pd", ("pd_vds_peak_v",), ("pair_pd_peak_v",)),
+    "kit": Mode("kit_clamp", ("current_3v0_a", "current_5v3_a"), ("kit_current_3v0_a", "kit_current_5v3_a"),
+                kit_cells=True),
 }
+
+KIT_IO = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 
 PREFIXES = {"clamp_vdd": "vdd", "clamp_esdbus": "esdbus"}
 
@@ -242,6 +247,8 @@ def run_mode(cell, mode_name, corner, netlist="extracted", folder=None):
     spiceinit()
     header(corner)
     paths = netlists(netlist)
+    if mode(mode_name).kit_cells:
+        paths.append(kit.kit_file(KIT_IO))
 
     folder = folder or RUNS / f"{name}-{mode_name}-{corner.name}-{netlist}"
     where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder

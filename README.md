@@ -26,7 +26,7 @@ You can also run single steps:
     python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     make extract
 
-The modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS), and pd (2 kV into VDD_ESD against VDD with VSS floating, through both clamps). It simulates build/extracted/CELL.spice, which `make extract` writes, or the schematic with `--netlist schematic`.
+The modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS), pd (2 kV into VDD_ESD against VDD with VSS floating, through both clamps), and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). It simulates build/extracted/CELL.spice, which `make extract` writes, or the schematic with `--netlist schematic`.
 
 ## Tools
 
