@@ -168,7 +168,7 @@ The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggere
      - 0.666
      - 0.490
 
-The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` at typ and slow, and clamp_esdbus reads the same. The kit's clamp carries well under 1.33 A below 5.3 V, so on its own it cannot hold a 2 kV discharge within this library's limits. This library's clamps carry eight times its current in twice its area.
+The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` at typ and slow, and clamp_esdbus reads the same. In these simulations, the kit's clamp carries well under 1.33 A up to 5.3 V, so it would not hold a 2 kV discharge within this library's limits. This library's clamps carry eight times its current in twice its area.
 
 Running the benches
 -------------------
