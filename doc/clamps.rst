@@ -141,6 +141,33 @@ When the trigger releases the BigFET, a few hundred nanoseconds into the pulse, 
 
 The ramp bench reads the trigger time constant as the delay of RC behind the rail at 2 V on the 10 µs ramp. tests/test_benches.py compares it with R × C from separate simulations of the schematic's ladder and capacitor at typ. In its run for this commit, the delay was 0.437 µs against 98.6 kΩ × 4.39 pF = 0.433 µs.
 
+Wire resistance
+---------------
+
+Sign-off extracts parasitic capacitance only, because a netlist with wire resistance (about 28,000 resistors for each clamp) made the runs of this check two to five times as long. Wire resistance was checked once on clamp_vdd at slow. With ``parasitics = "rc"`` on its [[cell]] entry in a scratch copy of the repository, ``signoff extract`` wrote the netlist, and the clamp and positive stress decks were run on clamp_vdd alone.
+
+.. list-table:: clamp_vdd at slow, by extraction
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - With wire resistance
+     - Limit
+   * - drain-source voltage at 1.33 A (V)
+     - 2.70
+     - 2.77
+     - at most 3.0
+   * - positive 2 kV stress, peak rail voltage (V)
+     - 5.19
+     - 4.70
+     - at most 5.3
+   * - positive 2 kV stress, peak BigFET gate (V)
+     - 2.65
+     - 2.71
+     - at most 6.0
+
+The wiring adds 0.08 V to the BigFET's drop at 1.33 A, which the 3.0 V row still covers. The rail peak is lower with wire resistance, so at this corner the capacitance-only figure that sign-off reads is the higher of the two.
+
 Compared with the kit's clamp
 -----------------------------
 
