@@ -20,10 +20,10 @@ On a fresh machine with the tools below, two commands do everything, including t
 
 `make test` ends with `signoff run signoff/zapadfailsafe.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), the one list of unmet figures and of the cells, blocks and faults that are not built yet. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints that list.
 
-You can also run single steps:
+You can also run single steps with the environment's Python:
 
-    python -m zapadfailsafe build clamp_vdd
-    python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
+    .venv/bin/python -m zapadfailsafe build clamp_vdd
+    .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     make extract
 
 The modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS), pd (2 kV into VDD_ESD against VDD with VSS floating, through both clamps), and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). It simulates build/extracted/CELL.spice, which `make extract` writes, or the schematic with `--netlist schematic`.
