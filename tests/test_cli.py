@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from zapadfailsafe import ROOT
 
 
@@ -41,27 +43,16 @@ def test_no_command():
     assert "usage" in result.stderr
 
 
-def test_stress_unknown_cell():
+@pytest.mark.parametrize("args, message", [
+    (["clamp_nokit", "--mode", "pos"], "unknown cell 'clamp_nokit'"),
+    (["clamp_vdd", "--mode", "cdm"], "unknown mode 'cdm'"),
+    (["clamp_vdd", "--mode", "pos", "--corner", "nokit_tt"], "unknown corner 'nokit_tt'"),
+])
+def test_stress_unknown_name(args, message):
     before = build_listing()
-    result = run("stress", "clamp_nokit", "--mode", "pos")
+    result = run("stress", *args)
     assert result.returncode != 0
-    assert "unknown cell 'clamp_nokit'" in result.stderr
-    assert build_listing() == before
-
-
-def test_stress_unknown_mode():
-    before = build_listing()
-    result = run("stress", "clamp_vdd", "--mode", "cdm")
-    assert result.returncode != 0
-    assert "unknown mode 'cdm'" in result.stderr
-    assert build_listing() == before
-
-
-def test_stress_unknown_corner():
-    before = build_listing()
-    result = run("stress", "clamp_vdd", "--mode", "pos", "--corner", "nokit_tt")
-    assert result.returncode != 0
-    assert "unknown corner 'nokit_tt'" in result.stderr
+    assert message in result.stderr
     assert build_listing() == before
 
 

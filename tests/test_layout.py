@@ -5,7 +5,7 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from zapadfailsafe import ROOT, ZapadError
+from zapadfailsafe import ZapadError
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.layout import build, clamp, lef
 from zapadfailsafe.layout.drawing import span
@@ -33,10 +33,6 @@ def test_slit_rows_are_symmetric():
     assert len(holes) == 2 * len(row)
 
 
-def total_width(devices):
-    return sum(mos.fingers * clamp.FINGER for mos in devices)
-
-
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_floorplan_matches_the_schematic(name):
     """Each device's total width in the floorplan equals the schematic's, summed by drain, gate and source."""
@@ -47,15 +43,9 @@ def test_floorplan_matches_the_schematic(name):
             key = (mos.kind, mos.length, slot.gate, frozenset((mos.source, mos.drain)))
             drawn[key] = drawn.get(key, 0) + mos.fingers * clamp.FINGER
     wanted = {}
-    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
-        words = line.split()
-        if not words or "mos" not in " ".join(words[5:6]):
-            continue
-        drain, gate, source = words[1:4]
-        values = dict(word.split("=") for word in words[6:])
-        key = (words[5].split("_")[-1], round(float(values["l"].rstrip("u")) * 1000), gate,
-               frozenset((source, drain)))
-        wanted[key] = wanted.get(key, 0) + round(float(values["w"].rstrip("u")) * 1000)
+    for mos in clamp.schematic_sizes(cell.schematic):
+        key = (mos.model.split("_")[-1], round(mos.l_um * 1000), mos.gate, frozenset((mos.source, mos.drain)))
+        wanted[key] = wanted.get(key, 0) + round(mos.w_um * 1000)
     assert drawn == wanted
 
 

@@ -112,8 +112,19 @@ class Slot:
     drain_end: str = ""     # bus that the drain stripes reach, if any
 
 
+@dataclass(frozen=True)
+class SchematicMos:
+    model: str
+    drain: str
+    gate: str
+    source: str
+    w_um: float
+    l_um: float
+    ng: int
+
+
 def schematic_sizes(path):
-    """[(model, w_um, l_um, ng)] of every MOS in a schematic, for the tests and the floorplan check."""
+    """Every MOS in a schematic, for the floorplan test."""
     found = []
     for line in path.read_text().splitlines():
         words = line.split()
@@ -122,7 +133,8 @@ def schematic_sizes(path):
         if "mos" not in words[5]:
             continue
         values = dict(word.split("=") for word in words[6:] if "=" in word)
-        found.append((words[5], float(values["w"].rstrip("u")), float(values["l"].rstrip("u")), int(values.get("ng", 1))))
+        found.append(SchematicMos(words[5], *words[1:4], float(values["w"].rstrip("u")),
+                                  float(values["l"].rstrip("u")), int(values.get("ng", 1))))
     return found
 
 
