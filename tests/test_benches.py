@@ -46,7 +46,7 @@ meas tran rise_s trig zap val=$&low rise=1 targ zap val=$&high rise=1
 # Hand figures: the peak is 2 kV / 1500 ohm = 1.333 A less the droop of the 100 pF over the
 # rise (time constant 1500 ohm x 100 pF = 150 ns), about 1.30 A. The rise is that of an L/R
 # circuit, 2.2 x 2 uH / 1500 ohm = 2.93 ns from 10 to 90 %.
-@pytest.mark.parametrize("deck", ["stress_pos.sp", "stress_neg.sp"])
+@pytest.mark.parametrize("deck", ["stress_pos.sp", "stress_neg.sp", "stress_pd.sp"])
 def test_hbm_into_short(deck, tmp_path):
     log = stress.simulate(short_deck(deck), tmp_path)
     figures = stress.parse_figures(log, ["peak_a", "rise_s"])
