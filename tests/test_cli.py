@@ -71,13 +71,14 @@ def test_stress_missing_kit(tmp_path):
     assert build_listing() == before
 
 
-def test_stress_missing_extracted_netlist(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("netlist", ["reduced", "extracted"])
+def test_stress_missing_netlist(netlist, tmp_path, monkeypatch, capsys):
     from zapadfailsafe.__main__ import main
     from zapadfailsafe.benches import stress
-    monkeypatch.setattr(stress, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(stress, netlist.upper(), tmp_path / netlist)
     monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
-    assert main(["stress", "clamp_vdd", "--mode", "pos"]) == 1
-    assert "no extracted netlist" in capsys.readouterr().err
+    assert main(["stress", "clamp_vdd", "--mode", "pos", "--netlist", netlist]) == 1
+    assert f"no {netlist} netlist" in capsys.readouterr().err
     assert not (tmp_path / "benches").exists()
 
 

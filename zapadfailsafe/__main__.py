@@ -63,8 +63,8 @@ def main(argv=None):
     stress_parser.add_argument("cell")
     stress_parser.add_argument("--mode", required=True)
     stress_parser.add_argument("--corner", default="typ")
-    stress_parser.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted",
-                               help="netlist to simulate (default: build/extracted/CELL.spice)")
+    stress_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
+                               help="netlist to simulate (default: build/reduced/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)
 
     args = parser.parse_args(argv)

@@ -16,6 +16,8 @@ from .. import kit
 DECKS = ROOT / "benches"
 SPECIFICATION = ROOT / "signoff" / "zapadfailsafe.limits.toml"
 EXTRACTED = BUILD / "extracted"
+REDUCED = BUILD / "reduced"
+NETLISTS = ("reduced", "extracted", "schematic")
 RUNS = BUILD / "benches"
 
 # A run that takes this long has hung; the budget of a transient is a minute.
@@ -95,15 +97,16 @@ def spiceinit():
 
 def netlists(netlist):
     """The netlist of every clamp that the decks instantiate."""
-    if netlist not in ("extracted", "schematic"):
-        raise ZapadError(f"unknown netlist '{netlist}'; choose extracted or schematic")
+    if netlist not in NETLISTS:
+        raise ZapadError(f"unknown netlist '{netlist}'; choose one of {', '.join(NETLISTS)}")
+    folders = {"reduced": REDUCED, "extracted": EXTRACTED}
     paths = []
     for name in PREFIXES:
         cell = library.cell(name)
-        path = cell.schematic if netlist == "schematic" else EXTRACTED / f"{name}.spice"
+        path = cell.schematic if netlist == "schematic" else folders[netlist] / f"{name}.spice"
         if not path.is_file():
-            if netlist == "extracted":
-                raise ZapadError(f"no extracted netlist {path}; run `make extract` first, "
+            if netlist != "schematic":
+                raise ZapadError(f"no {netlist} netlist {path}; run `make extract` first, "
                                  "or use --netlist schematic")
             raise ZapadError(f"schematic missing: {path}")
         paths.append(path)
@@ -236,7 +239,7 @@ def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=TIMEO
         raise ZapadError(f"{error}; see {folder / 'run.log'}") from None
 
 
-def run_mode(cell, mode_name, corner, netlist="extracted", folder=None):
+def run_mode(cell, mode_name, corner, netlist="reduced", folder=None):
     """[(figure, value)] of one clamp in one bench at one corner."""
     name = cell if isinstance(cell, str) else cell.name
     library.cell(name)
@@ -254,7 +257,7 @@ def run_mode(cell, mode_name, corner, netlist="extracted", folder=None):
     where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     print(f"stress {name}: {mode_name} at {corner.name} on the {netlist} netlists, in {where}", flush=True)
     start = time.monotonic()
-    figures = run_deck(mode_name, corner, paths, folder, wanted, flat=netlist == "extracted")
+    figures = run_deck(mode_name, corner, paths, folder, wanted, flat=netlist != "schematic")
     print(f"stress {name}: ngspice done in {time.monotonic() - start:.1f} s", flush=True)
     for text in misses(figures, limits(mode_name)):
         print(f"stress {name}: {text}", flush=True)
