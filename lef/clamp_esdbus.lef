@@ -13,13 +13,13 @@ MACRO clamp_esdbus
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 66 157.35 69.875 ;
-        RECT 157.35 66 160 115.015 ;
+        RECT 0 66 101.415 69.875 ;
+        RECT 101.415 66 140.915 69.985 ;
+        RECT 140.915 66 160 91.25 ;
         RECT 0 69.875 79.685 69.985 ;
         RECT 83.915 69.875 84.885 114.425 ;
         RECT 89.115 69.875 91.985 114.425 ;
         RECT 96.215 69.875 97.185 114.425 ;
-        RECT 101.415 69.875 157.35 91.25 ;
         RECT 0 69.985 8.485 115.015 ;
         RECT 12.715 69.985 13.685 115.015 ;
         RECT 17.915 69.985 20.785 115.015 ;
@@ -33,33 +33,27 @@ MACRO clamp_esdbus
         RECT 67.115 69.985 69.985 115.015 ;
         RECT 74.215 69.985 75.185 115.015 ;
         RECT 79.415 69.985 79.685 114.425 ;
-        RECT 101.415 91.25 113.715 92.915 ;
-        RECT 113.715 91.25 118.85 93.75 ;
-        RECT 124.15 91.25 127.15 93.75 ;
-        RECT 132.45 91.25 135.45 93.75 ;
-        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 101.415 69.985 128.885 91.25 ;
+        RECT 101.415 91.25 110.55 93.75 ;
+        RECT 115.85 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 128.885 114.425 ;
+        RECT 140.915 91.25 143.75 93.75 ;
         RECT 149.05 91.25 152.05 93.75 ;
-        RECT 101.415 92.915 104.285 112.985 ;
-        RECT 108.515 92.915 109.485 112.985 ;
-        RECT 113.715 93.75 146.085 98.835 ;
-        RECT 146.085 93.75 157.35 113.115 ;
-        RECT 113.715 98.835 116.585 110.265 ;
-        RECT 120.815 98.835 121.785 110.265 ;
-        RECT 126.015 98.835 146.085 108.885 ;
-        RECT 126.015 108.885 140.415 113.115 ;
-        RECT 113.715 110.265 126.015 112.985 ;
-        RECT 101.415 112.985 126.015 113.115 ;
-        RECT 101.415 113.115 157.35 114.425 ;
-        RECT 79.415 114.425 157.35 115.015 ;
-        RECT 0 115.015 160 119 ;
+        RECT 157.35 91.25 160 108.885 ;
+        RECT 101.415 93.75 124.15 114.425 ;
+        RECT 140.915 93.75 157.35 108.885 ;
+        RECT 146.085 108.885 160 119 ;
+        RECT 140.915 113.115 146.085 119 ;
+        RECT 79.415 114.425 128.885 115.015 ;
+        RECT 0 115.015 140.915 119 ;
       LAYER Metal4 ;
-        RECT 0 66 157.35 69.875 ;
-        RECT 157.35 66 160 115.015 ;
+        RECT 0 66 101.415 69.875 ;
+        RECT 101.415 66 140.915 69.985 ;
+        RECT 140.915 66 160 91.25 ;
         RECT 0 69.875 79.685 69.985 ;
         RECT 83.915 69.875 84.885 114.425 ;
         RECT 89.115 69.875 91.985 114.425 ;
         RECT 96.215 69.875 97.185 114.425 ;
-        RECT 101.415 69.875 157.35 91.25 ;
         RECT 0 69.985 8.485 115.015 ;
         RECT 12.715 69.985 13.685 115.015 ;
         RECT 17.915 69.985 20.785 115.015 ;
@@ -73,33 +67,27 @@ MACRO clamp_esdbus
         RECT 67.115 69.985 69.985 115.015 ;
         RECT 74.215 69.985 75.185 115.015 ;
         RECT 79.415 69.985 79.685 114.425 ;
-        RECT 101.415 91.25 113.715 92.915 ;
-        RECT 113.715 91.25 118.85 93.75 ;
-        RECT 124.15 91.25 127.15 93.75 ;
-        RECT 132.45 91.25 135.45 93.75 ;
-        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 101.415 69.985 128.885 91.25 ;
+        RECT 101.415 91.25 110.55 93.75 ;
+        RECT 115.85 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 128.885 114.425 ;
+        RECT 140.915 91.25 143.75 93.75 ;
         RECT 149.05 91.25 152.05 93.75 ;
-        RECT 101.415 92.915 104.285 112.985 ;
-        RECT 108.515 92.915 109.485 112.985 ;
-        RECT 113.715 93.75 146.085 98.835 ;
-        RECT 146.085 93.75 157.35 113.115 ;
-        RECT 113.715 98.835 116.585 110.265 ;
-        RECT 120.815 98.835 121.785 110.265 ;
-        RECT 126.015 98.835 146.085 108.885 ;
-        RECT 126.015 108.885 140.415 113.115 ;
-        RECT 113.715 110.265 126.015 112.985 ;
-        RECT 101.415 112.985 126.015 113.115 ;
-        RECT 101.415 113.115 157.35 114.425 ;
-        RECT 79.415 114.425 157.35 115.015 ;
-        RECT 0 115.015 160 119 ;
+        RECT 157.35 91.25 160 108.885 ;
+        RECT 101.415 93.75 124.15 114.425 ;
+        RECT 140.915 93.75 157.35 108.885 ;
+        RECT 146.085 108.885 160 119 ;
+        RECT 140.915 113.115 146.085 119 ;
+        RECT 79.415 114.425 128.885 115.015 ;
+        RECT 0 115.015 140.915 119 ;
       LAYER Metal5 ;
-        RECT 0 66 157.35 69.875 ;
-        RECT 157.35 66 160 115.015 ;
+        RECT 0 66 101.415 69.875 ;
+        RECT 101.415 66 140.915 69.985 ;
+        RECT 140.915 66 160 91.25 ;
         RECT 0 69.875 79.685 69.985 ;
         RECT 83.915 69.875 84.885 114.425 ;
         RECT 89.115 69.875 91.985 114.425 ;
         RECT 96.215 69.875 97.185 114.425 ;
-        RECT 101.415 69.875 157.35 91.25 ;
         RECT 0 69.985 8.485 115.015 ;
         RECT 12.715 69.985 13.685 115.015 ;
         RECT 17.915 69.985 20.785 115.015 ;
@@ -113,25 +101,19 @@ MACRO clamp_esdbus
         RECT 67.115 69.985 69.985 115.015 ;
         RECT 74.215 69.985 75.185 115.015 ;
         RECT 79.415 69.985 79.685 114.425 ;
-        RECT 101.415 91.25 113.715 92.915 ;
-        RECT 113.715 91.25 118.85 93.75 ;
-        RECT 124.15 91.25 127.15 93.75 ;
-        RECT 132.45 91.25 135.45 93.75 ;
-        RECT 140.75 91.25 143.75 93.75 ;
+        RECT 101.415 69.985 128.885 91.25 ;
+        RECT 101.415 91.25 110.55 93.75 ;
+        RECT 115.85 91.25 118.85 93.75 ;
+        RECT 124.15 91.25 128.885 114.425 ;
+        RECT 140.915 91.25 143.75 93.75 ;
         RECT 149.05 91.25 152.05 93.75 ;
-        RECT 101.415 92.915 104.285 112.985 ;
-        RECT 108.515 92.915 109.485 112.985 ;
-        RECT 113.715 93.75 146.085 98.835 ;
-        RECT 146.085 93.75 157.35 113.115 ;
-        RECT 113.715 98.835 116.585 110.265 ;
-        RECT 120.815 98.835 121.785 110.265 ;
-        RECT 126.015 98.835 146.085 108.885 ;
-        RECT 126.015 108.885 140.415 113.115 ;
-        RECT 113.715 110.265 126.015 112.985 ;
-        RECT 101.415 112.985 126.015 113.115 ;
-        RECT 101.415 113.115 157.35 114.425 ;
-        RECT 79.415 114.425 157.35 115.015 ;
-        RECT 0 115.015 160 119 ;
+        RECT 157.35 91.25 160 108.885 ;
+        RECT 101.415 93.75 124.15 114.425 ;
+        RECT 140.915 93.75 157.35 108.885 ;
+        RECT 146.085 108.885 160 119 ;
+        RECT 140.915 113.115 146.085 119 ;
+        RECT 79.415 114.425 128.885 115.015 ;
+        RECT 0 115.015 140.915 119 ;
     END
   END VDD
   PIN VDD_ESD
@@ -334,10 +316,10 @@ MACRO clamp_esdbus
       RECT 63.885 70.985 66.115 114.015 ;
       RECT 70.985 70.985 73.215 114.015 ;
       RECT 76.185 70.985 78.415 114.015 ;
-      RECT 105.285 93.915 107.515 111.985 ;
-      RECT 110.485 93.915 112.715 111.985 ;
-      RECT 117.585 99.835 119.815 109.265 ;
-      RECT 122.785 99.835 125.015 109.265 ;
+      RECT 129.885 70.985 132.115 114.015 ;
+      RECT 132.485 70.985 134.715 114.015 ;
+      RECT 135.085 70.985 137.315 114.015 ;
+      RECT 137.685 70.985 139.915 114.015 ;
       RECT 141.415 109.885 145.085 112.115 ;
     LAYER Metal4 ;
       RECT 80.685 70.875 82.915 113.425 ;
@@ -356,10 +338,10 @@ MACRO clamp_esdbus
       RECT 63.885 70.985 66.115 114.015 ;
       RECT 70.985 70.985 73.215 114.015 ;
       RECT 76.185 70.985 78.415 114.015 ;
-      RECT 105.285 93.915 107.515 111.985 ;
-      RECT 110.485 93.915 112.715 111.985 ;
-      RECT 117.585 99.835 119.815 109.265 ;
-      RECT 122.785 99.835 125.015 109.265 ;
+      RECT 129.885 70.985 132.115 114.015 ;
+      RECT 132.485 70.985 134.715 114.015 ;
+      RECT 135.085 70.985 137.315 114.015 ;
+      RECT 137.685 70.985 139.915 114.015 ;
       RECT 141.415 109.885 145.085 112.115 ;
     LAYER Metal5 ;
       RECT 80.685 70.875 82.915 113.425 ;
@@ -378,10 +360,10 @@ MACRO clamp_esdbus
       RECT 63.885 70.985 66.115 114.015 ;
       RECT 70.985 70.985 73.215 114.015 ;
       RECT 76.185 70.985 78.415 114.015 ;
-      RECT 105.285 93.915 107.515 111.985 ;
-      RECT 110.485 93.915 112.715 111.985 ;
-      RECT 117.585 99.835 119.815 109.265 ;
-      RECT 122.785 99.835 125.015 109.265 ;
+      RECT 129.885 70.985 132.115 114.015 ;
+      RECT 132.485 70.985 134.715 114.015 ;
+      RECT 135.085 70.985 137.315 114.015 ;
+      RECT 137.685 70.985 139.915 114.015 ;
       RECT 141.415 109.885 145.085 112.115 ;
   END
 END clamp_esdbus

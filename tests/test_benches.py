@@ -73,9 +73,10 @@ def resistance(cell, folder):
 
 
 def capacitance(cell, folder):
-    """The trigger capacitor of the schematic alone, by an AC run at 2 V, where the ramp bench reads."""
-    line, = schematic_lines(cell, r"^xcap\s")
-    deck = "\n".join([f"* {cell}: trigger capacitor", stress.header(TYP).rstrip(), line,
+    """The trigger capacitors of the schematic alone, by an AC run at 2 V, where the ramp bench reads."""
+    lines = schematic_lines(cell, r"^xcap\d+\s")
+    assert len(lines) == 2
+    deck = "\n".join([f"* {cell}: trigger capacitor", stress.header(TYP).rstrip(), *lines,
                       "vrc RC 0 dc 2 ac 1", "vvss VSS 0 0",
                       ".control", "ac lin 1 1meg 1meg",
                       "let c_f = abs(imag(i(vrc))) / (2 * pi * 1e6)", "print c_f", ".endc", ".end", ""])
@@ -84,13 +85,14 @@ def capacitance(cell, folder):
 
 
 # The ramp bench reads the lag of RC behind a steady ramp, which for a first-order RC is R x C.
-# The first inverter's gate adds about 5 % to C.
+# The gate of the trigger pMOS adds about 5 % to C.
 def test_tau_is_r_times_c(tmp_path):
     r_ohm = resistance("clamp_vdd", tmp_path / "r")
     c_f = capacitance("clamp_vdd", tmp_path / "c")
     assert 70e3 < r_ohm < 140e3
-    assert 3e-12 < c_f < 7e-12
+    assert 6e-12 < c_f < 12e-12
     figures = dict(stress.run_mode("clamp_vdd", "ramp", TYP, netlist="schematic", folder=tmp_path / "ramp"))
+    print(f"tau {figures['vdd_tau_s']:.4g} s against R x C = {r_ohm:.4g} x {c_f:.4g} = {r_ohm * c_f:.4g} s")
     assert figures["vdd_tau_s"] == pytest.approx(r_ohm * c_f, rel=0.15)
 
 

@@ -71,7 +71,8 @@ BUS_VIA_PITCH = 1_000
 TOPVIA1_SIZE, TOPVIA1_PITCH = 420, 1_680
 TOPVIA2_SIZE, TOPVIA2_PITCH = 900, 2_500
 
-# rppd ladder
+# rppd ladder, an even count so that the RC end comes out at the top
+RPPD_SEGMENTS = 8
 RPPD_LENGTH = 24_000
 RPPD_WIDTH = 500
 RPPD_PITCH = 1_500
@@ -139,17 +140,14 @@ def schematic_sizes(path):
 
 
 def floorplan(rail):
-    """The twelve columns, left to right: BigFET, the three inverters, the capacitor, the rppd ladder."""
+    """The eleven columns, left to right: BigFET, the trigger inverter, the RC capacitor and the gate coupling capacitor."""
     big = Slot((Mos("nmos", 600, 100, 16_000, "VSS", rail),), "GATE", "bottom")
-    stage3a = Slot((Mos("nmos", 600, 10, 14_000, "VSS", "GATE"),
-                    Mos("pmos", 500, 75, 47_000, rail, "GATE")), "N2", "top", "bottom")
-    stage3b = Slot((Mos("pmos", 500, 75, 47_000, rail, "GATE"),), "N2", "top", "bottom")
-    stage2 = Slot((Mos("nmos", 600, 80, 13_000, "VSS", "N2"),
-                   Mos("pmos", 500, 20, 94_000, rail, "N2")), "N1", "bottom", "top")
-    stage1 = Slot((Mos("nmos", 600, 1, 14_000, "VSS", "N1"),
-                   Mos("pmos", 500, 10, 100_000, rail, "N1")), "RC", "top", "bottom")
+    inverter = Slot((Mos("nmos", 600, 10, 14_000, "VSS", "GATE"),
+                     Mos("pmos", 500, 75, 47_000, rail, "GATE")), "RC", "top", "bottom")
+    inverter_pmos = Slot((Mos("pmos", 500, 75, 47_000, rail, "GATE"),), "RC", "top", "bottom")
     capacitor = Slot((Mos("nmos", 5_000, 20, 11_000, "VSS", "VSS"),), "RC", "top")
-    return [big] * 6 + [stage3a, stage3b, stage2, stage1, capacitor]
+    coupling = Slot((Mos("pmos", 5_000, 20, 11_000, rail, rail),), "GATE", "bottom")
+    return [big] * 6 + [inverter, inverter_pmos] + [capacitor] * 2 + [coupling]
 
 
 def slit_holes():
@@ -287,11 +285,11 @@ class Clamp:
                 self.island_areas.insert(cuts.bbox().enlarged(ISLAND_MARGIN, ISLAND_MARGIN))
 
     def draw_ladder(self, index):
-        """Eight rppd segments in series, both ends at the top: the rail on the left, RC on the right."""
+        """rppd segments in series, both ends at the top: the rail on the left, RC on the right."""
         draw = self.drawing
         segment = devices.rppd_segment(RPPD_LENGTH, RPPD_WIDTH)
         first = slot_x(index) + 600
-        bars = [first + n * RPPD_PITCH for n in range(8)]
+        bars = [first + n * RPPD_PITCH for n in range(RPPD_SEGMENTS)]
         for x in bars:
             for layer, region in segment.items():
                 draw.add(layer, region.moved(x, RPPD_Y))
@@ -299,7 +297,7 @@ class Clamp:
         # links between segments
         low = (RPPD_Y - 430, RPPD_Y - 130)
         high = (RPPD_Y + RPPD_LENGTH + 130, RPPD_Y + RPPD_LENGTH + 430)
-        for n in range(7):
+        for n in range(RPPD_SEGMENTS - 1):
             ends = low if n % 2 == 0 else high
             draw.rect(METAL1, bars[n] + 20, ends[0], bars[n + 1] + 480, ends[1])
 
@@ -312,11 +310,11 @@ class Clamp:
         self.supply_cuts(self.rail, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
 
         # RC end, up to the top bus
-        draw.rect(METAL1, bars[7] + 20, high[0], bars[7] + 480, pad_high)
-        draw.rect(METAL1, bars[7] - 200, pad_low, bars[7] + 700, pad_high)
-        draw.rect(METAL2, bars[7] - 200, pad_low, bars[7] + 700, TOP_BUS[1])
-        draw.cuts(VIA1, bars[7] - 200, pad_low, bars[7] + 700, pad_high, VIA_SIZE, VIA_PITCH, 100)
-        self.ladder_right = bars[7] + 700
+        draw.rect(METAL1, bars[-1] + 20, high[0], bars[-1] + 480, pad_high)
+        draw.rect(METAL1, bars[-1] - 200, pad_low, bars[-1] + 700, pad_high)
+        draw.rect(METAL2, bars[-1] - 200, pad_low, bars[-1] + 700, TOP_BUS[1])
+        draw.cuts(VIA1, bars[-1] - 200, pad_low, bars[-1] + 700, pad_high, VIA_SIZE, VIA_PITCH, 100)
+        self.ladder_right = bars[-1] + 700
 
     def draw_local_buses(self):
         """Metal2 buses at both ends of the columns; each joins the slots that share its net."""
