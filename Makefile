@@ -11,7 +11,9 @@ export PDK := ihp-sg13g2
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LAYOUT_SOURCES := $(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py) $(CELLS:%=cells/%.spice)
+REDUCED := $(CELLS:%=build/reduced/%.spice)
+LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py,$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) \
+	$(CELLS:%=cells/%.spice)
 
 .PHONY: all setup build extract test pytest check clean lock
 
@@ -37,10 +39,16 @@ build: $(GDS)
 build/gds/%.gds: $(VENV)/.done $(LAYOUT_SOURCES)
 	$(PYTHON) -m zapadfailsafe build $*
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(REDUCED)
 
+# Extract with the reduced var empty, because [library] names the reduced netlist as the extracted
+# one and signoff extract refuses a netlist that isn't written yet.
 build/extracted/%.spice: build/gds/%.gds
-	signoff extract $(CONFIG) $*
+	signoff extract -D reduced= $(CONFIG) $*
+
+# merge the fingers for the benches
+build/reduced/%.spice: build/extracted/%.spice zapadfailsafe/reduce.py
+	$(PYTHON) -m zapadfailsafe reduce $*
 
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests

@@ -23,10 +23,13 @@ On a fresh machine with the tools below, two commands do everything, including t
 You can also run single steps with the environment's Python:
 
     .venv/bin/python -m zapadfailsafe build clamp_vdd
-    .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     make extract
+    .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
+    .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
 
-The modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS), pd (2 kV into VDD_ESD against VDD with VSS floating, through both clamps), and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). It simulates build/extracted/CELL.spice, which `make extract` writes, or the schematic with `--netlist schematic`.
+`make extract` runs `signoff extract` for each cell into build/extracted/CELL.spice, one MOS instance a drawn finger, and then `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. signoff simulates the reduced netlist (`extracted` in signoff/zapadfailsafe.toml), and so does the stress command unless you give `--netlist extracted` or `--netlist schematic`.
+
+The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad).
 
 ## Tools
 
