@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -47,8 +47,8 @@ Findings
    * - R6
      - MOS drain junctions carry the stress current in the plan, but JUNCAP2 is linear above IMAX (about 2 mA and 13 Ω a finger). An extraction that merges 49 fingers reads NS on iosafe_in near −18 V, and Mn_out of a 4 mA driver (about 3 fingers) fails NS even unmerged.
      - high
-     - DN (diodevss_4kv, repeated) and D3 carry the main current on both pads. Every simulated netlist keeps one device a finger or carries ng.
-     - Not covered yet: a test that compares one junction drop at 1.33 A with the hand figure, a check that the extracted netlists keep their fingers, and the NS and ND decks (rows iosafe_in_ns_pad_peak, iosafe_in_nd_pad_peak, iosafe_out_ns_pad_peak and iosafe_out_nd_pad_peak), with iosafe_in and iosafe_out. Note that tests/test_cdl.py checks only the CDL view of each clamp (six BigFETs with ng=100), not an extracted netlist.
+     - DN (diodevss_4kv, repeated) and D3 carry the main current on both pads. Every simulated netlist keeps one device a finger, or gives the kit's device m = N for N identical fingers. ng does not keep the junction limit of each finger (R25).
+     - tests/test_reduce.py checks that no MOS of a reduced netlist carries ng above 1, and the reduction refuses an extracted netlist that does. Not covered yet: a test that compares one junction drop at 1.33 A with the hand figure, and the NS and ND decks (rows iosafe_in_ns_pad_peak, iosafe_in_nd_pad_peak, iosafe_out_ns_pad_peak and iosafe_out_nd_pad_peak), with iosafe_in and iosafe_out. Note that tests/test_cdl.py checks only the CDL view of each clamp (six BigFETs with ng=100), which LVS reads and stress sign-off does not.
    * - R7
      - clamp_vdd at 2000 µm carries 1.0 to 1.1 A in ND, because D1 (8.3 Ω) takes little. That needs VDD − VSS near 5 V at slow and puts the pad near −6 V. clamp_esdbus at 4000 µm leaves about 1 V of margin.
      - high
@@ -86,9 +86,9 @@ Findings
      - The stress decks benches/stress_pos.sp and benches/stress_neg.sp running to completion at every corner. The bench code (zapadfailsafe/benches/stress.py) treats "timestep too small" in the log as an error, so a stopped run fails.
 
    * - R14
-     - On the extracted netlists, the rail of each clamp peaks at 5.19 V at slow in a positive 2 kV stress, against 3.74 V on the schematic. The peak comes about 0.25 ns into the pulse, before the chain has charged the BigFET gate, and leaves 0.11 V to the 5.3 V row.
+     - With the first trigger, on the extracted netlists, the rail of each clamp peaks at 5.19 V at slow in a positive 2 kV stress, against 3.74 V on the schematic. The peak comes about 0.25 ns into the pulse, before the chain has charged the BigFET gate, and leaves 0.11 V to the 5.3 V row.
      - medium (passes with a thin margin)
-     - None yet. The row passes at every corner, so the clamps are not redrawn now. A faster trigger chain is the fix if a later change to the layout or the models eats the margin.
+     - The trigger was redrawn for R18. The rail of a clamp alone now peaks at 2.54 V at typ, 2.79 V at slow and 2.34 V at fast, which leaves 2.5 V to the row at slow.
      - Rows clamp_vdd_pos_rail_peak and clamp_esdbus_pos_rail_peak in every signoff run. The figures are in :doc:`clamps`.
    * - R15
      - A host toggles a shared line on the PAD of an unpowered iosafe_out at 50 MHz, with VDD floating. Mp_out's channel follows the pad and couples each edge into its gate, and the unpowered pre-driver clamps that gate a diode above VDD on rising edges. Up to 0.6 pC a cycle, about 30 µA at first, is pumped into VDD. No row limits VDD itself, and the powerdown benches hold VDD at 0 V or read only the output pad.
@@ -103,8 +103,48 @@ Findings
    * - R17
      - PD stress, positive on a pad against VDD with VSS floating, sends the current through D3, clamp_esdbus and then clamp_vdd backwards from VSS to VDD. The plan budgeted PS only. In the pd mode of the stress command on the extracted netlists, the clamp pair alone reads 5.73 V from VDD_ESD to VDD at typ and 6.23 V at slow (``python -m zapadfailsafe stress clamp_esdbus --mode pd``). The pair peaks about 0.27 ns into the pulse, when clamp_esdbus alone takes 5.28 V at slow, as in PS. clamp_vdd's backward path adds 1.83 V at slow and 1.89 V at typ at its own peak near 6 ns. With D3's 1.9 V, the pad would reach about 8 V against the 5.3 V rows iosafe_in_pd_pad_peak and iosafe_out_pd_pad_peak.
      - high
-     - None yet. The pair's share of a 5.3 V pad row is about 3.3 V, which needs a much stronger path from VSS to VDD and a faster, wider clamp_esdbus. That is a change of the scheme, which is reviewed before it is drawn.
-     - Not covered yet: the PD rows of both pads, which are on the list of open items and name this finding. The stress_pd deck (benches/stress_pd.sp) reads the pair's share.
+     - The trigger of R18 lowers the positive peak of a clamp alone to 2.79 V at slow (R14). The two clamps alone are not the PD case (R20), so the pd mode of the stress command and benches/stress_pd.sp are replaced by the stand-in PD deck, which holds the ESD devices of one pad with both clamps. The budget change is the next part of the release: a return bank of diodevss_4kv in clamp_vdd and a wider clamp_esdbus (R21).
+     - The stand-in PD deck, benches/standin_pd.sp (rows standin_pd_pad_peak, standin_pd_early, standin_pd_late and standin_pd_esdbus_share). Not covered yet: the bank and the wider BigFET, with the next part of the release, and the PD rows of both pads, which are on the list of open items and name this finding.
+   * - R18
+     - The first trigger (three inverters) starts late from an all-zero start. The second inverter's pMOS conducts while N1 is still low, so N2 rises with the rail, the last pMOS stays off and the BigFET gate sits at 0.9 V. In PS at slow, N2 reached 3.3 V at 0.25 ns while the rail reached 5.1 V. With the pad stand-in, PD would peak at 6.90 V against VDD at slow and 6.50 V at typ, against the 5.3 V row.
+     - high
+     - One inverter (pMOS 1500/0.5 µm, nMOS 100/0.6 µm) drives the BigFET gate. Its input RC sits on two thick-oxide nMOS capacitors of 200/5 µm to VSS (about 8.8 pF) behind the rppd ladder of eight segments (about 99 kΩ). RC starts at VSS, so the pMOS conducts as soon as the rail rises, and no inner node can start in the wrong state. A pMOS capacitor of 200/5 µm from the rail to GATE couples the first fraction of a nanosecond of the rail edge into the gate. Positive 2 kV stress of a clamp alone now peaks at 2.54, 2.79 and 2.34 V at typ, slow and fast (4.60, 5.19 and 4.10 V with the first trigger). Capacitors that set N1 and N2 were not taken, because in trials they raised the gate to 0.40 to 0.57 V on the 1 ms ramp.
+     - Rows clamp_vdd_pos_rail_peak and clamp_esdbus_pos_rail_peak (benches/stress_pos.sp), and rows clamp_vdd_ramp_1ms_gate and clamp_esdbus_ramp_1ms_gate (benches/ramp.sp), at the three corners on the reduced netlists. On a pad, rows standin_ps_early, standin_ns_early, standin_pd_early and standin_nd_early of the stand-in decks (benches/standin_ps.sp, benches/standin_ns.sp, benches/standin_pd.sp and benches/standin_nd.sp) hold the early peak to at most the pad voltage at the current peak.
+   * - R19
+     - The first trigger lets go near 400 ns while 0.09 A still flows, and the rail of a clamp alone climbs again to 3.7 V (schematic, typ).
+     - medium
+     - The trigger's time constant is raised to near 1 µs. The ramp bench reads it as 0.92 µs at typ, 0.99 µs at slow and 0.86 µs at fast (0.45 µs at typ with the first trigger). The peak BigFET gate stays within the 0.3 V rows, at 0.135, 0.143 and 0.160 V on the 1 ms ramp and 0.236, 0.206 and 0.247 V on the 10 µs ramp.
+     - Rows standin_ps_late, standin_ns_late, standin_pd_late and standin_nd_late of the stand-in decks, whose transients run for 4 µs. The ramp rows at the three corners (benches/ramp.sp).
+   * - R20
+     - The PD deck of the two clamps alone takes the return from VSS to VDD through clamp_vdd backwards, at 1.83 to 1.89 V. In the kit's model, the guard rings of a pad's DN carry that return at 0.69 to 0.82 V.
+     - medium
+     - Every PD deck holds a pad's own DN. The stand-in PD deck prints the rings' share of the charge (rings_share) and the pad peak with the rings open (open_pad_peak_v). What the budget may count is R21.
+     - benches/standin_pd.sp (``python -m zapadfailsafe stress standin --mode PD``), with rows standin_pd_pad_peak and standin_pd_esdbus_share. The figures rings_share and open_pad_peak_v have no row.
+   * - R21
+     - The guard-ring return rests on dsub_4kv at nine times its IKF, with a series resistance of 12.5 mΩ against the 2.86 Ω that the kit fits for DN's own substrate path, so the model is used far outside its fit. Counted like four diodevss_4kv, the return drops about 1.45 V, and PD at slow reaches 5.23 V with D3 of ten diodevdd_4kv and a BigFET of 9000 µm, or 6.07 V with the first clamps.
+     - high
+     - The budget counts only devices that the kit fits at this current. A return bank of twelve diodevss_4kv from VSS to VDD in clamp_vdd (1.23 V alone), D3 of eight diodevdd_4kv and a clamp_esdbus BigFET of 12,000 µm bring PD at slow to about 4.8 V by hand. The rings' share counts only as margin.
+     - Not covered yet: the bank, D3 of eight and the wider BigFET come with the next part of the release, together with the clamp bench on the wider BigFET, a DC test of the bank at 1.33 A against its hand figure, and benches/standin_pd.sp reading at most 4.9 V at slow with the rings open.
+   * - R22
+     - The 5.3 V pad row comes from the BVDSS of the HV nMOS. In PD, the nMOS drains on the pad see the pad less the drop of the return, not the pad against VDD.
+     - medium
+     - Not changed. The PD and ND rows stay against VDD, as the specification states them, because a row read against VSS would hide the excess that R17 names. The PD and ND gate rows include every gate whose source sits on VDD (the receiver's pMOS and the pre-driver that holds Mp_out's gate), because those gates do see the pad against VDD.
+     - Not covered yet: the gate rows of the pads' PD and ND decks, which come with iosafe_in.
+   * - R23
+     - In power-down, the first host edge loads the host for two to five time constants of the trigger, not about one. In trials with a 50 Ω host and a 20 ns edge, the pad sat at 1.5 to 1.74 V and drew 31 to 36 mA for 2.1 to 4.7 µs (51 to 135 nC). At ff and 125 °C, VDD_ESD leaks back to 0.8 V in about 40 µs, after which the next edge loads the host again.
+     - medium
+     - The trigger was chosen with this load in view. No requirement bounds the load, so it has no row. The time that the pad stays below 2.0 V, the charge, the lowest pad level and the idle time after which an edge loads the host again are reported at every corner, and the user guide will state them.
+     - benches/standin_edge.sp (``python -m zapadfailsafe stress standin --mode edge``), which prints low_time_s, edge_charge_c and pad_low_v, and rearm_idle_s at fast and 125 °C. It has no row. Not covered yet: the same figures from the powerdown bench of iosafe_in, with an idle gap longer than the re-arm time at fast and 125 °C.
+   * - R24
+     - The CI budget undercounted its stress line, because the traditional reference and the 4 kV decks add 20 transients. One transient of the extracted clamps takes about 3.5 core-minutes, and the new trigger needs transients of about 4 µs.
+     - medium
+     - The benches and signoff simulate a reduced netlist. zapadfailsafe/reduce.py, run by ``make extract``, merges the fingers that share their four nets and every instance parameter into one kit device with m = N, and keeps every parameter and capacitor. It writes build/reduced/CELL.spice, which signoff/zapadfailsafe.toml names as ``extracted``. The 820 MOS instances of each clamp become 18. The traditional reference and the 4 kV decks will run only for PS and PD at typ, and the budget was recounted with 10 % to spare.
+     - tests/test_reduce.py, which checks the merging rules, that every parameter is carried through and that pre_layout = 0 is kept, and compares the reduced with the full netlist at one point of the clamp, ramp and positive stress benches. .ci/run, which prints the core-minutes of every step.
+   * - R25
+     - ng does not keep the junction limit of each finger. One 6000 µm device with ng = 600 carried 9 mA through its drain junction at 2.5 V, while 600 one-finger devices carried 2.0 A. A schematic that writes its BigFETs with ng has no junction path in them.
+     - low
+     - Every simulated netlist has one instance a finger, or the kit's device with m = N. The reduced netlists carry m and no ng above 1. The schematics still write each BigFET as six instances with ng=100 for LVS, and they are not used for stress sign-off.
+     - tests/test_reduce.py, which checks that no MOS of a reduced netlist carries ng above 1 and that the reduction refuses an extracted netlist with ng above 1.
 
 Checks of the hand figures
 --------------------------
@@ -141,4 +181,4 @@ The junction result shows that the MOS drain junctions cannot be the stress path
 Behaviour that is not a fault
 -----------------------------
 
-clamp_esdbus also fires when a host edge first charges VDD_ESD from 0 V with VDD off, because an RC trigger cannot tell a fast host edge from a discharge. This was known from the scheme before the review and is not counted as a finding. The powerdown bench will report the charge drawn on that first edge as a figure of its own. It comes with iosafe_in.
+clamp_esdbus also fires when a host edge first charges VDD_ESD from 0 V with VDD off, because an RC trigger cannot tell a fast host edge from a discharge. This was known from the scheme before the review and is not counted as a finding, but how long that edge loads the host is R23. The powerdown bench will report the charge drawn on that first edge as a figure of its own. It comes with iosafe_in.
