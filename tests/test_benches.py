@@ -1,4 +1,4 @@
-# clamp benches: the human-body source, the trigger time constant, the figure parser and the decks
+# clamp and stand-in benches: the human-body source, the trigger time constant, the figure parser and the decks
 
 import re
 
@@ -10,6 +10,7 @@ from zapadfailsafe.benches import stress
 
 CASES = ROOT / "tests" / "cases" / "benches"
 TYP = kit.corner("typ")
+STANDIN_DECKS = ["standin_ps.sp", "standin_ns.sp", "standin_pd.sp", "standin_nd.sp"]
 
 
 def hbm_source(deck):
@@ -46,7 +47,7 @@ meas tran rise_s trig zap val=$&low rise=1 targ zap val=$&high rise=1
 # Hand figures: the peak is 2 kV / 1500 ohm = 1.333 A less the droop of the 100 pF over the
 # rise (time constant 1500 ohm x 100 pF = 150 ns), about 1.30 A. The rise is that of an L/R
 # circuit, 2.2 x 2 uH / 1500 ohm = 2.93 ns from 10 to 90 %.
-@pytest.mark.parametrize("deck", ["stress_pos.sp", "stress_neg.sp", "stress_pd.sp"])
+@pytest.mark.parametrize("deck", ["stress_pos.sp", "stress_neg.sp", *STANDIN_DECKS])
 def test_hbm_into_short(deck, tmp_path):
     log = stress.simulate(short_deck(deck), tmp_path)
     figures = stress.parse_figures(log, ["peak_a", "rise_s"])
@@ -229,16 +230,6 @@ def test_compose_includes_models_and_corner():
     assert text.count(".end\n") == 1
 
 
-def test_pd_deck_splits_the_pair_by_clamp(tmp_path):
-    wanted = stress.figure_names("clamp_vdd", "pd") + stress.figure_names("clamp_esdbus", "pd")[:1]
-    figures = stress.run_deck("pd", TYP, [CASES / "fake_clamps_pd.spice"], tmp_path, wanted)
-    # 3 ohm in all, so the human-body peak of about 1.30 A gives about 3.9 V
-    assert figures["pair_pd_peak_v"] == pytest.approx(3 * 1.30, rel=0.03)
-    assert figures["esdbus_pd_vds_peak_v"] == pytest.approx(2 * figures["vdd_pd_vds_peak_v"], rel=0.01)
-    assert figures["pair_pd_peak_v"] == pytest.approx(
-        figures["esdbus_pd_vds_peak_v"] + figures["vdd_pd_vds_peak_v"], rel=0.01)
-
-
 def test_kit_deck_reads_each_clamp_at_its_voltage(tmp_path):
     wanted = stress.figure_names("clamp_vdd", "kit") + stress.figure_names("clamp_esdbus", "kit")[:2]
     figures = stress.run_deck("kit", TYP, [CASES / "fake_kit_clamps.spice"], tmp_path, wanted)
@@ -254,3 +245,198 @@ def test_kit_mode_needs_the_kit_io_library(tmp_path, monkeypatch):
     with pytest.raises(ZapadError, match="kit file missing"):
         stress.run_mode("clamp_vdd", "kit", TYP, netlist="schematic", folder=tmp_path / "run")
     assert not (tmp_path / "run").exists()
+
+
+# pad stand-in: the decks' own pad, the figure parser and the rows
+
+def standin_block(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    found = re.search(r"(?ims)^\.subckt standin\b.*?^\.ends standin\b", text)
+    assert found, f"{deck} has no pad stand-in"
+    return found[0]
+
+
+@pytest.mark.parametrize("deck", [*STANDIN_DECKS, "standin_edge.sp"])
+def test_standin_is_one_pad_with_its_d3_count_in_one_place(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert re.findall(r"(?im)^\.param d3_count=(\S+)", text) == ["6"]
+    assert "d3_count" not in text.replace(".param d3_count=6", "").replace("m={d3_count}", "")
+    block = standin_block(deck)
+    assert block.splitlines()[0].split()[2:] == ["PAD", "VDD", "VDD_ESD", "VSS"]
+    assert re.search(r"(?im)^xd3 VDD_ESD PAD VSS diodevdd_4kv m=\{d3_count\}$", block)
+    assert re.search(r"(?im)^xdn \S+ PAD VSS diodevss_4kv m=4$", block)
+    assert re.search(r"(?im)^xd1 VDD_ESD VDD VSS diodevdd_2kv$", block)
+
+
+def test_standin_is_the_same_in_every_deck_but_the_rings_of_pd():
+    plain = standin_block("standin_ps.sp")
+    for deck in ["standin_ns.sp", "standin_nd.sp", "standin_edge.sp"]:
+        assert standin_block(deck) == plain
+    rings = [line for line in standin_block("standin_pd.sp").splitlines() if line not in plain.splitlines()]
+    assert [line.split()[0] for line in rings if not line.startswith("*")] == ["xdn", "vrings", "rrings"]
+
+
+STANDIN_FIGURES = sorted({name for chosen in stress.STANDIN_MODES.values() for name in chosen.shared + chosen.rearm})
+
+
+@pytest.mark.parametrize("figure", STANDIN_FIGURES)
+@pytest.mark.parametrize("line, message", [
+    ("", "printed no line"),
+    ("{} = 0.8x", "not a number"),
+    ("{} = failed", "measure failed"),
+    ("Error: measure  {}  (WHEN) : out of interval", "measure failed"),
+    ("{} = -0.8", "magnitudes"),
+])
+def test_parse_refuses_each_standin_figure(figure, line, message):
+    others = "".join(f"{name} = 1.0\n" for name in STANDIN_FIGURES if name != figure)
+    with pytest.raises(ZapadError, match=message):
+        stress.parse_figures(others + line.format(figure) + "\n", STANDIN_FIGURES)
+
+
+def test_standin_modes_and_names():
+    assert stress.figure_names("standin", "ns") == list(stress.PAD_FIGURES)
+    assert stress.spelling("pd", "standin") == "PD"
+    with pytest.raises(ZapadError, match="unknown mode 'pos' for standin"):
+        stress.figure_names("standin", "pos")
+    with pytest.raises(ZapadError, match="unknown mode 'PS' for clamp_vdd"):
+        stress.figure_names("clamp_vdd", "PS")
+
+
+# Every row of the stand-in, just inside and just past its limit.
+INSIDE = {"pad_peak_v": 5.299, "early_ratio": 0.999, "late_ratio": 0.999, "esdbus_share": 0.501}
+OUTSIDE = {"pad_peak_v": 5.301, "early_ratio": 1.001, "late_ratio": 1.001, "esdbus_share": 0.499}
+
+
+@pytest.mark.parametrize("mode", ["PS", "NS", "PD", "ND"])
+def test_standin_rows_just_past_each_limit(mode):
+    bounds = stress.limits(mode)
+    rows = ["pad_peak_v", "early_ratio", "late_ratio"] + (["esdbus_share"] if mode in ("PS", "PD") else [])
+    assert sorted(bounds) == sorted(rows)
+    wanted = stress.figure_names("standin", mode)
+    for values, expected in [(INSIDE, []), (OUTSIDE, rows)]:
+        log = "".join(f"{name} = {values.get(name, 0.5)}\n" for name in wanted)
+        figures = stress.parse_figures(log, wanted)
+        assert [text.split(" =")[0] for text in stress.misses(figures, bounds)] == expected
+
+
+def test_limits_of_the_stand_in():
+    assert stress.limits("PD")["pad_peak_v"] == (None, 5.3, False)
+    assert stress.limits("PS")["esdbus_share"] == (0.5, None, False)
+    assert stress.limits("edge") == {}
+
+
+def test_compose_sets_parameters_after_the_deck():
+    text = stress.compose("* title\n.param rearm_search=0\n.end\n", TYP, [], params={"rearm_search": 1})
+    assert text.index(".param rearm_search=0") < text.index(".param rearm_search=1") < text.index(".end")
+
+
+# the stand-in decks on fake clamps
+
+def run_standin(mode, netlist, folder, extra, params=None):
+    (folder / "params.spice").parent.mkdir(parents=True, exist_ok=True)
+    (folder / "params.spice").write_text(f"* test parameters\n{extra}\n")
+    wanted = stress.figure_names("standin", mode)
+    if params and params.get("rearm_search"):
+        wanted += list(stress.mode(mode).rearm)
+    return stress.run_deck(mode, TYP, [folder / "params.spice", CASES / netlist], folder / "run", wanted,
+                           params=params)
+
+
+FAKE_NEVER = "fake_release=1"
+
+
+# Fake clamps of 1 ohm: the pad peaks with the current near 6 ns. At 10 ohm in the first
+# nanosecond, the pad stands higher before the current peak, and at 100 ohm from 300 ns,
+# after it.
+@pytest.mark.parametrize("case, params", [
+    ("current", f".param fake_early=1 fake_on=1 fake_off=1 {FAKE_NEVER}"),
+    ("early", f".param fake_early=0.1 fake_on=1 fake_off=1 {FAKE_NEVER}"),
+    ("late", ".param fake_early=1 fake_on=1 fake_off=0.01 fake_release=300n"),
+])
+@pytest.mark.parametrize("mode", ["PS", "PD"])
+def test_standin_peaks_in_either_order(mode, case, params, tmp_path):
+    figures = run_standin(mode, "fake_clamps_standin.spice", tmp_path, params)
+    early, current, late = figures["early_peak_v"], figures["current_peak_pad_v"], figures["late_peak_v"]
+    assert figures["pad_peak_v"] == pytest.approx(max(early, current, late), rel=1e-4)
+    assert figures["early_ratio"] == pytest.approx(early / current, rel=1e-6)
+    assert figures["late_ratio"] == pytest.approx(late / current, rel=1e-6)
+    if case == "current":
+        assert 3e-9 < figures["pad_peak_time_s"] < 10e-9
+        assert figures["early_ratio"] < 0.9 and figures["late_ratio"] < 0.9
+    if case == "early":
+        assert figures["pad_peak_time_s"] <= 1e-9
+        assert figures["early_ratio"] > 1.5 and figures["late_ratio"] < 0.9
+    if case == "late":
+        assert 300e-9 < figures["pad_peak_time_s"] < 400e-9
+        assert figures["early_ratio"] < 0.9 and figures["late_ratio"] > 1.5
+    misses = [text.split(" =")[0] for text in stress.misses(figures, stress.limits(mode))]
+    assert ("early_ratio" in misses) == (case == "early")
+    assert ("late_ratio" in misses) == (case == "late")
+
+
+# Hand figure: fake clamp_esdbus of 1 ohm and fake clamp_vdd of 3 ohm, each behind 240 um of
+# VDD_ESD and VSS bus (30.9 + 21.8 mOhm), split the charge as (3.0527) / (1.0527 + 3.0527).
+def test_standin_share_against_hand_figure(tmp_path):
+    figures = run_standin("PS", "fake_clamps_share.spice", tmp_path, "* no parameters")
+    bus = 0.0309 + 0.0218
+    assert figures["esdbus_share"] == pytest.approx((3 + bus) / (4 + 2 * bus), rel=0.005)
+
+
+def test_standin_deck_fails_on_a_missing_clamp(tmp_path):
+    with pytest.raises(ZapadError, match="ngspice"):
+        run_standin("PS", "only_clamp_vdd.spice", tmp_path, "* no parameters")
+
+
+def test_pd_deck_opens_the_rings(tmp_path):
+    wanted = stress.figure_names("standin", "PD") + ["zap_charge_c", "rings_charge_c", "open_rings_charge_c"]
+    figures = stress.run_deck("PD", TYP, stress.netlists("schematic"), tmp_path, wanted)
+    assert figures["rings_share"] == pytest.approx(figures["rings_charge_c"] / figures["zap_charge_c"], rel=1e-4)
+    assert figures["open_rings_charge_c"] < 1e-6 * figures["zap_charge_c"]
+    assert figures["open_pad_peak_v"] > figures["pad_peak_v"]
+
+
+# Hand figure: with clamp_esdbus held at 10 ohm for 2 us, the pad sits flat at pad_low_v, so
+# the host gives (3.3 V - pad_low_v) / 50 ohm for 2 us, and the pad passes 2.0 V just after.
+def test_edge_figures_against_hand_figure(tmp_path):
+    figures = run_standin("edge", "fake_clamps_edge.spice", tmp_path, ".param fake_hold=2u")
+    assert 1.0 < figures["pad_low_v"] < 1.6
+    assert figures["low_time_s"] == pytest.approx(2e-6, rel=0.01)
+    assert figures["edge_charge_c"] == pytest.approx((3.3 - figures["pad_low_v"]) / 50 * 2e-6, rel=0.02)
+
+
+def test_edge_fails_when_the_pad_stays_low(tmp_path):
+    with pytest.raises(ZapadError, match="measure failed: low_time_s"):
+        run_standin("edge", "fake_clamps_edge.spice", tmp_path, ".param fake_hold=1")
+
+
+# Hand figure: the fake trigger fires when VDD_ESD jumps more than 0.5 V above RC. Behind
+# 100 pF and 60 kOhm, VDD_ESD falls from about 2.6 V with 6 us, so 1.0 V by 3 us and 2.1 V by
+# 10 us. The search must stop at 10 us, in a list of 1, 3, 10, 30, 100 and 300 us.
+def test_rearm_search_stops_at_the_first_gap_that_loads(tmp_path):
+    figures = run_standin("edge", "fake_clamps_rearm.spice", tmp_path, ".param fake_bleed=60k",
+                          {"rearm_search": 1})
+    assert figures["rearm_found"] == 1
+    assert figures["rearm_idle_s"] == pytest.approx(10e-6)
+
+
+def test_rearm_search_says_when_no_gap_loads(tmp_path):
+    figures = run_standin("edge", "fake_clamps_rearm.spice", tmp_path, ".param fake_bleed=1g",
+                          {"rearm_search": 1})
+    assert figures["rearm_found"] == 0
+    assert figures["rearm_idle_s"] == pytest.approx(300e-6)
+
+
+def test_rearm_search_only_fast_and_hot(tmp_path, monkeypatch, capsys):
+    (tmp_path / "params.spice").write_text("* test parameters\n.param fake_hold=2u\n")
+    monkeypatch.setattr(stress, "netlists", lambda netlist: [tmp_path / "params.spice",
+                                                             CASES / "fake_clamps_edge.spice"])
+    figures = dict(stress.run_mode("standin", "edge", "typ", netlist="schematic", folder=tmp_path / "typ"))
+    assert "rearm_idle_s" not in figures
+    assert "re-arm search runs only" in capsys.readouterr().out
+    figures = dict(stress.run_mode("standin", "edge", "fast", netlist="schematic", folder=tmp_path / "hot",
+                                   temp=125))
+    assert figures["rearm_found"] == 0
+    assert "lower bound" in capsys.readouterr().out
+    with pytest.raises(ZapadError, match="--temp applies to the edge mode"):
+        stress.run_mode("standin", "PS", "typ", netlist="schematic", folder=tmp_path / "ps", temp=125)
+    assert not (tmp_path / "ps").exists()

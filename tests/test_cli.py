@@ -47,6 +47,12 @@ def test_no_command():
     (["clamp_nokit", "--mode", "pos"], "unknown cell 'clamp_nokit'"),
     (["clamp_vdd", "--mode", "cdm"], "unknown mode 'cdm'"),
     (["clamp_vdd", "--mode", "pos", "--corner", "nokit_tt"], "unknown corner 'nokit_tt'"),
+    (["clamp_vdd", "--mode", "pd"], "unknown mode 'pd' for clamp_vdd"),
+    (["clamp_vdd", "--mode", "PS"], "unknown mode 'PS' for clamp_vdd"),
+    (["standin_nokit", "--mode", "PS"], "or standin for the pad stand-in"),
+    (["standin", "--mode", "pos"], "unknown mode 'pos' for standin"),
+    (["standin", "--mode", "PD", "--corner", "nokit_tt"], "unknown corner 'nokit_tt'"),
+    (["standin", "--mode", "PS", "--temp", "125", "--netlist", "schematic"], "--temp applies to the edge mode"),
 ])
 def test_stress_unknown_name(args, message):
     before = build_listing()
@@ -54,6 +60,12 @@ def test_stress_unknown_name(args, message):
     assert result.returncode != 0
     assert message in result.stderr
     assert build_listing() == before
+
+
+def test_stress_temp_not_a_number():
+    result = run("stress", "standin", "--mode", "edge", "--temp", "hot")
+    assert result.returncode != 0
+    assert "invalid float value: 'hot'" in result.stderr
 
 
 def test_stress_unknown_netlist():
@@ -71,13 +83,14 @@ def test_stress_missing_kit(tmp_path):
     assert build_listing() == before
 
 
+@pytest.mark.parametrize("cell, mode", [("clamp_vdd", "pos"), ("standin", "PD")])
 @pytest.mark.parametrize("netlist", ["reduced", "extracted"])
-def test_stress_missing_netlist(netlist, tmp_path, monkeypatch, capsys):
+def test_stress_missing_netlist(netlist, cell, mode, tmp_path, monkeypatch, capsys):
     from zapadfailsafe.__main__ import main
     from zapadfailsafe.benches import stress
     monkeypatch.setattr(stress, netlist.upper(), tmp_path / netlist)
     monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
-    assert main(["stress", "clamp_vdd", "--mode", "pos", "--netlist", netlist]) == 1
+    assert main(["stress", cell, "--mode", mode, "--netlist", netlist]) == 1
     assert f"no {netlist} netlist" in capsys.readouterr().err
     assert not (tmp_path / "benches").exists()
 
@@ -90,3 +103,15 @@ def test_stress_missing_deck(tmp_path, monkeypatch, capsys):
     assert main(["stress", "clamp_vdd", "--mode", "clamp", "--netlist", "schematic"]) == 1
     assert "bench deck missing" in capsys.readouterr().err
     assert not (tmp_path / "benches").exists()
+
+
+def test_stress_standin_prints_its_figures_without_a_prefix(tmp_path, monkeypatch, capsys):
+    from zapadfailsafe.__main__ import main
+    from zapadfailsafe.benches import stress
+    monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
+    assert main(["stress", "standin", "--mode", "ns", "--netlist", "schematic"]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    table = output[output.index("figure"):].splitlines()[1:]
+    assert [line.split()[0] for line in table] == list(stress.PAD_FIGURES)
+    assert (tmp_path / "benches" / "standin-NS-typ-schematic" / "run.log").is_file()

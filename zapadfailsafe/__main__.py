@@ -39,16 +39,35 @@ def build(args):
 
 
 def stress(args):
-    cell = find_cell(args.cell)
+    from .benches.stress import STANDIN, mode, run_mode
+    try:
+        cell = args.cell if args.cell == STANDIN else find_cell(args.cell).name
+    except ZapadError as error:
+        raise ZapadError(f"{error}, or {STANDIN} for the pad stand-in") from None
     corner = find_corner(args.corner)
-    from .benches.stress import MODES, run_mode
-    if args.mode not in MODES:
-        raise ZapadError(f"unknown mode '{args.mode}'; choose one of {', '.join(MODES)}")
-    figures = run_mode(cell, args.mode, corner, netlist=args.netlist)
+    mode(args.mode, cell)
+    figures = run_mode(cell, args.mode, corner, netlist=args.netlist, temp=args.temp)
     width = max(len(name) for name, _ in figures)
     print(f"{'figure':<{width}}  value")
     for name, value in figures:
         print(f"{name:<{width}}  {value:.4g}")
+
+
+def reduce(args):
+    cell = find_cell(args.cell)
+    from .reduce import reduce_file
+    source = BUILD / "extracted" / f"{cell.name}.spice"
+    target = BUILD / "reduced" / f"{cell.name}.spice"
+    reduction = reduce_file(source)
+
+    # stage, then move, so that a failure leaves no half-written netlist
+    target.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=BUILD, prefix=f".{cell.name}.") as staging:
+        staged = Path(staging) / target.name
+        staged.write_text(reduction.text)
+        shutil.move(staged, target)
+    print(f"reduce {cell.name}: {reduction.mos_in} MOS in, {reduction.mos_out} out; "
+          f"wrote {target.relative_to(BUILD.parent)}", flush=True)
 
 
 def main(argv=None):
@@ -59,13 +78,21 @@ def main(argv=None):
     build_parser.add_argument("cell")
     build_parser.set_defaults(run=build)
 
-    stress_parser = commands.add_parser("stress", help="run a clamp bench and print its figures")
-    stress_parser.add_argument("cell")
-    stress_parser.add_argument("--mode", required=True)
+    stress_parser = commands.add_parser("stress", help="run a clamp or pad stand-in bench and print its figures")
+    stress_parser.add_argument("cell", help="a clamp, or standin for the pad stand-in with both clamps")
+    stress_parser.add_argument("--mode", required=True,
+                               help="clamp, ramp, pos, neg or kit for a clamp; PS, NS, PD, ND or edge for standin")
     stress_parser.add_argument("--corner", default="typ")
+    stress_parser.add_argument("--temp", type=float,
+                               help="temperature in C in place of the corner's, for the edge mode of standin")
     stress_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
                                help="netlist to simulate (default: build/reduced/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)
+
+    reduce_parser = commands.add_parser("reduce", help="merge the MOS fingers of build/extracted/CELL.spice "
+                                        "into build/reduced/CELL.spice")
+    reduce_parser.add_argument("cell")
+    reduce_parser.set_defaults(run=reduce)
 
     args = parser.parse_args(argv)
     try:

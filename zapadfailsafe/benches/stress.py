@@ -1,5 +1,6 @@
-"""Clamp benches in ngspice"""
+"""Clamp and pad stand-in benches in ngspice"""
 
+import dataclasses
 import math
 import os
 import re
@@ -15,6 +16,7 @@ from .. import kit
 
 DECKS = ROOT / "benches"
 SPECIFICATION = ROOT / "signoff" / "zapadfailsafe.limits.toml"
+CONFIG = ROOT / "signoff" / "zapadfailsafe.toml"
 EXTRACTED = BUILD / "extracted"
 REDUCED = BUILD / "reduced"
 NETLISTS = ("reduced", "extracted", "schematic")
@@ -23,6 +25,9 @@ RUNS = BUILD / "benches"
 # A run that takes this long has hung; the budget of a transient is a minute.
 TIMEOUT_S = 900
 
+# the pad stand-in of the standin_* decks, which holds both clamps
+STANDIN = "standin"
+
 
 @dataclass(frozen=True)
 class Mode:
@@ -30,6 +35,8 @@ class Mode:
     figures: tuple
     shared: tuple = ()      # figures of both clamps together, printed without a prefix
     kit_cells: bool = False # the deck also instantiates the kit's I/O cells
+    transients: int = 1     # transients in one run, for its time-out
+    rearm: tuple = ()       # figures of the re-arm search, printed only when it runs
 
     @property
     def deck(self):
@@ -42,10 +49,25 @@ MODES = {
                           "ramp10us_current_a", "tau_s")),
     "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
     "neg": Mode("stress_neg", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
-    "pd": Mode("stress_pd", ("pd_vds_peak_v",), ("pair_pd_peak_v",)),
     "kit": Mode("kit_clamp", ("current_3v0_a", "current_5v3_a"), ("kit_current_3v0_a", "kit_current_5v3_a"),
                 kit_cells=True),
 }
+
+PAD_FIGURES = ("pad_peak_v", "pad_peak_time_s", "early_peak_v", "current_peak_pad_v", "late_peak_v",
+               "early_ratio", "late_ratio")
+SHARE_FIGURES = ("esdbus_share", "esdbus_gate_peak_v", "vdd_gate_peak_v")
+
+STANDIN_MODES = {
+    "PS": Mode("standin_ps", (), PAD_FIGURES + SHARE_FIGURES),
+    "NS": Mode("standin_ns", (), PAD_FIGURES),
+    "PD": Mode("standin_pd", (), PAD_FIGURES + SHARE_FIGURES + ("rings_share", "open_pad_peak_v"), transients=2),
+    "ND": Mode("standin_nd", (), PAD_FIGURES),
+    "edge": Mode("standin_edge", (), ("low_time_s", "edge_charge_c", "pad_low_v"), transients=7,
+                 rearm=("rearm_idle_s", "rearm_found")),
+}
+
+# Search the re-arm time where VDD_ESD leaks fastest, at the fast process and 125 C.
+REARM_PROCESS, REARM_TEMP = "ff", 125
 
 KIT_IO = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 
@@ -61,11 +83,25 @@ ERROR = re.compile(
     r"unknown (?:subckt|controlling source)|^warning: (?:(?:upper|lower) limit|ic on non-existent node)")
 
 
-def mode(name):
+def modes(cell):
+    return STANDIN_MODES if cell == STANDIN else MODES
+
+
+def mode(name, cell=None):
+    """A bench mode by name, of one cell's modes when a cell is given."""
+    choices = modes(cell) if cell else MODES | STANDIN_MODES
+    folded = {key.lower(): key for key in choices}
     try:
-        return MODES[name]
+        return choices[folded[name.lower()]]
     except KeyError:
-        raise ZapadError(f"unknown mode '{name}'; choose one of {', '.join(MODES)}") from None
+        where = f" for {cell}" if cell else ""
+        raise ZapadError(f"unknown mode '{name}'{where}; choose one of {', '.join(choices)}") from None
+
+
+def spelling(name, cell=None):
+    """The mode's own spelling, such as PD for pd."""
+    chosen = mode(name, cell)
+    return next(key for key, value in (MODES | STANDIN_MODES).items() if value is chosen)
 
 
 def prefix(cell):
@@ -76,7 +112,9 @@ def prefix(cell):
 
 
 def figure_names(cell, mode_name):
-    chosen = mode(mode_name)
+    chosen = mode(mode_name, cell)
+    if cell == STANDIN:
+        return list(chosen.shared)
     return [f"{prefix(cell)}_{figure}" for figure in chosen.figures] + list(chosen.shared)
 
 
@@ -122,7 +160,7 @@ def flat_nodes(deck, cells):
     return deck
 
 
-def compose(deck_text, corner, paths, flat=False):
+def compose(deck_text, corner, paths, flat=False, params=None):
     lines = deck_text.split("\n")
     title, body = lines[0], [line for line in lines[1:] if line.strip().lower() != ".end"]
     if not title.startswith("*"):
@@ -131,7 +169,10 @@ def compose(deck_text, corner, paths, flat=False):
     if flat:
         body = flat_nodes(body, PREFIXES)
     includes = "".join(f'.include "{path}"\n' for path in paths)
-    return f"{title}\n{header(corner)}{includes}{body}\n.end\n"
+
+    # Set parameters after the deck's own, because ngspice keeps the last value given.
+    overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    return f"{title}\n{header(corner)}{includes}{body}\n{overrides}.end\n"
 
 
 def errors(text):
@@ -170,14 +211,19 @@ def parse_figures(text, wanted):
     return figures
 
 
-def limits(mode_name, path=SPECIFICATION):
-    """{figure: (min, max, stretch)} of the specification's rows on this bench."""
+def limits(mode_name, path=None):
+    """{figure: (min, max, stretch)} of the specification's rows on this bench.
+
+    Without a path, the rows of both the limits file and the configuration are read.
+    """
     bench = mode(mode_name).bench
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ZapadError(f"can't read the specification {path}: {error}") from None
+    rows = []
+    for source in [path] if path else [SPECIFICATION, CONFIG]:
+        try:
+            with open(source, "rb") as handle:
+                rows += tomllib.load(handle).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ZapadError(f"can't read the specification {source}: {error}") from None
     found = {}
     for row in rows:
         source, _, name = row.get("figure", "").rpartition(".")
@@ -222,12 +268,14 @@ def simulate(text, folder, timeout=TIMEOUT_S):
     return log
 
 
-def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=TIMEOUT_S):
+def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None, params=None):
     """Run one bench deck on these cell netlists, and return the wanted figures."""
-    deck = mode(mode_name).deck
+    chosen = mode(mode_name)
+    deck = chosen.deck
     if not deck.is_file():
         raise ZapadError(f"bench deck missing: {deck}")
-    text = compose(deck.read_text(), corner, paths, flat)
+    timeout = timeout or TIMEOUT_S * chosen.transients
+    text = compose(deck.read_text(), corner, paths, flat, params)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.iterdir():
         if old.is_file():
@@ -239,26 +287,55 @@ def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=TIMEO
         raise ZapadError(f"{error}; see {folder / 'run.log'}") from None
 
 
-def run_mode(cell, mode_name, corner, netlist="reduced", folder=None):
-    """[(figure, value)] of one clamp in one bench at one corner."""
+def rearm_searched(corner):
+    return corner.process == REARM_PROCESS and corner.temp == REARM_TEMP
+
+
+def run_mode(cell, mode_name, corner, netlist="reduced", folder=None, temp=None):
+    """[(figure, value)] of one clamp, or of the pad stand-in, in one bench at one corner.
+
+    temp overrides the corner's temperature in the edge mode of the stand-in.
+    """
     name = cell if isinstance(cell, str) else cell.name
-    library.cell(name)
+    if name != STANDIN:
+        library.cell(name)
     corner = kit.corner(corner) if isinstance(corner, str) else corner
+    mode_name = spelling(mode_name, name)
+    chosen = mode(mode_name, name)
     wanted = figure_names(name, mode_name)
+
+    # The re-arm search of the edge mode runs at the fast process and 125 C only
+    params = {}
+    label = corner.name
+    if temp is not None:
+        if not chosen.rearm:
+            raise ZapadError(f"--temp applies to the edge mode of {STANDIN} only")
+        corner = dataclasses.replace(corner, temp=float(temp))
+        label = f"{corner.name}-{temp:g}C"
+    if chosen.rearm:
+        params["rearm_search"] = int(rearm_searched(corner))
+        if rearm_searched(corner):
+            wanted += list(chosen.rearm)
 
     # Check the kit and the netlists before anything is written
     spiceinit()
     header(corner)
     paths = netlists(netlist)
-    if mode(mode_name).kit_cells:
+    if chosen.kit_cells:
         paths.append(kit.kit_file(KIT_IO))
 
-    folder = folder or RUNS / f"{name}-{mode_name}-{corner.name}-{netlist}"
+    folder = folder or RUNS / f"{name}-{mode_name}-{label}-{netlist}"
     where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    print(f"stress {name}: {mode_name} at {corner.name} on the {netlist} netlists, in {where}", flush=True)
+    print(f"stress {name}: {mode_name} at {corner.name}, {corner.temp:g} C, on the {netlist} netlists, "
+          f"in {where}", flush=True)
+    if chosen.rearm and not rearm_searched(corner):
+        print(f"stress {name}: the re-arm search runs only with --corner fast --temp {REARM_TEMP}", flush=True)
     start = time.monotonic()
-    figures = run_deck(mode_name, corner, paths, folder, wanted, flat=netlist != "schematic")
+    figures = run_deck(mode_name, corner, paths, folder, wanted, flat=netlist != "schematic", params=params)
     print(f"stress {name}: ngspice done in {time.monotonic() - start:.1f} s", flush=True)
+    if figures.get("rearm_found") == 0:
+        print(f"stress {name}: no idle gap in the list re-armed clamp_esdbus, so rearm_idle_s is only "
+              "a lower bound", flush=True)
     for text in misses(figures, limits(mode_name)):
         print(f"stress {name}: {text}", flush=True)
     return list(figures.items())
