@@ -71,5 +71,11 @@ meas tran late_peak_v max pad_mag from=200n
 let early_ratio = early_peak_v / current_peak_pad_v
 let late_ratio = late_peak_v / current_peak_pad_v
 print pad_peak_time_s early_ratio late_ratio
+
+* budget terms at the current peak
+let dn_drop = abs(v(vss) - v(pad))
+let vdd_drop = abs(v(vdd) - v(vss))
+meas tran dn_term_v find dn_drop at=$&current_peak_s
+meas tran vdd_term_v find vdd_drop at=$&current_peak_s
 .endc
 .end

@@ -73,6 +73,14 @@ let early_ratio = early_peak_v / current_peak_pad_v
 let late_ratio = late_peak_v / current_peak_pad_v
 print pad_peak_time_s early_ratio late_ratio
 
+* budget terms at the current peak
+let d3_drop = abs(v(pad) - v(vdd_esd))
+let bus_drop = abs(v(vdd_esd) - v(esd_esdbus_in)) + abs(v(vss_esdbus) - v(vss))
+let esdbus_drop = abs(v(esd_esdbus_in) - v(vss_esdbus))
+meas tran d3_term_v find d3_drop at=$&current_peak_s
+meas tran bus_term_v find bus_drop at=$&current_peak_s
+meas tran esdbus_term_v find esdbus_drop at=$&current_peak_s
+
 * charge through clamp_esdbus
 meas tran zap_charge_c integ i(vzap)
 meas tran esdbus_charge_c integ i(vesdbus)

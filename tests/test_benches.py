@@ -382,6 +382,20 @@ def test_standin_share_against_hand_figure(tmp_path):
     assert figures["esdbus_share"] == pytest.approx((3 + bus) / (4 + 2 * bus), rel=0.005)
 
 
+# The budget terms are read at the current peak along one path, so they add up to the pad.
+@pytest.mark.parametrize("mode, terms", [
+    ("PS", ["d3_term_v", "bus_term_v", "esdbus_term_v"]),
+    ("PD", ["d3_term_v", "bus_term_v", "esdbus_term_v", "return_term_v"]),
+    ("ND", ["dn_term_v", "vdd_term_v"]),
+])
+def test_standin_terms_add_up_to_the_pad(mode, terms, tmp_path):
+    figures = run_standin(mode, "fake_clamps_standin.spice", tmp_path,
+                          f".param fake_early=1 fake_on=1 fake_off=1 {FAKE_NEVER}")
+    print(mode, {name: round(figures[name], 4) for name in terms}, "pad", round(figures["current_peak_pad_v"], 4))
+    assert sum(figures[name] for name in terms) == pytest.approx(figures["current_peak_pad_v"], rel=0.005)
+    assert min(figures[name] for name in terms) > 0.05
+
+
 def test_standin_deck_fails_on_a_missing_clamp(tmp_path):
     with pytest.raises(ZapadError, match="ngspice"):
         run_standin("PS", "only_clamp_vdd.spice", tmp_path, "* no parameters")

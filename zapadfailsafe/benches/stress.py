@@ -56,12 +56,14 @@ MODES = {
 PAD_FIGURES = ("pad_peak_v", "pad_peak_time_s", "early_peak_v", "current_peak_pad_v", "late_peak_v",
                "early_ratio", "late_ratio")
 SHARE_FIGURES = ("esdbus_share", "esdbus_gate_peak_v", "vdd_gate_peak_v")
+POSITIVE_TERMS = ("d3_term_v", "bus_term_v", "esdbus_term_v")
 
 STANDIN_MODES = {
-    "PS": Mode("standin_ps", (), PAD_FIGURES + SHARE_FIGURES),
+    "PS": Mode("standin_ps", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS),
     "NS": Mode("standin_ns", (), PAD_FIGURES),
-    "PD": Mode("standin_pd", (), PAD_FIGURES + SHARE_FIGURES + ("rings_share", "open_pad_peak_v"), transients=2),
-    "ND": Mode("standin_nd", (), PAD_FIGURES),
+    "PD": Mode("standin_pd", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS
+               + ("return_term_v", "rings_share", "open_pad_peak_v"), transients=2),
+    "ND": Mode("standin_nd", (), PAD_FIGURES + ("dn_term_v", "vdd_term_v")),
     "edge": Mode("standin_edge", (), ("low_time_s", "edge_charge_c", "pad_low_v"), transients=7,
                  rearm=("rearm_idle_s", "rearm_found")),
 }
