@@ -6,7 +6,7 @@ clamp_vdd clamps VDD to VSS, and clamp_esdbus clamps VDD_ESD to VSS. The two cel
 Circuit
 -------
 
-An RC trigger holds the BigFET off while the rail rises slowly, and turns it on for a few hundred nanoseconds when the rail jumps. On a ramp, the RC node lags the rail by the trigger's time constant, so on a supply ramp it is within millivolts of the rail. During a discharge, the RC node stays near VSS, so the three inverters drive the BigFET gate to the rail.
+An RC trigger holds the BigFET off while the rail rises slowly, and turns it on for about a microsecond when the rail jumps. On a supply ramp, node RC follows the rail with a lag of the trigger's time constant times the ramp rate (3 mV on a 1 ms ramp), so the inverter's pMOS stays off and its nMOS holds the BigFET gate at VSS. During a discharge, RC stays near VSS on its capacitor, so the pMOS drives the BigFET gate to the rail.
 
 .. list-table::
    :header-rows: 1
@@ -19,35 +19,39 @@ An RC trigger holds the BigFET off while the rail rises slowly, and turns it on 
      - xr1 to xr8
      - 8 × 0.5/24 in series, about 99 kΩ
      - trigger resistor from the rail to RC
-   * - thick-oxide nMOS capacitor
-     - xcap
-     - 200/5, 20 fingers, about 4.4 pF
+   * - thick-oxide nMOS capacitors
+     - xcap1, xcap2
+     - 2 × 200/5, 20 fingers each, about 8.8 pF
      - trigger capacitor from RC to VSS
-   * - first inverter
-     - xp1, xn1
-     - p 100/0.5, n 10/0.6
-     - RC to N1
-   * - second inverter
-     - xp2, xn2
-     - p 200/0.5, n 800/0.6
-     - N1 to N2
-   * - third inverter
-     - xp3, xn3
+   * - inverter
+     - xp, xn
      - p 1500/0.5, n 100/0.6
-     - N2 to GATE
+     - RC to GATE
+   * - thick-oxide pMOS capacitor
+     - xcouple
+     - 200/5, 20 fingers, about 4.4 pF while inverted
+     - couples the rail edge into GATE
    * - BigFET
      - xbig1 to xbig6
      - 6 × 1000/0.6, 100 fingers of 10 µm each
      - rail to VSS
 
-All devices are sg13_hv_nmos and sg13_hv_pmos. The schematics are cells/clamp_vdd.spice and cells/clamp_esdbus.spice. The first inverter is skewed towards its pMOS, so that its threshold is high and the BigFET stays on until RC is most of the way up to the rail. The second is skewed towards its nMOS and the third towards its pMOS, so that GATE rises quickly at the start of a discharge.
+All devices are sg13_hv_nmos, sg13_hv_pmos and rppd. The schematics are cells/clamp_vdd.spice and cells/clamp_esdbus.spice.
 
-The BigFET width was set with the clamp bench on the schematic before layout. At the slow corner it must carry 1.33 A, the peak of a 2 kV human-body discharge, with at most 3.0 V from drain to source.
+The trigger must meet three conditions, and its form was chosen on the stress and ramp benches for them.
+
+- A discharge starts from an unpowered chip with every node at 0 V, so the BigFET gate must start to charge at once. With one inverter, the only inner node is RC, and RC starts at VSS, which is its discharge state. The first layout used three inverters, whose middle node started in the wrong state and held the gate low for about 0.3 ns while the rail overshot (see :doc:`design_review`, R18).
+- The BigFET must hold until the discharge has fallen to about 10 mA, because a trigger that lets go earlier lets the rail climb again. A 2 kV human-body discharge decays with 150 ns, so the trigger's time constant is near 1 µs.
+- A supply ramp of 1 ms must leave the BigFET gate at most 0.3 V, and a ramp of 10 µs should too (a stretch row).
+
+A capacitor on top of the trigger (rail to RC, resistor to VSS) followed by two inverters also meets the first condition in principle, but the second inverter's large pMOS couples its input up with the rail, which its small driver must hold down. In one trial on the schematics at typ (4.4 pF on top, 16 rppd segments to VSS, inverters of 20/100 µm and 1500/100 µm), that form let the rail of a clamp alone overshoot to 3.37 V in the first nanosecond, against 2.68 V for a single inverter with 13 pF on RC. Capacitors from the inner nodes of the first layout to the rail and to VSS set the discharge state too, but they also set it at the bottom of a slow ramp and raised the gate to 0.40 to 0.57 V on the 1 ms ramp.
+
+Even with one inverter, the rail of a clamp alone overshoots about 0.2 ns into a discharge, because the pMOS needs time to charge the BigFET gate (about 18 pF) while the current is still small. The pMOS capacitor xcouple from the rail to GATE lifts the gate with the rail edge before the pMOS has turned on. In one trial at slow, an ideal 4.4 pF added from the rail to GATE in the reduced netlist of clamp_vdd without xcouple lowered that early rail peak from 3.36 V to 2.57 V, below the 2.65 V at the current peak. The price is on the 10 µs ramp, where the coupling raises the gate to about 0.25 V.
 
 Layout
 ------
 
-The devices stand in twelve columns of horizontal 10 µm fingers, left to right: six columns of BigFET, the third inverter (two columns), the second and first inverters, the capacitor, and the rppd ladder. Each column has its substrate or well tie down its left side. Metal2 stripes over the fingers take sources and drains up through Via2 to the bus above them, and two Metal2 buses, at the bottom (y = 4 to 8 µm) and the top (y = 121.5 to 124.5 µm) of the columns, carry GATE, N1, N2 and RC between columns.
+The devices stand in eleven columns of horizontal 10 µm fingers, left to right: six columns of BigFET, the inverter (two columns, its nMOS at the foot of the first), the two RC capacitors and the coupling capacitor, followed by the rppd ladder. Each column has its substrate or well tie down its left side. Metal2 stripes over the fingers take sources and drains up through Via2 to the bus above them, and two Metal2 buses, at the bottom (y = 4 to 8 µm, GATE) and the top (y = 121.5 to 124.5 µm, RC) of the columns, carry the trigger nets between columns.
 
 In clamp_esdbus, the BigFET drains and the pMOS sources must reach VDD_ESD on TopMetal1 through the VDD bus on Metal3 to Metal5. Each such stripe gets an island of Metal3 to Metal5 with a TopVia1 array, cut out of the VDD bus with 1 µm of clearance. The LEF marks the islands as obstructions on Metal3 to Metal5.
 
@@ -56,7 +60,7 @@ The buses, their slits and the VSS straps follow the pad-ring geometry of the :d
 Figures
 -------
 
-The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .ci/run on a clean clone of commit 42ff132, on the netlists that signoff extracts from the layout (parasitic capacitance only). Each bench runs both clamps in one deck. The two clamps read the same to three digits, so one column per corner serves both, and the larger of the two is given. The limits are those of :doc:`specification`.
+The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .ci/run on a clean clone of commit 995eafc, on the reduced netlists. ``make extract`` writes them from the netlists that signoff extracts from the layout (parasitic capacitance only), by merging the fingers that share all four nets and every instance parameter into one kit device with m = N. tests/test_reduce.py compares the two at one point of the clamp, ramp and positive stress benches, and in its run at commit 995eafc they agreed within 0.12 %. The clamp currents and the trigger time constant have no row, and they are from ``python -m zapadfailsafe stress clamp_vdd --mode ramp`` on the same netlists. Each bench runs both clamps in one deck. The two clamps read the same to within 1 %, so one column per corner serves both, and the larger of the two is given. The limits are those of :doc:`specification`.
 
 .. list-table:: Clamp bench: BigFET alone, gate at the rail
    :header-rows: 1
@@ -81,29 +85,29 @@ The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .c
      - fast
      - Limit
    * - peak BigFET gate, 1 ms ramp (V)
-     - 0.105
-     - 0.179
-     - 0.128
+     - 0.136
+     - 0.144
+     - 0.161
      - at most 0.3
    * - peak clamp current, 1 ms ramp (µA)
-     - 0.050
-     - 0.29
+     - 0.070
+     - 0.17
      - 0.10
      -
    * - peak BigFET gate, 10 µs ramp (V)
-     - 0.161
-     - 0.121
-     - 0.177
+     - 0.237
+     - 0.207
+     - 0.248
      - at most 0.3 (stretch)
    * - peak clamp current, 10 µs ramp (µA)
-     - 10.3
-     - 3.9
-     - 19.2
+     - 9.3
+     - 8.3
+     - 11.3
      -
    * - trigger time constant (µs)
-     - 0.452
-     - 0.485
-     - 0.423
+     - 0.922
+     - 0.988
+     - 0.862
      -
 
 .. list-table:: Stress benches: 2 kV human-body discharge from the rail to VSS, unpowered
@@ -115,36 +119,36 @@ The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .c
      - fast
      - Limit
    * - positive: peak rail voltage (V)
-     - 4.60
-     - 5.19
-     - 4.10
+     - 2.54
+     - 2.79
+     - 2.34
      - at most 5.3
    * - positive: peak BigFET gate (V)
      - 2.21
      - 2.65
-     - 1.93
+     - 1.92
      - at most 6.0
    * - negative: peak rail magnitude (V)
-     - 1.89
-     - 1.83
+     - 1.90
+     - 1.84
      - 1.88
      - at most 5.3
    * - negative: peak BigFET gate magnitude (V)
      - 1.04
-     - 1.08
-     - 1.05
+     - 1.09
+     - 1.07
      - at most 6.0
 
-The drain-source peak equals the rail peak, because VSS is the reference of the deck. In a positive discharge, the rail peaks about 0.25 ns into the pulse, before the trigger chain has turned the BigFET fully on, and the gate peaks later, near 6 ns. The margin to the rail limit is 0.11 V at slow. Extraction adds much of the peak: on the schematic, the same bench reads 3.72 V at typ and 3.74 V at slow (``python -m zapadfailsafe stress clamp_vdd --mode pos --netlist schematic``).
+The drain-source peak equals the rail peak, because VSS is the reference of the deck. With the first trigger (three inverters, commit 42ff132), the positive rail peak was 4.60, 5.19 and 4.10 V, set by an overshoot about 0.25 ns into the pulse. A clamp alone still overshoots in the first nanosecond, to 2.54 V at typ against 2.21 V at the current peak, because nothing else on its rail slows the edge. With a pad on the rail, the pad peaks at the current peak (see Pad stand-in below).
 
-When the trigger releases the BigFET, a few hundred nanoseconds into the pulse, the remaining current charges the rail again. The stress decks run for 2 µs, so their peaks include that later rise.
+The stress decks run for 2 µs. In one positive transient of clamp_vdd alone at typ, on the reduced netlist of commit 995eafc, the BigFET gate fell from 0.73 V at 0.7 µs (12 mA still flowing) to 0.22 V at 0.9 µs (3 mA), and the rest of the charge lifted the rail again to 2.26 V, below its peak. The first trigger, on its schematic at typ, let go near 400 ns with 0.09 A still flowing.
 
-The ramp bench reads the trigger time constant as the delay of RC behind the rail at 2 V on the 10 µs ramp. tests/test_benches.py compares it with R × C from separate simulations of the schematic's ladder and capacitor at typ. In its run for this commit, the delay was 0.437 µs against 98.6 kΩ × 4.39 pF = 0.433 µs.
+The ramp bench reads the trigger time constant as the delay of RC behind the rail at 2 V on the 10 µs ramp. tests/test_benches.py compares it with R × C from separate simulations of the schematic's ladder and capacitors at typ. In its run at commit 995eafc, the delay was 0.904 µs against 98.6 kΩ × 8.77 pF = 0.865 µs, with the gate of the trigger's pMOS adding the rest.
 
 Wire resistance
 ---------------
 
-Sign-off extracts parasitic capacitance only, because a netlist with wire resistance (about 28,000 resistors for each clamp) made the runs of this check two to five times as long. Wire resistance was checked once on clamp_vdd at slow. With ``parasitics = "rc"`` on its [[cell]] entry in a scratch copy of the repository, ``signoff extract`` wrote the netlist, and the clamp and positive stress decks were run on clamp_vdd alone.
+Sign-off extracts parasitic capacitance only, because a netlist with wire resistance (about 28,000 resistors for each clamp) made the runs of this check two to five times as long. Wire resistance was checked once on clamp_vdd at slow, on the layout of the first trigger (three inverters, commit 42ff132), and it has not been run again on the present trigger. With ``parasitics = "rc"`` on its [[cell]] entry in a scratch copy of the repository, ``signoff extract`` wrote the netlist, and the clamp and positive stress decks were run on clamp_vdd alone.
 
 .. list-table:: clamp_vdd at slow, by extraction
    :header-rows: 1
@@ -167,6 +171,182 @@ Sign-off extracts parasitic capacitance only, because a netlist with wire resist
      - at most 6.0
 
 The wiring adds 0.08 V to the BigFET's drop at 1.33 A, which the 3.0 V row still covers. The rail peak is lower with wire resistance, so at this corner the capacitance-only figure that sign-off reads is the higher of the two.
+
+Pad stand-in
+------------
+
+The pad cells are sized against a stand-in for one pad, made of the kit's ESD devices of the pad on both clamps: six diodevdd_4kv from PAD to VDD_ESD (D3), four diodevss_4kv from VSS to PAD with their guard rings on VDD (DN), and one diodevdd_2kv from VDD to VDD_ESD (D1). Each clamp is reached through the bus of the slice, taken as 240 µm (three pad pitches) of the pad-ring buses with the sheet resistances of the SG13G2 Process Specification, section 2.13: 21.8 mΩ on VSS, 133 mΩ on VDD and 30.9 mΩ on VDD_ESD. There is one deck for each mode, benches/standin_ps.sp, standin_ns.sp, standin_pd.sp and standin_nd.sp, with the 2 kV human-body source of the clamp decks and a transient of 4 µs, which passes the trigger's release. The pad cells will take the stand-in's place in the same decks.
+
+.. list-table:: Stand-in modes
+   :header-rows: 1
+
+   * - Mode
+     - Discharge
+     - Reference
+     - Floating
+     - Main path
+   * - PS
+     - positive into PAD
+     - VSS
+     - VDD
+     - D3, VDD_ESD, clamp_esdbus
+   * - NS
+     - negative into PAD
+     - VSS
+     - VDD
+     - DN
+   * - PD
+     - positive into PAD
+     - VDD
+     - VSS
+     - D3, VDD_ESD, clamp_esdbus, then the return from VSS to VDD
+   * - ND
+     - negative into PAD
+     - VDD
+     - VSS
+     - clamp_vdd (with D1 and clamp_esdbus beside it), then DN
+
+Each deck prints the peak pad voltage against the reference, its time, the largest pad voltage in the first nanosecond (early peak), the pad voltage at the peak of the discharge current, and the largest pad voltage from 200 ns on (late peak, when the discharge has fallen below a quarter of its peak). The rows standin_MODE_early and standin_MODE_late hold the early and late peaks to at most the pad voltage at the current peak, so a trigger that starts late or lets go early fails them. The rows standin_MODE_pad_peak hold the pad to the 5.3 V of the pad rows, and standin_ps_esdbus_share and standin_pd_esdbus_share hold clamp_esdbus to at least half the charge.
+
+The figures below are from ``python -m zapadfailsafe stress standin --mode MODE --corner CORNER`` on the reduced netlists of commit 995eafc.
+
+.. list-table:: Stand-in at 2 kV: pad peak against the reference (V), and the early and late peaks over the pad at the current peak
+   :header-rows: 1
+
+   * - Mode
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - PS pad peak
+     - 4.16
+     - 4.55
+     - 3.90
+     - at most 5.3
+   * - PS early, late
+     - 0.88, 0.73
+     - 0.84, 0.60
+     - 0.90, 0.81
+     - at most 1
+   * - NS pad peak
+     - 1.97
+     - 1.91
+     - 2.02
+     - at most 5.3
+   * - NS early, late
+     - 0.74, 0.63
+     - 0.75, 0.60
+     - 0.73, 0.64
+     - at most 1
+   * - PD pad peak
+     - 4.99
+     - 5.24
+     - 4.80
+     - at most 5.3
+   * - PD early, late
+     - 0.89, 0.73
+     - 0.85, 0.63
+     - 0.91, 0.81
+     - at most 1
+   * - ND pad peak
+     - 4.34
+     - 4.71
+     - 4.08
+     - at most 5.3
+   * - ND early, late
+     - 0.84, 0.70
+     - 0.81, 0.59
+     - 0.86, 0.77
+     - at most 1
+
+In every mode and corner, the pad peaks between 5.7 and 6.8 ns, with the discharge current. clamp_esdbus carries all of the charge in PS and PD (the share reads 1.000). The BigFET gate of clamp_esdbus peaks at 2.21, 2.65 and 1.92 V, and the gate of clamp_vdd rises to at most 0.45 V (PD at fast).
+
+Budget
+~~~~~~
+
+The decks also print each term of the path at the peak of the discharge current, and the terms add up to the pad voltage there. The budget is kept at the slow corner.
+
+.. list-table:: Terms at the current peak, slow (V)
+   :header-rows: 1
+
+   * - Term
+     - PS
+     - PD
+     - NS
+     - ND
+   * - D3, six diodevdd_4kv
+     - 1.80
+     - 1.80
+     -
+     -
+   * - buses of the slice
+     - 0.09
+     - 0.09
+     -
+     -
+   * - clamp_esdbus
+     - 2.65
+     - 2.65
+     -
+     -
+   * - return from VSS to VDD
+     -
+     - 0.69
+     -
+     -
+   * - DN, four diodevss_4kv
+     -
+     -
+     - 1.91
+     - 1.90
+   * - clamp_vdd, with D1 and clamp_esdbus beside it
+     -
+     -
+     -
+     - 2.81
+   * - pad
+     - 4.55
+     - 5.24
+     - 1.91
+     - 4.71
+
+In PD, the guard rings of DN carry 98 % of the return at slow (rings_share, 0.96 to 0.98 over the corners). Their junction to the substrate is modelled far outside its fit at this current, so the budget must not count on it. With the rings' VDD terminals left open, the PD deck reads the pad at 6.25, 6.65 and 5.93 V (typ, slow, fast), which fails the 5.3 V row, and the return is then clamp_vdd backwards. This is the figure that the next part of the release closes, with a return bank of diodevss_4kv in clamp_vdd, a clamp_esdbus of 12,000 µm and D3 of eight, to at most 4.9 V at slow.
+
+First host edge
+~~~~~~~~~~~~~~~
+
+clamp_esdbus fires when a host first drives a powered-down pad high, because its trigger can't tell a fast host edge from a discharge. benches/standin_edge.sp drives the stand-in from a 50 Ω host with a 0 to 3.3 V edge of 20 ns, with VDD and VSS at 0 V, and prints how long the pad stays below 2.0 V, the charge that the host gives in its 10 µs high time, and the lowest pad level after the edge. At the fast process and 125 °C, where VDD_ESD leaks away fastest, it also searches the idle gaps of 1, 3, 10, 30, 100 and 300 µs for the shortest one after which a second edge loads the host again (draws more than a tenth of the first edge's charge). No row bounds these figures.
+
+.. list-table:: First host edge (``python -m zapadfailsafe stress standin --mode edge``, commit 995eafc)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - fast, 125 °C
+   * - pad below 2.0 V (µs)
+     - 0.44
+     - 0.62
+     - 0.43
+     - 0.76
+   * - charge from the host (nC)
+     - 24.8
+     - 34.8
+     - 22.2
+     - 40.9
+   * - lowest pad level (V)
+     - 1.77
+     - 1.69
+     - 1.79
+     - 1.59
+   * - idle time that re-arms the clamp (µs)
+     -
+     -
+     -
+     - 300
+
+A receiver that needs 2.0 V therefore sees the first high level of a host clock up to 0.76 µs late, and a host driver must supply about 40 mA during that time. A second edge after 100 µs of idle time drew less than a tenth of the first edge's charge, and one after 300 µs loads the host again. The trigger's time constant of about 1 µs was chosen with this load in view, because a longer one would hold the host low for longer on every first edge.
 
 Compared with the kit's clamp
 -----------------------------
@@ -195,17 +375,19 @@ The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggere
      - 0.666
      - 0.490
 
-The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` at typ and slow, and clamp_esdbus reads the same. In these simulations, the kit's clamp carries well under 1.33 A up to 5.3 V, so it would not hold a 2 kV discharge within this library's limits. This library's clamps carry eight times its current in twice its area.
+The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` at typ and slow, on the reduced netlists of commit 995eafc, and clamp_esdbus reads the same. In these simulations, the kit's clamp carries well under 1.33 A up to 5.3 V, so it would not hold a 2 kV discharge within this library's limits. This library's clamps carry eight times its current in twice its area.
 
 Running the benches
 -------------------
 
-You can run any bench on one clamp and corner from the command line. The run folder is build/benches/CELL-MODE-CORNER-NETLIST.
+You can run any bench on one clamp, or on the stand-in, at one corner from the command line. The run folder is build/benches/CELL-MODE-CORNER-NETLIST.
 
 .. code-block:: sh
 
    make extract
    .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
    .venv/bin/python -m zapadfailsafe stress clamp_esdbus --mode ramp --netlist schematic
+   .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
+   .venv/bin/python -m zapadfailsafe stress standin --mode edge --corner fast --temp 125
 
-The modes are clamp, ramp, pos, neg, pd and kit, and the corners are typ, slow and fast. The pd mode discharges 2 kV into VDD_ESD against a grounded VDD with VSS floating, so the current crosses clamp_esdbus and then clamp_vdd backwards. This is the clamps' share of a PD discharge on a pad, and it has no specification row yet (see :doc:`design_review`). Figures outside their specification rows are printed as they are read.
+The clamp modes are clamp, ramp, pos, neg and kit. The stand-in modes are PS, NS, PD, ND and edge, and ``--temp`` sets the temperature of the edge mode, whose re-arm search runs only at the fast process and 125 °C. The corners are typ, slow and fast. The benches simulate the reduced netlists of build/reduced by default, and ``--netlist extracted`` or ``--netlist schematic`` takes the full extracted netlists or the schematics. Figures outside their specification rows are printed as they are read.
