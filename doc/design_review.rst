@@ -133,12 +133,12 @@ Findings
    * - R23
      - In power-down, the first host edge loads the host for two to five time constants of the trigger, not about one. In trials with a 50 Ω host and a 20 ns edge, the pad sat at 1.5 to 1.74 V and drew 31 to 36 mA for 2.1 to 4.7 µs (51 to 135 nC). At ff and 125 °C, VDD_ESD leaks back to 0.8 V in about 40 µs, after which the next edge loads the host again.
      - medium
-     - The trigger was chosen with this load in view. No requirement bounds the load, so it has no row. The time that the pad stays below 2.0 V, the charge, the lowest pad level and the idle time after which an edge loads the host again are reported at every corner, and the user guide will state them.
+     - The trigger was chosen with this load in view. No requirement bounds the load, so it has no row. The time that the pad stays below 2.0 V, the charge, the lowest pad level and the idle time after which an edge loads the host again are reported, and :doc:`clamps` states them. On the stand-in at commit 995eafc, the pad stayed below 2.0 V for 0.43 to 0.76 µs, drew 22 to 41 nC and fell to 1.59 to 1.79 V, and an edge after 300 µs of idle time at fast and 125 °C loaded the host again, while one after 100 µs did not.
      - benches/standin_edge.sp (``python -m zapadfailsafe stress standin --mode edge``), which prints low_time_s, edge_charge_c and pad_low_v, and rearm_idle_s at fast and 125 °C. It has no row. Not covered yet: the same figures from the powerdown bench of iosafe_in, with an idle gap longer than the re-arm time at fast and 125 °C.
    * - R24
      - The CI budget undercounted its stress line, because the traditional reference and the 4 kV decks add 20 transients. One transient of the extracted clamps takes about 3.5 core-minutes, and the new trigger needs transients of about 4 µs.
      - medium
-     - The benches and signoff simulate a reduced netlist. zapadfailsafe/reduce.py, run by ``make extract``, merges the fingers that share their four nets and every instance parameter into one kit device with m = N, and keeps every parameter and capacitor. It writes build/reduced/CELL.spice, which signoff/zapadfailsafe.toml names as ``extracted``. The 820 MOS instances of each clamp become 18. The traditional reference and the 4 kV decks will run only for PS and PD at typ, and the budget was recounted with 10 % to spare.
+     - The benches and signoff simulate a reduced netlist. zapadfailsafe/reduce.py, run by ``make extract``, merges the fingers that share their four nets and every instance parameter into one kit device with m = N, and keeps every parameter and capacitor. It writes build/reduced/CELL.spice, which signoff/zapadfailsafe.toml names as ``extracted``. The 820 MOS instances of each clamp become 18. The traditional reference and the 4 kV decks are to run only for PS and PD at typ. In the .ci/run on a clean clone of commit 995eafc, the step of tests and sign-off took 176 s of wall time and 5.1 core-minutes, against 29.9 core-minutes with the full netlists of the first clamps.
      - tests/test_reduce.py, which checks the merging rules, that every parameter is carried through and that pre_layout = 0 is kept, and compares the reduced with the full netlist at one point of the clamp, ramp and positive stress benches. .ci/run, which prints the core-minutes of every step.
    * - R25
      - ng does not keep the junction limit of each finger. One 6000 µm device with ng = 600 carried 9 mA through its drain junction at 2.5 V, while 600 one-finger devices carried 2.0 A. A schematic that writes its BigFETs with ng has no junction path in them.
