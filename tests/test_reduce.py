@@ -7,7 +7,7 @@ from collections import Counter, defaultdict
 
 import pytest
 
-from zapadfailsafe import BUILD, ROOT, ZapadError
+from zapadfailsafe import EXTRACTED, REDUCED, ROOT, ZapadError
 from zapadfailsafe.benches import stress
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.reduce import reduce_file, reduce_text
@@ -198,7 +198,8 @@ def test_devices_outside_the_subcircuit_fail():
 
 def test_command_writes_the_reduced_netlist(tmp_path, monkeypatch, capsys):
     from zapadfailsafe import __main__ as command
-    monkeypatch.setattr(command, "BUILD", tmp_path)
+    monkeypatch.setattr(command, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(command, "REDUCED", tmp_path / "reduced")
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "clamp_vdd.spice").write_text((CASES / "fingers.spice").read_text())
     assert command.main(["reduce", "clamp_vdd"]) == 0
@@ -213,7 +214,8 @@ def test_command_writes_the_reduced_netlist(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("case", ["garbled.spice", None])
 def test_command_writes_nothing_on_bad_input(case, tmp_path, monkeypatch, capsys):
     from zapadfailsafe import __main__ as command
-    monkeypatch.setattr(command, "BUILD", tmp_path)
+    monkeypatch.setattr(command, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setattr(command, "REDUCED", tmp_path / "reduced")
     if case:
         (tmp_path / "extracted").mkdir()
         (tmp_path / "extracted" / "clamp_vdd.spice").write_text((CASES / case).read_text())
@@ -233,7 +235,7 @@ def test_command_unknown_cell(capsys):
 # the clamps' own netlists
 
 def netlist(folder, cell):
-    path = BUILD / folder / f"{cell}.spice"
+    path = {"extracted": EXTRACTED, "reduced": REDUCED}[folder] / f"{cell}.spice"
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing; run `make extract` first")
     return path

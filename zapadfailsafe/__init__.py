@@ -4,6 +4,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+EXTRACTED = BUILD / "extracted"
+REDUCED = BUILD / "reduced"
 
 
 class ZapadError(Exception):

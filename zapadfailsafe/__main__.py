@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import BUILD, ZapadError
+from . import BUILD, EXTRACTED, REDUCED, ROOT, ZapadError
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
@@ -56,18 +56,17 @@ def stress(args):
 def reduce(args):
     cell = find_cell(args.cell)
     from .reduce import reduce_file
-    source = BUILD / "extracted" / f"{cell.name}.spice"
-    target = BUILD / "reduced" / f"{cell.name}.spice"
-    reduction = reduce_file(source)
+    target = REDUCED / f"{cell.name}.spice"
+    reduction = reduce_file(EXTRACTED / f"{cell.name}.spice")
 
     # stage, then move, so that a failure leaves no half-written netlist
     target.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=BUILD, prefix=f".{cell.name}.") as staging:
+    with tempfile.TemporaryDirectory(dir=target.parent, prefix=f".{cell.name}.") as staging:
         staged = Path(staging) / target.name
         staged.write_text(reduction.text)
         shutil.move(staged, target)
-    print(f"reduce {cell.name}: {reduction.mos_in} MOS in, {reduction.mos_out} out; "
-          f"wrote {target.relative_to(BUILD.parent)}", flush=True)
+    shown = target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
+    print(f"reduce {cell.name}: {reduction.mos_in} MOS in, {reduction.mos_out} out; wrote {shown}", flush=True)
 
 
 def main(argv=None):

@@ -10,15 +10,13 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from .. import BUILD, ROOT, ZapadError
+from .. import BUILD, EXTRACTED, REDUCED, ROOT, ZapadError
 from .. import cells as library
 from .. import kit
 
 DECKS = ROOT / "benches"
 SPECIFICATION = ROOT / "signoff" / "zapadfailsafe.limits.toml"
 CONFIG = ROOT / "signoff" / "zapadfailsafe.toml"
-EXTRACTED = BUILD / "extracted"
-REDUCED = BUILD / "reduced"
 NETLISTS = ("reduced", "extracted", "schematic")
 RUNS = BUILD / "benches"
 
