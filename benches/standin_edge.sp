@@ -1,5 +1,5 @@
 * Pad stand-in and both clamps, first host edge in power-down: VDD = VSS = 0 V, 50 ohm host from 0 to 3.3 V in 20 ns
-.param d3_count=6
+.param d3_count=8
 .param high_time=10u
 .param idle_gap=1u
 .param rearm_search=0

@@ -1,8 +1,7 @@
 * Pad stand-in and both clamps, PD: human-body discharge of +2 kV into PAD against VDD, VSS floating
 .param zap_volts=2000
-.param d3_count=6
+.param d3_count=8
 .param stop_time=4u
-.param ring_ohms=1u
 .csparam stop_time={stop_time}
 
 * The 100 pF is charged by a 10 ps step in series rather than by an initial condition,
@@ -14,14 +13,12 @@ rhbm charge series 1500
 lhbm series out 2u
 .ends hbm
 
-* One pad of the kit's ESD devices. DN's n-well guard rings reach VDD through a probe and
-* ring_ohms, so that the second run can open them.
+* One pad of the kit's ESD devices. DN's n-well guard rings reach VDD through a probe.
 .subckt standin PAD VDD VDD_ESD VSS
 xd3 VDD_ESD PAD VSS diodevdd_4kv m={d3_count}
 xdn rings PAD VSS diodevss_4kv m=4
 xd1 VDD_ESD VDD VSS diodevdd_2kv
-vrings rings rings_out 0
-rrings rings_out VDD {ring_ohms}
+vrings rings VDD 0
 .ends standin
 
 * Bus of the slice from the pad to each clamp, 240 um (three pad pitches) on either side.
@@ -101,13 +98,26 @@ let vdd_gate = abs(v(xdut_vdd.gate) - v(vss_vdd))
 meas tran esdbus_gate_peak_v max esdbus_gate
 meas tran vdd_gate_peak_v max vdd_gate
 
-* Run again with the guard rings open, so that the return from VSS to VDD is the rest of
-* the slice alone.
-alterparam ring_ohms=1g
-reset
+* Run again with every guard ring open, the pad's and the return bank's, so that the return
+* from VSS to VDD rests on the fitted diodes alone. The rings are the kit's dsub_4kv junctions,
+* whose fit doesn't hold at this current. D3's own dsub_4kv is reverse biased in PD.
+altermod dsub_4kv_mod is=1e-40
 tran 0.1n $&stop_time 0 2n
 let pad_mag = abs(v(pad) - v(vdd))
 meas tran open_pad_peak_v max pad_mag
 meas tran open_rings_charge_c integ i(v.xpad.vrings)
+
+* budget terms at the current peak, rings open
+let zap_mag = abs(i(vzap))
+let current_peak_s = vecmax((zap_mag ge vecmax(zap_mag)) * time)
+let d3_drop = abs(v(pad) - v(vdd_esd))
+let bus_drop = abs(v(vdd_esd) - v(esd_esdbus_in)) + abs(v(vss_esdbus) - v(vss))
+let esdbus_drop = abs(v(esd_esdbus_in) - v(vss_esdbus))
+let return_drop = abs(v(vss) - v(vdd))
+meas tran open_d3_term_v find d3_drop at=$&current_peak_s
+meas tran open_bus_term_v find bus_drop at=$&current_peak_s
+meas tran open_esdbus_term_v find esdbus_drop at=$&current_peak_s
+meas tran open_return_term_v find return_drop at=$&current_peak_s
+meas tran open_current_peak_pad_v find pad_mag at=$&current_peak_s
 .endc
 .end

@@ -1,6 +1,6 @@
 * Pad stand-in and both clamps, PS: human-body discharge of +2 kV into PAD against VSS, VDD floating
 .param zap_volts=2000
-.param d3_count=6
+.param d3_count=8
 .param stop_time=4u
 .csparam stop_time={stop_time}
 

@@ -1,7 +1,7 @@
 * clamp_vdd
 .subckt clamp_vdd VDD VDD_ESD VSS
 
-* RC trigger, about 99 kOhm and 9 pF
+* RC trigger, about 99 kOhm and 10 pF
 xr1 VDD r1 VSS rppd w=0.5u l=24u
 xr2 r1 r2 VSS rppd w=0.5u l=24u
 xr3 r2 r3 VSS rppd w=0.5u l=24u
@@ -10,23 +10,46 @@ xr5 r4 r5 VSS rppd w=0.5u l=24u
 xr6 r5 r6 VSS rppd w=0.5u l=24u
 xr7 r6 r7 VSS rppd w=0.5u l=24u
 xr8 r7 RC VSS rppd w=0.5u l=24u
-xcap1 VSS RC VSS VSS sg13_hv_nmos w=200u l=5u ng=20
-xcap2 VSS RC VSS VSS sg13_hv_nmos w=200u l=5u ng=20
+xcap1 VSS RC VSS VSS sg13_hv_nmos w=230u l=5u ng=23
+xcap2 VSS RC VSS VSS sg13_hv_nmos w=230u l=5u ng=23
 
 * One inverter drives the BigFET gate. RC sits on its capacitor, so the pMOS is already on
 * when the rail jumps from an unpowered start.
-xp GATE RC VDD VDD sg13_hv_pmos w=1500u l=0.5u ng=150
+xp GATE RC VDD VDD sg13_hv_pmos w=1280u l=0.5u ng=128
 xn GATE RC VSS VSS sg13_hv_nmos w=100u l=0.6u ng=10
 
-* Couple the first fraction of a nanosecond of the rail edge into the gate, before the
-* pMOS has charged it. The pMOS is inverted while the gate sits below the rail.
-xcouple VDD GATE VDD VDD sg13_hv_pmos w=200u l=5u ng=20
+* Couple the first nanosecond of the rail edge into the gate, before the pMOS has
+* charged it. The pMOS is inverted while the gate sits below the rail.
+xcouple1 VDD GATE VDD VDD sg13_hv_pmos w=230u l=5u ng=23
 
-* BigFET, six rows of 100 fingers
-xbig1 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100
-xbig2 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100
-xbig3 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100
-xbig4 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100
-xbig5 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100
-xbig6 VDD GATE VSS VSS sg13_hv_nmos w=1000u l=0.6u ng=100
+* Hold the gate low at the foot of a slow supply ramp, where the inverter's nMOS is
+* still off and the coupling capacitor would lift it.
+xpulldown GATE VSS VSS rppd w=0.5u l=42u
+
+* BigFET, five columns of 127 fingers
+xbig1 VDD GATE VSS VSS sg13_hv_nmos w=1270u l=0.6u ng=127
+xbig2 VDD GATE VSS VSS sg13_hv_nmos w=1270u l=0.6u ng=127
+xbig3 VDD GATE VSS VSS sg13_hv_nmos w=1270u l=0.6u ng=127
+xbig4 VDD GATE VSS VSS sg13_hv_nmos w=1270u l=0.6u ng=127
+xbig5 VDD GATE VSS VSS sg13_hv_nmos w=1270u l=0.6u ng=127
+
+* Return bank from VSS to VDD: anodes on VSS, cathodes and guard rings on VDD
+xbank1 VDD VDD VSS diodevss_4kv
+xbank2 VDD VDD VSS diodevss_4kv
+xbank3 VDD VDD VSS diodevss_4kv
+xbank4 VDD VDD VSS diodevss_4kv
+xbank5 VDD VDD VSS diodevss_4kv
+xbank6 VDD VDD VSS diodevss_4kv
+xbank7 VDD VDD VSS diodevss_4kv
+xbank8 VDD VDD VSS diodevss_4kv
+xbank9 VDD VDD VSS diodevss_4kv
+xbank10 VDD VDD VSS diodevss_4kv
+xbank11 VDD VDD VSS diodevss_4kv
+xbank12 VDD VDD VSS diodevss_4kv
+xbank13 VDD VDD VSS diodevss_4kv
+xbank14 VDD VDD VSS diodevss_4kv
+xbank15 VDD VDD VSS diodevss_4kv
+xbank16 VDD VDD VSS diodevss_4kv
+xbank17 VDD VDD VSS diodevss_4kv
+xbank18 VDD VDD VSS diodevss_4kv
 .ends clamp_vdd

@@ -259,8 +259,8 @@ def standin_block(deck):
 @pytest.mark.parametrize("deck", [*STANDIN_DECKS, "standin_edge.sp"])
 def test_standin_is_one_pad_with_its_d3_count_in_one_place(deck):
     text = (ROOT / "benches" / deck).read_text()
-    assert re.findall(r"(?im)^\.param d3_count=(\S+)", text) == ["6"]
-    assert "d3_count" not in text.replace(".param d3_count=6", "").replace("m={d3_count}", "")
+    assert re.findall(r"(?im)^\.param d3_count=(\S+)", text) == ["8"]
+    assert "d3_count" not in text.replace(".param d3_count=8", "").replace("m={d3_count}", "")
     block = standin_block(deck)
     assert block.splitlines()[0].split()[2:] == ["PAD", "VDD", "VDD_ESD", "VSS"]
     assert re.search(r"(?im)^xd3 VDD_ESD PAD VSS diodevdd_4kv m=\{d3_count\}$", block)
@@ -273,7 +273,7 @@ def test_standin_is_the_same_in_every_deck_but_the_rings_of_pd():
     for deck in ["standin_ns.sp", "standin_nd.sp", "standin_edge.sp"]:
         assert standin_block(deck) == plain
     rings = [line for line in standin_block("standin_pd.sp").splitlines() if line not in plain.splitlines()]
-    assert [line.split()[0] for line in rings if not line.startswith("*")] == ["xdn", "vrings", "rrings"]
+    assert [line.split()[0] for line in rings if not line.startswith("*")] == ["xdn", "vrings"]
 
 
 STANDIN_FIGURES = sorted({name for chosen in stress.STANDIN_MODES.values() for name in chosen.shared + chosen.rearm})
@@ -405,7 +405,8 @@ def test_pd_deck_opens_the_rings(tmp_path):
     wanted = stress.figure_names("standin", "PD") + ["zap_charge_c", "rings_charge_c", "open_rings_charge_c"]
     figures = stress.run_deck("PD", TYP, stress.netlists("schematic"), tmp_path, wanted)
     assert figures["rings_share"] == pytest.approx(figures["rings_charge_c"] / figures["zap_charge_c"], rel=1e-4)
-    assert figures["open_rings_charge_c"] < 1e-6 * figures["zap_charge_c"]
+    # The open rings still charge their junction capacitance, but carry no forward current.
+    assert abs(figures["open_rings_charge_c"]) < 1e-3 * figures["zap_charge_c"]
     assert figures["open_pad_peak_v"] > figures["pad_peak_v"]
 
 

@@ -28,10 +28,14 @@ def test_clamp_cdl(name, tmp_path):
     assert lines[1].startswith(f".SUBCKT {name} VDD VDD_ESD VSS")
     assert lines[-1] == f".ENDS {name}".upper()
     bigfets = [line for line in lines if line.startswith("Mbig")]
-    assert len(bigfets) == 6
-    assert all("w=1000u" in line and "ng=100" in line for line in bigfets)
+    assert len(bigfets) == {"clamp_vdd": 5, "clamp_esdbus": 10}[name]
+    assert all("w=1270u" in line and "ng=127" in line for line in bigfets)
     resistors = [line for line in lines if line.startswith("Rr")]
     assert len(resistors) == 8 and all("$[rppd]" in line and "$SUB=VSS" in line for line in resistors)
+    assert [line for line in lines if line.startswith("Rpulldown")] == [
+        "Rpulldown GATE VSS $SUB=VSS $[rppd] w=0.5u l=42u"]
+    bank = [line for line in lines if line.startswith("xbank")]
+    assert bank == ([f"xbank{n} VDD VDD VSS diodevss_4kv" for n in range(1, 19)] if name == "clamp_vdd" else [])
 
 
 @pytest.mark.parametrize("case, message", [

@@ -12,6 +12,7 @@ class Cell:
     rail: str = ""          # the supply that a clamp clamps to VSS
     width_um: float = 0.0
     height_um: float = 180.0
+    extraction: str = "magic"   # or "kpex" for a cell with ESD diodes, which Magic can't extract
 
     @property
     def schematic(self):
@@ -19,8 +20,9 @@ class Cell:
 
 
 CELLS = {
-    "clamp_vdd": Cell("clamp_vdd", ("VDD", "VDD_ESD", "VSS"), rail="VDD", width_um=160.0),
-    "clamp_esdbus": Cell("clamp_esdbus", ("VDD", "VDD_ESD", "VSS"), rail="VDD_ESD", width_um=160.0),
+    "clamp_vdd": Cell("clamp_vdd", ("VDD", "VDD_ESD", "VSS"), rail="VDD", width_um=240.0,
+                      extraction="kpex"),
+    "clamp_esdbus": Cell("clamp_esdbus", ("VDD", "VDD_ESD", "VSS"), rail="VDD_ESD", width_um=240.0),
 }
 
 

@@ -60,7 +60,9 @@ STANDIN_MODES = {
     "PS": Mode("standin_ps", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS),
     "NS": Mode("standin_ns", (), PAD_FIGURES),
     "PD": Mode("standin_pd", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS
-               + ("return_term_v", "rings_share", "open_pad_peak_v"), transients=2),
+               + ("return_term_v", "rings_share", "open_pad_peak_v", "open_current_peak_pad_v",
+                  "open_d3_term_v", "open_bus_term_v", "open_esdbus_term_v", "open_return_term_v"),
+               transients=2),
     "ND": Mode("standin_nd", (), PAD_FIGURES + ("dn_term_v", "vdd_term_v")),
     "edge": Mode("standin_edge", (), ("low_time_s", "edge_charge_c", "pad_low_v"), transients=7,
                  rearm=("rearm_idle_s", "rearm_found")),

@@ -11,7 +11,7 @@ from .layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL
                      pin_of, text_of)
 
 # All lengths are in nm.
-WIDTH = 160_000
+WIDTH = 240_000
 HEIGHT = 180_000
 
 VSS_BANDS = [(7_000, 60_000), (126_000, 134_000)]
@@ -20,7 +20,9 @@ VSS_METALS = [METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 VDD_METALS = [METAL3, METAL4, METAL5]
 ESD_METALS = [TOPMETAL1, TOPMETAL2]
 
-# device columns
+# device columns, all between the two local buses
+DEVICE_Y = 9_000
+DEVICE_TOP = 134_000
 SLOT_X0 = 6_000
 SLOT_PITCH = 12_300
 TAP = 400
@@ -33,16 +35,20 @@ STRIPES = [(0, 2_200, "S"), (2_600, 4_800, "D"), (5_200, 7_400, "S"), (7_800, 10
 
 # local buses on Metal2
 BOTTOM_BUS = (4_000, 8_000)
-TOP_BUS = (121_500, 124_500)
+TOP_BUS = (135_000, 138_000)
 
 # Slits: a row of holes across the middle of each wide band, in every bus metal, so that no
-# metal is wider than rule Slt.c allows. Bridges are 3 um between holes and 5.3 um across an abutment.
+# metal is wider than rule Slt.c allows. Bridges are 3 um between holes, and the row is centred,
+# so that the bridge across an abutment is at least 5.3 um.
 SLIT_ROWS = [(32_250, 34_750), (91_250, 93_750)]
-SLIT_X0, SLIT_LENGTH, SLIT_PITCH = 2_650, 5_300, 8_300
+SLIT_LENGTH, SLIT_PITCH = 5_300, 8_300
+SLIT_COUNT = (WIDTH - SLIT_LENGTH + SLIT_PITCH - SLIT_LENGTH) // SLIT_PITCH
+SLIT_X0 = (WIDTH - SLIT_COUNT * SLIT_PITCH + SLIT_PITCH - SLIT_LENGTH) // 2
 SLIT_CLEARANCE = 1_000
 
-# VSS straps on Metal2 at both sides, which join the two VSS bands inside the cell
-VSS_STRAPS = [(1_000, 5_000), (155_000, 159_000)]
+# VSS straps on Metal2, which join the two VSS bands inside the cell. In clamp_vdd the return
+# bank's VSS stripes stand in for the right-hand strap.
+VSS_STRAPS = [(1_000, 5_000), (WIDTH - 5_000, WIDTH - 1_000)]
 
 
 def windows(low, high, margin=500):
@@ -77,6 +83,21 @@ RPPD_LENGTH = 24_000
 RPPD_WIDTH = 500
 RPPD_PITCH = 1_500
 RPPD_Y = 85_000
+
+# gate pull-down, one rppd bar under the ladder: GATE at the bottom, VSS at the top
+PULLDOWN_LENGTH = 42_000
+PULLDOWN_Y = 10_000
+
+# return bank of clamp_vdd: diodevss_4kv in columns right of the ladder, rows abutted. Each
+# diode's PAD comb (cathode, on VDD) has its spine on the left and its VSS comb on the right,
+# and both spines run on as Metal2 stripes to the buses.
+BANK_COLUMNS = 6
+BANK_ROWS = 3
+BANK_PITCH = 18_400
+BANK_X0 = 131_400
+BANK_Y0 = 14_000
+BANK_VDD_STRIPE = (-2_310, 1_295)
+BANK_VSS_STRIPE = (11_820, 15_460)
 
 
 @dataclass(frozen=True)
@@ -139,15 +160,24 @@ def schematic_sizes(path):
     return found
 
 
+def fingers(length, y=DEVICE_Y):
+    """As many fingers of this length as fit between y and the top of the columns."""
+    return (DEVICE_TOP - y - 300) // (length + 380)
+
+
 def floorplan(rail):
-    """The eleven columns, left to right: BigFET, the trigger inverter, the RC capacitor and the gate coupling capacitor."""
-    big = Slot((Mos("nmos", 600, 100, 16_000, "VSS", rail),), "GATE", "bottom")
-    inverter = Slot((Mos("nmos", 600, 10, 14_000, "VSS", "GATE"),
-                     Mos("pmos", 500, 75, 47_000, rail, "GATE")), "RC", "top", "bottom")
-    inverter_pmos = Slot((Mos("pmos", 500, 75, 47_000, rail, "GATE"),), "RC", "top", "bottom")
-    capacitor = Slot((Mos("nmos", 5_000, 20, 11_000, "VSS", "VSS"),), "RC", "top")
-    coupling = Slot((Mos("pmos", 5_000, 20, 11_000, rail, rail),), "GATE", "bottom")
-    return [big] * 6 + [inverter, inverter_pmos] + [capacitor] * 2 + [coupling]
+    """The columns, left to right: BigFET, the trigger inverter, the RC capacitor and the gate coupling capacitor.
+
+    clamp_esdbus has ten BigFET columns and four coupling columns, clamp_vdd five and one.
+    """
+    big = Slot((Mos("nmos", 600, fingers(600), DEVICE_Y, "VSS", rail),), "GATE", "bottom")
+    inverter = Slot((Mos("nmos", 600, 10, DEVICE_Y, "VSS", "GATE"),
+                     Mos("pmos", 500, fingers(500, 21_000), 21_000, rail, "GATE")), "RC", "top", "bottom")
+    capacitor = Slot((Mos("nmos", 5_000, fingers(5_000), DEVICE_Y, "VSS", "VSS"),), "RC", "top")
+    coupling = Slot((Mos("pmos", 5_000, fingers(5_000), DEVICE_Y, rail, rail),), "GATE", "bottom")
+    if rail == "VDD_ESD":
+        return [big] * 10 + [inverter] + [capacitor] * 2 + [coupling] * 4
+    return [big] * 5 + [inverter] + [capacitor] * 2 + [coupling]
 
 
 def slit_holes():
@@ -180,11 +210,15 @@ class Clamp:
         self.slots = floorplan(rail)
         self.rail_cuts = []       # Metal2 areas that reach the rail through Via2
         self.island_areas = kdb.Region()
+        self.bank = rail == "VDD"
 
     def draw(self):
         for index, slot in enumerate(self.slots):
             self.draw_slot(index, slot)
         self.draw_ladder(len(self.slots))
+        self.draw_pulldown(len(self.slots))
+        if self.bank:
+            self.draw_bank()
         self.draw_local_buses()
         self.draw_wells()
         self.draw_rail_connections()
@@ -316,6 +350,52 @@ class Clamp:
         draw.cuts(VIA1, bars[-1] - 200, pad_low, bars[-1] + 700, pad_high, VIA_SIZE, VIA_PITCH, 100)
         self.ladder_right = bars[-1] + 700
 
+    def draw_pulldown(self, index):
+        """One rppd bar from GATE on the bottom bus to VSS, under the ladder's first bar."""
+        draw = self.drawing
+        x = slot_x(index) + 600
+        for layer, region in devices.rppd_segment(PULLDOWN_LENGTH, RPPD_WIDTH).items():
+            draw.add(layer, region.moved(x, PULLDOWN_Y))
+
+        # GATE end, down to the bus
+        low = (PULLDOWN_Y - 430, PULLDOWN_Y - 130)
+        draw.rect(METAL1, x + 20, BOTTOM_BUS[0], x + 480, low[1])
+        draw.cuts(VIA1, x + 20, BOTTOM_BUS[0], x + 480, BOTTOM_BUS[1], VIA_SIZE, VIA_PITCH, 100)
+        self.pulldown_span = (x - 300, x + 780)
+
+        # VSS end, up through Via2 into the lower VSS band
+        high = (PULLDOWN_Y + PULLDOWN_LENGTH + 130, PULLDOWN_Y + PULLDOWN_LENGTH + 430)
+        pad_low, pad_high = high[1] + 570, high[1] + 2_570
+        draw.rect(METAL1, x + 20, high[0], x + 480, pad_high)
+        draw.rect(METAL1, x - 300, pad_low, x + 3_000, pad_high)
+        draw.rect(METAL2, x - 300, pad_low, x + 3_000, pad_high)
+        draw.cuts(VIA1, x - 300, pad_low, x + 3_000, pad_high, VIA_SIZE, VIA_PITCH, 100)
+        self.supply_cuts("VSS", x - 300, pad_low, x + 3_000, pad_high)
+
+    def draw_bank(self):
+        """The return bank: diodevss_4kv with cathodes and rings on VDD, anodes on VSS."""
+        draw = self.drawing
+        diode = devices.esd_diode("diodevss_4kv")
+        ring = devices.esd_ring(diode)
+        low, high = DEVICE_Y, DEVICE_TOP
+        for column in range(BANK_COLUMNS):
+            x = BANK_X0 + column * BANK_PITCH
+            for row in range(BANK_ROWS):
+                y = BANK_Y0 + row * devices.ESD_HEIGHT
+                for layer, region in diode.items():
+                    draw.add(layer, region.moved(x, y))
+
+                # Tie the ring's left side to the VDD stripe above it.
+                left, right = ring[0], min(ring[1], BANK_VDD_STRIPE[1])
+                draw.cuts(VIA1, x + left, y + 500, x + right, y + devices.ESD_HEIGHT - 500,
+                          VIA_SIZE, VIA1_PITCH, 100)
+
+            # stripes along the spines, with Via2 into the buses
+            for (offset_low, offset_high), net in ((BANK_VDD_STRIPE, "VDD"), (BANK_VSS_STRIPE, "VSS")):
+                x0, x1 = x + offset_low, x + offset_high
+                draw.rect(METAL2, x0, low, x1, high)
+                self.supply_cuts(net, x0, low, x1, high)
+
     def draw_local_buses(self):
         """Metal2 buses at both ends of the columns; each joins the slots that share its net."""
         ends = {}
@@ -327,6 +407,7 @@ class Clamp:
             if slot.drain_end:
                 ends.setdefault((slot.devices[0].drain, slot.drain_end), []).append(stripes)
         ends[("RC", "top")].append((active_x(len(self.slots))[0], self.ladder_right))
+        ends[("GATE", "bottom")].append(self.pulldown_span)
         for (net, end), pieces in ends.items():
             bus = TOP_BUS if end == "top" else BOTTOM_BUS
             x0 = min(piece[0] for piece in pieces)
@@ -394,7 +475,7 @@ class Clamp:
         draw.cuts_in(TOPVIA2, rail, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
 
         # straps that join the VSS bands
-        for x0, x1 in VSS_STRAPS:
+        for x0, x1 in VSS_STRAPS[:1] if self.bank else VSS_STRAPS:
             draw.rect(METAL2, x0, VSS_BANDS[0][0] + 500, x1, VSS_BANDS[-1][1] - 500)
             for low, high in VSS_WINDOWS:
                 draw.cuts(VIA2, x0, low, x1, high, VIA_SIZE, VIA_PITCH, 100)

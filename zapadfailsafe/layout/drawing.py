@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+GRID = 5
+
 
 def box(x0, y0, x1, y1):
     return kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -17,6 +19,8 @@ def span(low, high, size, pitch, margin):
         return []
     count = (room - size) // pitch + 1
     start = low + margin + (room - size - (count - 1) * pitch) // 2 + size // 2
+    # Keep the centres on the 5 nm grid, so that cuts of an even size in nm stay on it.
+    start -= start % GRID
     return [start + n * pitch for n in range(count)]
 
 

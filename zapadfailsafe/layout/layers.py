@@ -18,6 +18,7 @@ HEATTRANS = (51, 0)
 HEATRES = (52, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
+RECOG_ESD = (99, 30)
 EXTBLOCK = (111, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
@@ -42,6 +43,9 @@ TEXT = 25
 # layers taken over from the device generators; their pin and substrate marks are left out
 DEVICE_LAYERS = [ACTIV, GATPOLY, CONT, METAL1, PSD, SALBLOCK, NWELL, THICKGATEOX,
                  HEATTRANS, HEATRES, EXTBLOCK, POLYRES]
+
+# the ESD diodes bring their own Metal2 combs
+ESD_LAYERS = DEVICE_LAYERS + [VIA1, METAL2, RECOG_ESD]
 
 
 def pin_of(layer):
