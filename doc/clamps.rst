@@ -1,7 +1,7 @@
 Rail clamps
 ===========
 
-clamp_vdd clamps VDD to VSS, and clamp_esdbus clamps VDD_ESD to VSS. The two cells share one circuit and one floorplan, and differ only in the rail that the circuit sits on. Each is a 160 × 180 µm pad-ring block that carries all three buses straight across, so you place it in the ring like a pad block. You need one of each per supply domain, and the ESD bus has no pin of its own, so clamp_esdbus is the only path from VDD_ESD to VSS during a positive discharge.
+clamp_vdd clamps VDD to VSS, and clamp_esdbus clamps VDD_ESD to VSS. The two cells share one trigger circuit, and differ in the rail that it sits on, in the size of the BigFET and its coupling capacitor, and in the return bank that only clamp_vdd holds. Each is a 240 × 180 µm pad-ring block (three pad pitches) that carries all three buses straight across, so you place it in the ring like a pad block. You need one of each per supply domain, and the ESD bus has no pin of its own, so clamp_esdbus is the only path from VDD_ESD to VSS during a positive discharge.
 
 Circuit
 -------
@@ -21,22 +21,30 @@ An RC trigger holds the BigFET off while the rail rises slowly, and turns it on 
      - trigger resistor from the rail to RC
    * - thick-oxide nMOS capacitors
      - xcap1, xcap2
-     - 2 × 200/5, 20 fingers each, about 8.8 pF
+     - 2 × 230/5, 23 fingers each, about 10 pF
      - trigger capacitor from RC to VSS
    * - inverter
      - xp, xn
-     - p 1500/0.5, n 100/0.6
+     - p 1280/0.5, n 100/0.6
      - RC to GATE
-   * - thick-oxide pMOS capacitor
-     - xcouple
-     - 200/5, 20 fingers, about 4.4 pF while inverted
-     - couples the rail edge into GATE
+   * - thick-oxide pMOS capacitors
+     - xcouple1 to xcouple4 (clamp_esdbus), xcouple1 (clamp_vdd)
+     - 230/5 each, 23 fingers, about 5 pF each while inverted
+     - couple the rail edge into GATE
+   * - gate pull-down
+     - xpulldown
+     - rppd 0.5/42, about 22 kΩ
+     - GATE to VSS
    * - BigFET
-     - xbig1 to xbig6
-     - 6 × 1000/0.6, 100 fingers of 10 µm each
+     - xbig1 to xbig10 (clamp_esdbus), xbig1 to xbig5 (clamp_vdd)
+     - 1270/0.6 each, 127 fingers of 10 µm, so 12,700 µm and 6,350 µm
      - rail to VSS
+   * - return bank (clamp_vdd only)
+     - xbank1 to xbank18
+     - 18 diodevss_4kv
+     - VSS to VDD, anodes on VSS, cathodes and guard rings on VDD
 
-All devices are sg13_hv_nmos, sg13_hv_pmos and rppd. The schematics are cells/clamp_vdd.spice and cells/clamp_esdbus.spice.
+All devices are sg13_hv_nmos, sg13_hv_pmos, rppd and the kit's diodevss_4kv. The schematics are cells/clamp_vdd.spice and cells/clamp_esdbus.spice.
 
 The trigger must meet three conditions, and its form was chosen on the stress and ramp benches for them.
 
@@ -46,16 +54,20 @@ The trigger must meet three conditions, and its form was chosen on the stress an
 
 A capacitor on top of the trigger (rail to RC, resistor to VSS) followed by two inverters also meets the first condition in principle, but the second inverter's large pMOS couples its input up with the rail, which its small driver must hold down. In one trial on the schematics at typ (4.4 pF on top, 16 rppd segments to VSS, inverters of 20/100 µm and 1500/100 µm), that form let the rail of a clamp alone overshoot to 3.37 V in the first nanosecond, against 2.68 V for a single inverter with 13 pF on RC. Capacitors from the inner nodes of the first layout to the rail and to VSS set the discharge state too, but they also set it at the bottom of a slow ramp and raised the gate to 0.40 to 0.57 V on the 1 ms ramp.
 
-Even with one inverter, the rail of a clamp alone overshoots about 0.2 ns into a discharge, because the pMOS needs time to charge the BigFET gate (about 18 pF) while the current is still small. The pMOS capacitor xcouple from the rail to GATE lifts the gate with the rail edge before the pMOS has turned on. In one trial at slow, an ideal 4.4 pF added from the rail to GATE in the reduced netlist of clamp_vdd without xcouple lowered that early rail peak from 3.36 V to 2.57 V, below the 2.65 V at the current peak. The price is on the 10 µs ramp, where the coupling raises the gate to about 0.25 V.
+Even with one inverter, the rail overshoots in the first nanosecond of a discharge, because the pMOS is weak while the rail is still below 2 V and needs time to charge the BigFET gate. The pMOS capacitors xcouple from the rail to GATE lift the gate with the rail edge before the pMOS has turned on, and they must grow with the BigFET's gate. The more of them there are, the more they also lift the gate at the foot of a slow ramp, where the rail is below the threshold of the inverter's nMOS and nothing else holds GATE low. The pull-down xpulldown does that job. It carries the coupling current of a 10 µs ramp (about 70 nA per pF) at a few millivolts, while during a discharge it draws under 0.1 mA against a pMOS of tens of milliamperes. In trials on netlists scaled from the reduced netlists of commit a23e519, the four coupling columns of clamp_esdbus without the pull-down raised the gate to 0.33 V on the 10 µs ramp at fast, and with an ideal 25 kΩ from GATE to VSS to 0.09 V.
+
+The BigFET of clamp_esdbus and the return bank of clamp_vdd are sized by the budget of the pad stand-in below. A larger BigFET lowers the pad at the current peak, but the early overshoot stays about where it is, so the stand-in's early rows (the pad in the first nanosecond over the pad at the current peak) limit how far the BigFET can grow for a given coupling capacitor.
 
 Layout
 ------
 
-The devices stand in eleven columns of horizontal 10 µm fingers, left to right: six columns of BigFET, the inverter (two columns, its nMOS at the foot of the first), the two RC capacitors and the coupling capacitor, followed by the rppd ladder. Each column has its substrate or well tie down its left side. Metal2 stripes over the fingers take sources and drains up through Via2 to the bus above them, and two Metal2 buses, at the bottom (y = 4 to 8 µm, GATE) and the top (y = 121.5 to 124.5 µm, RC) of the columns, carry the trigger nets between columns.
+The devices stand in columns of horizontal 10 µm fingers from y = 9 to 134 µm, left to right: the BigFET (ten columns in clamp_esdbus, five in clamp_vdd), the inverter (its nMOS at the foot of the column, its pMOS above), the two RC capacitors and the coupling capacitors (four columns in clamp_esdbus, one in clamp_vdd), followed by the rppd ladder with the pull-down bar beneath it. Each column has its substrate or well tie down its left side. Metal2 stripes over the fingers take sources and drains up through Via2 to the bus above them, and two Metal2 buses, at the bottom (y = 4 to 8 µm, GATE) and the top (y = 135 to 138 µm, RC) of the columns, carry the trigger nets between columns. Nothing is drawn in the kit's core track (y = 140 to 178 µm).
+
+In clamp_vdd, the return bank fills the right third of the cell: six columns of three diodevss_4kv, drawn by ihp-gdsfactory and abutted in each column. Each diode's cathode comb has its spine on the left and its anode comb on the right, and both spines run on as Metal2 stripes over the full height of the columns, into the VDD bus and both VSS bands through Via2. The anode stripes also join the two VSS bands, so clamp_vdd has no VSS strap on its right-hand side. The guard ring of each diode is tied to the cathode stripe through Via1.
 
 In clamp_esdbus, the BigFET drains and the pMOS sources must reach VDD_ESD on TopMetal1 through the VDD bus on Metal3 to Metal5. Each such stripe gets an island of Metal3 to Metal5 with a TopVia1 array, cut out of the VDD bus with 1 µm of clearance. The LEF marks the islands as obstructions on Metal3 to Metal5.
 
-The buses, their slits and the VSS straps follow the pad-ring geometry of the :doc:`index`. The LEF is CLASS BLOCK, with the three buses as pins on every layer that carries them, and obstructions over all of Metal1 and Metal2.
+The buses, their slits and the VSS straps follow the pad-ring geometry of the :doc:`index`. The slit rows are centred in the cell, so two clamps abut with a bridge of 10.6 µm between their slits. The LEF is CLASS BLOCK, with the three buses as pins on every layer that carries them, and obstructions over all of Metal1 and Metal2.
 
 Figures
 -------

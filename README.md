@@ -1,13 +1,13 @@
 # zapadfailsafe
 
-zapadfailsafe is a thick-oxide IHP SG13G2 library for a pad slice that stays safe while its chip is powered down. A host may keep driving 3.3 V lines into the chip with VDD off, and no pad may leak into VDD or wake the core. The library follows the VDD_ESD bus scheme of Ker and Lin ("Design on ESD Protection Scheme for IC with Power-Down-Mode Operation", section II): every pad charges a separate ESD bus through diodes, and one RC-triggered BigFET clamp guards each bus. All devices are sg13_hv_nmos and sg13_hv_pmos, with the kit's ESD diodes.
+zapadfailsafe is a thick-oxide IHP SG13G2 library for a pad slice that stays safe while its chip is powered down. A host may keep driving 3.3 V lines into the chip with VDD off, and no pad may leak into VDD or wake the core. The library follows the VDD_ESD bus scheme of Ker and Lin ("Design on ESD Protection Scheme for IC with Power-Down-Mode Operation", section II): every pad charges a separate ESD bus through diodes, and one RC-triggered BigFET clamp guards each bus. All devices are sg13_hv_nmos, sg13_hv_pmos and rppd, with the kit's ESD diodes.
 
 The first cells are the two rail clamps.
 
 | Cell | Size | Ports | Clamps |
 |---|---|---|---|
-| clamp_vdd | 160 × 180 µm | VDD, VDD_ESD, VSS | VDD to VSS |
-| clamp_esdbus | 160 × 180 µm | VDD, VDD_ESD, VSS | VDD_ESD to VSS |
+| clamp_vdd | 240 × 180 µm | VDD, VDD_ESD, VSS | VDD to VSS, with a return bank of diodes from VSS to VDD |
+| clamp_esdbus | 240 × 180 µm | VDD, VDD_ESD, VSS | VDD_ESD to VSS |
 
 Each clamp carries all three buses straight across its width, so that clamps and pad blocks abut in a ring. The user guide is in [doc/index.rst](doc/index.rst), and the specification's rows are in [signoff/zapadfailsafe.limits.toml](signoff/zapadfailsafe.limits.toml).
 
@@ -27,7 +27,7 @@ You can also run single steps with the environment's Python:
     .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
 
-`make extract` runs `signoff extract` for each cell into build/extracted/CELL.spice, one MOS instance a drawn finger, and then `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. signoff simulates the reduced netlist (`extracted` in signoff/zapadfailsafe.toml), and so does the stress command unless you give `--netlist extracted` or `--netlist schematic`.
+`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, whose return bank holds the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. signoff simulates the reduced netlist (`extracted` in signoff/zapadfailsafe.toml), and so does the stress command unless you give `--netlist extracted` or `--netlist schematic`.
 
 The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad).
 
@@ -38,11 +38,12 @@ The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 
 | signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification's benches |
 | IHP SG13G2 PDK under $PDK_ROOT | devices, models, DRC deck |
 | ngspice, Magic, Netgen, KLayout | simulation, extraction, DRC |
+| klayout-pex 0.6.12 | extraction of the cells that hold ESD diodes (clamp_vdd), pinned in requirements.in |
 | Python 3.12 with uv | the environment in .venv (requirements.txt, pinned by `make lock` from requirements.in) |
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 | layout generators (ihp-gdsfactory is installed with --no-deps) |
 
 ## Layout route
 
-The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps, and no kit PCell is needed. The generator in zapadfailsafe/layout takes single devices from ihp-gdsfactory (one 10 µm finger of `nmos_hv` or `pmos_hv`, and one `rppd` segment), keeps their drawing layers as KLayout regions, and places the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. Both clamps drawn this way pass the kit's DRC and LVS in `signoff run`.
+The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps, and no kit PCell is needed. The generator in zapadfailsafe/layout takes single devices from ihp-gdsfactory (one 10 µm finger of `nmos_hv` or `pmos_hv`, one `rppd` segment, and the ESD diode `diodevss_4kv`), keeps their drawing layers as KLayout regions, and places the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. Both clamps drawn this way pass the kit's DRC and LVS in `signoff run`.
 
 ihp-gdsfactory 2.0.1 also requires gdsfactoryplus, which the generators don't use. As the plan says, it is installed with `--no-deps` from requirements-nodeps.txt, after its other requirements (gdsfactory, gplugins[sax], pdk-schema and scikit-rf) are installed from the pinned requirements.txt.
