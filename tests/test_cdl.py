@@ -31,9 +31,11 @@ def test_clamp_cdl(name, tmp_path):
     assert len(bigfets) == {"clamp_vdd": 5, "clamp_esdbus": 10}[name]
     assert all("w=1270u" in line and "ng=127" in line for line in bigfets)
     resistors = [line for line in lines if line.startswith("Rr")]
-    assert len(resistors) == 8 and all("$[rppd]" in line and "$SUB=VSS" in line for line in resistors)
+    assert len(resistors) == 12 and all("$[rppd]" in line and "$SUB=VSS" in line for line in resistors)
     assert [line for line in lines if line.startswith("Rpulldown")] == [
-        "Rpulldown GATE VSS $SUB=VSS $[rppd] w=0.5u l=42u"]
+        "Rpulldown1 GATE p1 $SUB=VSS $[rppd] w=0.5u l=46u",
+        "Rpulldown2 p1 p2 $SUB=VSS $[rppd] w=0.5u l=46u",
+        "Rpulldown3 p2 VSS $SUB=VSS $[rppd] w=0.5u l=46u"]
     bank = [line for line in lines if line.startswith("xbank")]
     assert bank == ([f"xbank{n} VDD VDD VSS diodevss_4kv" for n in range(1, 19)] if name == "clamp_vdd" else [])
 

@@ -78,14 +78,15 @@ TOPVIA1_SIZE, TOPVIA1_PITCH = 420, 1_680
 TOPVIA2_SIZE, TOPVIA2_PITCH = 900, 2_500
 
 # rppd ladder, an even count so that the RC end comes out at the top
-RPPD_SEGMENTS = 8
+RPPD_SEGMENTS = 12
 RPPD_LENGTH = 24_000
 RPPD_WIDTH = 500
 RPPD_PITCH = 1_500
 RPPD_Y = 85_000
 
-# gate pull-down, one rppd bar under the ladder: GATE at the bottom, VSS at the top
-PULLDOWN_LENGTH = 42_000
+# gate pull-down, an odd count of rppd bars under the ladder: GATE at the bottom, VSS at the top
+PULLDOWN_SEGMENTS = 3
+PULLDOWN_LENGTH = 46_000
 PULLDOWN_Y = 10_000
 
 # return bank of clamp_vdd: diodevss_4kv in columns right of the ladder, rows abutted. Each
@@ -168,7 +169,8 @@ def fingers(length, y=DEVICE_Y):
 def floorplan(rail):
     """The columns, left to right: BigFET, the trigger inverter, the RC capacitor and the gate coupling capacitor.
 
-    clamp_esdbus has ten BigFET columns and four coupling columns, clamp_vdd five and one.
+    clamp_esdbus has ten BigFET columns and four coupling columns. clamp_vdd has five BigFET
+    columns and no coupling capacitor, to leave room for the return bank.
     """
     big = Slot((Mos("nmos", 600, fingers(600), DEVICE_Y, "VSS", rail),), "GATE", "bottom")
     inverter = Slot((Mos("nmos", 600, 10, DEVICE_Y, "VSS", "GATE"),
@@ -177,7 +179,7 @@ def floorplan(rail):
     coupling = Slot((Mos("pmos", 5_000, fingers(5_000), DEVICE_Y, rail, rail),), "GATE", "bottom")
     if rail == "VDD_ESD":
         return [big] * 10 + [inverter] + [capacitor] * 2 + [coupling] * 4
-    return [big] * 5 + [inverter] + [capacitor] * 2 + [coupling]
+    return [big] * 5 + [inverter] + [capacitor] * 2
 
 
 def slit_holes():
@@ -351,20 +353,30 @@ class Clamp:
         self.ladder_right = bars[-1] + 700
 
     def draw_pulldown(self, index):
-        """One rppd bar from GATE on the bottom bus to VSS, under the ladder's first bar."""
+        """rppd bars in series from GATE on the bottom bus to VSS, under the ladder's first bars."""
         draw = self.drawing
-        x = slot_x(index) + 600
-        for layer, region in devices.rppd_segment(PULLDOWN_LENGTH, RPPD_WIDTH).items():
-            draw.add(layer, region.moved(x, PULLDOWN_Y))
+        segment = devices.rppd_segment(PULLDOWN_LENGTH, RPPD_WIDTH)
+        first = slot_x(index) + 600
+        bars = [first + n * RPPD_PITCH for n in range(PULLDOWN_SEGMENTS)]
+        for x in bars:
+            for layer, region in segment.items():
+                draw.add(layer, region.moved(x, PULLDOWN_Y))
+
+        # links between bars
+        low = (PULLDOWN_Y - 430, PULLDOWN_Y - 130)
+        high = (PULLDOWN_Y + PULLDOWN_LENGTH + 130, PULLDOWN_Y + PULLDOWN_LENGTH + 430)
+        for n in range(PULLDOWN_SEGMENTS - 1):
+            ends = high if n % 2 == 0 else low
+            draw.rect(METAL1, bars[n] + 20, ends[0], bars[n + 1] + 480, ends[1])
 
         # GATE end, down to the bus
-        low = (PULLDOWN_Y - 430, PULLDOWN_Y - 130)
+        x = bars[0]
         draw.rect(METAL1, x + 20, BOTTOM_BUS[0], x + 480, low[1])
         draw.cuts(VIA1, x + 20, BOTTOM_BUS[0], x + 480, BOTTOM_BUS[1], VIA_SIZE, VIA_PITCH, 100)
         self.pulldown_span = (x - 300, x + 780)
 
         # VSS end, up through Via2 into the lower VSS band
-        high = (PULLDOWN_Y + PULLDOWN_LENGTH + 130, PULLDOWN_Y + PULLDOWN_LENGTH + 430)
+        x = bars[-1]
         pad_low, pad_high = high[1] + 570, high[1] + 2_570
         draw.rect(METAL1, x + 20, high[0], x + 480, pad_high)
         draw.rect(METAL1, x - 300, pad_low, x + 3_000, pad_high)
