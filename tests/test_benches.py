@@ -189,14 +189,25 @@ def test_ramp_deck_picks_the_peak_in_either_order(tmp_path):
 
 @pytest.mark.parametrize("mode", ["pos", "neg"])
 def test_stress_decks_pick_the_larger_magnitude_in_either_order(mode, tmp_path):
-    figures = run_cases(mode, "fake_clamps_stress.spice", tmp_path, ".param fake_rail=5.31 fake_gate=6.01")
+    figures = run_cases(mode, "fake_clamps_stress.spice", tmp_path, ".param fake_rail=5.31 fake_gate=6.01 fake_late=0.8")
     for prefix in ("vdd", "esdbus"):
         assert figures[f"{prefix}_rail_peak_v"] == pytest.approx(5.31, abs=0.005)
         assert figures[f"{prefix}_vds_peak_v"] == pytest.approx(5.31, abs=0.005)
         assert figures[f"{prefix}_gate_peak_v"] == pytest.approx(6.01, abs=0.005)
     assert len(stress.misses(figures, stress.limits(mode))) == 6
-    figures = run_cases(mode, "fake_clamps_stress.spice", tmp_path, ".param fake_rail=5.29 fake_gate=5.99")
+    figures = run_cases(mode, "fake_clamps_stress.spice", tmp_path, ".param fake_rail=5.29 fake_gate=5.99 fake_late=0.8")
     assert stress.misses(figures, stress.limits(mode)) == []
+
+
+# The fake rail sits at 1 V at the current peak, so the late ratio is the rail from 160 ns on.
+@pytest.mark.parametrize("late, missed", [(1.01, True), (0.99, False)])
+def test_pos_deck_reads_the_late_ratio(late, missed, tmp_path):
+    figures = run_cases("pos", "fake_clamps_stress.spice", tmp_path,
+                        f".param fake_rail=3 fake_gate=3 fake_late={late}")
+    for prefix in ("vdd", "esdbus"):
+        assert figures[f"{prefix}_late_ratio"] == pytest.approx(late, abs=0.002)
+    names = [text.split(" =")[0] for text in stress.misses(figures, stress.limits("pos"))]
+    assert names == (["vdd_late_ratio", "esdbus_late_ratio"] if missed else [])
 
 
 def test_deck_fails_on_a_missing_clamp(tmp_path):

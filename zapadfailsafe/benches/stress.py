@@ -45,7 +45,7 @@ MODES = {
     "clamp": Mode("clamp", ("vds_1a33_v",)),
     "ramp": Mode("ramp", ("ramp1ms_gate_v", "ramp1ms_current_a", "ramp10us_gate_v",
                           "ramp10us_current_a", "tau_s")),
-    "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
+    "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v", "late_ratio")),
     "neg": Mode("stress_neg", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
     "kit": Mode("kit_clamp", ("current_3v0_a", "current_5v3_a"), ("kit_current_3v0_a", "kit_current_5v3_a"),
                 kit_cells=True),
