@@ -1,16 +1,20 @@
 # zapadfailsafe
 
 CELLS := clamp_vdd clamp_esdbus
+# cells with ESD diodes, which Magic can't extract (extraction = "kpex" in zapadfailsafe/cells.py)
+KPEX_CELLS := clamp_vdd
+MAGIC_CELLS := $(filter-out $(KPEX_CELLS),$(CELLS))
 CONFIG := signoff/zapadfailsafe.toml
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+KPEX := $(VENV)/bin/kpex
 PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12 /usr/bin/python3.12 /usr/local/bin/python3.12))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 GDS := $(CELLS:%=build/gds/%.gds)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice) $(KPEX_CELLS:%=build/pex/%.spice)
 REDUCED := $(CELLS:%=build/reduced/%.spice)
 LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py,$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) \
 	$(CELLS:%=cells/%.spice)
@@ -46,11 +50,22 @@ extract: $(EXTRACTED) $(REDUCED)
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract -D reduced= $(CONFIG) $*
 
-# merge the fingers for the benches
-build/reduced/%.spice: build/extracted/%.spice zapadfailsafe/reduce.py
-	$(PYTHON) -m zapadfailsafe reduce $*
+# Extract the cells with ESD diodes by klayout-pex, in one run folder a cell and on one thread.
+# The old netlist is removed first, so that a run that fails or writes nothing leaves none behind.
+$(KPEX_CELLS:%=build/pex/%.spice): build/pex/%.spice: build/gds/%.gds cells/%.spice
+	rm -rf build/pex/$* $@
+	mkdir -p build/pex
+	$(KPEX) extract --pdk $(PDK) --2.5D --gds $< --schematic cells/$*.spice --cell $* \
+		--out-dir build/pex/$* --out-netlist $@ --threads 1 --mode CC || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "error: klayout-pex wrote no netlist $@" >&2; rm -f $@; exit 1; }
 
-pytest: $(VENV)/.done
+# merge the fingers and diodes for the benches
+$(MAGIC_CELLS:%=build/reduced/%.spice): build/reduced/%.spice: build/extracted/%.spice
+$(KPEX_CELLS:%=build/reduced/%.spice): build/reduced/%.spice: build/pex/%.spice
+$(REDUCED): zapadfailsafe/reduce.py zapadfailsafe/cells.py
+	$(PYTHON) -m zapadfailsafe reduce $(@F:.spice=)
+
+pytest: $(VENV)/.done build extract
 	$(PYTHON) -m pytest -q tests
 
 check: build extract

@@ -466,3 +466,10 @@ def test_rearm_search_only_fast_and_hot(tmp_path, monkeypatch, capsys):
     with pytest.raises(ZapadError, match="--temp applies to the edge mode"):
         stress.run_mode("standin", "PS", "typ", netlist="schematic", folder=tmp_path / "ps", temp=125)
     assert not (tmp_path / "ps").exists()
+
+
+def test_extracted_netlists_carry_the_schematic_ports():
+    for path in stress.netlists("extracted"):
+        opening = next(line for line in path.read_text().splitlines() if line.lower().startswith(".subckt"))
+        print(f"{path.relative_to(ROOT)}: {opening}")
+        assert opening.split()[2:] == ["VDD", "VDD_ESD", "VSS"]

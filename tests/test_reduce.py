@@ -1,19 +1,24 @@
 # reduced netlists: merged fingers, refused inputs, and the benches on both netlists
 
 import concurrent.futures
+import os
 import re
+import subprocess
 import time
 from collections import Counter, defaultdict
 
 import pytest
 
-from zapadfailsafe import EXTRACTED, REDUCED, ROOT, ZapadError
+from zapadfailsafe import EXTRACTED, PEX, REDUCED, ROOT, ZapadError, kit
 from zapadfailsafe.benches import stress
 from zapadfailsafe.cells import CELLS
-from zapadfailsafe.reduce import reduce_file, reduce_text
+from zapadfailsafe.reduce import reduce_file, reduce_text, schematic_ports
 
 CASES = ROOT / "tests" / "cases" / "reduce"
-MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+DIODE_MODELS = ("diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv")
+MODELS = MOS_MODELS + DIODE_MODELS
+PORTS = ("VDD", "VDD_ESD", "VSS")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -27,18 +32,26 @@ def logical_lines(text):
     return lines
 
 
-def mos_lines(text):
-    """[(name, model, nets, {parameter: value})] of every MOS line, parameters as written."""
+def device_lines(text, models):
+    """[(name, model, nets, {parameter: value})] of every line of these models, parameters as written."""
     found = []
     for line in logical_lines(text):
         words = line.split()
-        models = [index for index, word in enumerate(words) if word in MODELS]
-        if not models:
+        indices = [index for index, word in enumerate(words) if word in models]
+        if not indices:
             continue
-        index, = models
+        index, = indices
         parameters = dict(word.split("=", 1) for word in words[index + 1:])
         found.append((words[0], words[index], tuple(words[1:index]), parameters))
     return found
+
+
+def mos_lines(text):
+    return device_lines(text, MOS_MODELS)
+
+
+def diode_lines(text):
+    return device_lines(text, DIODE_MODELS)
 
 
 def other_lines(text):
@@ -51,7 +64,7 @@ def number(word):
 
 
 def expanded(devices):
-    """Each MOS as many times as its m, with its parameters but m as a sorted tuple."""
+    """Each device as many times as its m, with its parameters but m as a sorted tuple."""
     found = Counter()
     for _, model, nets, parameters in devices:
         count = int(parameters.get("m", "1"))
@@ -67,7 +80,13 @@ def widths(devices):
     return {key: round(value * 1e6, 6) for key, value in found.items()}
 
 
-def check_reduction(source_text, reduced_text):
+def subckt_words(text):
+    lines = [line.split() for line in logical_lines(text) if line.lower().startswith(".subckt")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def check_reduction(source_text, reduced_text, ports=None):
     """What every reduction must keep, on any input."""
     before, after = mos_lines(source_text), mos_lines(reduced_text)
 
@@ -81,8 +100,21 @@ def check_reduction(source_text, reduced_text):
         assert int(parameters.get("m", "2")) >= 2
     assert len({(model, nets, tuple(sorted(parameters.items()))) for _, model, nets, parameters in after}) == len(after)
 
-    # compare the other lines in order
-    assert other_lines(reduced_text)[1:] == other_lines(source_text)
+    # compare the diodes device by device, and check that no two lines could still merge
+    diodes = diode_lines(reduced_text)
+    assert expanded(diodes) == expanded(diode_lines(source_text))
+    keys = [(model, nets, tuple(sorted((name, value) for name, value in parameters.items() if name != "m")))
+            for _, model, nets, parameters in diodes]
+    assert len(set(keys)) == len(keys)
+
+    # check the ports, then compare the other lines in order
+    written = subckt_words(reduced_text)
+    if ports is None:
+        assert written == subckt_words(source_text)
+    else:
+        assert written == subckt_words(source_text)[:2] + list(ports)
+    rest = [line for line in other_lines(reduced_text)[1:] if not line.lower().startswith(".subckt")]
+    assert rest == [line for line in other_lines(source_text) if not line.lower().startswith(".subckt")]
 
 
 # hand-written cases
@@ -194,35 +226,235 @@ def test_devices_outside_the_subcircuit_fail():
         reduce_text(text, "outside.spice")
 
 
+# klayout-pex netlists and the schematic's ports
+
+def test_kpex_netlist_takes_the_schematic_ports():
+    path = CASES / "kpex_ports.spice"
+    print(f"reducing {path.name} to the ports {' '.join(PORTS)}")
+    reduction = reduce_file(path, PORTS)
+    text = path.read_text()
+    check_reduction(text, reduction.text, PORTS)
+    assert subckt_words(reduction.text) == [".SUBCKT", "clamp_vdd", "VDD", "VDD_ESD", "VSS"]
+    assert reduction.inner == ("GATE", "RC")
+    assert (reduction.mos_in, reduction.mos_out) == (7, 4)
+    assert (reduction.diodes_in, reduction.diodes_out) == (7, 3)
+
+    # GATE and RC stay in the body under their own names
+    nets = {net for _, _, nets, _ in mos_lines(reduction.text) for net in nets}
+    assert {"GATE", "RC"} <= nets
+    assert "Cext_1 GATE RC 64.2917f" in reduction.text.splitlines()
+
+
+def test_kpex_fingers_and_diodes_merge():
+    reduction = reduce_file(CASES / "kpex_ports.spice", PORTS)
+    merged = {name: parameters.get("m") for name, _, _, parameters in mos_lines(reduction.text)}
+    assert merged == {"X$1": None, "X$2": "2", "X$4": "3", "X$7": None}
+
+    # X$13 carries m=2 itself, so the bank counts five. X$10's ring net and X$12's model keep them apart.
+    diodes = {name: (model, nets, parameters) for name, model, nets, parameters in diode_lines(reduction.text)}
+    assert diodes == {"X$8": ("diodevss_4kv", ("VDD", "VDD", "VSS"), {"m": "5"}),
+                      "X$10": ("diodevss_4kv", ("\\$I5", "VDD", "VSS"), {"m": "1"}),
+                      "X$12": ("diodevdd_4kv", ("VDD", "VDD", "VSS"), {"m": "1"})}
+
+    # keep the first finger's parameters as written, continuation included
+    first = {name: parameters for name, _, _, parameters in mos_lines((CASES / "kpex_ports.spice").read_text())}
+    for name, _, _, parameters in mos_lines(reduction.text):
+        assert {key: value for key, value in parameters.items() if key != "m"} == first[name]
+    assert first["X$2"]["w"] == "1e-05" and first["X$2"]["pd"] == "1.038e-05"
+
+
+def test_ports_in_order_keep_the_line():
+    plain = reduce_file(CASES / "fingers.spice")
+    ordered = reduce_file(CASES / "fingers.spice", PORTS)
+    assert ordered.text == plain.text
+    assert ordered.inner == ()
+
+
+def test_ports_in_another_order_rewrite_the_line():
+    ports = ("VSS", "VDD", "VDD_ESD")
+    reduction = reduce_file(CASES / "fingers.spice", ports)
+    check_reduction((CASES / "fingers.spice").read_text(), reduction.text, ports)
+    assert subckt_words(reduction.text) == [".subckt", "clamp_vdd", "VSS", "VDD", "VDD_ESD"]
+
+
+def test_port_case_follows_the_schematic():
+    text = ".subckt clamp_vdd gate vdd vdd_esd vss\nCext_1 vdd vss 1f\n.ends clamp_vdd\n"
+    reduction = reduce_text(text, "lower.spice", PORTS)
+    assert subckt_words(reduction.text) == [".subckt", "clamp_vdd", "VDD", "VDD_ESD", "VSS"]
+    assert reduction.inner == ("gate",)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("kpex_missing_port.spice", "kpex_missing_port.spice:5: schematic port VDD_ESD is missing"),
+    ("kpex_diode_two_nets.spice", ":18: diodevss_4kv needs three nets (VDD PAD VSS), found 2"),
+    ("kpex_diode_fraction.spice", ":18: m must be a whole number of at least 1, found m=1.5"),
+    ("kpex_diode_none.spice", ":18: m must be a whole number of at least 1, found m=0"),
+    ("kpex_diode_garbled.spice", ":18: can't read m=one"),
+    ("kpex_bare_diode.spice", ":18: can't read the line: D$9 VSS VDD dantenna"),
+])
+def test_bad_kpex_input_fails(case, message):
+    print(f"bad netlist {case}")
+    with pytest.raises(ZapadError, match=re.escape(message)):
+        reduce_file(CASES / case, PORTS)
+
+
+def test_diode_nets_and_multiplier_limits():
+    text = (CASES / "kpex_ports.spice").read_text()
+    line = "X$9 VDD VDD VSS diodevss_4kv m=1"
+    for changed, message in (("X$9 VDD VDD VSS VSS diodevss_4kv m=1", "found 4"),
+                             ("X$9 VDD VDD VSS diodevss_4kv m=1 m=1", "given twice"),
+                             ("X$9 VDD VDD VSS diodevss_4kv m=-1", "found m=-1")):
+        with pytest.raises(ZapadError, match=re.escape(message)):
+            reduce_text(text.replace(line, changed), "changed.spice", PORTS)
+    for changed in ("X$9 VDD VDD VSS diodevss_4kv", "X$9 VDD VDD VSS diodevss_4kv M=1",
+                    "X$9 VDD VDD VSS diodevss_4kv m=1.0"):
+        reduction = reduce_text(text.replace(line, changed), "changed.spice", PORTS)
+        assert reduction.diodes_in == 7 and reduction.diodes_out == 3
+
+
+def test_schematic_ports_of_the_cells():
+    for name, cell in sorted(CELLS.items()):
+        ports = schematic_ports(cell.schematic, name)
+        print(f"{name}: {' '.join(ports)}")
+        assert ports == cell.ports
+
+
+def test_schematic_ports_read_continuations_and_skip_parameters(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt other A B\n.ends other\n.SUBCKT clamp_vdd VDD\n+ VDD_ESD VSS w=1u\n"
+                    ".ends clamp_vdd\n")
+    assert schematic_ports(path, "clamp_vdd") == PORTS
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "schematic missing"),
+    ("* cell\n.subckt other VDD VSS\n.ends other\n", "expected one .subckt clamp_vdd, found 0"),
+    ("* cell\n.subckt clamp_vdd VDD\n.ends\n.subckt clamp_vdd VSS\n.ends\n", "found 2"),
+    ("* cell\n.subckt clamp_vdd\n.ends clamp_vdd\n", "without ports"),
+])
+def test_bad_schematic_ports_fail(text, message, tmp_path):
+    path = tmp_path / "cell.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ZapadError, match=re.escape(message)):
+        schematic_ports(path, "clamp_vdd")
+
+
+# the klayout-pex rule of the Makefile
+
+def make_variable(name):
+    found = re.findall(rf"(?m)^{name} := (.*)$", (ROOT / "Makefile").read_text())
+    assert len(found) == 1, name
+    return found[0].split()
+
+
+def test_makefile_routes_follow_the_cells():
+    kpex = sorted(name for name, cell in CELLS.items() if cell.extraction == "kpex")
+    print(f"klayout-pex cells: {' '.join(kpex)}")
+    assert sorted(make_variable("KPEX_CELLS")) == kpex
+    assert sorted(make_variable("CELLS")) == sorted(CELLS)
+    assert {cell.extraction for cell in CELLS.values()} <= {"magic", "kpex"}
+
+
+FAKE_KPEX = """#!/bin/sh
+echo "$@" > "$(dirname "$0")/arguments"
+while [ $# -gt 0 ]; do
+    if [ "$1" = --out-netlist ]; then out="$2"; fi
+    shift
+done
+{write}
+exit {status}
+"""
+
+
+def run_rule(tmp_path, write, status, stale=False):
+    """Run the Makefile's klayout-pex rule in tmp_path with a stand-in for kpex."""
+    fake = tmp_path / "fake" / "kpex"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_KPEX.format(write=write, status=status))
+    fake.chmod(0o755)
+    for name in ("build/gds/clamp_vdd.gds", "cells/clamp_vdd.spice"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("stand-in\n")
+    target = tmp_path / "build" / "pex" / "clamp_vdd.spice"
+    if stale:
+        target.parent.mkdir(parents=True)
+        target.write_text("* stale\n")
+        os.utime(target, (1, 1))
+    done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-C", str(tmp_path), "-o", "build/gds/clamp_vdd.gds",
+                           f"KPEX={fake}", "build/pex/clamp_vdd.spice"],
+                          capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    return done, target, (fake.parent / "arguments").read_text() if (fake.parent / "arguments").exists() else ""
+
+
+def test_kpex_rule_writes_the_netlist(tmp_path):
+    done, target, arguments = run_rule(tmp_path, 'echo "* netlist" > "$out"', 0)
+    assert done.returncode == 0
+    assert target.read_text() == "* netlist\n"
+    assert arguments.split() == ["extract", "--pdk", "ihp-sg13g2", "--2.5D", "--gds", "build/gds/clamp_vdd.gds",
+                                 "--schematic", "cells/clamp_vdd.spice", "--cell", "clamp_vdd",
+                                 "--out-dir", "build/pex/clamp_vdd", "--out-netlist", "build/pex/clamp_vdd.spice",
+                                 "--threads", "1", "--mode", "CC"]
+
+
+@pytest.mark.parametrize("write, status, message", [
+    ('echo "* netlist" > "$out"', 1, ""),
+    ("true", 0, "klayout-pex wrote no netlist"),
+    (': > "$out"', 0, "klayout-pex wrote no netlist"),
+])
+def test_kpex_rule_fails_without_a_netlist(write, status, message, tmp_path):
+    done, target, _ = run_rule(tmp_path, write, status, stale=True)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not target.exists()
+
+
 # command line
 
-def test_command_writes_the_reduced_netlist(tmp_path, monkeypatch, capsys):
+def point_command(command, monkeypatch, tmp_path):
+    for name in ("EXTRACTED", "PEX", "REDUCED"):
+        monkeypatch.setattr(command, name, tmp_path / name.lower())
+
+
+@pytest.mark.parametrize("cell, folder, case, counts", [
+    ("clamp_esdbus", "extracted", "fingers.spice", "21 MOS in, 16 out; wrote"),
+    ("clamp_vdd", "pex", "kpex_ports.spice",
+     "7 MOS in, 4 out; 7 ESD diodes in, 3 out; GATE RC kept as inner nets; wrote"),
+])
+def test_command_writes_the_reduced_netlist(cell, folder, case, counts, tmp_path, monkeypatch, capsys):
     from zapadfailsafe import __main__ as command
-    monkeypatch.setattr(command, "EXTRACTED", tmp_path / "extracted")
-    monkeypatch.setattr(command, "REDUCED", tmp_path / "reduced")
-    (tmp_path / "extracted").mkdir()
-    (tmp_path / "extracted" / "clamp_vdd.spice").write_text((CASES / "fingers.spice").read_text())
-    assert command.main(["reduce", "clamp_vdd"]) == 0
+    point_command(command, monkeypatch, tmp_path)
+    text = (CASES / case).read_text().replace("clamp_vdd", cell)
+    (tmp_path / folder).mkdir()
+    (tmp_path / folder / f"{cell}.spice").write_text(text)
+    assert command.main(["reduce", cell]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert "21 MOS in, 16 out" in printed
-    written = (tmp_path / "reduced" / "clamp_vdd.spice").read_text()
-    check_reduction((CASES / "fingers.spice").read_text(), written)
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["extracted", "reduced"]
+    assert counts in printed
+    written = (tmp_path / "reduced" / f"{cell}.spice").read_text()
+    check_reduction(text, written, PORTS)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([folder, "reduced"])
 
 
-@pytest.mark.parametrize("case", ["garbled.spice", None])
-def test_command_writes_nothing_on_bad_input(case, tmp_path, monkeypatch, capsys):
+# The last case puts a klayout-pex cell's netlist where Magic's would go, which must not be read.
+@pytest.mark.parametrize("cell, folder, case, message", [
+    ("clamp_esdbus", "extracted", "garbled.spice", "can't read"),
+    ("clamp_vdd", "pex", "kpex_diode_garbled.spice", "can't read m=one"),
+    ("clamp_vdd", "pex", "kpex_missing_port.spice", "schematic port VDD_ESD is missing"),
+    ("clamp_esdbus", None, None, "extracted/clamp_esdbus.spice; run `make extract` first"),
+    ("clamp_vdd", "extracted", "kpex_ports.spice", "pex/clamp_vdd.spice; run `make extract` first"),
+])
+def test_command_writes_nothing_on_bad_input(cell, folder, case, message, tmp_path, monkeypatch, capsys):
     from zapadfailsafe import __main__ as command
-    monkeypatch.setattr(command, "EXTRACTED", tmp_path / "extracted")
-    monkeypatch.setattr(command, "REDUCED", tmp_path / "reduced")
+    point_command(command, monkeypatch, tmp_path)
     if case:
-        (tmp_path / "extracted").mkdir()
-        (tmp_path / "extracted" / "clamp_vdd.spice").write_text((CASES / case).read_text())
-    assert command.main(["reduce", "clamp_vdd"]) == 1
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / f"{cell}.spice").write_text((CASES / case).read_text().replace("clamp_vdd", cell))
+    assert command.main(["reduce", cell]) == 1
     printed = capsys.readouterr().err
     print(printed)
-    assert "can't read" in printed if case else "run `make extract` first" in printed
+    assert message in printed
     assert not (tmp_path / "reduced").exists()
 
 
@@ -234,24 +466,43 @@ def test_command_unknown_cell(capsys):
 
 # the clamps' own netlists
 
-def netlist(folder, cell):
-    path = {"extracted": EXTRACTED, "reduced": REDUCED}[folder] / f"{cell}.spice"
+FOLDERS = {"magic": EXTRACTED, "kpex": PEX}
+
+
+def checked(path):
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing; run `make extract` first")
     return path
 
 
+def source_netlist(cell):
+    """The full netlist of a cell, from Magic or from klayout-pex."""
+    return checked(FOLDERS[CELLS[cell].extraction] / f"{cell}.spice")
+
+
+def reduced_netlist(cell):
+    return checked(REDUCED / f"{cell}.spice")
+
+
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_clamp_netlists(cell):
-    source = netlist("extracted", cell)
-    reduction = reduce_file(source)
-    print(f"{cell}: {reduction.mos_in} MOS in, {reduction.mos_out} out")
-    check_reduction(source.read_text(), reduction.text)
+    source = source_netlist(cell)
+    ports = schematic_ports(CELLS[cell].schematic, cell)
+    reduction = reduce_file(source, ports)
+    print(f"{cell} ({CELLS[cell].extraction}): {reduction.mos_in} MOS in, {reduction.mos_out} out; "
+          f"{reduction.diodes_in} ESD diodes in, {reduction.diodes_out} out; inner nets from the ports: "
+          f"{' '.join(reduction.inner) or 'none'}")
+    check_reduction(source.read_text(), reduction.text, ports)
     assert reduction.mos_out < reduction.mos_in / 10
-    assert all(parameters.get("pre_layout") == "0" for *_, parameters in mos_lines(reduction.text))
+    if CELLS[cell].extraction == "magic":
+        assert all(parameters.get("pre_layout") == "0" for *_, parameters in mos_lines(reduction.text))
 
-    # the netlist under build/reduced must be the reduction of the one under build/extracted
-    written = netlist("reduced", cell)
+    # the benches probe the gate and the trigger node inside the clamp
+    nets = {net.lower() for _, _, nets, _ in mos_lines(reduction.text) for net in nets}
+    assert {"gate", "rc"} <= nets
+
+    # the netlist under build/reduced must be the reduction of the full one
+    written = reduced_netlist(cell)
     assert written.read_text() == reduction.text, f"{written.relative_to(ROOT)} is stale; run `make extract`"
 
 
@@ -265,39 +516,100 @@ FIGURES = {
 }
 TOLERANCE = {"clamp": 0.03, "ramp": 0.05, "pos": 0.05}
 
+# Merging fingers changes no DC path, so a klayout-pex clamp must hold its on-voltage closely.
+KPEX_TOLERANCE = 0.005
 
-def bench(mode, netlist_name, folder):
+
+def netlist_set(folder, full):
+    """The netlist of every clamp, full for the cells in full and reduced for the others.
+
+    A full klayout-pex netlist is copied with the schematic's ports in place of its own.
+    """
+    paths = []
+    for cell in stress.PREFIXES:
+        if cell not in full:
+            paths.append(reduced_netlist(cell))
+            continue
+        source = source_netlist(cell)
+        if CELLS[cell].extraction == "kpex":
+            ports = schematic_ports(CELLS[cell].schematic, cell)
+            text = source.read_text()
+            opening = re.search(r"(?im)^\.subckt[ \t]+(\S+)[ \t]+(.*)$", text)
+            assert opening and set(ports) <= set(opening[2].split()), f"{source}: ports {ports} not all extracted"
+            text = f"{text[:opening.start()]}.subckt {opening[1]} {' '.join(ports)}{text[opening.end():]}"
+            source = folder / source.name
+            source.write_text(text)
+        paths.append(source)
+    return paths
+
+
+def bench(mode, label, paths, folder):
     start = time.monotonic()
-    print(f"{mode} on the {netlist_name} netlists: started", flush=True)
-    figures = dict(stress.run_mode("clamp_vdd", mode, "typ", netlist=netlist_name, folder=folder))
-
-    # read the other clamp's figures from the same log
-    wanted = stress.figure_names("clamp_esdbus", mode)
-    figures |= stress.parse_figures((folder / "run.log").read_text(), wanted)
-    print(f"{mode} on the {netlist_name} netlists: done in {time.monotonic() - start:.0f} s", flush=True)
+    print(f"{mode} with {label}: started", flush=True)
+    wanted = [name for cell in stress.PREFIXES for name in stress.figure_names(cell, mode)]
+    try:
+        figures = stress.run_deck(mode, kit.corner("typ"), paths, folder, wanted, flat=True)
+    except ZapadError as error:
+        print(f"{mode} with {label}: failed after {time.monotonic() - start:.0f} s: {error}", flush=True)
+        return error
+    print(f"{mode} with {label}: done in {time.monotonic() - start:.0f} s", flush=True)
     return figures
 
 
 @pytest.fixture(scope="module")
 def bench_figures(tmp_path_factory):
-    for cell in sorted(CELLS):
-        netlist("extracted", cell)
-        netlist("reduced", cell)
+    """{(mode, full cells): figures, or the error of a run that failed}."""
     root = tmp_path_factory.mktemp("equivalence")
+    (root / "full").mkdir()
 
-    # start the full stress transients first, because they take longest
-    runs = [(mode, name) for mode in ("pos", "ramp", "clamp") for name in ("extracted", "reduced")]
+    # One cell is full in each run, so that a figure compares one reduction alone. The run with
+    # both full netlists is kept for its listed miss.
+    runs = [(mode, (cell,)) for mode in ("ramp", "pos", "clamp") for cell in stress.PREFIXES]
+    runs.insert(2, ("pos", tuple(stress.PREFIXES)))
+    runs += [(mode, ()) for mode in ("ramp", "pos", "clamp")]
+    paths = {full: netlist_set(root / "full", full) for _, full in runs}
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {run: pool.submit(bench, *run, root / f"{run[0]}-{run[1]}") for run in runs}
+        futures = {}
+        for mode, full in runs:
+            label = f"{' and '.join(full)} full" if full else "every netlist reduced"
+            folder = root / f"{mode}-{'-'.join(full) or 'reduced'}"
+            futures[(mode, full)] = pool.submit(bench, mode, label, paths[full], folder)
         return {run: future.result() for run, future in futures.items()}
 
 
-@pytest.mark.parametrize("mode", list(FIGURES))
-def test_reduced_reads_as_the_full_netlist(mode, bench_figures):
-    full, reduced = bench_figures[(mode, "extracted")], bench_figures[(mode, "reduced")]
-    names = [f"{prefix}_{figure}" for prefix in ("vdd", "esdbus") for figure in FIGURES[mode]]
+def figures_of(bench_figures, mode, full):
+    found = bench_figures[(mode, full)]
+    if isinstance(found, ZapadError):
+        pytest.fail(f"{mode} with {' and '.join(full) or 'every netlist reduced'} failed: {found}")
+    return found
+
+
+def compare(full, reduced, names, tolerance):
     for name in names:
         change = reduced[name] / full[name] - 1
-        print(f"{name}: full {full[name]:.5g}, reduced {reduced[name]:.5g}, {100 * change:+.2f} %")
+        print(f"{name}: full {full[name]:.6g}, reduced {reduced[name]:.6g}, {100 * change:+.3f} %")
     for name in names:
-        assert reduced[name] == pytest.approx(full[name], rel=TOLERANCE[mode]), name
+        assert reduced[name] == pytest.approx(full[name], rel=tolerance), name
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("mode", list(FIGURES))
+def test_reduced_reads_as_the_full_netlist(mode, cell, bench_figures):
+    names = [f"{stress.prefix(cell)}_{figure}" for figure in FIGURES[mode]]
+    compare(figures_of(bench_figures, mode, (cell,)), figures_of(bench_figures, mode, ()), names, TOLERANCE[mode])
+
+
+@pytest.mark.parametrize("cell", sorted(name for name, cell in CELLS.items() if cell.extraction == "kpex"))
+def test_kpex_reduced_reads_as_its_full_netlist(cell, bench_figures):
+    name = f"{stress.prefix(cell)}_vds_1a33_v"
+    print(f"clamp bench at typ, {cell} from klayout-pex")
+    compare(figures_of(bench_figures, "clamp", (cell,)), figures_of(bench_figures, "clamp", ()), [name],
+            KPEX_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=False, reason="with the full netlists of both clamps in one deck, the pos transient "
+                   "stops at 0.1 ps with 'Timestep too small' inside an rppd of clamp_vdd")
+def test_both_full_netlists_in_one_deck(bench_figures):
+    names = [f"{prefix}_{figure}" for prefix in ("vdd", "esdbus") for figure in FIGURES["pos"]]
+    compare(figures_of(bench_figures, "pos", tuple(stress.PREFIXES)), figures_of(bench_figures, "pos", ()), names,
+            TOLERANCE["pos"])

@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 EXTRACTED = BUILD / "extracted"
+PEX = BUILD / "pex"
 REDUCED = BUILD / "reduced"
 
 

@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import BUILD, EXTRACTED, REDUCED, ROOT, ZapadError
+from . import BUILD, EXTRACTED, PEX, REDUCED, ROOT, ZapadError
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
@@ -55,9 +55,13 @@ def stress(args):
 
 def reduce(args):
     cell = find_cell(args.cell)
-    from .reduce import reduce_file
+    from .reduce import reduce_file, schematic_ports
+    folders = {"magic": EXTRACTED, "kpex": PEX}
+    if cell.extraction not in folders:
+        raise ZapadError(f"{cell.name}: unknown extraction '{cell.extraction}'; choose one of {', '.join(folders)}")
     target = REDUCED / f"{cell.name}.spice"
-    reduction = reduce_file(EXTRACTED / f"{cell.name}.spice")
+    ports = schematic_ports(cell.schematic, cell.name)
+    reduction = reduce_file(folders[cell.extraction] / f"{cell.name}.spice", ports)
 
     # stage, then move, so that a failure leaves no half-written netlist
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -66,7 +70,12 @@ def reduce(args):
         staged.write_text(reduction.text)
         shutil.move(staged, target)
     shown = target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
-    print(f"reduce {cell.name}: {reduction.mos_in} MOS in, {reduction.mos_out} out; wrote {shown}", flush=True)
+    counts = f"{reduction.mos_in} MOS in, {reduction.mos_out} out"
+    if reduction.diodes_in:
+        counts += f"; {reduction.diodes_in} ESD diodes in, {reduction.diodes_out} out"
+    if reduction.inner:
+        counts += f"; {' '.join(reduction.inner)} kept as inner nets"
+    print(f"reduce {cell.name}: {counts}; wrote {shown}", flush=True)
 
 
 def main(argv=None):
@@ -88,8 +97,9 @@ def main(argv=None):
                                help="netlist to simulate (default: build/reduced/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)
 
-    reduce_parser = commands.add_parser("reduce", help="merge the MOS fingers of build/extracted/CELL.spice "
-                                        "into build/reduced/CELL.spice")
+    reduce_parser = commands.add_parser("reduce", help="merge the MOS fingers and ESD diodes of the extracted "
+                                        "netlist (build/extracted/CELL.spice, or build/pex/CELL.spice for "
+                                        "klayout-pex cells) into build/reduced/CELL.spice")
     reduce_parser.add_argument("cell")
     reduce_parser.set_defaults(run=reduce)
 

@@ -10,7 +10,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from .. import BUILD, EXTRACTED, REDUCED, ROOT, ZapadError
+from .. import BUILD, EXTRACTED, PEX, REDUCED, ROOT, ZapadError
 from .. import cells as library
 from .. import kit
 
@@ -139,18 +139,40 @@ def netlists(netlist):
     """The netlist of every clamp that the decks instantiate."""
     if netlist not in NETLISTS:
         raise ZapadError(f"unknown netlist '{netlist}'; choose one of {', '.join(NETLISTS)}")
-    folders = {"reduced": REDUCED, "extracted": EXTRACTED}
     paths = []
     for name in PREFIXES:
         cell = library.cell(name)
-        path = cell.schematic if netlist == "schematic" else folders[netlist] / f"{name}.spice"
+        if netlist == "schematic":
+            path = cell.schematic
+        elif netlist == "reduced":
+            path = REDUCED / f"{name}.spice"
+        else:
+            path = {"magic": EXTRACTED, "kpex": PEX}[cell.extraction] / f"{name}.spice"
         if not path.is_file():
             if netlist != "schematic":
                 raise ZapadError(f"no {netlist} netlist {path}; run `make extract` first, "
                                  "or use --netlist schematic")
             raise ZapadError(f"schematic missing: {path}")
+        if netlist == "extracted" and cell.extraction == "kpex":
+            path = with_schematic_ports(path, cell)
         paths.append(path)
     return paths
+
+
+def with_schematic_ports(path, cell):
+    """A copy of a klayout-pex netlist whose .subckt line has the schematic's ports, in its order."""
+    from ..reduce import schematic_ports, statements, with_ports
+
+    found = statements(path.read_text(), path)
+    openings = [index for index, statement in enumerate(found)
+                if statement.words[:1] and statement.words[0].lower() == ".subckt"]
+    if len(openings) != 1:
+        raise ZapadError(f"{path}: expected one .subckt, found {len(openings)}")
+    found[openings[0]], _ = with_ports(found[openings[0]], schematic_ports(cell.schematic, cell.name), path)
+    copy = RUNS / "netlists" / path.name
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text("\n".join(line for statement in found for line in statement.raw) + "\n")
+    return copy
 
 
 def flat_nodes(deck, cells):
