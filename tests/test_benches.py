@@ -64,7 +64,7 @@ def schematic_lines(cell, pattern):
 def resistance(cell, folder):
     """The rppd ladder of the schematic alone, by an operating point at 1 V."""
     ladder = schematic_lines(cell, r"^xr\d+\s")
-    assert len(ladder) == 8
+    assert len(ladder) == 12
     rail = ladder[0].split()[1]
     deck = "\n".join([f"* {cell}: trigger resistor", stress.header(TYP).rstrip(), *ladder,
                       f"vtop {rail} 0 1", "vrc RC 0 0", "vvss VSS 0 0",
@@ -90,8 +90,8 @@ def capacitance(cell, folder):
 def test_tau_is_r_times_c(tmp_path):
     r_ohm = resistance("clamp_vdd", tmp_path / "r")
     c_f = capacitance("clamp_vdd", tmp_path / "c")
-    assert 70e3 < r_ohm < 140e3
-    assert 6e-12 < c_f < 12e-12
+    assert 110e3 < r_ohm < 200e3
+    assert 7e-12 < c_f < 14e-12
     figures = dict(stress.run_mode("clamp_vdd", "ramp", TYP, netlist="schematic", folder=tmp_path / "ramp"))
     print(f"tau {figures['vdd_tau_s']:.4g} s against R x C = {r_ohm:.4g} x {c_f:.4g} = {r_ohm * c_f:.4g} s")
     assert figures["vdd_tau_s"] == pytest.approx(r_ohm * c_f, rel=0.15)
@@ -314,14 +314,17 @@ def test_standin_modes_and_names():
 
 
 # Every row of the stand-in, just inside and just past its limit.
-INSIDE = {"pad_peak_v": 5.299, "early_ratio": 0.999, "late_ratio": 0.999, "esdbus_share": 0.501}
-OUTSIDE = {"pad_peak_v": 5.301, "early_ratio": 1.001, "late_ratio": 1.001, "esdbus_share": 0.499}
+INSIDE = {"pad_peak_v": 5.299, "early_ratio": 0.999, "late_ratio": 0.999, "esdbus_share": 0.501,
+          "open_pad_peak_v": 4.899}
+OUTSIDE = {"pad_peak_v": 5.301, "early_ratio": 1.001, "late_ratio": 1.001, "esdbus_share": 0.499,
+           "open_pad_peak_v": 4.901}
 
 
 @pytest.mark.parametrize("mode", ["PS", "NS", "PD", "ND"])
 def test_standin_rows_just_past_each_limit(mode):
     bounds = stress.limits(mode)
     rows = ["pad_peak_v", "early_ratio", "late_ratio"] + (["esdbus_share"] if mode in ("PS", "PD") else [])
+    rows += ["open_pad_peak_v"] if mode == "PD" else []
     assert sorted(bounds) == sorted(rows)
     wanted = stress.figure_names("standin", mode)
     for values, expected in [(INSIDE, []), (OUTSIDE, rows)]:

@@ -88,7 +88,9 @@ def test_stress_missing_kit(tmp_path):
 def test_stress_missing_netlist(netlist, cell, mode, tmp_path, monkeypatch, capsys):
     from zapadfailsafe.__main__ import main
     from zapadfailsafe.benches import stress
-    monkeypatch.setattr(stress, netlist.upper(), tmp_path / netlist)
+    # the extracted netlists lie in the folder of each cell's route
+    for folder in ["REDUCED"] if netlist == "reduced" else ["EXTRACTED", "PEX"]:
+        monkeypatch.setattr(stress, folder, tmp_path / folder.lower())
     monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
     assert main(["stress", cell, "--mode", mode, "--netlist", netlist]) == 1
     assert f"no {netlist} netlist" in capsys.readouterr().err

@@ -153,9 +153,12 @@ def netlists(netlist):
                 raise ZapadError(f"no {netlist} netlist {path}; run `make extract` first, "
                                  "or use --netlist schematic")
             raise ZapadError(f"schematic missing: {path}")
-        if netlist == "extracted" and cell.extraction == "kpex":
-            path = with_schematic_ports(path, cell)
         paths.append(path)
+
+    # Copy the klayout-pex netlists only once every netlist is found.
+    if netlist == "extracted":
+        paths = [with_schematic_ports(path, library.cell(name)) if library.cell(name).extraction == "kpex" else path
+                 for name, path in zip(PREFIXES, paths)]
     return paths
 
 
