@@ -1,12 +1,12 @@
 Rail clamps
 ===========
 
-clamp_vdd clamps VDD to VSS, and clamp_esdbus clamps VDD_ESD to VSS. The two cells share one trigger circuit, and differ in the rail that it sits on, in the size of the BigFET and its coupling capacitor, and in the return bank that only clamp_vdd holds. Each is a 240 × 180 µm pad-ring block (three pad pitches) that carries all three buses straight across, so you place it in the ring like a pad block. You need one of each per supply domain, and the ESD bus has no pin of its own, so clamp_esdbus is the only path from VDD_ESD to VSS during a positive discharge.
+clamp_vdd clamps VDD to VSS, and clamp_esdbus clamps VDD_ESD to VSS. The two cells share one trigger circuit, and differ in the rail that it sits on, in the size of the BigFET, in the coupling capacitor that only clamp_esdbus has, and in the return bank that only clamp_vdd holds. Each is a 240 × 180 µm pad-ring block (three pad pitches) that carries all three buses straight across, so you place it in the ring like a pad block. You need one of each per supply domain, and the ESD bus has no pin of its own, so clamp_esdbus is the only path from VDD_ESD to VSS during a positive discharge.
 
 Circuit
 -------
 
-An RC trigger holds the BigFET off while the rail rises slowly, and turns it on for about a microsecond when the rail jumps. On a supply ramp, node RC follows the rail with a lag of the trigger's time constant times the ramp rate (3 mV on a 1 ms ramp), so the inverter's pMOS stays off and its nMOS holds the BigFET gate at VSS. During a discharge, RC stays near VSS on its capacitor, so the pMOS drives the BigFET gate to the rail.
+An RC trigger holds the BigFET off while the rail rises slowly, and turns it on for a few microseconds when the rail jumps. On a supply ramp, node RC follows the rail with a lag of the trigger's time constant times the ramp rate (5 mV on a 1 ms ramp), so the inverter's pMOS stays off and its nMOS holds the BigFET gate at VSS. During a discharge, RC stays near VSS on its capacitor, so the pMOS drives the BigFET gate to the rail.
 
 .. list-table::
    :header-rows: 1
@@ -16,8 +16,8 @@ An RC trigger holds the BigFET off while the rail rises slowly, and turns it on 
      - Size (W/L in µm)
      - Role
    * - rppd ladder
-     - xr1 to xr8
-     - 8 × 0.5/24 in series, about 99 kΩ
+     - xr1 to xr12
+     - 12 × 0.5/24 in series, about 150 kΩ
      - trigger resistor from the rail to RC
    * - thick-oxide nMOS capacitors
      - xcap1, xcap2
@@ -28,12 +28,12 @@ An RC trigger holds the BigFET off while the rail rises slowly, and turns it on 
      - p 1280/0.5, n 100/0.6
      - RC to GATE
    * - thick-oxide pMOS capacitors
-     - xcouple1 to xcouple4 (clamp_esdbus), xcouple1 (clamp_vdd)
+     - xcouple1 to xcouple4 (clamp_esdbus only)
      - 230/5 each, 23 fingers, about 5 pF each while inverted
      - couple the rail edge into GATE
    * - gate pull-down
-     - xpulldown
-     - rppd 0.5/42, about 22 kΩ
+     - xpulldown1 to xpulldown3
+     - 3 × 0.5/46 in series, about 72 kΩ
      - GATE to VSS
    * - BigFET
      - xbig1 to xbig10 (clamp_esdbus), xbig1 to xbig5 (clamp_vdd)
@@ -49,19 +49,21 @@ All devices are sg13_hv_nmos, sg13_hv_pmos, rppd and the kit's diodevss_4kv. The
 The trigger must meet three conditions, and its form was chosen on the stress and ramp benches for them.
 
 - A discharge starts from an unpowered chip with every node at 0 V, so the BigFET gate must start to charge at once. With one inverter, the only inner node is RC, and RC starts at VSS, which is its discharge state. The first layout used three inverters, whose middle node started in the wrong state and held the gate low for about 0.3 ns while the rail overshot (see :doc:`design_review`, R18).
-- The BigFET must hold until the discharge has fallen to about 10 mA, because a trigger that lets go earlier lets the rail climb again. A 2 kV human-body discharge decays with 150 ns, so the trigger's time constant is near 1 µs.
+- The BigFET must hold until the discharge has fallen to about 10 mA, because a trigger that lets go earlier lets the rail climb again. A 2 kV human-body discharge decays with 150 ns, so the trigger's time constant is near 1.5 µs.
 - A supply ramp of 1 ms must leave the BigFET gate at most 0.3 V, and a ramp of 10 µs should too (a stretch row).
 
 A capacitor on top of the trigger (rail to RC, resistor to VSS) followed by two inverters also meets the first condition in principle, but the second inverter's large pMOS couples its input up with the rail, which its small driver must hold down. In one trial on the schematics at typ (4.4 pF on top, 16 rppd segments to VSS, inverters of 20/100 µm and 1500/100 µm), that form let the rail of a clamp alone overshoot to 3.37 V in the first nanosecond, against 2.68 V for a single inverter with 13 pF on RC. Capacitors from the inner nodes of the first layout to the rail and to VSS set the discharge state too, but they also set it at the bottom of a slow ramp and raised the gate to 0.40 to 0.57 V on the 1 ms ramp.
 
-Even with one inverter, the rail overshoots in the first nanosecond of a discharge, because the pMOS is weak while the rail is still below 2 V and needs time to charge the BigFET gate. The pMOS capacitors xcouple from the rail to GATE lift the gate with the rail edge before the pMOS has turned on, and they must grow with the BigFET's gate. The more of them there are, the more they also lift the gate at the foot of a slow ramp, where the rail is below the threshold of the inverter's nMOS and nothing else holds GATE low. The pull-down xpulldown does that job. It carries the coupling current of a 10 µs ramp (about 70 nA per pF) at a few millivolts, while during a discharge it draws under 0.1 mA against a pMOS of tens of milliamperes. In trials on netlists scaled from the reduced netlists of commit a23e519, the four coupling columns of clamp_esdbus without the pull-down raised the gate to 0.33 V on the 10 µs ramp at fast, and with an ideal 25 kΩ from GATE to VSS to 0.09 V.
+Even with one inverter, the rail overshoots in the first nanosecond of a discharge, because the pMOS is weak while the rail is still below 2 V and needs time to charge the BigFET gate. The pMOS capacitors xcouple from the rail to GATE lift the gate with the rail edge before the pMOS has turned on, and they must grow with the BigFET's gate. The more of them there are, the more they also lift the gate at the foot of a slow ramp, where the rail is below the threshold of the inverter's nMOS and nothing else holds GATE low. The pull-down from GATE to VSS does that job. It carries the coupling current of a 10 µs ramp (about 70 nA per pF), while at the peak of a discharge it draws well under 0.1 mA against a pMOS of tens of milliamperes. It must stay weak, because in the tail of a discharge the rail has fallen near the pMOS threshold, and a stronger pull-down lets the BigFET go while current still flows (see the late ratio under Figures). In trials on netlists scaled from the reduced netlists of commit a23e519, the four coupling columns of clamp_esdbus without the pull-down raised the gate to 0.33 V on the 10 µs ramp at fast, and with an ideal 25 kΩ from GATE to VSS to 0.09 V. The pull-down of about 72 kΩ, with the longer ladder, reads 0.19 V there.
+
+clamp_vdd has no coupling capacitor, because its columns make room for the return bank. Its own overshoot matters only when it is the clamp that conducts (ND, and its positive stress alone), where the rows keep more room.
 
 The BigFET of clamp_esdbus and the return bank of clamp_vdd are sized by the budget of the pad stand-in below. A larger BigFET lowers the pad at the current peak, but the early overshoot stays about where it is, so the stand-in's early rows (the pad in the first nanosecond over the pad at the current peak) limit how far the BigFET can grow for a given coupling capacitor.
 
 Layout
 ------
 
-The devices stand in columns of horizontal 10 µm fingers from y = 9 to 134 µm, left to right: the BigFET (ten columns in clamp_esdbus, five in clamp_vdd), the inverter (its nMOS at the foot of the column, its pMOS above), the two RC capacitors and the coupling capacitors (four columns in clamp_esdbus, one in clamp_vdd), followed by the rppd ladder with the pull-down bar beneath it. Each column has its substrate or well tie down its left side. Metal2 stripes over the fingers take sources and drains up through Via2 to the bus above them, and two Metal2 buses, at the bottom (y = 4 to 8 µm, GATE) and the top (y = 135 to 138 µm, RC) of the columns, carry the trigger nets between columns. Nothing is drawn in the kit's core track (y = 140 to 178 µm).
+The devices stand in columns of horizontal 10 µm fingers from y = 9 to 134 µm, left to right: the BigFET (ten columns in clamp_esdbus, five in clamp_vdd), the inverter (its nMOS at the foot of the column, its pMOS above), the two RC capacitors and, in clamp_esdbus only, four columns of coupling capacitor, followed by the rppd ladder with the three pull-down bars beneath it. Each column has its substrate or well tie down its left side. Metal2 stripes over the fingers take sources and drains up through Via2 to the bus above them, and two Metal2 buses, at the bottom (y = 4 to 8 µm, GATE) and the top (y = 135 to 138 µm, RC) of the columns, carry the trigger nets between columns. Nothing is drawn in the kit's core track (y = 140 to 178 µm).
 
 In clamp_vdd, the return bank fills the right third of the cell: six columns of three diodevss_4kv, drawn by ihp-gdsfactory and abutted in each column. Each diode's cathode comb has its spine on the left and its anode comb on the right, and both spines run on as Metal2 stripes over the full height of the columns, into the VDD bus and both VSS bands through Via2. The anode stripes also join the two VSS bands, so clamp_vdd has no VSS strap on its right-hand side. The guard ring of each diode is tied to the cathode stripe through Via1.
 
@@ -72,20 +74,25 @@ The buses, their slits and the VSS straps follow the pad-ring geometry of the :d
 Figures
 -------
 
-The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .ci/run on a clean clone of commit 995eafc, on the reduced netlists. ``make extract`` writes them from the netlists that signoff extracts from the layout (parasitic capacitance only), by merging the fingers that share all four nets and every instance parameter into one kit device with m = N. tests/test_reduce.py compares the two at one point of the clamp, ramp and positive stress benches, and in its run at commit 995eafc they agreed within 0.12 %. The clamp currents and the trigger time constant have no row, and they are from ``python -m zapadfailsafe stress clamp_vdd --mode ramp`` on the same netlists. Each bench runs both clamps in one deck. The two clamps read the same to within 1 %, so one column per corner serves both, and the larger of the two is given. The limits are those of :doc:`specification`.
+The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .ci/run on a clean clone of commit 4384ea3, on the reduced netlists. ``make extract`` writes them from the extracted netlists (parasitic capacitance only) by merging the fingers that share all four nets and every instance parameter into one kit device with m = N, and the bank's diodes into one diodevss_4kv with m = 18. clamp_esdbus is extracted by signoff (Magic), and clamp_vdd by klayout-pex, because Magic can't extract the bank. tests/test_reduce.py compares the reduced with the full netlists at one point of the clamp, ramp and positive stress benches. The clamp currents, the time constants and the late ratios of the clamps alone are from ``python -m zapadfailsafe stress CELL --mode MODE --corner CORNER`` on the same netlists. Each bench runs both clamps in one deck. The limits are those of :doc:`specification` and the project's own rows in signoff/zapadfailsafe.toml.
 
-.. list-table:: Clamp bench: BigFET alone, gate at the rail
+.. list-table:: Clamp bench: BigFET alone, gate at the rail, drain-source voltage at 1.33 A (V)
    :header-rows: 1
 
-   * - Figure
+   * - Clamp
      - typ
      - slow
      - fast
      - Limit
-   * - drain-source voltage at 1.33 A (V)
-     - 2.25
-     - 2.70
-     - 1.95
+   * - clamp_vdd (6,350 µm)
+     - 2.19
+     - 2.62
+     - 1.91
+     - at most 3.0
+   * - clamp_esdbus (12,700 µm)
+     - 1.67
+     - 1.94
+     - 1.49
      - at most 3.0
 
 .. list-table:: Ramp bench: the clamped rail ramped from 0 to the corner's supply
@@ -96,31 +103,28 @@ The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .c
      - slow
      - fast
      - Limit
-   * - peak BigFET gate, 1 ms ramp (V)
-     - 0.136
-     - 0.144
-     - 0.161
-     - at most 0.3
-   * - peak clamp current, 1 ms ramp (µA)
-     - 0.070
-     - 0.17
-     - 0.10
+   * - peak BigFET gate, 1 ms ramp, clamp_vdd and clamp_esdbus (mV)
+     - 0.8, 2.9
+     - 1.6, 3.7
+     - 0.8, 2.9
+     - at most 300
+   * - peak BigFET gate, 10 µs ramp, clamp_vdd and clamp_esdbus (mV)
+     - 69, 190
+     - 73, 189
+     - 69, 191
+     - at most 300 (stretch)
+   * - peak clamp current, 10 µs ramp, clamp_vdd and clamp_esdbus (µA)
+     - 36, 39
+     - 113, 111
+     - 30, 34
      -
-   * - peak BigFET gate, 10 µs ramp (V)
-     - 0.237
-     - 0.207
-     - 0.248
-     - at most 0.3 (stretch)
-   * - peak clamp current, 10 µs ramp (µA)
-     - 9.3
-     - 8.3
-     - 11.3
+   * - trigger time constant, clamp_vdd and clamp_esdbus (µs)
+     - 1.55, 1.53
+     - 1.66, 1.64
+     - 1.45, 1.43
      -
-   * - trigger time constant (µs)
-     - 0.922
-     - 0.988
-     - 0.862
-     -
+
+The ramp rows cover 1 ms and 10 µs. Faster supply ramps fire the clamps, because the trigger can't tell them from a discharge. In one run of the two reduced netlists with ramps from 0 V to the corner's supply, a ramp of 5 µs lifted the gates to 0.12 to 0.37 V and drew 4 to 8 mA, and one of 2 µs turned both BigFETs fully on (1.6 to 8.2 A). Your supplies must therefore rise in 10 µs or more.
 
 .. list-table:: Stress benches: 2 kV human-body discharge from the rail to VSS, unpowered
    :header-rows: 1
@@ -130,32 +134,37 @@ The figures below are from ``signoff run signoff/zapadfailsafe.toml``, run by .c
      - slow
      - fast
      - Limit
-   * - positive: peak rail voltage (V)
-     - 2.54
-     - 2.79
-     - 2.34
+   * - positive: peak rail, clamp_vdd and clamp_esdbus (V)
+     - 3.17, 2.11
+     - 3.53, 2.29
+     - 2.91, 1.97
      - at most 5.3
-   * - positive: peak BigFET gate (V)
-     - 2.21
-     - 2.65
-     - 1.92
+   * - positive: peak BigFET gate, clamp_vdd and clamp_esdbus (V)
+     - 2.16, 1.66
+     - 2.58, 1.91
+     - 1.88, 1.48
      - at most 6.0
-   * - negative: peak rail magnitude (V)
-     - 1.90
-     - 1.84
-     - 1.88
+   * - positive: late ratio, clamp_vdd and clamp_esdbus
+     - 0.81, 0.70
+     - 0.61, 0.69
+     - 0.94, 0.72
+     - at most 1.0
+   * - negative: peak rail magnitude, clamp_vdd and clamp_esdbus (V)
+     - 0.75, 1.41
+     - 0.60, 1.28
+     - 0.85, 1.47
      - at most 5.3
-   * - negative: peak BigFET gate magnitude (V)
-     - 1.04
-     - 1.09
-     - 1.07
+   * - negative: peak BigFET gate magnitude, clamp_vdd and clamp_esdbus (V)
+     - 0.28, 0.89
+     - 0.20, 0.79
+     - 0.35, 0.94
      - at most 6.0
 
-The drain-source peak equals the rail peak, because VSS is the reference of the deck. With the first trigger (three inverters, commit 42ff132), the positive rail peak was 4.60, 5.19 and 4.10 V, set by an overshoot about 0.25 ns into the pulse. A clamp alone still overshoots in the first nanosecond, to 2.54 V at typ against 2.21 V at the current peak, because nothing else on its rail slows the edge. With a pad on the rail, the pad peaks at the current peak (see Pad stand-in below).
+The drain-source peak equals the rail peak, because VSS is the reference of the deck. clamp_vdd overshoots further than clamp_esdbus in the first nanosecond, because it has no coupling capacitor. In a negative discharge, the return bank of clamp_vdd conducts from VSS to VDD and holds VDD to 0.60 to 0.85 V below VSS.
 
-The stress decks run for 2 µs. In one positive transient of clamp_vdd alone at typ, on the reduced netlist of commit 995eafc, the BigFET gate fell from 0.73 V at 0.7 µs (12 mA still flowing) to 0.22 V at 0.9 µs (3 mA), and the rest of the charge lifted the rail again to 2.26 V, below its peak. The first trigger, on its schematic at typ, let go near 400 ns with 0.09 A still flowing.
+The late ratio is the largest rail voltage from 200 ns on over the rail at the peak of the discharge current. It stays below 1 only while the trigger holds the BigFET on until the discharge has fallen to a few milliamperes. In a trial with the trigger's first ladder of eight segments (τ near 1 µs) and a pull-down of one 22 kΩ bar, the rail of clamp_esdbus alone climbed again to 2.10 V at fast while the discharge still flowed, a late ratio of 1.42. The ladder of twelve segments and the pull-down of three bars bring it to 0.72. The positive stress deck runs for 4 µs.
 
-The ramp bench reads the trigger time constant as the delay of RC behind the rail at 2 V on the 10 µs ramp. tests/test_benches.py compares it with R × C from separate simulations of the schematic's ladder and capacitors at typ. In its run at commit 995eafc, the delay was 0.904 µs against 98.6 kΩ × 8.77 pF = 0.865 µs, with the gate of the trigger's pMOS adding the rest.
+The ramp bench reads the trigger time constant as the delay of RC behind the rail at 2 V on the 10 µs ramp. tests/test_benches.py compares it with R × C from separate simulations of the schematic's ladder and capacitors at typ.
 
 Wire resistance
 ---------------
@@ -187,7 +196,7 @@ The wiring adds 0.08 V to the BigFET's drop at 1.33 A, which the 3.0 V row still
 Pad stand-in
 ------------
 
-The pad cells are sized against a stand-in for one pad, made of the kit's ESD devices of the pad on both clamps: six diodevdd_4kv from PAD to VDD_ESD (D3), four diodevss_4kv from VSS to PAD with their guard rings on VDD (DN), and one diodevdd_2kv from VDD to VDD_ESD (D1). Each clamp is reached through the bus of the slice, taken as 240 µm (three pad pitches) of the pad-ring buses with the sheet resistances of the SG13G2 Process Specification, section 2.13: 21.8 mΩ on VSS, 133 mΩ on VDD and 30.9 mΩ on VDD_ESD. There is one deck for each mode, benches/standin_ps.sp, standin_ns.sp, standin_pd.sp and standin_nd.sp, with the 2 kV human-body source of the clamp decks and a transient of 4 µs, which passes the trigger's release. The pad cells will take the stand-in's place in the same decks.
+The pad cells are sized against a stand-in for one pad, made of the kit's ESD devices of the pad on both clamps: eight diodevdd_4kv from PAD to VDD_ESD (D3), four diodevss_4kv from VSS to PAD with their guard rings on VDD (DN), and one diodevdd_2kv from VDD to VDD_ESD (D1). iosafe_in and iosafe_out will each hold these counts: D3 of eight, DN of four and one D1. Each clamp is reached through the bus of the slice, taken as 240 µm (three pad pitches) of the pad-ring buses with the sheet resistances of the SG13G2 Process Specification, section 2.13: 21.8 mΩ on VSS, 133 mΩ on VDD and 30.9 mΩ on VDD_ESD. There is one deck for each mode, benches/standin_ps.sp, standin_ns.sp, standin_pd.sp and standin_nd.sp, with the 2 kV human-body source of the clamp decks (its current peaks at 1.29 A) and a transient of 4 µs, which passes the trigger's release. The pad cells will take the stand-in's place in the same decks.
 
 .. list-table:: Stand-in modes
    :header-rows: 1
@@ -218,9 +227,9 @@ The pad cells are sized against a stand-in for one pad, made of the kit's ESD de
      - VSS
      - clamp_vdd (with D1 and clamp_esdbus beside it), then DN
 
-Each deck prints the peak pad voltage against the reference, its time, the largest pad voltage in the first nanosecond (early peak), the pad voltage at the peak of the discharge current, and the largest pad voltage from 200 ns on (late peak, when the discharge has fallen below a quarter of its peak). The rows standin_MODE_early and standin_MODE_late hold the early and late peaks to at most the pad voltage at the current peak, so a trigger that starts late or lets go early fails them. The rows standin_MODE_pad_peak hold the pad to the 5.3 V of the pad rows, and standin_ps_esdbus_share and standin_pd_esdbus_share hold clamp_esdbus to at least half the charge.
+Each deck prints the peak pad voltage against the reference, its time, the largest pad voltage in the first nanosecond (early peak), the pad voltage at the peak of the discharge current, and the largest pad voltage from 200 ns on (late peak, when the discharge has fallen below a quarter of its peak). The rows standin_MODE_early and standin_MODE_late hold the early and late peaks to at most the pad voltage at the current peak, so a trigger that starts late or lets go early fails them. The rows standin_MODE_pad_peak hold the pad to the 5.3 V of the pad rows, and standin_ps_esdbus_share and standin_pd_esdbus_share hold clamp_esdbus to at least half the charge. The PD deck runs a second time with every guard ring open (the kit's dsub_4kv junctions of DN and of the return bank), and the row standin_pd_open_pad_peak holds that run to 4.9 V.
 
-The figures below are from ``python -m zapadfailsafe stress standin --mode MODE --corner CORNER`` on the reduced netlists of commit 995eafc.
+The figures below are from ``python -m zapadfailsafe stress standin --mode MODE --corner CORNER`` on the reduced netlists of commit 4384ea3.
 
 .. list-table:: Stand-in at 2 kV: pad peak against the reference (V), and the early and late peaks over the pad at the current peak
    :header-rows: 1
@@ -231,105 +240,128 @@ The figures below are from ``python -m zapadfailsafe stress standin --mode MODE 
      - fast
      - Limit
    * - PS pad peak
-     - 4.16
-     - 4.55
-     - 3.90
+     - 3.37
+     - 3.58
+     - 3.23
      - at most 5.3
    * - PS early, late
-     - 0.88, 0.73
-     - 0.84, 0.60
-     - 0.90, 0.81
+     - 0.97, 0.68
+     - 0.96, 0.65
+     - 0.98, 0.70
      - at most 1
    * - NS pad peak
      - 1.97
      - 1.91
-     - 2.02
+     - 2.01
      - at most 5.3
    * - NS early, late
-     - 0.74, 0.63
-     - 0.75, 0.60
+     - 0.75, 0.63
+     - 0.73, 0.60
      - 0.73, 0.64
      - at most 1
    * - PD pad peak
-     - 4.99
-     - 5.24
-     - 4.80
+     - 4.17
+     - 4.24
+     - 4.11
      - at most 5.3
+   * - PD pad peak, every guard ring open
+     - 4.69
+     - 4.86
+     - 4.56
+     - at most 4.9
    * - PD early, late
-     - 0.89, 0.73
-     - 0.85, 0.63
-     - 0.91, 0.81
+     - 0.97, 0.73
+     - 0.95, 0.68
+     - 0.97, 0.75
      - at most 1
    * - ND pad peak
-     - 4.34
-     - 4.71
-     - 4.08
+     - 4.29
+     - 4.63
+     - 4.04
      - at most 5.3
    * - ND early, late
-     - 0.84, 0.70
-     - 0.81, 0.59
-     - 0.86, 0.77
+     - 0.95, 0.62
+     - 0.93, 0.59
+     - 0.97, 0.66
      - at most 1
 
-In every mode and corner, the pad peaks between 5.7 and 6.8 ns, with the discharge current. clamp_esdbus carries all of the charge in PS and PD (the share reads 1.000). The BigFET gate of clamp_esdbus peaks at 2.21, 2.65 and 1.92 V, and the gate of clamp_vdd rises to at most 0.45 V (PD at fast).
+In every mode and corner, the pad peaks between 5.8 and 6.9 ns, with the discharge current. clamp_esdbus carries all of the charge in PS and PD (the share reads 1.000). The BigFET gate of clamp_esdbus peaks at 1.66, 1.91 and 1.48 V, and the gate of clamp_vdd rises to at most 0.33 V (PD at fast). The early rows have the least room, 0.02 at fast in PS, because the larger BigFET lowers the pad at the current peak while the overshoot of the first nanosecond stays about where it is.
 
 Budget
 ~~~~~~
 
-The decks also print each term of the path at the peak of the discharge current, and the terms add up to the pad voltage there. The budget is kept at the slow corner.
+The decks also print each term of the path at the peak of the discharge current, and the terms add up to the pad voltage there. The budget is kept at the slow corner. The planned figures are DC figures of the kit's models at 1.33 A, from the plan's stress budget. The measured figures are from the runs of the table above, at the deck's current peak of 1.29 A.
 
 .. list-table:: Terms at the current peak, slow (V)
    :header-rows: 1
 
-   * - Term
-     - PS
-     - PD
-     - NS
-     - ND
-   * - D3, six diodevdd_4kv
-     - 1.80
-     - 1.80
-     -
-     -
-   * - buses of the slice
+   * - Mode
+     - Term
+     - Planned
+     - Measured
+   * - PS
+     - D3, eight diodevdd_4kv
+     - 1.59
+     - 1.57
+   * -
+     - buses of the slice, to clamp_esdbus and back
+     - 0.1
      - 0.09
-     - 0.09
-     -
-     -
-   * - clamp_esdbus
-     - 2.65
-     - 2.65
-     -
-     -
-   * - return from VSS to VDD
-     -
-     - 0.69
-     -
-     -
-   * - DN, four diodevss_4kv
-     -
-     -
+   * -
+     - clamp_esdbus
+     - 1.98
      - 1.91
+   * -
+     - pad against VSS
+     - 3.7
+     - 3.58
+   * - PD, rings open
+     - D3, buses and clamp_esdbus, as in PS
+     - 3.67
+     - 3.57
+   * -
+     - return from VSS to VDD: the bank of eighteen diodevss_4kv beside clamp_vdd backwards, and 240 µm of the VSS and VDD buses
+     - 1.1 (bank and clamp only)
+     - 1.29
+   * -
+     - pad against VDD
+     - 4.8
+     - 4.86 (limit 4.9)
+   * - PD, rings in
+     - return from VSS to VDD, with the rings in (those of DN alone carry 45 % of the charge)
+     -
+     - 0.66
+   * -
+     - pad against VDD
+     -
+     - 4.24 (limit 5.3)
+   * - NS
+     - DN, four diodevss_4kv
+     - 1.94
+     - 1.91
+   * - ND
+     - DN
+     - 1.94
      - 1.90
-   * - clamp_vdd, with D1 and clamp_esdbus beside it
-     -
-     -
-     -
-     - 2.81
-   * - pad
-     - 4.55
-     - 5.24
-     - 1.91
-     - 4.71
+   * -
+     - clamp_vdd, with D1 and clamp_esdbus beside it, and the buses
+     - 2.70
+     - 2.73
+   * -
+     - pad against VDD
+     - 4.6
+     - 4.63
 
-In PD, the guard rings of DN carry 98 % of the return at slow (rings_share, 0.96 to 0.98 over the corners). Their junction to the substrate is modelled far outside its fit at this current, so the budget must not count on it. With the rings' VDD terminals left open, the PD deck reads the pad at 6.25, 6.65 and 5.93 V (typ, slow, fast), which fails the 5.3 V row, and the return is then clamp_vdd backwards. This is the figure that the next part of the release closes, with a return bank of diodevss_4kv in clamp_vdd, a clamp_esdbus of 12,000 µm and D3 of eight, to at most 4.9 V at slow.
+The return term with the rings open is 0.2 V above the plan's, because the plan's figure leaves out the buses of the return (1.29 A through 133 mΩ of VDD and 21.8 mΩ of VSS), which its terms for the positive path include. The guard rings are not a budget term: their junction to the substrate is modelled far outside its fit at this current (see :doc:`design_review`, R21), so the open-ring run is the one that binds, and the rings' share counts only as margin. tests/test_bank.py holds the bank alone to its hand figure from the kit's model parameters at 1.33 A.
+
+Note that the PD budget has 0.04 V of room at slow, less than the plan asks. The deck's source peaks at 1.29 A rather than the 1.33 A of the budget, and the buses inside the clamps and the pad cells are not in the stand-in, because the extracted netlists carry no wire resistance. Both would raise the open-ring figure. The slice, with its own extraction, is where the whole path is measured.
 
 First host edge
 ~~~~~~~~~~~~~~~
 
 clamp_esdbus fires when a host first drives a powered-down pad high, because its trigger can't tell a fast host edge from a discharge. benches/standin_edge.sp drives the stand-in from a 50 Ω host with a 0 to 3.3 V edge of 20 ns, with VDD and VSS at 0 V, and prints how long the pad stays below 2.0 V, the charge that the host gives in its 10 µs high time, and the lowest pad level after the edge. At the fast process and 125 °C, where VDD_ESD leaks away fastest, it also searches the idle gaps of 1, 3, 10, 30, 100 and 300 µs for the shortest one after which a second edge loads the host again (draws more than a tenth of the first edge's charge). No row bounds these figures.
 
-.. list-table:: First host edge (``python -m zapadfailsafe stress standin --mode edge``, commit 995eafc)
+.. list-table:: First host edge (``python -m zapadfailsafe stress standin --mode edge``, commit 4384ea3)
    :header-rows: 1
 
    * - Figure
@@ -338,32 +370,32 @@ clamp_esdbus fires when a host first drives a powered-down pad high, because its
      - fast
      - fast, 125 °C
    * - pad below 2.0 V (µs)
-     - 0.44
-     - 0.62
-     - 0.43
-     - 0.76
+     - 0.63
+     - 1.15
+     - 0.45
+     - 1.42
    * - charge from the host (nC)
-     - 24.8
-     - 34.8
-     - 22.2
-     - 40.9
+     - 40.5
+     - 63.2
+     - 32.7
+     - 74.7
    * - lowest pad level (V)
-     - 1.77
      - 1.69
-     - 1.79
      - 1.59
+     - 1.74
+     - 1.48
    * - idle time that re-arms the clamp (µs)
      -
      -
      -
      - 300
 
-A receiver that needs 2.0 V therefore sees the first high level of a host clock up to 0.76 µs late, and a host driver must supply about 40 mA during that time. A second edge after 100 µs of idle time drew less than a tenth of the first edge's charge, and one after 300 µs loads the host again. The trigger's time constant of about 1 µs was chosen with this load in view, because a longer one would hold the host low for longer on every first edge.
+A receiver that needs 2.0 V therefore sees the first high level of a host clock up to 1.4 µs late, and a host driver must supply about 40 mA during that time. A second edge after 100 µs of idle time drew less than a tenth of the first edge's charge, and one after 300 µs loads the host again. The trigger's time constant of about 1.5 µs sets this load. It is half again as long as the first trigger's, because the trigger must hold through the tail of a discharge (see the late ratios above).
 
 Compared with the kit's clamp
 -----------------------------
 
-The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggered clamp in 80 × 180 µm: a BigFET of 172 fingers of 4.4 µm (757 µm) at L = 0.6 µm behind one inverter. The kit mode of the stress command sweeps each clamp with its trigger held, so that the gate sits at the rail, and reads the current at 3.0 V and at 5.3 V. The kit's clamp is simulated from the kit's schematic netlist, and this library's clamps from their extracted netlists.
+The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggered clamp in 80 × 180 µm: a BigFET of 172 fingers of 4.4 µm (757 µm) at L = 0.6 µm behind one inverter. The kit mode of the stress command sweeps each clamp with its trigger held, so that the gate sits at the rail, and reads the current at 3.0 V and at 5.3 V. The kit's clamp is simulated from the kit's schematic netlist, and this library's clamps from their reduced netlists.
 
 .. list-table:: BigFET current with the gate at the rail (A)
    :header-rows: 1
@@ -374,12 +406,18 @@ The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggere
      - 3.0 V, slow
      - 5.3 V, typ
      - 5.3 V, slow
-   * - clamp_vdd, clamp_esdbus
-     - 28,800
-     - 2.35
-     - 1.63
-     - 5.35
-     - 3.94
+   * - clamp_vdd
+     - 43,200
+     - 2.48
+     - 1.73
+     - 5.66
+     - 4.17
+   * - clamp_esdbus
+     - 43,200
+     - 4.97
+     - 3.46
+     - 11.3
+     - 8.34
    * - the kit's sg13g2_IOPadIOVdd
      - 14,400
      - 0.294
@@ -387,7 +425,7 @@ The kit's power pads (sg13g2_IOPadIOVdd and sg13g2_IOPadVdd) hold an RC-triggere
      - 0.666
      - 0.490
 
-The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` at typ and slow, on the reduced netlists of commit 995eafc, and clamp_esdbus reads the same. In these simulations, the kit's clamp carries well under 1.33 A up to 5.3 V, so it would not hold a 2 kV discharge within this library's limits. This library's clamps carry eight times its current in twice its area.
+The figures are from ``python -m zapadfailsafe stress clamp_vdd --mode kit`` and ``python -m zapadfailsafe stress clamp_esdbus --mode kit`` at typ and slow, on the reduced netlists of commit 4384ea3. In these simulations, the kit's clamp carries well under 1.33 A up to 5.3 V, so it would not hold a 2 kV discharge within this library's limits. clamp_esdbus carries about 17 times its current in three times its area, and clamp_vdd about 8 times, because it gives a third of its area to the return bank.
 
 Running the benches
 -------------------
@@ -402,4 +440,4 @@ You can run any bench on one clamp, or on the stand-in, at one corner from the c
    .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
    .venv/bin/python -m zapadfailsafe stress standin --mode edge --corner fast --temp 125
 
-The clamp modes are clamp, ramp, pos, neg and kit. The stand-in modes are PS, NS, PD, ND and edge, and ``--temp`` sets the temperature of the edge mode, whose re-arm search runs only at the fast process and 125 °C. The corners are typ, slow and fast. The benches simulate the reduced netlists of build/reduced by default, and ``--netlist extracted`` or ``--netlist schematic`` takes the full extracted netlists or the schematics. Figures outside their specification rows are printed as they are read.
+The clamp modes are clamp, ramp, pos, neg and kit. The stand-in modes are PS, NS, PD, ND and edge, and ``--temp`` sets the temperature of the edge mode, whose re-arm search runs only at the fast process and 125 °C. The corners are typ, slow and fast. The benches simulate the reduced netlists of build/reduced by default, and ``--netlist extracted`` or ``--netlist schematic`` takes the full extracted netlists (build/extracted for clamp_esdbus, and build/pex for clamp_vdd, copied with the schematic's ports) or the schematics. Figures outside their specification rows are printed as they are read.

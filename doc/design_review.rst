@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -48,7 +48,7 @@ Findings
      - MOS drain junctions carry the stress current in the plan, but JUNCAP2 is linear above IMAX (about 2 mA and 13 Ω a finger). An extraction that merges 49 fingers reads NS on iosafe_in near −18 V, and Mn_out of a 4 mA driver (about 3 fingers) fails NS even unmerged.
      - high
      - DN (diodevss_4kv, repeated) and D3 carry the main current on both pads. Every simulated netlist keeps one device a finger, or gives the kit's device m = N for N identical fingers. ng does not keep the junction limit of each finger (R25).
-     - tests/test_reduce.py checks that no MOS of a reduced netlist carries ng above 1, and the reduction refuses an extracted netlist that does. Not covered yet: a test that compares one junction drop at 1.33 A with the hand figure, and the NS and ND decks (rows iosafe_in_ns_pad_peak, iosafe_in_nd_pad_peak, iosafe_out_ns_pad_peak and iosafe_out_nd_pad_peak), with iosafe_in and iosafe_out. Note that tests/test_cdl.py checks only the CDL view of each clamp (six BigFETs with ng=100), which LVS reads and stress sign-off does not.
+     - tests/test_reduce.py checks that no MOS of a reduced netlist carries ng above 1, and the reduction refuses an extracted netlist that does. tests/test_bank.py compares the drop of the return bank of clamp_vdd (eighteen diodevss_4kv) at 1.33 A with its hand figure from the kit's model parameters. Not covered yet: the same test on one diode drop of D3 or DN as drawn in a pad cell, and the NS and ND decks (rows iosafe_in_ns_pad_peak, iosafe_in_nd_pad_peak, iosafe_out_ns_pad_peak and iosafe_out_nd_pad_peak), with iosafe_in and iosafe_out. Note that tests/test_cdl.py checks only the CDL view of each clamp (BigFETs with ng=127), which LVS reads and stress sign-off does not.
    * - R7
      - clamp_vdd at 2000 µm carries 1.0 to 1.1 A in ND, because D1 (8.3 Ω) takes little. That needs VDD − VSS near 5 V at slow and puts the pad near −6 V. clamp_esdbus at 4000 µm leaves about 1 V of margin.
      - high
@@ -123,8 +123,8 @@ Findings
    * - R21
      - The guard-ring return rests on dsub_4kv at nine times its IKF, with a series resistance of 12.5 mΩ against the 2.86 Ω that the kit fits for DN's own substrate path, so the model is used far outside its fit. Counted like four diodevss_4kv, the return drops about 1.45 V, and PD at slow reaches 5.23 V with D3 of ten diodevdd_4kv and a BigFET of 9000 µm, or 6.07 V with the first clamps.
      - high
-     - The budget counts only devices that the kit fits at this current. A return bank of twelve diodevss_4kv from VSS to VDD in clamp_vdd (1.23 V alone), D3 of eight diodevdd_4kv and a clamp_esdbus BigFET of 12,000 µm bring PD at slow to about 4.8 V by hand. The rings' share counts only as margin.
-     - Not covered yet: the bank, D3 of eight and the wider BigFET come with the next part of the release, together with the clamp bench on the wider BigFET, a DC test of the bank at 1.33 A against its hand figure, and benches/standin_pd.sp reading at most 4.9 V at slow with the rings open.
+     - The budget counts only devices that the kit fits at this current. clamp_vdd holds a return bank of eighteen diodevss_4kv from VSS to VDD, the stand-in takes D3 of eight diodevdd_4kv, and clamp_esdbus a BigFET of 12,700 µm (1.94 V at 1.33 A at slow). The plan's twelve diodes were not enough once the buses of the return were counted (R27). The PD deck runs again with every guard ring open, the bank's included, and reads 4.86 V at slow. The rings' share counts only as margin.
+     - Row standin_pd_open_pad_peak (at most 4.9 V) on benches/standin_pd.sp, the clamp bench rows on the wider BigFET, and tests/test_bank.py, which holds the bank at 1.33 A to its hand figure from the kit's model parameters.
    * - R22
      - The 5.3 V pad row comes from the BVDSS of the HV nMOS. In PD, the nMOS drains on the pad see the pad less the drop of the return, not the pad against VDD.
      - medium
@@ -133,18 +133,53 @@ Findings
    * - R23
      - In power-down, the first host edge loads the host for two to five time constants of the trigger, not about one. In trials with a 50 Ω host and a 20 ns edge, the pad sat at 1.5 to 1.74 V and drew 31 to 36 mA for 2.1 to 4.7 µs (51 to 135 nC). At ff and 125 °C, VDD_ESD leaks back to 0.8 V in about 40 µs, after which the next edge loads the host again.
      - medium
-     - The trigger was chosen with this load in view. No requirement bounds the load, so it has no row. The time that the pad stays below 2.0 V, the charge, the lowest pad level and the idle time after which an edge loads the host again are reported, and :doc:`clamps` states them. On the stand-in at commit 995eafc, the pad stayed below 2.0 V for 0.43 to 0.76 µs, drew 22 to 41 nC and fell to 1.59 to 1.79 V, and an edge after 300 µs of idle time at fast and 125 °C loaded the host again, while one after 100 µs did not.
+     - The trigger was chosen with this load in view. No requirement bounds the load, so it has no row. The time that the pad stays below 2.0 V, the charge, the lowest pad level and the idle time after which an edge loads the host again are reported, and :doc:`clamps` states them. On the stand-in with the trigger of 1.5 µs (R26), the pad stayed below 2.0 V for 0.45 to 1.42 µs, drew 33 to 75 nC and fell to 1.48 to 1.74 V, and an edge after 300 µs of idle time at fast and 125 °C loaded the host again, while one after 100 µs did not (:doc:`clamps`, First host edge).
      - benches/standin_edge.sp (``python -m zapadfailsafe stress standin --mode edge``), which prints low_time_s, edge_charge_c and pad_low_v, and rearm_idle_s at fast and 125 °C. It has no row. Not covered yet: the same figures from the powerdown bench of iosafe_in, with an idle gap longer than the re-arm time at fast and 125 °C.
    * - R24
      - The CI budget undercounted its stress line, because the traditional reference and the 4 kV decks add 20 transients. One transient of the extracted clamps takes about 3.5 core-minutes, and the new trigger needs transients of about 4 µs.
      - medium
-     - The benches and signoff simulate a reduced netlist. zapadfailsafe/reduce.py, run by ``make extract``, merges the fingers that share their four nets and every instance parameter into one kit device with m = N, and keeps every parameter and capacitor. It writes build/reduced/CELL.spice, which signoff/zapadfailsafe.toml names as ``extracted``. The 820 MOS instances of each clamp become 18. The traditional reference and the 4 kV decks are to run only for PS and PD at typ. In the .ci/run on a clean clone of commit 995eafc, the step of tests and sign-off took 176 s of wall time and 5.1 core-minutes, against 29.9 core-minutes with the full netlists of the first clamps.
+     - The benches and signoff simulate a reduced netlist. zapadfailsafe/reduce.py, run by ``make extract``, merges the fingers that share their four nets and every instance parameter into one kit device with m = N, and keeps every parameter and capacitor. It writes build/reduced/CELL.spice, which signoff/zapadfailsafe.toml names as ``extracted``. The 1546 MOS instances of clamp_esdbus become 18, and the 819 of clamp_vdd become 15, with its 18 bank diodes as one line. The traditional reference and the 4 kV decks are to run only for PS and PD at typ. In the .ci/run on a clean clone of commit 4384ea3, the whole run took 494 s of wall time, of which the extraction took 170 s (2.9 core-minutes, mostly klayout-pex on clamp_vdd) and the step of tests and sign-off 269 s (10.6 core-minutes), against 29.9 core-minutes with the full netlists of the first clamps.
      - tests/test_reduce.py, which checks the merging rules, that every parameter is carried through and that pre_layout = 0 is kept, and compares the reduced with the full netlist at one point of the clamp, ramp and positive stress benches. .ci/run, which prints the core-minutes of every step.
    * - R25
      - ng does not keep the junction limit of each finger. One 6000 µm device with ng = 600 carried 9 mA through its drain junction at 2.5 V, while 600 one-finger devices carried 2.0 A. A schematic that writes its BigFETs with ng has no junction path in them.
      - low
      - Every simulated netlist has one instance a finger, or the kit's device with m = N. The reduced netlists carry m and no ng above 1. The schematics still write each BigFET as six instances with ng=100 for LVS, and they are not used for stress sign-off.
      - tests/test_reduce.py, which checks that no MOS of a reduced netlist carries ng above 1 and that the reduction refuses an extracted netlist with ng above 1.
+   * - R26
+     - The gate pull-down lets clamp_esdbus go in the tail of a discharge. With the first ladder of eight segments (τ near 1 µs) and one 22 kΩ bar from GATE to VSS, the rail of clamp_esdbus alone climbed again to 2.10 V at fast while the discharge still flowed, 1.42 times its level at the current peak (0.68 without the pull-down). The stand-in decks did not show it, because the pad carries D3's large drop at the current peak.
+     - medium
+     - The ladder has twelve segments (τ of 1.43 to 1.66 µs) and the pull-down three bars of 46 µm (about 72 kΩ). The late ratio of the clamps alone is 0.81, 0.61 and 0.94 for clamp_vdd and 0.70, 0.69 and 0.72 for clamp_esdbus (typ, slow, fast), and the 10 µs ramp lifts the gate of clamp_esdbus to 0.19 V. The longer time constant lengthens the first host edge (R23).
+     - Rows clamp_vdd_pos_late and clamp_esdbus_pos_late on benches/stress_pos.sp, which now runs for 4 µs and prints vdd_late_ratio and esdbus_late_ratio, and the stretch rows of the 10 µs ramp.
+   * - R27
+     - The PD budget with the rings open leaves less than the 0.4 V that the plan asks of the pad cells. The deck's source peaks at 1.29 A, not the budget's 1.33 A, and scaled to 1.33 A the open-ring pad reads about 4.93 V at slow. The stand-in's buses stop at the clamp's edge, while the bank and the BigFET sit inside a 240 µm block, and counting that wiring raises the figure by up to 0.26 V. The plan's return term of 1.1 V also leaves out the return's own buses (0.2 V).
+     - medium
+     - Not fixed in this part. The row is met as the deck reads it (4.86 V at slow), and :doc:`clamps` states the room and what the stand-in leaves out. D3 stays at eight, because iosafe_in must fit 80 µm, and the bank at eighteen, which fills the room that clamp_vdd has.
+     - Row standin_pd_open_pad_peak. Not covered yet: the PD decks of the pad cells and the slice, whose extraction carries the wiring inside the blocks, with iosafe_in and the slice.
+   * - R28
+     - The early rows have little room. On the reduced netlists the early ratio is at most 0.98 (PS at fast). In a review run on rebuilt netlists, 3 pF more on GATE than extraction gives raised it to 1.00 to 1.03.
+     - medium
+     - Not fixed. Every column of clamp_esdbus is in use (ten of BigFET, the inverter, two of RC capacitor and four of coupling capacitor), and more BigFET lowers the pad at the current peak and so raises the ratio. The extracted netlists carry the wiring capacitance of GATE, which is what the rows read.
+     - Rows standin_ps_early, standin_pd_early and standin_nd_early on the reduced extracted netlists at three corners.
+   * - R29
+     - The kit's latch-up rule LU.b flags only an active shape with no part within 20 µm of a tie, so a column of 127 fingers tied at one end would pass with its far end 100 µm from a tie.
+     - low
+     - No fix needed. Every column has its tie spine along its full length, so no finger is more than about 11 µm from a tie, and the bank's diodes carry their own ties. signoff's drc passes both clamps. No project check measures the distance.
+     - signoff's drc on both clamps.
+   * - R30
+     - A supply that rises faster than about 10 µs fires the clamps, because the trigger cannot tell it from a discharge. In runs of the reduced netlists, a ramp of 5 µs from 0 V to the supply drew 4 to 8 mA and one of 2 µs turned both BigFETs fully on (1.6 to 8.2 A).
+     - low
+     - :doc:`clamps` states that supplies must rise in 10 µs or more. No requirement bounds the rise time, so it has no row.
+     - The ramp bench's 10 µs stretch rows. No figure for faster ramps is printed.
+   * - R31
+     - The power-down pad current grows with the number of pads on VDD_ESD. In a review run of the stand-in and both clamps at fast and 125 °C, the pad drew 0.43 µA, of which the BigFET took 0.28 µA, and each further pad adds about 50 nA through the substrate junctions of its D3 and D1, so about twelve more pads reach the 1 µA row.
+     - low
+     - Not fixed in this part. The user guide of the pad cells is to state the current per pad and the largest pad count per VDD_ESD segment.
+     - Not covered yet: powerdown test 1 on iosafe_in at fast and 125 °C, and on the slice, with iosafe_in and the slice.
+   * - R32
+     - signoff's lvs cannot judge clamp_vdd. It extracts the cell with the kit's KLayout deck, because the cell holds diodevss_4kv, and the deck's RF MOS model mapping purges every net without a device before the top-level pins are made. VDD_ESD only passes through clamp_vdd, so the port is lost and signoff reports that it has no label.
+     - medium
+     - Not a design fault. The lvs item of clamp_vdd stays open with a 'tool:' row in signoff/pending. tests/test_lvs_clamp_vdd.py stands in: it runs the kit's deck in compare mode on clamp_vdd without the VDD_ESD port, and checks that the VDD_ESD band on TopMetal1 and TopMetal2 is one labelled piece across the cell that reaches no other layer. With VDD_ESD left out of the ports, signoff's own lvs also passes clamp_vdd.
+     - tests/test_lvs_clamp_vdd.py, with planted faults in the band and a schematic without one bank diode.
 
 Checks of the hand figures
 --------------------------
