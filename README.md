@@ -44,6 +44,6 @@ The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 
 
 ## Layout route
 
-The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps, and no kit PCell is needed. The generator in zapadfailsafe/layout takes single devices from ihp-gdsfactory (one 10 µm finger of `nmos_hv` or `pmos_hv`, one `rppd` segment, and the ESD diode `diodevss_4kv`), keeps their drawing layers as KLayout regions, and places the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. Both clamps drawn this way pass the kit's DRC and LVS in `signoff run`.
+The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps, and no kit PCell is needed. The generator in zapadfailsafe/layout takes single devices from ihp-gdsfactory (one 10 µm finger of `nmos_hv` or `pmos_hv`, one `rppd` segment, and the ESD diode `diodevss_4kv`), keeps their drawing layers as KLayout regions, and places the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. Both clamps drawn this way pass the kit's DRC in `signoff run`, and clamp_esdbus its LVS. signoff's LVS of clamp_vdd goes through the kit's KLayout deck, which drops the VDD_ESD bus that only passes through the cell, so that item stays open in signoff/pending with a 'tool:' reason, and tests/test_lvs_clamp_vdd.py stands in for it.
 
 ihp-gdsfactory 2.0.1 also requires gdsfactoryplus, which the generators don't use. As the plan says, it is installed with `--no-deps` from requirements-nodeps.txt, after its other requirements (gdsfactory, gplugins[sax], pdk-schema and scikit-rf) are installed from the pinned requirements.txt.
