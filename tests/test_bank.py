@@ -6,6 +6,7 @@ import re
 import pytest
 
 from zapadfailsafe import ZapadError, kit
+from zapadfailsafe.cells import cell
 from zapadfailsafe.benches import stress
 from zapadfailsafe.reduce import statements, value
 
@@ -179,6 +180,14 @@ def test_device_area_needs_the_subcircuit():
 
 
 # ngspice against the hand figure
+
+def test_bank_is_the_one_in_the_schematic():
+    lines = [line.split() for line in cell("clamp_vdd").schematic.read_text().splitlines()]
+    bank = [words for words in lines if words and words[-1] == DEVICE]
+    print(f"clamp_vdd holds {len(bank)} {DEVICE}")
+    assert len(bank) == BANK
+    assert all(words[1:4] == ["VDD", "VDD", "VSS"] for words in bank)
+
 
 def test_bank_forward_voltage(tmp_path):
     corner = kit.corner("slow")
