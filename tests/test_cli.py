@@ -89,8 +89,12 @@ def test_stress_missing_netlist(netlist, cell, mode, tmp_path, monkeypatch, caps
     from zapadfailsafe.__main__ import main
     from zapadfailsafe.benches import stress
     # the extracted netlists lie in the folder of each cell's route
-    for folder in ["REDUCED"] if netlist == "reduced" else ["EXTRACTED", "PEX"]:
-        monkeypatch.setattr(stress, folder, tmp_path / folder.lower())
+    from zapadfailsafe import cells
+    if netlist == "reduced":
+        monkeypatch.setattr(stress, "REDUCED", tmp_path / "reduced")
+    else:
+        for route in ("magic", "kpex"):
+            monkeypatch.setitem(cells.ROUTES, route, tmp_path / route)
     monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
     assert main(["stress", cell, "--mode", mode, "--netlist", netlist]) == 1
     assert f"no {netlist} netlist" in capsys.readouterr().err

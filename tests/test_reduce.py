@@ -9,10 +9,10 @@ from collections import Counter, defaultdict
 
 import pytest
 
-from zapadfailsafe import EXTRACTED, PEX, REDUCED, ROOT, ZapadError, kit
+from zapadfailsafe import REDUCED, ROOT, ZapadError, kit
 from zapadfailsafe.benches import stress
 from zapadfailsafe.cells import CELLS
-from zapadfailsafe.reduce import reduce_file, reduce_text, schematic_ports
+from zapadfailsafe.reduce import reduce_file, reduce_text, schematic_ports, with_schematic_ports
 
 CASES = ROOT / "tests" / "cases" / "reduce"
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -413,8 +413,10 @@ def test_kpex_rule_fails_without_a_netlist(write, status, message, tmp_path):
 # command line
 
 def point_command(command, monkeypatch, tmp_path):
-    for name in ("EXTRACTED", "PEX", "REDUCED"):
-        monkeypatch.setattr(command, name, tmp_path / name.lower())
+    from zapadfailsafe import cells
+    monkeypatch.setitem(cells.ROUTES, "magic", tmp_path / "extracted")
+    monkeypatch.setitem(cells.ROUTES, "kpex", tmp_path / "pex")
+    monkeypatch.setattr(command, "REDUCED", tmp_path / "reduced")
 
 
 @pytest.mark.parametrize("cell, folder, case, counts", [
@@ -466,9 +468,6 @@ def test_command_unknown_cell(capsys):
 
 # the clamps' own netlists
 
-FOLDERS = {"magic": EXTRACTED, "kpex": PEX}
-
-
 def checked(path):
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing; run `make extract` first")
@@ -477,7 +476,7 @@ def checked(path):
 
 def source_netlist(cell):
     """The full netlist of a cell, from Magic or from klayout-pex."""
-    return checked(FOLDERS[CELLS[cell].extraction] / f"{cell}.spice")
+    return checked(CELLS[cell].extracted)
 
 
 def reduced_netlist(cell):
@@ -532,11 +531,7 @@ def netlist_set(folder, full):
             continue
         source = source_netlist(cell)
         if CELLS[cell].extraction == "kpex":
-            ports = schematic_ports(CELLS[cell].schematic, cell)
-            text = source.read_text()
-            opening = re.search(r"(?im)^\.subckt[ \t]+(\S+)[ \t]+(.*)$", text)
-            assert opening and set(ports) <= set(opening[2].split()), f"{source}: ports {ports} not all extracted"
-            text = f"{text[:opening.start()]}.subckt {opening[1]} {' '.join(ports)}{text[opening.end():]}"
+            text = with_schematic_ports(source.read_text(), source, schematic_ports(CELLS[cell].schematic, cell))
             source = folder / source.name
             source.write_text(text)
         paths.append(source)

@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import BUILD, EXTRACTED, PEX, REDUCED, ROOT, ZapadError
+from . import BUILD, REDUCED, ROOT, ZapadError
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
@@ -56,12 +56,9 @@ def stress(args):
 def reduce(args):
     cell = find_cell(args.cell)
     from .reduce import reduce_file, schematic_ports
-    folders = {"magic": EXTRACTED, "kpex": PEX}
-    if cell.extraction not in folders:
-        raise ZapadError(f"{cell.name}: unknown extraction '{cell.extraction}'; choose one of {', '.join(folders)}")
+    source = cell.extracted
     target = REDUCED / f"{cell.name}.spice"
-    ports = schematic_ports(cell.schematic, cell.name)
-    reduction = reduce_file(folders[cell.extraction] / f"{cell.name}.spice", ports)
+    reduction = reduce_file(source, schematic_ports(cell.schematic, cell.name))
 
     # stage, then move, so that a failure leaves no half-written netlist
     target.parent.mkdir(parents=True, exist_ok=True)

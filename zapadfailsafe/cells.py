@@ -2,7 +2,10 @@
 
 from dataclasses import dataclass
 
-from . import ROOT, ZapadError
+from . import EXTRACTED, PEX, ROOT, ZapadError
+
+# where each extraction route writes its netlist
+ROUTES = {"magic": EXTRACTED, "kpex": PEX}
 
 
 @dataclass(frozen=True)
@@ -17,6 +20,15 @@ class Cell:
     @property
     def schematic(self):
         return ROOT / "cells" / f"{self.name}.spice"
+
+    @property
+    def extracted(self):
+        """The full extracted netlist, from signoff extract (Magic) or klayout-pex."""
+        try:
+            return ROUTES[self.extraction] / f"{self.name}.spice"
+        except KeyError:
+            raise ZapadError(f"{self.name}: unknown extraction '{self.extraction}'; "
+                             f"choose one of {', '.join(ROUTES)}") from None
 
 
 CELLS = {

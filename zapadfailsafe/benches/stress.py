@@ -10,7 +10,7 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from .. import BUILD, EXTRACTED, PEX, REDUCED, ROOT, ZapadError
+from .. import BUILD, REDUCED, ROOT, ZapadError
 from .. import cells as library
 from .. import kit
 
@@ -147,7 +147,7 @@ def netlists(netlist):
         elif netlist == "reduced":
             path = REDUCED / f"{name}.spice"
         else:
-            path = {"magic": EXTRACTED, "kpex": PEX}[cell.extraction] / f"{name}.spice"
+            path = cell.extracted
         if not path.is_file():
             if netlist != "schematic":
                 raise ZapadError(f"no {netlist} netlist {path}; run `make extract` first, "
@@ -164,17 +164,12 @@ def netlists(netlist):
 
 def with_schematic_ports(path, cell):
     """A copy of a klayout-pex netlist whose .subckt line has the schematic's ports, in its order."""
-    from ..reduce import schematic_ports, statements, with_ports
+    from .. import reduce
 
-    found = statements(path.read_text(), path)
-    openings = [index for index, statement in enumerate(found)
-                if statement.words[:1] and statement.words[0].lower() == ".subckt"]
-    if len(openings) != 1:
-        raise ZapadError(f"{path}: expected one .subckt, found {len(openings)}")
-    found[openings[0]], _ = with_ports(found[openings[0]], schematic_ports(cell.schematic, cell.name), path)
+    text = reduce.with_schematic_ports(path.read_text(), path, reduce.schematic_ports(cell.schematic, cell.name))
     copy = RUNS / "netlists" / path.name
     copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text("\n".join(line for statement in found for line in statement.raw) + "\n")
+    copy.write_text(text)
     return copy
 
 

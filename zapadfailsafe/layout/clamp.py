@@ -320,30 +320,40 @@ class Clamp:
             if net == self.rail and self.islands and not cuts.is_empty():
                 self.island_areas.insert(cuts.bbox().enlarged(ISLAND_MARGIN, ISLAND_MARGIN))
 
+    def draw_bars(self, index, y, length, count, first_link):
+        """rppd bars of one length in series from left to right, linked alternately at first_link
+        ("low" or "high") and the other end. Returns the bars' x and both heads' Metal1 spans in y."""
+        segment = devices.rppd_segment(length, RPPD_WIDTH)
+        first = slot_x(index) + 600
+        bars = [first + n * RPPD_PITCH for n in range(count)]
+        for x in bars:
+            for layer, region in segment.items():
+                self.drawing.add(layer, region.moved(x, y))
+
+        # links between bars
+        heads = {"low": (y - 430, y - 130), "high": (y + length + 130, y + length + 430)}
+        other = "high" if first_link == "low" else "low"
+        for n in range(count - 1):
+            ends = heads[first_link if n % 2 == 0 else other]
+            self.drawing.rect(METAL1, bars[n] + 20, ends[0], bars[n + 1] + 480, ends[1])
+        return bars, heads["low"], heads["high"]
+
+    def draw_supply_end(self, x, high, net):
+        """A bar's top head tied up through Via1 and Via2 to the bus of its supply."""
+        draw = self.drawing
+        pad_low, pad_high = high[1] + 570, high[1] + 2_570
+        draw.rect(METAL1, x + 20, high[0], x + 480, pad_high)
+        draw.rect(METAL1, x - 300, pad_low, x + 3_000, pad_high)
+        draw.rect(METAL2, x - 300, pad_low, x + 3_000, pad_high)
+        draw.cuts(VIA1, x - 300, pad_low, x + 3_000, pad_high, VIA_SIZE, VIA_PITCH, 100)
+        self.supply_cuts(net, x - 300, pad_low, x + 3_000, pad_high)
+        return pad_low, pad_high
+
     def draw_ladder(self, index):
         """rppd segments in series, both ends at the top: the rail on the left, RC on the right."""
         draw = self.drawing
-        segment = devices.rppd_segment(RPPD_LENGTH, RPPD_WIDTH)
-        first = slot_x(index) + 600
-        bars = [first + n * RPPD_PITCH for n in range(RPPD_SEGMENTS)]
-        for x in bars:
-            for layer, region in segment.items():
-                draw.add(layer, region.moved(x, RPPD_Y))
-
-        # links between segments
-        low = (RPPD_Y - 430, RPPD_Y - 130)
-        high = (RPPD_Y + RPPD_LENGTH + 130, RPPD_Y + RPPD_LENGTH + 430)
-        for n in range(RPPD_SEGMENTS - 1):
-            ends = low if n % 2 == 0 else high
-            draw.rect(METAL1, bars[n] + 20, ends[0], bars[n + 1] + 480, ends[1])
-
-        # rail end
-        pad_low, pad_high = high[1] + 570, high[1] + 2_570
-        draw.rect(METAL1, bars[0] + 20, high[0], bars[0] + 480, pad_high)
-        draw.rect(METAL1, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
-        draw.rect(METAL2, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
-        draw.cuts(VIA1, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high, VIA_SIZE, VIA_PITCH, 100)
-        self.supply_cuts(self.rail, bars[0] - 300, pad_low, bars[0] + 3_000, pad_high)
+        bars, _, high = self.draw_bars(index, RPPD_Y, RPPD_LENGTH, RPPD_SEGMENTS, "low")
+        pad_low, pad_high = self.draw_supply_end(bars[0], high, self.rail)
 
         # RC end, up to the top bus
         draw.rect(METAL1, bars[-1] + 20, high[0], bars[-1] + 480, pad_high)
@@ -355,19 +365,7 @@ class Clamp:
     def draw_pulldown(self, index):
         """rppd bars in series from GATE on the bottom bus to VSS, under the ladder's first bars."""
         draw = self.drawing
-        segment = devices.rppd_segment(PULLDOWN_LENGTH, RPPD_WIDTH)
-        first = slot_x(index) + 600
-        bars = [first + n * RPPD_PITCH for n in range(PULLDOWN_SEGMENTS)]
-        for x in bars:
-            for layer, region in segment.items():
-                draw.add(layer, region.moved(x, PULLDOWN_Y))
-
-        # links between bars
-        low = (PULLDOWN_Y - 430, PULLDOWN_Y - 130)
-        high = (PULLDOWN_Y + PULLDOWN_LENGTH + 130, PULLDOWN_Y + PULLDOWN_LENGTH + 430)
-        for n in range(PULLDOWN_SEGMENTS - 1):
-            ends = high if n % 2 == 0 else low
-            draw.rect(METAL1, bars[n] + 20, ends[0], bars[n + 1] + 480, ends[1])
+        bars, low, high = self.draw_bars(index, PULLDOWN_Y, PULLDOWN_LENGTH, PULLDOWN_SEGMENTS, "high")
 
         # GATE end, down to the bus
         x = bars[0]
@@ -376,13 +374,7 @@ class Clamp:
         self.pulldown_span = (x - 300, x + 780)
 
         # VSS end, up through Via2 into the lower VSS band
-        x = bars[-1]
-        pad_low, pad_high = high[1] + 570, high[1] + 2_570
-        draw.rect(METAL1, x + 20, high[0], x + 480, pad_high)
-        draw.rect(METAL1, x - 300, pad_low, x + 3_000, pad_high)
-        draw.rect(METAL2, x - 300, pad_low, x + 3_000, pad_high)
-        draw.cuts(VIA1, x - 300, pad_low, x + 3_000, pad_high, VIA_SIZE, VIA_PITCH, 100)
-        self.supply_cuts("VSS", x - 300, pad_low, x + 3_000, pad_high)
+        self.draw_supply_end(bars[-1], high, "VSS")
 
     def draw_bank(self):
         """The return bank: diodevss_4kv with cathodes and rings on VDD, anodes on VSS."""
