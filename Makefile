@@ -1,8 +1,8 @@
 # zapadfailsafe
 
-CELLS := clamp_vdd clamp_esdbus
+CELLS := clamp_vdd clamp_esdbus iosafe_in
 # cells with ESD diodes, which Magic can't extract (extraction = "kpex" in zapadfailsafe/cells.py)
-KPEX_CELLS := clamp_vdd
+KPEX_CELLS := clamp_vdd iosafe_in
 MAGIC_CELLS := $(filter-out $(KPEX_CELLS),$(CELLS))
 CONFIG := signoff/zapadfailsafe.toml
 

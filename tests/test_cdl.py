@@ -18,7 +18,7 @@ class Schematic:
         self.schematic = path
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", ["clamp_vdd", "clamp_esdbus"])
 def test_clamp_cdl(name, tmp_path):
     print(f"writing CDL of {name}")
     cell = CELLS[name]
@@ -52,3 +52,16 @@ def test_bad_schematic_fails(case, message, tmp_path):
     with pytest.raises(ZapadError, match=message):
         write_cdl(cell, tmp_path / "out.cdl")
     assert not (tmp_path / "out.cdl").exists()
+
+
+def test_pad_cdl(tmp_path):
+    print("writing CDL of iosafe_in")
+    out = tmp_path / "iosafe_in.cdl"
+    write_cdl(CELLS["iosafe_in"], out)
+    lines = out.read_text().splitlines()
+    assert lines[1] == ".SUBCKT iosafe_in PAD Y VDD VDD_ESD VSS"
+    assert lines[-1] == ".ENDS IOSAFE_IN"
+    assert [line for line in lines if line.startswith("Rrs")] == ["Rrs PAD GIN $SUB=VSS $[rppd] w=2u l=1.3u"]
+    diodes = [line.split()[-1] for line in lines if line.startswith("xd")]
+    assert sorted(set(diodes)) == ["diodevdd_2kv", "diodevdd_4kv", "diodevss_4kv"]
+    assert [diodes.count(model) for model in ("diodevdd_4kv", "diodevss_4kv", "diodevdd_2kv")] == [8, 4, 1]

@@ -7,7 +7,7 @@ import pytest
 
 from zapadfailsafe import ZapadError
 from zapadfailsafe.cells import CELLS
-from zapadfailsafe.layout import build, clamp, lef
+from zapadfailsafe.layout import build, clamp, lef, pad, ring
 from zapadfailsafe.layout.drawing import span
 
 
@@ -19,34 +19,47 @@ def test_span_fits_cuts():
 
 
 def test_windows_skip_the_slit_rows():
-    low, high = clamp.SLIT_ROWS[0]
-    pieces = clamp.windows(7_000, 60_000)
-    assert pieces == [(7_500, low - clamp.SLIT_CLEARANCE), (high + clamp.SLIT_CLEARANCE, 59_500)]
+    low, high = ring.SLIT_ROWS[0]
+    pieces = ring.windows(7_000, 60_000)
+    assert pieces == [(7_500, low - ring.SLIT_CLEARANCE), (high + ring.SLIT_CLEARANCE, 59_500)]
     # a band that holds no slit row keeps one window
-    assert clamp.windows(126_000, 134_000) == [(126_500, 133_500)]
+    assert ring.windows(126_000, 134_000) == [(126_500, 133_500)]
 
 
-def test_slit_rows_are_symmetric():
-    holes = sorted(clamp.slit_holes().each(), key=lambda one: (one.bbox().bottom, one.bbox().left))
-    row = [one.bbox() for one in holes if one.bbox().bottom == clamp.SLIT_ROWS[0][0]]
-    assert row[0].left == clamp.WIDTH - row[-1].right
+@pytest.mark.parametrize("width", [80_000, 240_000])
+def test_slit_rows_are_symmetric(width):
+    holes = sorted(ring.slit_holes(width).each(), key=lambda one: (one.bbox().bottom, one.bbox().left))
+    row = [one.bbox() for one in holes if one.bbox().bottom == ring.SLIT_ROWS[0][0]]
+    assert row[0].left == width - row[-1].right
     assert len(holes) == 2 * len(row)
+    # the bridge across an abutment is at least one slit long
+    assert 2 * row[0].left >= ring.SLIT_LENGTH
+
+
+def drawn_sizes(cell):
+    return pad.drawn_sizes() if cell.name in build.PADS else clamp.drawn_sizes(cell.rail)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_floorplan_matches_the_schematic(name):
     """Each device's total width in the floorplan equals the schematic's, summed by drain, gate and source."""
     cell = CELLS[name]
-    drawn = {}
-    for slot in clamp.floorplan(cell.rail):
-        for mos in slot.devices:
-            key = (mos.kind, mos.length, slot.gate, frozenset((mos.source, mos.drain)))
-            drawn[key] = drawn.get(key, 0) + mos.fingers * clamp.FINGER
     wanted = {}
     for mos in clamp.schematic_sizes(cell.schematic):
         key = (mos.model.split("_")[-1], round(mos.l_um * 1000), mos.gate, frozenset((mos.source, mos.drain)))
         wanted[key] = wanted.get(key, 0) + round(mos.w_um * 1000)
-    assert drawn == wanted
+    assert drawn_sizes(cell) == wanted
+
+
+def test_pad_diodes_match_the_schematic():
+    wanted = {}
+    for line in CELLS["iosafe_in"].schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("diode"):
+            key = (words[-1], tuple(words[1:4]))
+            wanted[key] = wanted.get(key, 0) + 1
+    assert pad.drawn_diodes() == wanted
+    assert sum(wanted.values()) == 13
 
 
 def test_clamp_refuses_another_rail():
@@ -56,7 +69,7 @@ def test_clamp_refuses_another_rail():
 
 def test_build_refuses_a_planned_size_that_differs():
     cell = replace(CELLS["clamp_vdd"], width_um=80.0)
-    with pytest.raises(ZapadError, match="planned 80 by 180"):
+    with pytest.raises(ZapadError, match="planned 80 by 180 um, and its generator draws 240 by 180"):
         build.check(cell)
 
 

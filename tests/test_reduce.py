@@ -484,7 +484,7 @@ def reduced_netlist(cell):
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
-def test_clamp_netlists(cell):
+def test_extracted_netlists(cell):
     source = source_netlist(cell)
     ports = schematic_ports(CELLS[cell].schematic, cell)
     reduction = reduce_file(source, ports)
@@ -492,13 +492,14 @@ def test_clamp_netlists(cell):
           f"{reduction.diodes_in} ESD diodes in, {reduction.diodes_out} out; inner nets from the ports: "
           f"{' '.join(reduction.inner) or 'none'}")
     check_reduction(source.read_text(), reduction.text, ports)
-    assert reduction.mos_out < reduction.mos_in / 10
     if CELLS[cell].extraction == "magic":
         assert all(parameters.get("pre_layout") == "0" for *_, parameters in mos_lines(reduction.text))
+    if CELLS[cell].rail:
+        assert reduction.mos_out < reduction.mos_in / 10
 
-    # the benches probe the gate and the trigger node inside the clamp
-    nets = {net.lower() for _, _, nets, _ in mos_lines(reduction.text) for net in nets}
-    assert {"gate", "rc"} <= nets
+        # the benches probe the gate and the trigger node inside the clamp
+        nets = {net.lower() for _, _, nets, _ in mos_lines(reduction.text) for net in nets}
+        assert {"gate", "rc"} <= nets
 
     # the netlist under build/reduced must be the reduction of the full one
     written = reduced_netlist(cell)

@@ -1,23 +1,33 @@
-"""Clamp layout and abstract."""
+"""Layout and abstract of a cell."""
 
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import ZapadError
-from . import clamp, lef
+from . import clamp, lef, pad
 from .layers import METAL1, METAL2, METAL3, METAL4, METAL5
 
 RAILS = ("VDD", "VDD_ESD")
+PADS = {"iosafe_in": pad.InputPad}
+
+
+def generator(cell):
+    """The generator of a cell, and the size that it draws."""
+    if cell.name in PADS:
+        return PADS[cell.name](cell.name), (pad.WIDTH, pad.HEIGHT)
+    if cell.rail in RAILS:
+        return clamp.Clamp(cell.name, cell.rail), (clamp.WIDTH, clamp.HEIGHT)
+    raise ZapadError(f"{cell.name} has no layout generator: only the clamps to {' or '.join(RAILS)} "
+                     f"and {', '.join(PADS)} are drawn")
 
 
 def check(cell):
-    if cell.rail not in RAILS:
-        raise ZapadError(f"{cell.name} has no layout generator: only clamps to {' or '.join(RAILS)} are drawn")
-    size = (round(cell.width_um * 1000), round(cell.height_um * 1000))
-    if size != (clamp.WIDTH, clamp.HEIGHT):
+    drawer, (width, height) = generator(cell)
+    if (round(cell.width_um * 1000), round(cell.height_um * 1000)) != (width, height):
         raise ZapadError(f"{cell.name} is planned {cell.width_um:g} by {cell.height_um:g} um, "
-                         f"and the clamp is drawn {clamp.WIDTH / 1000:g} by {clamp.HEIGHT / 1000:g} um")
+                         f"and its generator draws {width / 1000:g} by {height / 1000:g} um")
+    return drawer, (width, height)
 
 
 def assemble(name, drawing):
@@ -48,32 +58,38 @@ def write_gds(component, path):
     component.kcl.layout.write(str(path), options)
 
 
-def abstract(clamp_drawing, path, name):
-    drawing = clamp_drawing.drawing
-    pins = {net: [(layer, region) for layer in metals] for net, (region, metals) in clamp_drawing.buses.items()}
+def abstract(drawer, size, path, name):
+    """Bus and signal pins; Metal1 and Metal2 blocked, and on Metal3 to Metal5 whatever is no pin."""
+    drawing = drawer.drawing
+    pins = dict(drawer.ring.buses)
+    pins.update(getattr(drawer, "pins", {}))
     obstructions = []
     for layer in (METAL1, METAL2):
-        obstructions.append((layer, kdb.Region(drawing.merged(layer).bbox())))
+        blocked = kdb.Region(drawing.merged(layer).bbox())
+        for pieces in pins.values():
+            blocked -= sum((region for pin_layer, region in pieces if pin_layer == layer), kdb.Region())
+        obstructions.append((layer, blocked))
     for layer in (METAL3, METAL4, METAL5):
-        obstructions.append((layer, clamp_drawing.island_areas.merged()))
-    lef.write(path, name, clamp.WIDTH, clamp.HEIGHT, pins, obstructions)
+        pinned = sum((region for pieces in pins.values() for pin_layer, region in pieces if pin_layer == layer),
+                     kdb.Region())
+        obstructions.append((layer, drawing.merged(layer) - pinned))
+    lef.write(path, name, *size, pins, obstructions)
 
 
 def build_cell(cell, out_dir):
     """Write out_dir/gds/CELL.gds and out_dir/lef/CELL.lef; returns both paths."""
-    check(cell)
+    drawer, size = check(cell)
     out_dir = Path(out_dir)
     gds_path = out_dir / "gds" / f"{cell.name}.gds"
     lef_path = out_dir / "lef" / f"{cell.name}.lef"
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     lef_path.parent.mkdir(parents=True, exist_ok=True)
 
-    generator = clamp.Clamp(cell.name, cell.rail)
-    drawing = generator.draw()
-    component = assemble(cell.name, drawing)
+    drawer.draw()
+    component = assemble(cell.name, drawer.drawing)
     try:
         write_gds(component, gds_path)
     finally:
         component.delete()
-    abstract(generator, lef_path, cell.name)
+    abstract(drawer, size, lef_path, cell.name)
     return gds_path, lef_path

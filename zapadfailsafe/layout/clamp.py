@@ -4,78 +4,30 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import devices
+from . import devices, ring
+from .stack import BAR, BAR_GAP, FINGER, STRAP, STRIPES, TAP, TAP_GAP, VIA1_PITCH, Mos, draw_stack, stripe_vias
 from .drawing import Drawing, span
-from .layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
-                     THICKGATEOX, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4,
-                     pin_of, text_of)
+from .layers import METAL1, METAL2, NWELL, THICKGATEOX, VIA1, VIA2, text_of
+from .ring import VIA_PITCH, VIA_SIZE, VSS_BANDS, VSS_WINDOWS
 
 # All lengths are in nm.
 WIDTH = 240_000
-HEIGHT = 180_000
-
-VSS_BANDS = [(7_000, 60_000), (126_000, 134_000)]
-RAIL_BAND = (66_000, 119_000)
-VSS_METALS = [METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
-VDD_METALS = [METAL3, METAL4, METAL5]
-ESD_METALS = [TOPMETAL1, TOPMETAL2]
+HEIGHT = ring.HEIGHT
 
 # device columns, all between the two local buses
 DEVICE_Y = 9_000
 DEVICE_TOP = 134_000
 SLOT_X0 = 6_000
 SLOT_PITCH = 12_300
-TAP = 400
-TAP_GAP = 500
-FINGER = 10_000
-BAR_GAP = 180
-BAR = 460
-STRAP = (260, 560)
-STRIPES = [(0, 2_200, "S"), (2_600, 4_800, "D"), (5_200, 7_400, "S"), (7_800, 10_000, "D")]
 
 # local buses on Metal2
 BOTTOM_BUS = (4_000, 8_000)
 TOP_BUS = (135_000, 138_000)
 
-# Slits: a row of holes across the middle of each wide band, in every bus metal, so that no
-# metal is wider than rule Slt.c allows. Bridges are 3 um between holes, and the row is centred,
-# so that the bridge across an abutment is at least 5.3 um.
-SLIT_ROWS = [(32_250, 34_750), (91_250, 93_750)]
-SLIT_LENGTH, SLIT_PITCH = 5_300, 8_300
-SLIT_COUNT = (WIDTH - SLIT_LENGTH + SLIT_PITCH - SLIT_LENGTH) // SLIT_PITCH
-SLIT_X0 = (WIDTH - SLIT_COUNT * SLIT_PITCH + SLIT_PITCH - SLIT_LENGTH) // 2
-SLIT_CLEARANCE = 1_000
-
 # VSS straps on Metal2, which join the two VSS bands inside the cell. In clamp_vdd the return
 # bank's VSS stripes stand in for the right-hand strap.
 VSS_STRAPS = [(1_000, 5_000), (WIDTH - 5_000, WIDTH - 1_000)]
 
-
-def windows(low, high, margin=500):
-    """Parts of [low, high] clear of the slit rows, for Via2 onto a bus."""
-    pieces, start = [], low + margin
-    for row_low, row_high in SLIT_ROWS:
-        if start < row_low < high:
-            pieces.append((start, row_low - SLIT_CLEARANCE))
-            start = row_high + SLIT_CLEARANCE
-    pieces.append((start, high - margin))
-    return pieces
-
-
-# where Via2 may land on a bus, and the VDD_ESD islands cut into the VDD bus
-VSS_WINDOWS = [piece for band in VSS_BANDS for piece in windows(*band)]
-VDD_WINDOWS = windows(*RAIL_BAND)
-ISLAND_WINDOW = (71_000, 114_000)
-ISLAND_MARGIN = 300
-HOLE_CLEARANCE = 1_000
-
-CONT_SIZE, CONT_PITCH = 160, 340
-VIA_SIZE = 190
-VIA1_PITCH = 410
-VIA_PITCH = 480
-BUS_VIA_PITCH = 1_000
-TOPVIA1_SIZE, TOPVIA1_PITCH = 420, 1_680
-TOPVIA2_SIZE, TOPVIA2_PITCH = 900, 2_500
 
 # rppd ladder, an even count so that the RC end comes out at the top
 RPPD_SEGMENTS = 12
@@ -99,31 +51,6 @@ BANK_X0 = 131_400
 BANK_Y0 = 14_000
 BANK_VDD_STRIPE = (-2_310, 1_295)
 BANK_VSS_STRIPE = (11_820, 15_460)
-
-
-@dataclass(frozen=True)
-class Mos:
-    """A stack of horizontal fingers that share diffusion, sources in the even rows."""
-    kind: str
-    length: int
-    fingers: int
-    y: int
-    source: str
-    drain: str
-
-    @property
-    def pitch(self):
-        return self.length + 380
-
-    @property
-    def top(self):
-        return self.y + self.fingers * self.pitch + 300
-
-    def row_net(self, row):
-        return self.source if row % 2 == 0 else self.drain
-
-    def row_centre(self, row):
-        return self.y + row * self.pitch + 150
 
 
 @dataclass(frozen=True)
@@ -182,14 +109,14 @@ def floorplan(rail):
     return [big] * 5 + [inverter] + [capacitor] * 2
 
 
-def slit_holes():
-    holes = kdb.Region()
-    for low, high in SLIT_ROWS:
-        x = SLIT_X0
-        while x + SLIT_LENGTH <= WIDTH:
-            holes.insert(kdb.Box(x, low, x + SLIT_LENGTH, high))
-            x += SLIT_PITCH
-    return holes
+def drawn_sizes(rail):
+    """{(kind, length, gate, {source, drain}): total width in nm} of every MOS in the floorplan."""
+    sizes = {}
+    for slot in floorplan(rail):
+        for mos in slot.devices:
+            key = (mos.kind, mos.length, slot.gate, frozenset((mos.source, mos.drain)))
+            sizes[key] = sizes.get(key, 0) + mos.fingers * mos.width
+    return sizes
 
 
 def slot_x(index):
@@ -207,12 +134,18 @@ class Clamp:
             raise ValueError(f"a clamp's rail is VDD or VDD_ESD, not {rail!r}")
         self.name = name
         self.rail = rail
-        self.islands = rail == "VDD_ESD"
         self.drawing = Drawing()
+        self.ring = ring.Ring(self.drawing, WIDTH)
         self.slots = floorplan(rail)
-        self.rail_cuts = []       # Metal2 areas that reach the rail through Via2
-        self.island_areas = kdb.Region()
         self.bank = rail == "VDD"
+
+    @property
+    def island_areas(self):
+        return self.ring.island_areas
+
+    @property
+    def buses(self):
+        return self.ring.buses
 
     def draw(self):
         for index, slot in enumerate(self.slots):
@@ -223,49 +156,18 @@ class Clamp:
             self.draw_bank()
         self.draw_local_buses()
         self.draw_wells()
-        self.draw_rail_connections()
         self.draw_supply_buses()
-        self.draw_labels()
+        self.ring.draw_labels()
         return self.drawing
 
     # devices
 
-    def draw_mos(self, index, mos):
-        shapes = devices.finger(mos.kind, mos.length)
-        left, _ = active_x(index)
-        for finger in range(mos.fingers):
-            # Swapping axes lays each finger along x, so the stack grows upwards.
-            move = kdb.Trans(left, mos.y + finger * mos.pitch) * kdb.Trans.M45
-            for layer, region in shapes.items():
-                self.drawing.add(layer, region.transformed(move))
-
     def draw_slot(self, index, slot):
         draw = self.drawing
-        x = slot_x(index)
         left, right = active_x(index)
         strap_left, strap_right = right + STRAP[0], right + STRAP[1]
-
         for mos in slot.devices:
-            self.draw_mos(index, mos)
-
-            # tap spine
-            draw.rect(ACTIV, x, mos.y, x + TAP, mos.top)
-            draw.rect(METAL1, x + 60, mos.y, x + TAP - 60, mos.top)
-            for y in span(mos.y, mos.top, CONT_SIZE, CONT_PITCH, 100):
-                draw.rect(CONT, x + 120, y - 80, x + 280, y + 80)
-            if mos.kind == "nmos":
-                draw.rect(PSD, x - 50, mos.y - 50, x + TAP + 50, mos.top + 50)
-
-            # gate bar
-            draw.rect(GATPOLY, right + BAR_GAP, mos.y, right + BAR_GAP + BAR, mos.top)
-            for y in span(mos.y, mos.top, CONT_SIZE, CONT_PITCH, 100):
-                draw.rect(CONT, right + 330, y - 80, right + 490, y + 80)
-
-            # source and drain rows, sources joined to the spine
-            for row in range(mos.fingers + 1):
-                centre = mos.row_centre(row)
-                start = x + 60 if mos.row_net(row) == mos.source else left
-                draw.rect(METAL1, start, centre - 150, right, centre + 150)
+            draw_stack(draw, slot_x(index), mos)
 
         # gate strap to its bus
         low = min(mos.y for mos in slot.devices)
@@ -282,7 +184,7 @@ class Clamp:
                 if role == "D" and slot.drain_end:
                     continue
                 draw.rect(METAL2, x0, mos.y, x1, mos.top)
-                self.stripe_vias(mos, net, x0, x1)
+                stripe_vias(self.drawing, mos, net, x0, x1)
                 self.supply_cuts(net, x0, mos.y, x1, mos.top)
 
         # drain stripes run on to their bus
@@ -294,31 +196,12 @@ class Clamp:
                 x0, x1 = left + offset_low, left + offset_high
                 draw.rect(METAL2, x0, min(low, bus[0]), x1, max(high, bus[1]))
                 for mos in slot.devices:
-                    self.stripe_vias(mos, mos.drain, x0, x1)
-
-    def stripe_vias(self, mos, net, x0, x1):
-        for row in range(mos.fingers + 1):
-            if mos.row_net(row) != net:
-                continue
-            centre = mos.row_centre(row)
-            for x in span(x0, x1, VIA_SIZE, VIA1_PITCH, 100):
-                self.drawing.rect(VIA1, x - 95, centre - 95, x + 95, centre + 95)
+                    stripe_vias(self.drawing, mos, mos.drain, x0, x1)
 
     def supply_cuts(self, net, x0, y0, x1, y1):
-        """Via2 from a Metal2 piece up to the bus of its supply, where one lies above it."""
-        if net == "VSS":
-            places = VSS_WINDOWS
-        elif net == self.rail:
-            places = [ISLAND_WINDOW] if self.islands else VDD_WINDOWS
-        else:
-            return
-        for low, high in places:
-            bottom, top = max(y0, low), min(y1, high)
-            if top - bottom < VIA_SIZE + 200:
-                continue
-            cuts = self.drawing.cuts(VIA2, x0, bottom, x1, top, VIA_SIZE, VIA_PITCH, 100)
-            if net == self.rail and self.islands and not cuts.is_empty():
-                self.island_areas.insert(cuts.bbox().enlarged(ISLAND_MARGIN, ISLAND_MARGIN))
+        """Via2 up to the bus of a supply: VSS, or the rail that this clamp clamps."""
+        if net in ("VSS", self.rail):
+            self.ring.supply_cuts(net, x0, y0, x1, y1)
 
     def draw_bars(self, index, y, length, count, first_link):
         """rppd bars of one length in series from left to right, linked alternately at first_link
@@ -437,63 +320,16 @@ class Clamp:
         _, last = active_x(len(self.slots) - 1)
         draw.rect(THICKGATEOX, slot_x(0) - 800, lowest - 1_000, last + BAR_GAP + BAR + 300, highest + 1_000)
 
-    def draw_rail_connections(self):
-        """VDD_ESD islands in Metal3 to Metal5, cut out of the VDD bus and tied up to TopMetal1."""
-        if not self.islands:
-            return
-        draw = self.drawing
-        islands = self.island_areas.merged()
-        for layer in VDD_METALS:
-            draw.add(layer, islands)
-        for layer in (VIA3, VIA4):
-            draw.cuts_in(layer, islands, VIA_SIZE, VIA_PITCH, 100)
-        draw.cuts_in(TOPVIA1, islands - slit_holes().sized(SLIT_CLEARANCE), TOPVIA1_SIZE, TOPVIA1_PITCH // 2, 100)
-
     def draw_supply_buses(self):
         draw = self.drawing
-        vss = kdb.Region()
-        for low, high in VSS_BANDS:
-            vss.insert(kdb.Box(0, low, WIDTH, high))
-        slits = slit_holes()
-        vss -= slits
-        band = kdb.Region(kdb.Box(0, RAIL_BAND[0], WIDTH, RAIL_BAND[1]))
-        rail = band - slits
-        holes = self.island_areas.merged().sized(HOLE_CLEARANCE)
-        # Where an island already breaks the VDD metal, a slit beside it would leave slivers.
-        vdd = band - holes - slits.not_interacting(holes.sized(SLIT_CLEARANCE))
-
-        for layer in VSS_METALS:
-            draw.add(layer, vss)
-        for layer in VDD_METALS:
-            draw.add(layer, vdd)
-        for layer in ESD_METALS:
-            draw.add(layer, rail)
-        self.buses = {"VSS": (vss, VSS_METALS), "VDD": (vdd, VDD_METALS), "VDD_ESD": (rail, ESD_METALS)}
-
-        # bus via stacks
-        for layer in (VIA3, VIA4):
-            draw.cuts_in(layer, vss, VIA_SIZE, BUS_VIA_PITCH, 400, (500, 0))
-            draw.cuts_in(layer, vdd, VIA_SIZE, BUS_VIA_PITCH, 400, (500, 0))
-        draw.cuts_in(TOPVIA1, vss, TOPVIA1_SIZE, TOPVIA1_PITCH, 600, (600, 0))
-        draw.cuts_in(TOPVIA2, vss, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
-        draw.cuts_in(TOPVIA2, rail, TOPVIA2_SIZE, TOPVIA2_PITCH, 800, (1_000, 0))
+        self.ring.draw_islands()
+        self.ring.draw_buses()
 
         # straps that join the VSS bands
         for x0, x1 in VSS_STRAPS[:1] if self.bank else VSS_STRAPS:
             draw.rect(METAL2, x0, VSS_BANDS[0][0] + 500, x1, VSS_BANDS[-1][1] - 500)
             for low, high in VSS_WINDOWS:
                 draw.cuts(VIA2, x0, low, x1, high, VIA_SIZE, VIA_PITCH, 100)
-
-    def draw_labels(self):
-        draw = self.drawing
-        places = {"VSS": [(WIDTH // 2, 20_000), (WIDTH // 2, 130_000)],
-                  "VDD": [(WIDTH // 2, RAIL_BAND[0] + 1_500)],
-                  "VDD_ESD": [(WIDTH // 2, 105_000)]}
-        for net, (region, metals) in self.buses.items():
-            for layer in metals:
-                draw.add(pin_of(layer), region)
-                for x, y in places[net]:
-                    draw.label(text_of(layer), net, x, y)
 
 
 def draw(name, rail):

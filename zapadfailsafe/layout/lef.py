@@ -1,10 +1,11 @@
-"""LEF abstract of a clamp."""
+"""LEF abstract of a block."""
 
 import klayout.db as kdb
 
 from .layers import METALS
 
-USES = {"VDD": "POWER", "VDD_ESD": "POWER", "VSS": "GROUND"}
+USES = {"VDD": "POWER", "VDD_ESD": "POWER", "VSS": "GROUND", "PAD": "SIGNAL", "Y": "SIGNAL"}
+DIRECTIONS = {"Y": "OUTPUT"}
 LAYER_NAMES = {layer: name for name, layer in METALS.items()}
 
 
@@ -37,7 +38,7 @@ def write(path, name, width, height, pins, obstructions):
              f"  SIZE {microns(width)} BY {microns(height)} ;",
              "  SYMMETRY X Y ;"]
     for net in sorted(pins):
-        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {USES[net]} ;", "    PORT"]
+        lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS.get(net, 'INOUT')} ;", f"    USE {USES[net]} ;", "    PORT"]
         for layer, region in pins[net]:
             lines.append(f"      LAYER {LAYER_NAMES[layer]} ;")
             lines += [rect_line(one) for one in rectangles(region)]
