@@ -172,7 +172,11 @@ class InputPad:
                 net = getattr(column, side)
                 x0, x1 = spine(column, side)
                 # D1's anode stripe stops short of the link that carries Mp_in's drains across it.
+                # The VSS stripe at the right edge runs on into the upper VSS band, so that
+                # the two bands are joined inside the block.
                 end = min(top, PAD_LINK[0] - 2_000) if net == "VDD" else top
+                if net == "VSS" and column is COLUMNS[-1]:
+                    end = ring.VSS_BANDS[1][1] - 500
                 self.stripe(net, x0, 0 if net == "PAD" else bottom, x1, end)
         for net in ("VDD", "VDD_ESD", "VSS"):
             self.supply_cuts(net, kdb.Region([box for other, box in self.stripes if other == net]))

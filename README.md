@@ -2,14 +2,15 @@
 
 zapadfailsafe is a thick-oxide IHP SG13G2 library for a pad slice that stays safe while its chip is powered down. A host may keep driving 3.3 V lines into the chip with VDD off, and no pad may leak into VDD or wake the core. The library follows the VDD_ESD bus scheme of Ker and Lin ("Design on ESD Protection Scheme for IC with Power-Down-Mode Operation", section II): every pad charges a separate ESD bus through diodes, and one RC-triggered BigFET clamp guards each bus. All devices are sg13_hv_nmos, sg13_hv_pmos and rppd, with the kit's ESD diodes.
 
-The first cells are the two rail clamps.
+The first cells are the two rail clamps and the input pad.
 
-| Cell | Size | Ports | Clamps |
+| Cell | Size | Ports | Role |
 |---|---|---|---|
-| clamp_vdd | 240 × 180 µm | VDD, VDD_ESD, VSS | VDD to VSS, with a return bank of diodes from VSS to VDD |
-| clamp_esdbus | 240 × 180 µm | VDD, VDD_ESD, VSS | VDD_ESD to VSS |
+| clamp_vdd | 240 × 180 µm | VDD, VDD_ESD, VSS | clamps VDD to VSS, with a return bank of diodes from VSS to VDD |
+| clamp_esdbus | 240 × 180 µm | VDD, VDD_ESD, VSS | clamps VDD_ESD to VSS |
+| iosafe_in | 80 × 180 µm | PAD, Y, VDD, VDD_ESD, VSS | input pad: Y follows PAD, and a powered-down chip draws nothing from a high pad |
 
-Each clamp carries all three buses straight across its width, so that clamps and pad blocks abut in a ring. The user guide is in [doc/index.rst](doc/index.rst), and the specification's rows are in [signoff/zapadfailsafe.limits.toml](signoff/zapadfailsafe.limits.toml).
+Each block carries all three buses straight across its width, so that clamps and pad blocks abut in a ring. The user guide is in [doc/index.rst](doc/index.rst), and the specification's rows are in [signoff/zapadfailsafe.limits.toml](signoff/zapadfailsafe.limits.toml).
 
 ## Building and testing
 
@@ -27,7 +28,7 @@ You can also run single steps with the environment's Python:
     .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
 
-`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, whose return bank holds the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. signoff simulates the reduced netlist (`extracted` in signoff/zapadfailsafe.toml), and so does the stress command unless you give `--netlist extracted` or `--netlist schematic`.
+`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd and iosafe_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. signoff simulates the reduced netlist (`extracted` in signoff/zapadfailsafe.toml), and so does the stress command unless you give `--netlist extracted` or `--netlist schematic`.
 
 The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad).
 
@@ -38,12 +39,12 @@ The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 
 | signoff | the project's sign-off: DRC, LVS, extraction, LEF and the specification's benches |
 | IHP SG13G2 PDK under $PDK_ROOT | devices, models, DRC deck |
 | ngspice, Magic, Netgen, KLayout | simulation, extraction, DRC |
-| klayout-pex 0.6.12 | extraction of the cells that hold ESD diodes (clamp_vdd), pinned in requirements.in |
+| klayout-pex 0.6.12 | extraction of the cells that hold ESD diodes (clamp_vdd, iosafe_in), pinned in requirements.in |
 | Python 3.12 with uv | the environment in .venv (requirements.txt, pinned by `make lock` from requirements.in) |
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 | layout generators (ihp-gdsfactory is installed with --no-deps) |
 
 ## Layout route
 
-The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps, and no kit PCell is needed. The generator in zapadfailsafe/layout takes single devices from ihp-gdsfactory (one 10 µm finger of `nmos_hv` or `pmos_hv`, one `rppd` segment, and the ESD diode `diodevss_4kv`), keeps their drawing layers as KLayout regions, and places the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. Both clamps drawn this way pass the kit's DRC in `signoff run`, and clamp_esdbus its LVS. signoff's LVS of clamp_vdd goes through the kit's KLayout deck, which drops the VDD_ESD bus that only passes through the cell, so that item stays open in signoff/pending with a 'tool:' reason, and tests/test_lvs_clamp_vdd.py stands in for it.
+The plan's route, gdsfactory 9.51 with ihp-gdsfactory 2.0.1, works for the clamps and the input pad, and no kit PCell is needed. The generators in zapadfailsafe/layout take single devices from ihp-gdsfactory (one finger of `nmos_hv` or `pmos_hv`, one `rppd` segment, and the ESD diodes `diodevdd_2kv`, `diodevdd_4kv` and `diodevss_4kv`), keep their drawing layers as KLayout regions, and place the fingers, taps, wiring, slits and buses with klayout.db in nm. The finished shapes are written through a gdsfactory component to build/gds. All three cells drawn this way pass the kit's DRC in `signoff run`, and clamp_esdbus and iosafe_in pass its LVS. signoff's LVS of clamp_vdd goes through the kit's KLayout deck, which drops the VDD_ESD bus that only passes through the cell, so that item stays open in signoff/pending with a 'tool:' reason, and tests/test_lvs_clamp_vdd.py stands in for it.
 
 ihp-gdsfactory 2.0.1 also requires gdsfactoryplus, which the generators don't use. As the plan says, it is installed with `--no-deps` from requirements-nodeps.txt, after its other requirements (gdsfactory, gplugins[sax], pdk-schema and scikit-rf) are installed from the pinned requirements.txt.
