@@ -1,11 +1,12 @@
 # layout generator: cut arrays, slit rows, the floorplan against the schematic, and the LEF writer
 
+import re
 from dataclasses import replace
 
 import klayout.db as kdb
 import pytest
 
-from zapadfailsafe import ZapadError
+from zapadfailsafe import ROOT, ZapadError
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.layout import build, clamp, lef, pad, ring
 from zapadfailsafe.layout.drawing import span
@@ -82,3 +83,40 @@ def test_lef_rectangles_cover_a_region_with_a_hole():
     assert (tiled ^ region).is_empty()
     assert sum(one.area() for one in boxes) == region.area()
     assert lef.microns(-0) == "0" and lef.microns(1_250) == "1.25"
+
+
+def lef_pin(text, name):
+    """{layer: [rectangles in um]} of one pin, and its direction."""
+    block = re.search(rf"(?ms)^  PIN {name}\n(.*?)^  END {name}\n", text)
+    assert block, f"no pin {name}"
+    direction = re.search(r"DIRECTION (\w+) ;", block[1])[1]
+    shapes, layer = {}, None
+    for line in block[1].splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            shapes.setdefault(layer, []).append(tuple(float(word) for word in words[1:5]))
+    return direction, shapes
+
+
+def test_pad_pins_sit_where_the_kit_puts_them():
+    text = (ROOT / "lef" / "iosafe_in.lef").read_text()
+    print("reading lef/iosafe_in.lef")
+    assert "  CLASS BLOCK ;" in text and "  SIZE 80 BY 180 ;" in text
+    direction, shapes = lef_pin(text, "PAD")
+    assert direction == "INOUT"
+    assert shapes == {layer: [(5.0, 0.0, 75.0, 3.0)]
+                      for layer in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
+    direction, shapes = lef_pin(text, "Y")
+    assert direction == "OUTPUT"
+    assert list(shapes) == ["Metal2"] and len(shapes["Metal2"]) == 1
+    x0, y0, x1, y1 = shapes["Metal2"][0]
+    assert y1 == 180.0 and y0 <= 140.0 and x1 - x0 >= 0.5
+
+
+def test_lower_vss_band_keeps_clear_of_the_pad_on_topmetal2():
+    direction, shapes = lef_pin((ROOT / "lef" / "iosafe_in.lef").read_text(), "VSS")
+    lowest = {layer: min(rect[1] for rect in rects) for layer, rects in shapes.items()}
+    assert lowest["TopMetal2"] == ring.TOPMETAL2_VSS_LOW / 1000 == 8.5
+    assert all(lowest[layer] == 7.0 for layer in ("Metal3", "Metal4", "Metal5", "TopMetal1"))

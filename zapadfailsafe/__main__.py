@@ -53,6 +53,30 @@ def stress(args):
         print(f"{name:<{width}}  {value:.4g}")
 
 
+def powerdown(args):
+    from .benches.powerdown import TEMPS, pad_cell, run_powerdown
+    cell = pad_cell(args.cell)
+    corner = find_corner(args.corner)
+    table = run_powerdown(cell, corner, netlist=args.netlist, clamps=args.clamps)
+    width = max(len(name) for name in table)
+    columns = [float(temp) for temp in TEMPS]
+    print(f"{'figure':<{width}}" + "".join(f"  {f'{temp:g} C':>10}" for temp in columns))
+    for name, row in table.items():
+        print(f"{name:<{width}}" + "".join(f"  {row[temp]:>10.4g}" if temp in row else f"  {'-':>10}"
+                                           for temp in columns))
+
+
+def toggle(args):
+    from .benches.powerdown import pad_cell, run_toggle
+    cell = pad_cell(args.cell)
+    corner = find_corner(args.corner)
+    figures = run_toggle(cell, corner, netlist=args.netlist, clamps=args.clamps)
+    width = max(len(name) for name, _ in figures)
+    print(f"{'figure':<{width}}  value")
+    for name, value in figures:
+        print(f"{name:<{width}}  {value:.4g}")
+
+
 def reduce(args):
     cell = find_cell(args.cell)
     from .reduce import reduce_file, schematic_ports
@@ -93,6 +117,26 @@ def main(argv=None):
     stress_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
                                help="netlist to simulate (default: build/reduced/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)
+
+    netlist_help = "netlist of the pad cell (default: build/reduced/CELL.spice, which make extract writes)"
+    clamps_help = "netlists of the clamps (default: the same kind as --netlist)"
+    powerdown_parser = commands.add_parser("powerdown", help="run power-down test 1 and the first host edge "
+                                           "of a pad cell at -40, 25 and 125 C, and print their figures")
+    powerdown_parser.add_argument("cell", help="the pad cell, iosafe_in")
+    powerdown_parser.add_argument("--corner", default="typ")
+    powerdown_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
+                                  help=netlist_help)
+    powerdown_parser.add_argument("--clamps", choices=("reduced", "extracted", "schematic"), help=clamps_help)
+    powerdown_parser.set_defaults(run=powerdown)
+
+    toggle_parser = commands.add_parser("toggle", help="toggle a pad cell at 50 MHz with VDD floating, and "
+                                        "print the settled VDD")
+    toggle_parser.add_argument("cell", help="the pad cell, iosafe_in")
+    toggle_parser.add_argument("--corner", default="typ")
+    toggle_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
+                               help=netlist_help)
+    toggle_parser.add_argument("--clamps", choices=("reduced", "extracted", "schematic"), help=clamps_help)
+    toggle_parser.set_defaults(run=toggle)
 
     reduce_parser = commands.add_parser("reduce", help="merge the MOS fingers and ESD diodes of the extracted "
                                         "netlist (build/extracted/CELL.spice, or build/pex/CELL.spice for "

@@ -135,12 +135,12 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def netlists(netlist):
-    """The netlist of every clamp that the decks instantiate."""
+def netlists(netlist, cells=tuple(PREFIXES)):
+    """The netlist of each of these cells, by default the clamps that the decks instantiate."""
     if netlist not in NETLISTS:
         raise ZapadError(f"unknown netlist '{netlist}'; choose one of {', '.join(NETLISTS)}")
     paths = []
-    for name in PREFIXES:
+    for name in cells:
         cell = library.cell(name)
         if netlist == "schematic":
             path = cell.schematic
@@ -158,7 +158,7 @@ def netlists(netlist):
     # Copy the klayout-pex netlists only once every netlist is found.
     if netlist == "extracted":
         paths = [with_schematic_ports(path, library.cell(name)) if library.cell(name).extraction == "kpex" else path
-                 for name, path in zip(PREFIXES, paths)]
+                 for name, path in zip(cells, paths)]
     return paths
 
 
@@ -233,14 +233,14 @@ def parse_figures(text, wanted):
     return figures
 
 
-def limits(mode_name, path=None):
-    """{figure: (min, max, stretch)} of the specification's rows on this bench.
+def bench_limits(bench, paths=None, corner=None):
+    """{figure: (min, max, stretch)} of the specification's rows on one bench.
 
-    Without a path, the rows of both the limits file and the configuration are read.
+    A row that names its corners holds only there, when a corner is given. Without paths, the
+    rows of both the limits file and the configuration are read.
     """
-    bench = mode(mode_name).bench
     rows = []
-    for source in [path] if path else [SPECIFICATION, CONFIG]:
+    for source in paths or [SPECIFICATION, CONFIG]:
         try:
             with open(source, "rb") as handle:
                 rows += tomllib.load(handle).get("spec", [])
@@ -249,9 +249,17 @@ def limits(mode_name, path=None):
     found = {}
     for row in rows:
         source, _, name = row.get("figure", "").rpartition(".")
-        if source == bench:
-            found[name.lower()] = (row.get("min"), row.get("max"), bool(row.get("stretch")))
+        if source != bench:
+            continue
+        if corner is not None and "corners" in row and corner not in row["corners"]:
+            continue
+        found[name.lower()] = (row.get("min"), row.get("max"), bool(row.get("stretch")))
     return found
+
+
+def limits(mode_name, path=None):
+    """{figure: (min, max, stretch)} of the specification's rows on a mode's bench."""
+    return bench_limits(mode(mode_name).bench, [path] if path else None)
 
 
 def misses(figures, bounds, stretch=False):
@@ -290,13 +298,10 @@ def simulate(text, folder, timeout=TIMEOUT_S):
     return log
 
 
-def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None, params=None):
-    """Run one bench deck on these cell netlists, and return the wanted figures."""
-    chosen = mode(mode_name)
-    deck = chosen.deck
+def run_file(deck, corner, paths, folder, wanted, flat=False, timeout=TIMEOUT_S, params=None):
+    """Run a deck on these cell netlists in its own folder, and return the wanted figures."""
     if not deck.is_file():
         raise ZapadError(f"bench deck missing: {deck}")
-    timeout = timeout or TIMEOUT_S * chosen.transients
     text = compose(deck.read_text(), corner, paths, flat, params)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.iterdir():
@@ -307,6 +312,13 @@ def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None,
         return parse_figures(log, wanted)
     except ZapadError as error:
         raise ZapadError(f"{error}; see {folder / 'run.log'}") from None
+
+
+def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None, params=None):
+    """Run one mode's deck on these cell netlists, and return the wanted figures."""
+    chosen = mode(mode_name)
+    return run_file(chosen.deck, corner, paths, folder, wanted, flat, timeout or TIMEOUT_S * chosen.transients,
+                    params)
 
 
 def rearm_searched(corner):
