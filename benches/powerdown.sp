@@ -43,6 +43,15 @@ resd_esdbus_trad vdd_esd_trad esd_esdbus_trad {esd_bus} tc1=3.8e-3
 xtrad_esdbus vdd_esdbus_trad esd_esdbus_trad vss_esdbus_trad clamp_esdbus
 xtrad_vdd vdd vdd_esd_trad vss clamp_vdd
 
+* A second VDD_ESD bus with two pads, the second held at 0 V by the host, for the current that
+* each further pad on a bus adds to the one that is high. The buses' resistance is left out.
+vpair host pad_pair 0
+vlow low 0 0
+xpair pad_pair y_pair vdd esd_pair vss iosafe_in
+xlow low y_low vdd esd_pair vss iosafe_in
+xpair_esdbus vdd esd_pair vss clamp_esdbus
+xpair_vdd vdd esd_pair vss clamp_vdd
+
 * The sweep reaches 3.3 V and the corner's supply, which stands for a host on a supply of the
 * same tolerance, and runs one step past the higher, so that both lie inside it.
 * Note that ngspice's gmin of 1 pS across every junction adds tens of picoamperes at 3.3 V,
@@ -54,6 +63,8 @@ let trad_current = abs(i(vtrad))
 meas dc in_pad_current_a find in_current at=3.3
 meas dc in_trad_current_a find trad_current at=3.3
 meas dc in_pad_current_vdd_a find in_current at=$&host_high
+let pair_current = abs(i(vpair))
+meas dc in_pair_current_a find pair_current at=3.3
 
 * the input pad of Ker and Lin at 3.3 V (section III.B), for comparison only
 let ker_lin_in_current_a = 136e-12

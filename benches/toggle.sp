@@ -8,6 +8,9 @@
 .csparam prior_from={(cycles - 2 * window) * period}
 .csparam first_high={period / 2}
 .csparam window_time={window * period}
+.csparam cycle_count={cycles}
+.csparam period_s={period}
+.csparam sample_offset={period / 2 - edge}
 
 * Bus of the slice from the pad to each clamp, 240 um (three pad pitches) on either side.
 * Sheet resistances are the targets of the SG13G2 Process Specification, section 2.13:
@@ -65,5 +68,23 @@ meas tran in_vdd_prior_v max vdd_magnitude from=$&prior_from to=$&settled_from
 meas tran settled_charge_c integ host_current from=$&settled_from to=$&stop_time
 let in_mean_current_a = abs(settled_charge_c) / window_time
 print in_mean_current_a
+
+* High half periods whose pad is still below the receiver's 2.0 V as the host starts to fall,
+* while clamp_esdbus holds VDD_ESD down, and the end of the last of them
+let lost = 0
+let last_lost = 0
+let cycle = 0
+while cycle < cycle_count
+  let sample = cycle * period_s + sample_offset
+  meas tran pad_sample find v(pad) at=$&sample
+  if pad_sample < 2.0
+    let lost = lost + 1
+    let last_lost = sample
+  end
+  let cycle = cycle + 1
+end
+let in_lost_cycles = lost
+let in_last_lost_s = last_lost
+print in_lost_cycles in_last_lost_s
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -94,7 +94,7 @@ Findings
      - A host toggles a shared line on the PAD of an unpowered iosafe_out at 50 MHz, with VDD floating. Mp_out's channel follows the pad and couples each edge into its gate, and the unpowered pre-driver clamps that gate a diode above VDD on rising edges. Up to 0.6 pC a cycle, about 30 µA at first, is pumped into VDD. No row limits VDD itself, and the powerdown benches hold VDD at 0 V or read only the output pad.
      - high
      - Rows toggle_in_vdd_float and toggle_out_vdd_float: the settled floating VDD while a host toggles one pad of each type at 50 MHz, at most 0.3 V. The pre-driver of iosafe_out must be designed to meet it.
-     - Not covered yet: the toggle bench comes with iosafe_in and iosafe_out, and both rows are on the list of open items.
+     - Row toggle_in_vdd_float on benches/toggle.sp, which reads 0.046, 0.034 and 0.046 V at typ, slow and fast (:doc:`iosafe_in`). Not covered yet: toggle_out_vdd_float, with iosafe_out, on the list of open items.
    * - R16
      - At 3.0 V and −40 °C, D2 drops about 0.94 V at 2 mA, which leaves Mp_out only about 0.06 V, so PAD can sit below the receiver's 2.0 V high level. No corner pairs the low supply with the low temperature, so the swing, rate and slice rows would pass while the cell fails on a cold board.
      - high
@@ -134,7 +134,7 @@ Findings
      - In power-down, the first host edge loads the host for two to five time constants of the trigger, not about one. In trials with a 50 Ω host and a 20 ns edge, the pad sat at 1.5 to 1.74 V and drew 31 to 36 mA for 2.1 to 4.7 µs (51 to 135 nC). At ff and 125 °C, VDD_ESD leaks back to 0.8 V in about 40 µs, after which the next edge loads the host again.
      - medium
      - The trigger was chosen with this load in view. No requirement bounds the load, so it has no row. The time that the pad stays below 2.0 V, the charge, the lowest pad level and the idle time after which an edge loads the host again are reported, and :doc:`clamps` states them. On the stand-in with the trigger of 1.5 µs (R26), the pad stayed below 2.0 V for 0.45 to 1.42 µs, drew 33 to 75 nC and fell to 1.48 to 1.74 V, and an edge after 300 µs of idle time at fast and 125 °C loaded the host again, while one after 100 µs did not (:doc:`clamps`, First host edge).
-     - benches/standin_edge.sp (``python -m zapadfailsafe stress standin --mode edge``), which prints low_time_s, edge_charge_c and pad_low_v, and rearm_idle_s at fast and 125 °C. It has no row. Not covered yet: the same figures from the powerdown bench of iosafe_in, with an idle gap longer than the re-arm time at fast and 125 °C.
+     - benches/standin_edge.sp (``python -m zapadfailsafe stress standin --mode edge``), which prints low_time_s, edge_charge_c and pad_low_v, and rearm_idle_s at fast and 125 °C. It has no row. benches/powerdown_edge.sp (``python -m zapadfailsafe powerdown iosafe_in --corner CORNER``) prints the same figures for iosafe_in at −40, 25 and 125 °C, with idle gaps up to 3 ms at fast and 125 °C, where an edge after 300 µs loads the host again (:doc:`iosafe_in`).
    * - R24
      - The CI budget undercounted its stress line, because the traditional reference and the 4 kV decks add 20 transients. One transient of the extracted clamps takes about 3.5 core-minutes, and the new trigger needs transients of about 4 µs.
      - medium
@@ -174,12 +174,47 @@ Findings
      - The power-down pad current grows with the number of pads on VDD_ESD. In a review run of the stand-in and both clamps at fast and 125 °C, the pad drew 0.43 µA, of which the BigFET took 0.28 µA, and each further pad adds about 50 nA through the substrate junctions of its D3 and D1, so about twelve more pads reach the 1 µA row.
      - low
      - Not fixed in this part. The user guide of the pad cells is to state the current per pad and the largest pad count per VDD_ESD segment.
-     - Not covered yet: powerdown test 1 on iosafe_in at fast and 125 °C, and on the slice, with iosafe_in and the slice.
+     - benches/powerdown.sp, whose second bus holds one pad high and one low. In ``python -m zapadfailsafe powerdown iosafe_in`` each further pad held low adds 92 nA at fast and 125 °C (42 nA of it through Mp_in and 47 nA through D3), so one VDD_ESD bus holds at most six iosafe_in at that corner, and :doc:`iosafe_in` states it. Not covered yet: the slice.
    * - R32
      - signoff's lvs cannot judge clamp_vdd. It extracts the cell with the kit's KLayout deck, because the cell holds diodevss_4kv, and the deck's RF MOS model mapping purges every net without a device before the top-level pins are made. VDD_ESD only passes through clamp_vdd, so the port is lost and signoff reports that it has no label.
      - medium
      - Not a design fault. The lvs item of clamp_vdd stays open with a 'tool:' row in signoff/pending. tests/test_lvs_clamp_vdd.py stands in: it runs the kit's deck in compare mode on clamp_vdd without the VDD_ESD port, and checks that the VDD_ESD band on TopMetal1 and TopMetal2 is one labelled piece across the cell that reaches no other layer. With VDD_ESD left out of the ports, signoff's own lvs also passes clamp_vdd.
      - tests/test_lvs_clamp_vdd.py, with planted faults in the band and a schematic without one bank diode.
+   * - R33
+     - The extracted netlist of iosafe_in holds no wiring resistance, because klayout-pex runs in capacitance mode. Inside the cell, PAD is on Metal3 and above only in the strip at y 0 to 3 µm, and the four DN hang on one 3.94 µm Metal2 stripe up to 115 µm long. A resistance grid of the Metal2 gives 1.3 to 2.3 Ω from the pad to each DN. With those resistances in front of the diodes, 2 kV at slow reads −5.44 to −5.59 V in ND against the 5.3 V row (−4.29 V without them), 4.61 to 4.72 V in PD and 4.12 V in PS. In NS and ND the DN stripe carries about 0.34 A per µm of width.
+     - high
+     - Not fixed in this part, which signs off the cell's power-down and logic. The stress decks of iosafe_in must carry the cell's wire resistance (klayout-pex's 2.5D engine has an RC mode), and the feed of DN and D3 must become wider, for example with DN beside the pad strip and the pad carried on stacked Metal1 and Metal2.
+     - Not covered yet: rows iosafe_in_nd_pad_peak and iosafe_in_pd_pad_peak on the stress decks of iosafe_in, which are on the list of open items and name this finding.
+   * - R34
+     - A host that keeps toggling a powered-down pad holds clamp_esdbus on far longer than one edge does. The clamp pulls VDD_ESD down in each low half period, D3 lifts it by about 0.8 V in each high one, and the coupling capacitor of clamp_esdbus lifts the BigFET gate with it. At ff and 125 °C the reviewer's run lost 279 high half periods (5.6 µs) below 2.0 V, against 1.46 µs for a single edge, with a mean pad current of 16.7 mA over the first 3 µs.
+     - medium
+     - The toggle bench prints the high half periods whose pad stays below 2.0 V (in_lost_cycles) and the end of the last of them (in_last_lost_s), and :doc:`iosafe_in` states them. The trigger of clamp_esdbus is not changed in this part. No requirement bounds the figures, so they have no row.
+     - benches/toggle.sp at three corners (``python -m zapadfailsafe toggle iosafe_in --corner CORNER``). The reviewer's case at ff and 125 °C is not a corner of the bench.
+   * - R35
+     - A pad driven above VDD has no DC path below about 11 V. With VDD powered, the pad draws 2.5 nA at 5.3 V while VDD_ESD follows it, so a 5 V host or a latch-up current test that reaches 5.4 V puts that voltage on Mn_in's gate oxide, on the receiver's input and on the drain of the BigFET of clamp_esdbus.
+     - medium
+     - :doc:`iosafe_in` states the largest pad voltage, that of the fast corner (3.6 V), and that a 5 V host must not drive the pad. A diode string to VDD would need eight diodes to stay inside test 1's budget, so it is not added.
+     - Not covered by a bench. The user guide.
+   * - R36
+     - The input pair and the receiver have no guard rings. Mp_in's 490 µm of p+ drain on PAD sits in an n-well on VDD_ESD that is tied by two 0.4 µm stripes only, about 6 µm from the n+ of the receiver and the second stage on VSS. In the models Mp_in carries about a third of the pad current during the first host edge. The kit's models hold no parasitic bipolar, so no bench can see a latch-up path.
+     - medium
+     - Not fixed in this part. A p+ ring on VSS around Mn_in, the receiver and the second stage, and an n+ ring on VDD_ESD around Mp_in, are to come with the new layout of R33.
+     - Not coverable by the kit's models. signoff's drc checks the kit's rules LU.a and LU.b only.
+   * - R37
+     - The first-edge low time depends on how it is read. At ss and −40 °C the pad reaches 2.02 V at 23 ns, falls below 2.0 V at 30 ns and stays below until 315 ns, so a reading at the first upward crossing would give 23 ns.
+     - low
+     - No fix needed: the edge decks read the low time at the last upward crossing of 2.0 V, and report 0.30 µs there.
+     - benches/powerdown_edge.sp and benches/standin_edge.sp.
+   * - R38
+     - At −40 °C every path that discharges a floating VDD is at ngspice's gmin of 1 pS, while D1 leaks 2.4 pA into it, so with the pad held high for long the DC level of VDD is 0.52 V at ff and 0.72 V at tt, above the 0.3 V of toggle_in_vdd_float. A transient of 20 µs on 100 pF can't see it.
+     - low
+     - Not changed. The level is set by the leakage of the core on VDD, which the cell can't know, and :doc:`iosafe_in` states what the toggle bench assumes.
+     - benches/toggle.sp reads 20 µs only. The user guide.
+   * - R39
+     - The second stage does little. In PS and PD its input GIN follows the pad (3.42 V in PS and 4.01 V in PD at slow), and in NS and ND it holds back only about 0.34 V. With an undershoot of −0.7 V at VDD = 3.6 V, the oxide of the receiver's pMOS sees 4.28 V.
+     - low
+     - Not fixed in this part. An upper diode from GIN to VDD_ESD, which the plan allows, and a stronger lower clamp are to be weighed against the gate rows of the stress decks.
+     - Not covered yet: the gate rows of the stress decks of iosafe_in, on the list of open items.
 
 Checks of the hand figures
 --------------------------
@@ -216,4 +251,4 @@ The junction result shows that the MOS drain junctions cannot be the stress path
 Behaviour that is not a fault
 -----------------------------
 
-clamp_esdbus also fires when a host edge first charges VDD_ESD from 0 V with VDD off, because an RC trigger cannot tell a fast host edge from a discharge. This was known from the scheme before the review and is not counted as a finding, but how long that edge loads the host is R23. The powerdown bench will report the charge drawn on that first edge as a figure of its own. It comes with iosafe_in.
+clamp_esdbus also fires when a host edge first charges VDD_ESD from 0 V with VDD off, because an RC trigger cannot tell a fast host edge from a discharge. This was known from the scheme before the review and is not counted as a finding, but how long that edge loads the host is R23. The powerdown bench reports the charge drawn on that first edge as a figure of its own (:doc:`iosafe_in`).

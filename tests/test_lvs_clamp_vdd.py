@@ -12,7 +12,7 @@ from zapadfailsafe import BUILD
 from zapadfailsafe.cdl import write_cdl
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.kit import kit_file
-from zapadfailsafe.layout import clamp
+from zapadfailsafe.layout import ring
 from zapadfailsafe.layout.layers import PIN, TEXT, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, text_of
 
 CASES = Path(__file__).parent / "cases" / "lvs"
@@ -190,7 +190,7 @@ def band_problems(layout):
     extent = layout.top_cell().bbox()
     if (extent.left, extent.right) != (0, width):
         problems.append(f"the cell spans x {extent.left} to {extent.right} nm, planned 0 to {width}")
-    strip = kdb.Region(kdb.Box(0, clamp.RAIL_BAND[0], width, clamp.RAIL_BAND[1]))
+    strip = kdb.Region(kdb.Box(0, ring.RAIL_BAND[0], width, ring.RAIL_BAND[1]))
 
     # one piece a metal, across the cell, with its own label only
     bands = {}
@@ -382,9 +382,9 @@ def planted(layout_file, folder, plant):
 
 
 WIDTH = round(CELL.width_um * 1000)
-LOW, HIGH = clamp.RAIL_BAND
+LOW, HIGH = ring.RAIL_BAND
 MIDDLE = WIDTH // 2
-VIA = clamp.TOPVIA1_SIZE // 2
+VIA = ring.TOPVIA1_SIZE // 2
 GAP = kdb.Box(40_000, LOW, 42_000, HIGH)
 
 FAULTS = {

@@ -62,6 +62,9 @@ def test_powerdown_deck_either_side_of_each_row(leak_a, trad_a, expected, tmp_pa
     assert figures["ker_lin_in_current_a"] == pytest.approx(136e-12)
     assert missed(figures, "powerdown") == expected
 
+    # The pad held low draws through both fake_bus resistors in series from the bus.
+    assert figures["in_pair_current_a"] == pytest.approx(leak_a + (trad_a - leak_a) / 2, rel=1e-6)
+
 
 # The sweep also reaches the corner's supply, 3.0 V at slow and 3.6 V at fast.
 @pytest.mark.parametrize("corner_name", ["slow", "fast"])
@@ -120,8 +123,9 @@ def test_rearm_search_says_when_no_gap_loads(tmp_path):
 SHORT = {"cycles": 50, "window": 10}
 
 
-def run_toggle_fake(folder, first, second, prior=0.2, early=0.5):
-    extra = f".param fake_early={early} fake_prior={prior} fake_first={first} fake_second={second}"
+def run_toggle_fake(folder, first, second, prior=0.2, early=0.5, until=0):
+    extra = (f".param fake_early={early} fake_prior={prior} fake_first={first} fake_second={second} "
+             f"fake_until={until}")
     return run_fake("toggle", ["toggle_fake_cells.spice"], folder, extra, SHORT)
 
 
@@ -151,6 +155,16 @@ def test_toggle_charge_and_mean_current_against_hand_figures(tmp_path):
     print(f"first charge {figures['in_first_charge_c']:.6g} C, mean current {figures['in_mean_current_a']:.6g} A")
     assert figures["in_first_charge_c"] == pytest.approx(29.7e-9 / 1050, rel=0.002)
     assert figures["in_mean_current_a"] == pytest.approx(HOST_V / 2 / 1050, rel=0.002)
+
+
+# The host falls from 8 ns into each 20 ns cycle. Behind 40 ohm the pad sits at 1.47 V and
+# behind 1 kOhm at 3.14 V, so each cycle that starts to fall before fake_until is lost.
+@pytest.mark.parametrize("until, lost, last", [(0, 0, 0.0), (307e-9, 15, 288e-9), (309e-9, 16, 308e-9)])
+def test_toggle_counts_the_high_half_periods_below_2v(until, lost, last, tmp_path):
+    figures = run_toggle_fake(tmp_path, 0.1, 0.1, until=until)
+    print(f"load 40 ohm until {until:g} s: {figures['in_lost_cycles']:g} lost, last at {figures['in_last_lost_s']:g} s")
+    assert figures["in_lost_cycles"] == lost
+    assert figures["in_last_lost_s"] == pytest.approx(last, abs=1e-12)
 
 
 @pytest.mark.parametrize("last, prior, rises", [
@@ -229,12 +243,15 @@ def test_powerdown_command_prints_one_column_a_temperature(tmp_path, monkeypatch
     assert rows["in_pad_current_a"] == ["5e-07"] * 3
     assert rows["rearm_found"] == ["-", "-", "1"]
     assert list(rows) == list(powerdown.BENCHES["powerdown"].figures + powerdown.BENCHES["edge"].figures
-                              + powerdown.BENCHES["edge"].rearm)
+                              + powerdown.BENCHES["edge"].rearm) + ["in_added_pad_current_a"]
+
+    # the pad held low adds 3.3 V over the two 10 kOhm fake_bus resistors in series
+    assert rows["in_added_pad_current_a"] == ["0.000165"] * 3
 
 
 def test_toggle_command_prints_its_figures(tmp_path, monkeypatch, capsys):
     from zapadfailsafe.__main__ import main
-    fake_netlists(tmp_path, monkeypatch, ".param fake_early=0.5 fake_prior=0.2 fake_first=0.1 fake_second=0.1",
+    fake_netlists(tmp_path, monkeypatch, ".param fake_early=0.5 fake_prior=0.2 fake_first=0.1 fake_second=0.1 fake_until=0",
                   "toggle_fake_cells.spice")
     assert main(["toggle", "iosafe_in", "--netlist", "schematic"]) == 0
     output = capsys.readouterr().out

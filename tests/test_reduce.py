@@ -1,6 +1,7 @@
 # reduced netlists: merged fingers, refused inputs, and the benches on both netlists
 
 import concurrent.futures
+import dataclasses
 import os
 import re
 import subprocess
@@ -10,7 +11,7 @@ from collections import Counter, defaultdict
 import pytest
 
 from zapadfailsafe import REDUCED, ROOT, ZapadError, kit
-from zapadfailsafe.benches import stress
+from zapadfailsafe.benches import powerdown, stress
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.reduce import reduce_file, reduce_text, schematic_ports, with_schematic_ports
 
@@ -520,13 +521,21 @@ TOLERANCE = {"clamp": 0.03, "ramp": 0.05, "pos": 0.05}
 KPEX_TOLERANCE = 0.005
 
 
-def netlist_set(folder, full):
-    """The netlist of every clamp, full for the cells in full and reduced for the others.
+# Trapezoidal integration stops the pos transient of the full klayout-pex netlist of clamp_vdd at
+# its first step in some extractions, whose instance order changes from run to run. Both sides of
+# every comparison therefore integrate with gear.
+OPTIONS = "* integration of the equivalence runs\n.option method=gear\n"
+
+
+def netlist_set(folder, full, cells=tuple(stress.PREFIXES)):
+    """The options file, and the netlist of each cell, full for the cells in full and reduced for the others.
 
     A full klayout-pex netlist is copied with the schematic's ports in place of its own.
     """
-    paths = []
-    for cell in stress.PREFIXES:
+    options = folder / "options.spice"
+    options.write_text(OPTIONS)
+    paths = [options]
+    for cell in cells:
         if cell not in full:
             paths.append(reduced_netlist(cell))
             continue
@@ -588,14 +597,14 @@ def compare(full, reduced, names, tolerance):
         assert reduced[name] == pytest.approx(full[name], rel=tolerance), name
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", sorted(stress.PREFIXES))
 @pytest.mark.parametrize("mode", list(FIGURES))
 def test_reduced_reads_as_the_full_netlist(mode, cell, bench_figures):
     names = [f"{stress.prefix(cell)}_{figure}" for figure in FIGURES[mode]]
     compare(figures_of(bench_figures, mode, (cell,)), figures_of(bench_figures, mode, ()), names, TOLERANCE[mode])
 
 
-@pytest.mark.parametrize("cell", sorted(name for name, cell in CELLS.items() if cell.extraction == "kpex"))
+@pytest.mark.parametrize("cell", sorted(name for name in stress.PREFIXES if CELLS[name].extraction == "kpex"))
 def test_kpex_reduced_reads_as_its_full_netlist(cell, bench_figures):
     name = f"{stress.prefix(cell)}_vds_1a33_v"
     print(f"clamp bench at typ, {cell} from klayout-pex")
@@ -609,3 +618,18 @@ def test_both_full_netlists_in_one_deck(bench_figures):
     names = [f"{prefix}_{figure}" for prefix in ("vdd", "esdbus") for figure in FIGURES["pos"]]
     compare(figures_of(bench_figures, "pos", tuple(stress.PREFIXES)), figures_of(bench_figures, "pos", ()), names,
             TOLERANCE["pos"])
+
+
+# the pad cell on its power-down bench, at 125 C, where the leakage is far above ngspice's gmin
+
+@pytest.mark.parametrize("corner_name", ["typ", "fast"])
+def test_pad_reduced_reads_as_its_full_netlist(corner_name, tmp_path):
+    corner = dataclasses.replace(kit.corner(corner_name), temp=125.0)
+    figures = {}
+    for full in ((), ("iosafe_in",)):
+        folder = tmp_path / ("full" if full else "reduced")
+        folder.mkdir()
+        paths = netlist_set(folder, full, ("iosafe_in", *stress.PREFIXES))
+        figures[full] = powerdown.run_bench("powerdown", corner, paths, folder / "run")
+    compare(figures[("iosafe_in",)], figures[()], ["in_pad_current_a", "in_pair_current_a", "in_trad_current_a"],
+            KPEX_TOLERANCE)

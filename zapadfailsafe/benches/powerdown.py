@@ -33,10 +33,11 @@ class Bench:
 
 BENCHES = {
     "powerdown": Bench("powerdown", ("in_pad_current_a", "in_trad_current_a", "in_pad_current_vdd_a",
-                                     "ker_lin_in_current_a")),
+                                     "in_pair_current_a", "ker_lin_in_current_a")),
     "edge": Bench("powerdown_edge", ("low_time_s", "edge_charge_c", "pad_low_v"),
                   rearm=("rearm_idle_s", "rearm_found"), transients=9),
-    "toggle": Bench("toggle", ("in_vdd_v", "in_vdd_prior_v", "in_first_charge_c", "in_mean_current_a")),
+    "toggle": Bench("toggle", ("in_vdd_v", "in_vdd_prior_v", "in_first_charge_c", "in_mean_current_a",
+                               "in_lost_cycles", "in_last_lost_s")),
 }
 
 
@@ -156,6 +157,11 @@ def run_powerdown(cell, corner, netlist="reduced", clamps=None, temps=TEMPS):
                    if kind == name and figure in future.result()}
             if row:
                 table[figure] = row
+
+    # what each further pad on the bus adds, held low while the first is high
+    pair, single = table.get("in_pair_current_a", {}), table.get("in_pad_current_a", {})
+    if pair:
+        table["in_added_pad_current_a"] = {temp: pair[temp] - single[temp] for temp in pair}
 
     if table.get("rearm_found", {}).get(float(stress.REARM_TEMP)) == 0:
         print(f"powerdown {pad}: no idle gap in the list re-armed clamp_esdbus, so rearm_idle_s is only "

@@ -27,10 +27,12 @@ You can also run single steps with the environment's Python:
     make extract
     .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
+    .venv/bin/python -m zapadfailsafe powerdown iosafe_in --corner fast
+    .venv/bin/python -m zapadfailsafe toggle iosafe_in --corner typ
 
 `make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd and iosafe_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. signoff simulates the reduced netlist (`extracted` in signoff/zapadfailsafe.toml), and so does the stress command unless you give `--netlist extracted` or `--netlist schematic`.
 
-The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad).
+The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad). `powerdown` runs iosafe_in with both clamps in power-down at −40, 25 and 125 °C: the pad current at 3.3 V beside the traditional scheme's, and the first host edge. `toggle` toggles its pad at 50 MHz while VDD floats, and prints the settled VDD.
 
 ## Tools
 
