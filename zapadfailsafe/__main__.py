@@ -11,6 +11,8 @@ from . import BUILD, REDUCED, ROOT, ZapadError
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
+NETLISTS = ("reduced", "extracted", "schematic")
+
 
 def build(args):
     cell = find_cell(args.cell)
@@ -114,29 +116,22 @@ def main(argv=None):
     stress_parser.add_argument("--corner", default="typ")
     stress_parser.add_argument("--temp", type=float,
                                help="temperature in C in place of the corner's, for the edge mode of standin")
-    stress_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
+    stress_parser.add_argument("--netlist", choices=NETLISTS, default="reduced",
                                help="netlist to simulate (default: build/reduced/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)
 
     netlist_help = "netlist of the pad cell (default: build/reduced/CELL.spice, which make extract writes)"
     clamps_help = "netlists of the clamps (default: the same kind as --netlist)"
-    powerdown_parser = commands.add_parser("powerdown", help="run power-down test 1 and the first host edge "
-                                           "of a pad cell at -40, 25 and 125 C, and print their figures")
-    powerdown_parser.add_argument("cell", help="the pad cell, iosafe_in")
-    powerdown_parser.add_argument("--corner", default="typ")
-    powerdown_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
-                                  help=netlist_help)
-    powerdown_parser.add_argument("--clamps", choices=("reduced", "extracted", "schematic"), help=clamps_help)
-    powerdown_parser.set_defaults(run=powerdown)
-
-    toggle_parser = commands.add_parser("toggle", help="toggle a pad cell at 50 MHz with VDD floating, and "
-                                        "print the settled VDD")
-    toggle_parser.add_argument("cell", help="the pad cell, iosafe_in")
-    toggle_parser.add_argument("--corner", default="typ")
-    toggle_parser.add_argument("--netlist", choices=("reduced", "extracted", "schematic"), default="reduced",
-                               help=netlist_help)
-    toggle_parser.add_argument("--clamps", choices=("reduced", "extracted", "schematic"), help=clamps_help)
-    toggle_parser.set_defaults(run=toggle)
+    for name, run, text in (("powerdown", powerdown, "run power-down test 1 and the first host edge of a pad "
+                             "cell at -40, 25 and 125 C, and print their figures"),
+                            ("toggle", toggle, "toggle a pad cell at 50 MHz with VDD floating, and print the "
+                             "settled VDD")):
+        pad_parser = commands.add_parser(name, help=text)
+        pad_parser.add_argument("cell", help="the pad cell, iosafe_in")
+        pad_parser.add_argument("--corner", default="typ")
+        pad_parser.add_argument("--netlist", choices=NETLISTS, default="reduced", help=netlist_help)
+        pad_parser.add_argument("--clamps", choices=NETLISTS, help=clamps_help)
+        pad_parser.set_defaults(run=run)
 
     reduce_parser = commands.add_parser("reduce", help="merge the MOS fingers and ESD diodes of the extracted "
                                         "netlist (build/extracted/CELL.spice, or build/pex/CELL.spice for "

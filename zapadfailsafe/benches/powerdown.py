@@ -111,19 +111,23 @@ def timed(command, cell, bench_name, corner, paths, folder, params=None):
     return figures
 
 
+def prepare(cell, corner, netlist, clamps):
+    """The pad's name, the corner, the clamps' netlist kind and every netlist, all checked
+    before anything is written."""
+    pad = pad_cell(cell if isinstance(cell, str) else cell.name).name
+    corner = kit.corner(corner) if isinstance(corner, str) else corner
+    clamps = clamps or netlist
+    stress.spiceinit()
+    stress.header(corner)
+    return pad, corner, clamps, netlists(pad, netlist, clamps)
+
+
 def run_powerdown(cell, corner, netlist="reduced", clamps=None, temps=TEMPS):
     """{figure: {temperature: value}} of test 1 and the first host edge at each temperature.
 
     The edge deck searches the re-arm time at the fast process and 125 C only.
     """
-    pad = pad_cell(cell if isinstance(cell, str) else cell.name).name
-    corner = kit.corner(corner) if isinstance(corner, str) else corner
-    clamps = clamps or netlist
-
-    # Check the kit and the netlists before anything is written
-    stress.spiceinit()
-    stress.header(corner)
-    paths = netlists(pad, netlist, clamps)
+    pad, corner, clamps, paths = prepare(cell, corner, netlist, clamps)
 
     # Queue the re-arm search first, because it runs longest
     jobs = []
@@ -176,14 +180,7 @@ def run_powerdown(cell, corner, netlist="reduced", clamps=None, temps=TEMPS):
 
 def run_toggle(cell, corner, netlist="reduced", clamps=None, folder=None):
     """[(figure, value)] of the toggle deck at the corner's own temperature."""
-    pad = pad_cell(cell if isinstance(cell, str) else cell.name).name
-    corner = kit.corner(corner) if isinstance(corner, str) else corner
-    clamps = clamps or netlist
-
-    # Check the kit and the netlists before anything is written
-    stress.spiceinit()
-    stress.header(corner)
-    paths = netlists(pad, netlist, clamps)
+    pad, corner, clamps, paths = prepare(cell, corner, netlist, clamps)
 
     folder = folder or stress.RUNS / f"{pad}-toggle-{corner.name}-{label(netlist, clamps)}"
     print(f"toggle {pad}: on the {netlist} netlist of {pad} and the {clamps} netlists of the clamps",
