@@ -330,7 +330,3 @@ class Clamp:
             draw.rect(METAL2, x0, VSS_BANDS[0][0] + 500, x1, VSS_BANDS[-1][1] - 500)
             for low, high in VSS_WINDOWS:
                 draw.cuts(VIA2, x0, low, x1, high, VIA_SIZE, VIA_PITCH, 100)
-
-
-def draw(name, rail):
-    return Clamp(name, rail).draw()

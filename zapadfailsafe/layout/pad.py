@@ -117,6 +117,16 @@ def gg_stack():
     return Mos("nmos", 600, 2, GG_Y, "VSS", "GIN", 4_000)
 
 
+def mn_stacks():
+    """[(tap x, Mos)] of Mn_in's two columns."""
+    return [(x, Mos("nmos", 600, count, MN_Y, "VSS", "PAD")) for x, count in zip(MN_TAPS, MN_FINGERS)]
+
+
+def mp_stacks():
+    """[(tap x, Mos)] of Mp_in's two columns."""
+    return [(x, Mos("pmos", 500, count, MP_Y, "VDD_ESD", "PAD")) for x, count in zip(MP_TAPS, MP_FINGERS)]
+
+
 class InputPad:
     def __init__(self, name="iosafe_in"):
         self.name = name
@@ -238,8 +248,8 @@ class InputPad:
     def draw_mn_in(self):
         """Mn_in: drains on Metal2 down to the pad, sources and gates to VSS."""
         draw = self.drawing
-        for x, count in zip(MN_TAPS, MN_FINGERS):
-            mos = Mos("nmos", 600, count, MN_Y, "VSS", "PAD")
+        stacks = mn_stacks()
+        for x, mos in stacks:
             left, _ = draw_stack(draw, x, mos)
             self.gate_to_source(x, mos)
             for offset_low, offset_high, role in STRIPES:
@@ -249,17 +259,16 @@ class InputPad:
                 stripe_vias(draw, mos, net, x0, x1)
                 if role == "S":
                     self.supply_cuts(net, kdb.Region(kdb.Box(x0, mos.y, x1, mos.top)))
-        top = max(MN_Y + count * 980 + 300 for count in MN_FINGERS)
-        self.thick_oxide(MN_TAPS[0] - 800, MN_Y - 1_000, active(MN_TAPS[-1], mos)[1] + 1_200, top + 1_000)
+        top = max(mos.top for _, mos in stacks)
+        last, mos = stacks[-1]
+        self.thick_oxide(stacks[0][0] - 800, MN_Y - 1_000, active(last, mos)[1] + 1_200, top + 1_000)
 
     def draw_mp_in(self):
         """Mp_in: gates, sources and n-well on VDD_ESD, between the two D3 cathode stripes."""
         draw = self.drawing
-        stacks = []
-        for x, count in zip(MP_TAPS, MP_FINGERS):
-            mos = Mos("pmos", 500, count, MP_Y, "VDD_ESD", "PAD")
-            left, right = draw_stack(draw, x, mos)
-            stacks.append((x, mos))
+        stacks = mp_stacks()
+        for x, mos in stacks:
+            left, _ = draw_stack(draw, x, mos)
 
             # drains down to the link onto the pad stripe
             for offset_low, offset_high, role in STRIPES:
@@ -328,8 +337,7 @@ class InputPad:
         high_head = (RPPD_Y + RPPD_LENGTH + 130, RPPD_Y + RPPD_LENGTH + 430)
 
         # PAD from the shared pad stripe of the DN columns into the lower head
-        pad_stripe = spine(COLUMNS[3], "right")
-        pad_stripe = (spine(COLUMNS[4], "left")[0], pad_stripe[1])
+        pad_stripe = (spine(COLUMNS[4], "left")[0], spine(COLUMNS[3], "right")[1])
         link = (RPPD_Y - 1_200, RPPD_Y - 50)
         self.stripe("PAD", pad_stripe[0], DIODE_TOP - 1_000, pad_stripe[1], link[1])
         self.stripe("PAD", pad_stripe[0], link[0], RPPD_X + RPPD_WIDTH, link[1])
@@ -405,14 +413,9 @@ class InputPad:
                      "Y": [(METAL2, kdb.Region(kdb.Box(Y_WIRE[0], Y_PIN_LOW, Y_WIRE[1], HEIGHT)))]}
 
 
-def draw(name="iosafe_in"):
-    return InputPad(name).draw()
-
-
 def drawn_sizes():
     """{(kind, length, gate, {source, drain}): total width in nm} of every MOS that the generator draws."""
-    stacks = [(Mos("nmos", 600, count, MN_Y, "VSS", "PAD"), "VSS") for count in MN_FINGERS]
-    stacks += [(Mos("pmos", 500, count, MP_Y, "VDD_ESD", "PAD"), "VDD_ESD") for count in MP_FINGERS]
+    stacks = [(mos, "VSS") for _, mos in mn_stacks()] + [(mos, "VDD_ESD") for _, mos in mp_stacks()]
     stacks.append((gg_stack(), "VSS"))
     gates = {"YN": "GIN", "Y": "YN"}
     stacks += [(mos, gates[mos.drain]) for _, _, mos in receiver_stacks().values()]
@@ -424,7 +427,7 @@ def drawn_sizes():
 
 
 def drawn_diodes():
-    """{(model, cathode or anode terminal nets): count} of the ESD diodes, in the kit's port order."""
+    """{(model, nets on the kit's ports VDD, PAD and VSS): count} of the ESD diodes."""
     terminals = {"diodevdd_4kv": ("VDD_ESD", "PAD", "VSS"), "diodevss_4kv": ("VDD", "PAD", "VSS"),
                  "diodevdd_2kv": ("VDD_ESD", "VDD", "VSS")}
     counts = {}
