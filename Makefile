@@ -16,8 +16,10 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice) $(KPEX_CELLS:%=build/pex/%.spice)
 REDUCED := $(CELLS:%=build/reduced/%.spice)
-LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py,$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) \
-	$(CELLS:%=cells/%.spice)
+RESISTIVE := $(CELLS:%=build/resistive/%.spice)
+NETWORK_SOURCES := zapadfailsafe/network.py zapadfailsafe/wiring.py zapadfailsafe/layout/wiring.py
+LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py $(NETWORK_SOURCES), \
+	$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) $(CELLS:%=cells/%.spice)
 
 .PHONY: all setup build extract test pytest check clean lock
 
@@ -43,7 +45,7 @@ build: $(GDS)
 build/gds/%.gds: $(VENV)/.done $(LAYOUT_SOURCES)
 	$(PYTHON) -m zapadfailsafe build $*
 
-extract: $(EXTRACTED) $(REDUCED)
+extract: $(EXTRACTED) $(REDUCED) $(RESISTIVE)
 
 # Extract with the reduced var empty, because [library] names the reduced netlist as the extracted
 # one and signoff extract refuses a netlist that isn't written yet.
@@ -64,6 +66,10 @@ $(MAGIC_CELLS:%=build/reduced/%.spice): build/reduced/%.spice: build/extracted/%
 $(KPEX_CELLS:%=build/reduced/%.spice): build/reduced/%.spice: build/pex/%.spice
 $(REDUCED): zapadfailsafe/reduce.py zapadfailsafe/cells.py
 	$(PYTHON) -m zapadfailsafe reduce $(@F:.spice=)
+
+# join each block's lumped wiring resistance, drawn again from its generator, to its reduced netlist
+$(RESISTIVE): build/resistive/%.spice: build/reduced/%.spice build/gds/%.gds $(NETWORK_SOURCES)
+	$(PYTHON) -m zapadfailsafe network $*
 
 pytest: $(VENV)/.done build extract
 	$(PYTHON) -m pytest -q tests

@@ -43,11 +43,12 @@ rvdd_esdbus vdd vdd_esdbus {vdd_bus} tc1=3.5e-3
 resd_esdbus vdd_esd esd_esdbus {esd_bus} tc1=3.8e-3
 xdut_esdbus vdd_esdbus esd_esdbus vss_esdbus clamp_esdbus
 
-* clamp_vdd
+* clamp_vdd, with a probe in its VSS lead
 rvss_vdd vss vss_vdd {vss_bus} tc1=3.7e-3
+vvdd_clamp vss_vdd vss_vdd_in 0
 rvdd_vdd vdd vdd_vdd {vdd_bus} tc1=3.5e-3
 resd_vdd vdd_esd esd_vdd {esd_bus} tc1=3.8e-3
-xdut_vdd vdd_vdd esd_vdd vss_vdd clamp_vdd
+xdut_vdd vdd_vdd esd_vdd vss_vdd_in clamp_vdd
 
 * Tighten reltol, as in the clamp stress decks, to resolve a pad peak in the first nanosecond.
 * Cap the step at 2 ns, where the default cap of 0.1 ns would take 40,000 steps.
@@ -77,5 +78,7 @@ let dn_drop = abs(v(vss) - v(pad))
 let vdd_drop = abs(v(vdd) - v(vss))
 meas tran dn_term_v find dn_drop at=$&current_peak_s
 meas tran vdd_term_v find vdd_drop at=$&current_peak_s
+let vdd_current = abs(i(vvdd_clamp))
+meas tran vdd_current_a find vdd_current at=$&current_peak_s
 .endc
 .end

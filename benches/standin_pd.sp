@@ -84,6 +84,11 @@ meas tran esdbus_term_v find esdbus_drop at=$&current_peak_s
 let return_drop = abs(v(vss) - v(vdd))
 meas tran return_term_v find return_drop at=$&current_peak_s
 
+* currents at the current peak, for the wiring terms
+let esdbus_current = abs(i(vesdbus))
+meas tran esdbus_current_a find esdbus_current at=$&current_peak_s
+meas tran zap_current_a find zap_mag at=$&current_peak_s
+
 * charge through clamp_esdbus, and through the guard rings from VSS to VDD
 meas tran zap_charge_c integ i(vzap)
 meas tran esdbus_charge_c integ i(vesdbus)
@@ -119,5 +124,8 @@ meas tran open_bus_term_v find bus_drop at=$&current_peak_s
 meas tran open_esdbus_term_v find esdbus_drop at=$&current_peak_s
 meas tran open_return_term_v find return_drop at=$&current_peak_s
 meas tran open_current_peak_pad_v find pad_mag at=$&current_peak_s
+let esdbus_current = abs(i(vesdbus))
+meas tran open_esdbus_current_a find esdbus_current at=$&current_peak_s
+meas tran open_zap_current_a find zap_mag at=$&current_peak_s
 .endc
 .end

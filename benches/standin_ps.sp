@@ -80,6 +80,8 @@ let esdbus_drop = abs(v(esd_esdbus_in) - v(vss_esdbus))
 meas tran d3_term_v find d3_drop at=$&current_peak_s
 meas tran bus_term_v find bus_drop at=$&current_peak_s
 meas tran esdbus_term_v find esdbus_drop at=$&current_peak_s
+let esdbus_current = abs(i(vesdbus))
+meas tran esdbus_current_a find esdbus_current at=$&current_peak_s
 
 * charge through clamp_esdbus
 meas tran zap_charge_c integ i(vzap)

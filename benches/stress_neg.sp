@@ -10,14 +10,16 @@ rhbm charge series 1500
 lhbm series out 2u
 .ends hbm
 
-* clamp_vdd
+* clamp_vdd, with a probe in its rail
 xzap_vdd vdd_rail 0 hbm
-xdut_vdd vdd_rail vdd_other 0 clamp_vdd
+vvdd_probe vdd_rail vdd_in 0
+xdut_vdd vdd_in vdd_other 0 clamp_vdd
 rvdd_other vdd_other 0 1meg
 
 * clamp_esdbus
 xzap_esdbus esdbus_rail 0 hbm
-xdut_esdbus esdbus_other esdbus_rail 0 clamp_esdbus
+vesdbus_probe esdbus_rail esdbus_in 0
+xdut_esdbus esdbus_other esdbus_in 0 clamp_esdbus
 resdbus_other esdbus_other 0 1meg
 
 * Tighten reltol to resolve the rail peak near 0.25 ns, which the default reads 3.5 % low at typ.
@@ -33,4 +35,6 @@ resdbus_other esdbus_other 0 1meg
 .meas tran esdbus_rail_peak_v max par('abs(v(esdbus_rail))')
 .meas tran esdbus_gate_peak_v max par('abs(v(xdut_esdbus.gate))')
 .meas tran esdbus_vds_peak_v max par('abs(v(esdbus_rail)-v(0))')
+.meas tran vdd_current_peak_a max par('abs(i(vvdd_probe))')
+.meas tran esdbus_current_peak_a max par('abs(i(vesdbus_probe))')
 .end

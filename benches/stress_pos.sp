@@ -48,6 +48,8 @@ let vdd_current = abs(i(vvdd_probe))
 let esdbus_current = abs(i(vesdbus_probe))
 let vdd_current_peak_s = vecmax((vdd_current ge vecmax(vdd_current)) * time)
 let esdbus_current_peak_s = vecmax((esdbus_current ge vecmax(esdbus_current)) * time)
+meas tran vdd_current_peak_a max vdd_current
+meas tran esdbus_current_peak_a max esdbus_current
 meas tran vdd_current_peak_rail_v find v(vdd_rail) at=$&vdd_current_peak_s
 meas tran esdbus_current_peak_rail_v find v(esdbus_rail) at=$&esdbus_current_peak_s
 meas tran vdd_late_peak_v max v(vdd_rail) from=200n

@@ -7,6 +7,7 @@ BUILD = ROOT / "build"
 EXTRACTED = BUILD / "extracted"
 PEX = BUILD / "pex"
 REDUCED = BUILD / "reduced"
+RESISTIVE = BUILD / "resistive"
 
 
 class ZapadError(Exception):

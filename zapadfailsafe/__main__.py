@@ -7,11 +7,11 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import BUILD, REDUCED, ROOT, ZapadError
+from . import BUILD, REDUCED, RESISTIVE, ROOT, ZapadError
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
-NETLISTS = ("reduced", "extracted", "schematic")
+NETLISTS = ("resistive", "reduced", "extracted", "schematic")
 
 
 def build(args):
@@ -85,20 +85,34 @@ def reduce(args):
     source = cell.extracted
     target = REDUCED / f"{cell.name}.spice"
     reduction = reduce_file(source, schematic_ports(cell.schematic, cell.name))
-
-    # stage, then move, so that a failure leaves no half-written netlist
-    target.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=target.parent, prefix=f".{cell.name}.") as staging:
-        staged = Path(staging) / target.name
-        staged.write_text(reduction.text)
-        shutil.move(staged, target)
-    shown = target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
+    shown = write_staged(target, reduction.text)
     counts = f"{reduction.mos_in} MOS in, {reduction.mos_out} out"
     if reduction.diodes_in:
         counts += f"; {reduction.diodes_in} ESD diodes in, {reduction.diodes_out} out"
     if reduction.inner:
         counts += f"; {' '.join(reduction.inner)} kept as inner nets"
     print(f"reduce {cell.name}: {counts}; wrote {shown}", flush=True)
+
+
+def write_staged(target, text):
+    """Stage, then move, so that a failure leaves no half-written file."""
+    target.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=target.parent, prefix=f".{target.stem}.") as staging:
+        staged = Path(staging) / target.name
+        staged.write_text(text)
+        shutil.move(staged, target)
+    return target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
+
+
+def network(args):
+    cell = find_cell(args.cell)
+    from .wiring import write_network
+    write_network(cell)
+
+
+def resistance(args):
+    from .wiring import print_table
+    print_table(args.cell, args.temp)
 
 
 def main(argv=None):
@@ -116,10 +130,12 @@ def main(argv=None):
     stress_parser.add_argument("--corner", default="typ")
     stress_parser.add_argument("--temp", type=float,
                                help="temperature in C in place of the corner's, for the edge mode of standin")
-    stress_parser.add_argument("--netlist", choices=NETLISTS, default="reduced",
-                               help="netlist to simulate (default: build/reduced/CELL.spice, which make extract writes)")
+    stress_parser.add_argument("--netlist", choices=NETLISTS, default="resistive",
+                               help="netlist to simulate (default: build/resistive/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)
 
+    # The power-down benches take the reduced netlists, as signoff does: ngspice's DC sweep fails
+    # on the resistive ones, and the wiring carries only leakage here.
     netlist_help = "netlist of the pad cell (default: build/reduced/CELL.spice, which make extract writes)"
     clamps_help = "netlists of the clamps (default: the same kind as --netlist)"
     for name, run, text in (("powerdown", powerdown, "run power-down test 1 and the first host edge of a pad "
@@ -138,6 +154,18 @@ def main(argv=None):
                                         "klayout-pex cells) into build/reduced/CELL.spice")
     reduce_parser.add_argument("cell")
     reduce_parser.set_defaults(run=reduce)
+
+    network_parser = commands.add_parser("network", help="join the drawn block's lumped wiring resistance to its "
+                                         "reduced netlist, into build/resistive/CELL.spice")
+    network_parser.add_argument("cell")
+    network_parser.set_defaults(run=network)
+
+    resistance_parser = commands.add_parser("resistance", help="print the resistance from each port to each "
+                                            "group of ESD devices, and the path sums of each stress mode")
+    resistance_parser.add_argument("cell", help="a block, or paths for the sums of every stress mode")
+    resistance_parser.add_argument("--temp", type=float, default=None,
+                                   help="metal temperature in C (default: 27 and the slow corner's 125)")
+    resistance_parser.set_defaults(run=resistance)
 
     args = parser.parse_args(argv)
     try:

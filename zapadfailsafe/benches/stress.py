@@ -10,14 +10,14 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from .. import BUILD, REDUCED, ROOT, ZapadError
+from .. import BUILD, REDUCED, RESISTIVE, ROOT, ZapadError
 from .. import cells as library
 from .. import kit
 
 DECKS = ROOT / "benches"
 SPECIFICATION = ROOT / "signoff" / "zapadfailsafe.limits.toml"
 CONFIG = ROOT / "signoff" / "zapadfailsafe.toml"
-NETLISTS = ("reduced", "extracted", "schematic")
+NETLISTS = ("resistive", "reduced", "extracted", "schematic")
 RUNS = BUILD / "benches"
 
 # A run that takes this long has hung; the budget of a transient is a minute.
@@ -45,8 +45,9 @@ MODES = {
     "clamp": Mode("clamp", ("vds_1a33_v",)),
     "ramp": Mode("ramp", ("ramp1ms_gate_v", "ramp1ms_current_a", "ramp10us_gate_v",
                           "ramp10us_current_a", "tau_s")),
-    "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v", "late_ratio")),
-    "neg": Mode("stress_neg", ("rail_peak_v", "gate_peak_v", "vds_peak_v")),
+    "pos": Mode("stress_pos", ("rail_peak_v", "gate_peak_v", "vds_peak_v", "late_ratio", "current_peak_a",
+                               "current_peak_rail_v")),
+    "neg": Mode("stress_neg", ("rail_peak_v", "gate_peak_v", "vds_peak_v", "current_peak_a")),
     "kit": Mode("kit_clamp", ("current_3v0_a", "current_5v3_a"), ("kit_current_3v0_a", "kit_current_5v3_a"),
                 kit_cells=True),
 }
@@ -57,13 +58,14 @@ SHARE_FIGURES = ("esdbus_share", "esdbus_gate_peak_v", "vdd_gate_peak_v")
 POSITIVE_TERMS = ("d3_term_v", "bus_term_v", "esdbus_term_v")
 
 STANDIN_MODES = {
-    "PS": Mode("standin_ps", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS),
+    "PS": Mode("standin_ps", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS + ("esdbus_current_a",)),
     "NS": Mode("standin_ns", (), PAD_FIGURES),
     "PD": Mode("standin_pd", (), PAD_FIGURES + SHARE_FIGURES + POSITIVE_TERMS
                + ("return_term_v", "rings_share", "open_pad_peak_v", "open_current_peak_pad_v",
-                  "open_d3_term_v", "open_bus_term_v", "open_esdbus_term_v", "open_return_term_v"),
+                  "open_d3_term_v", "open_bus_term_v", "open_esdbus_term_v", "open_return_term_v",
+                  "esdbus_current_a", "zap_current_a", "open_esdbus_current_a", "open_zap_current_a"),
                transients=2),
-    "ND": Mode("standin_nd", (), PAD_FIGURES + ("dn_term_v", "vdd_term_v")),
+    "ND": Mode("standin_nd", (), PAD_FIGURES + ("dn_term_v", "vdd_term_v", "vdd_current_a")),
     "edge": Mode("standin_edge", (), ("low_time_s", "edge_charge_c", "pad_low_v"), transients=7,
                  rearm=("rearm_idle_s", "rearm_found")),
 }
@@ -72,6 +74,21 @@ STANDIN_MODES = {
 REARM_PROCESS, REARM_TEMP = "ff", 125
 
 KIT_IO = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+
+# Wiring terms: a figure on the resistive netlists less the same figure on the reduced ones,
+# from a second run of the deck. Note that a BigFET whose gate sits at the rail runs saturated,
+# so that mostly the wiring on its source side shows.
+PAD_WIRING = ("pad_wiring_v", "current_peak_pad_v")
+STANDIN_WIRING = {
+    "PS": [PAD_WIRING, ("esdbus_wiring_v", "esdbus_term_v")],
+    "NS": [PAD_WIRING],
+    "PD": [PAD_WIRING, ("esdbus_wiring_v", "esdbus_term_v"), ("return_wiring_v", "return_term_v"),
+           ("open_pad_wiring_v", "open_current_peak_pad_v"), ("open_esdbus_wiring_v", "open_esdbus_term_v"),
+           ("open_return_wiring_v", "open_return_term_v")],
+    "ND": [PAD_WIRING, ("vdd_wiring_v", "vdd_term_v")],
+}
+CLAMP_WIRING = {"pos": ("wiring_v", "current_peak_rail_v"), "neg": ("wiring_v", "rail_peak_v"),
+                "clamp": ("wiring_v", "vds_1a33_v")}
 
 PREFIXES = {"clamp_vdd": "vdd", "clamp_esdbus": "esdbus"}
 
@@ -144,6 +161,8 @@ def netlists(netlist, cells=tuple(PREFIXES)):
         cell = library.cell(name)
         if netlist == "schematic":
             path = cell.schematic
+        elif netlist == "resistive":
+            path = RESISTIVE / f"{name}.spice"
         elif netlist == "reduced":
             path = REDUCED / f"{name}.spice"
         else:
@@ -321,11 +340,27 @@ def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None,
                     params)
 
 
+def wiring_steps(cell, mode_name):
+    """[(wiring figure, figure it is read from)] of one cell's run."""
+    if cell == STANDIN:
+        return STANDIN_WIRING.get(mode_name, [])
+    if mode_name in CLAMP_WIRING:
+        key = prefix(cell)
+        figure, source = CLAMP_WIRING[mode_name]
+        return [(f"{key}_{figure}", f"{key}_{source}")]
+    return []
+
+
+def wiring_terms(steps, resistive, reduced):
+    """[(wiring figure, volts)]: each figure on the resistive netlists less the reduced one."""
+    return [(figure, resistive[source] - reduced[source]) for figure, source in steps]
+
+
 def rearm_searched(corner):
     return corner.process == REARM_PROCESS and corner.temp == REARM_TEMP
 
 
-def run_mode(cell, mode_name, corner, netlist="reduced", folder=None, temp=None):
+def run_mode(cell, mode_name, corner, netlist="resistive", folder=None, temp=None):
     """[(figure, value)] of one clamp, or of the pad stand-in, in one bench at one corner.
 
     temp overrides the corner's temperature in the edge mode of the stand-in.
@@ -372,4 +407,15 @@ def run_mode(cell, mode_name, corner, netlist="reduced", folder=None, temp=None)
               "a lower bound", flush=True)
     for text in misses(figures, limits(mode_name)):
         print(f"stress {name}: {text}", flush=True)
-    return list(figures.items())
+
+    # the same deck on the reduced netlists, for the wiring terms
+    terms = []
+    steps = wiring_steps(name, mode_name)
+    if netlist == "resistive" and steps:
+        print(f"stress {name}: {mode_name} again on the reduced netlists, for the wiring terms", flush=True)
+        start = time.monotonic()
+        reduced = run_deck(mode_name, corner, netlists("reduced"), folder.with_name(folder.name + "-unwired"),
+                           wanted, flat=True, params=params)
+        print(f"stress {name}: ngspice done in {time.monotonic() - start:.1f} s", flush=True)
+        terms = wiring_terms(steps, figures, reduced)
+    return list(figures.items()) + terms

@@ -93,3 +93,12 @@ def build_cell(cell, out_dir):
         component.delete()
     abstract(drawer, size, lef_path, cell.name)
     return gds_path, lef_path
+
+
+def network(cell):
+    """The drawn block's lumped wiring network."""
+    drawer, _ = check(cell)
+    if not hasattr(drawer, "network"):
+        raise ZapadError(f"{cell.name} has no wiring network")
+    drawer.draw()
+    return drawer.network()

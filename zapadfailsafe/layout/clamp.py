@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import devices, ring
+from .. import network as wires
+from . import devices, ring, wiring
 from .stack import BAR, BAR_GAP, FINGER, STRAP, STRIPES, TAP, TAP_GAP, VIA1_PITCH, Mos, draw_stack, stripe_vias
 from .drawing import Drawing, span
 from .layers import METAL1, METAL2, NWELL, THICKGATEOX, VIA1, VIA2, text_of
@@ -138,6 +139,7 @@ class Clamp:
         self.ring = ring.Ring(self.drawing, WIDTH)
         self.slots = floorplan(rail)
         self.bank = rail == "VDD"
+        self.stripes = []       # (net, Box) of the Metal2 on VSS and the rail
 
     @property
     def island_areas(self):
@@ -184,6 +186,7 @@ class Clamp:
                 if role == "D" and slot.drain_end:
                     continue
                 draw.rect(METAL2, x0, mos.y, x1, mos.top)
+                self.record(net, x0, mos.y, x1, mos.top)
                 stripe_vias(self.drawing, mos, net, x0, x1)
                 self.supply_cuts(net, x0, mos.y, x1, mos.top)
 
@@ -197,6 +200,10 @@ class Clamp:
                 draw.rect(METAL2, x0, min(low, bus[0]), x1, max(high, bus[1]))
                 for mos in slot.devices:
                     stripe_vias(self.drawing, mos, mos.drain, x0, x1)
+
+    def record(self, net, x0, y0, x1, y1):
+        if net in ("VSS", self.rail):
+            self.stripes.append((net, kdb.Box(x0, y0, x1, y1)))
 
     def supply_cuts(self, net, x0, y0, x1, y1):
         """Via2 up to the bus of a supply: VSS, or the rail that this clamp clamps."""
@@ -281,6 +288,7 @@ class Clamp:
             for (offset_low, offset_high), net in ((BANK_VDD_STRIPE, "VDD"), (BANK_VSS_STRIPE, "VSS")):
                 x0, x1 = x + offset_low, x + offset_high
                 draw.rect(METAL2, x0, low, x1, high)
+                self.record(net, x0, low, x1, high)
                 self.supply_cuts(net, x0, low, x1, high)
 
     def draw_local_buses(self):
@@ -328,5 +336,38 @@ class Clamp:
         # straps that join the VSS bands
         for x0, x1 in VSS_STRAPS[:1] if self.bank else VSS_STRAPS:
             draw.rect(METAL2, x0, VSS_BANDS[0][0] + 500, x1, VSS_BANDS[-1][1] - 500)
+            self.record("VSS", x0, VSS_BANDS[0][0] + 500, x1, VSS_BANDS[-1][1] - 500)
             for low, high in VSS_WINDOWS:
                 draw.cuts(VIA2, x0, low, x1, high, VIA_SIZE, VIA_PITCH, 100)
+
+    # wiring
+
+    def network(self):
+        """The lumped resistance of VSS and the rail: buses, Metal2, and the BigFET and bank feeds."""
+        network = wires.Network(self.name, ("VDD", "VDD_ESD", "VSS"))
+        counter = wiring.cuts(self.drawing)
+        buses = wiring.Buses(network, counter, WIDTH)
+        pieces = {net: wires.Pieces(network, net, [box for one, box in self.stripes if one == net], wiring.PIECE)
+                  for net in ("VSS", self.rail)}
+        for one in pieces.values():
+            buses.feed(one)
+
+        # BigFET columns
+        for index, slot in enumerate(self.slots):
+            mos = slot.devices[0]
+            if slot.gate != "GATE" or mos.kind != "nmos":
+                continue
+            left, right = active_x(index)
+            wiring.stack_sites(network, counter, pieces, "bigfet", "sg13_hv_nmos", slot_x(index), mos, left, right,
+                               "GATE")
+
+        # return bank, one node for each terminal of each diode
+        if self.bank:
+            for column in range(BANK_COLUMNS):
+                x = BANK_X0 + column * BANK_PITCH
+                for row in range(BANK_ROWS):
+                    y = BANK_Y0 + row * devices.ESD_HEIGHT + devices.ESD_HEIGHT // 2
+                    nodes = {"VDD": pieces["VDD"].at(x + sum(BANK_VDD_STRIPE) // 2, y),
+                             "VSS": pieces["VSS"].at(x + sum(BANK_VSS_STRIPE) // 2, y)}
+                    network.site("bank", "diodevss_4kv", ("VDD", "VDD", "VSS"), 1, nodes)
+        return network.close()

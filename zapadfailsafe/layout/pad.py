@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import devices, ring
+from .. import network as wires
+from . import devices, ring, wiring
 from .drawing import Drawing
 from .layers import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPMETAL2,
                      TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, pin_of, text_of)
@@ -134,6 +135,9 @@ class InputPad:
         self.ring = ring.Ring(self.drawing, WIDTH)
         self.stripes = []       # (net, Box) of every Metal2 piece but the ring ties
         self.pins = {}
+
+    def network(self):
+        return network(self)
 
     def draw(self):
         self.draw_diodes()
@@ -435,3 +439,60 @@ def drawn_diodes():
         key = (column.model, terminals[column.model])
         counts[key] = counts.get(key, 0) + max(len(column.rows), 1)
     return counts
+
+
+# models and kit port nets of the diodes, and the nets whose terminals get nodes of their own
+DIODE_NETS = {"diodevdd_4kv": ("VDD_ESD", "PAD", "VSS"), "diodevss_4kv": ("VDD", "PAD", "VSS"),
+              "diodevdd_2kv": ("VDD_ESD", "VDD", "VSS")}
+DIODE_GROUPS = {"diodevdd_4kv": "d3", "diodevss_4kv": "dn", "diodevdd_2kv": "d1"}
+
+
+def network(pad):
+    """The lumped resistance of PAD, VDD_ESD, VSS and VDD in a drawn pad block.
+
+    PAD is joined at the pad strip, which the bond pad above covers. The diodes meet their
+    spines at their centres, and each stack of Mn_in and Mp_in meets its Metal2 every SEGMENT
+    fingers.
+    """
+    net = wires.Network(pad.name, ("PAD", "Y", "VDD", "VDD_ESD", "VSS"))
+    counter = wiring.cuts(pad.drawing)
+    buses = wiring.Buses(net, counter, WIDTH)
+    port = kdb.Box(0, PAD_BOX[1], WIDTH, PAD_BOX[3])
+    pad_metal = [kdb.Box(*PAD_BOX)]
+    pieces = {name: wires.Pieces(net, name, [box for one, box in pad.stripes if one == name]
+                                 + (pad_metal if name == "PAD" else []), wiring.PIECE,
+                                 port if name == "PAD" else None)
+              for name in ("PAD", "VDD_ESD", "VSS", "VDD")}
+    for name in ("VDD_ESD", "VSS", "VDD"):
+        buses.feed(pieces[name])
+
+    # diodes
+    for column in COLUMNS + [D1]:
+        rows = [ROWS[row] for row in column.rows] or [column.y]
+        for y in rows:
+            middle = y + devices.ESD_HEIGHT // 2
+            nodes = {}
+            for side in ("left", "right"):
+                name = getattr(column, side)
+                x0, x1 = spine(column, side)
+                nodes[name] = pieces[name].at((x0 + x1) // 2, min(middle, pieces_top(pad, name, x0, x1) - 500))
+            net.site(DIODE_GROUPS[column.model], column.model, DIODE_NETS[column.model], 1, nodes)
+
+    # Mn_in, with sources and drains on stripes over the fingers
+    for x, mos in mn_stacks():
+        left, right = active(x, mos)
+        wiring.stack_sites(net, counter, pieces, "mn_in", "sg13_hv_nmos", x, mos, left, right, "VSS")
+
+    # Mp_in, whose sources reach VDD_ESD through the first tap and the last gate strap
+    (x, mos), (x2, mos2) = mp_stacks()
+    for tap, stack, feed in ((x, mos, (x + 60, x + 340)), (x2, mos2, strap(x2, mos2))):
+        left, right = active(tap, stack)
+        attach = {"VDD_ESD": ((feed[0] + feed[1]) // 2, feed)}
+        wiring.stack_sites(net, counter, pieces, "mp_in", "sg13_hv_pmos", tap, stack, left, right, "VDD_ESD",
+                           attach)
+    return net.close()
+
+
+def pieces_top(pad, name, x0, x1):
+    """Top of the Metal2 of a net over an x span."""
+    return max(box.top for one, box in pad.stripes if one == name and box.left <= (x0 + x1) // 2 <= box.right)

@@ -1,0 +1,189 @@
+# full-resolution resistance: klayout-pex's resistance-only netlist, read and solved point to point
+
+import re
+import time
+from pathlib import Path
+
+import pytest
+
+from zapadfailsafe import ROOT, ZapadError, fullres
+from zapadfailsafe.fullres import Instance, Resistor, point_to_point, read_network
+
+CASES = ROOT / "tests" / "cases" / "fullres"
+
+
+def network(case):
+    print(f"reading {case}")
+    return read_network(CASES / case)
+
+
+def solved(case, port, model, terminal, where=None):
+    ohms = point_to_point(network(case), port, model, terminal, where)
+    print(f"{case}: {port} to terminal {terminal} of {model}: {ohms:.6g} Ohm")
+    return ohms
+
+
+# hand-written networks
+
+def test_reader_keeps_nodes_as_written():
+    found = network("parallel.spice")
+    assert (found.cell, found.ports) == ("iosafe_in", ("PAD", "VDD_ESD", "VSS"))
+    assert found.resistors[0] == Resistor("Rext_1", "PAD", "PAD.$0.Metal2", 3.0)
+    assert found.resistors[-1] == Resistor("Rext_6", "\\$5", "\\$5.$0.GatPoly", 13.7666666667)
+    assert found.instances == [
+        Instance("X$1", "diodevdd_4kv", ("VDD_ESD.P0.Metal1", "PAD.P0.Metal2", "VSS.P0.Metal1")),
+        Instance("X$2", "diodevdd_4kv", ("VDD_ESD.P1.Metal1", "PAD.P1.Metal2", "VSS.P1.Metal1")),
+        Instance("X$3", "sg13_hv_nmos", ("PAD.P2.nSD", "\\$5", "VSS.P2.nSD", "VSS")),
+    ]
+
+
+def test_series():
+    assert solved("series.spice", "PAD", "diodevss_4kv", 1) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_parallel():
+    assert solved("parallel.spice", "PAD", "diodevdd_4kv", 1) == pytest.approx(5.0, rel=1e-12)
+
+    # pick one diode at a time, and the port in another case
+    for name, ohms in (("X$1", 6.0), ("X$2", 14.0)):
+        found = solved("parallel.spice", "pad", "diodevdd_4kv", 1, lambda instance: instance.name == name)
+        assert found == pytest.approx(ohms, rel=1e-12), name
+
+
+def test_reached_terminals_of_a_split_net():
+    ohms = solved("unreached.spice", "VDD_ESD", "diodevdd_4kv", 0, lambda instance: instance.name == "X$1")
+    assert ohms == pytest.approx(0.5, rel=1e-12)
+
+
+# refused inputs
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.spice", "garbled.spice:8: can't read the value '1.5ohm'"),
+    ("capacitor.spice", "capacitor.spice:10: can't read the line: Cext_1 PAD VSS 1.2f"),
+    ("short_resistor.spice", "short_resistor.spice:8: can't read the resistor line"),
+    ("absent.spice", "no full-resolution netlist"),
+])
+def test_bad_netlist_fails(case, message):
+    with pytest.raises(ZapadError, match=re.escape(message)):
+        network(case)
+
+
+def test_statements_outside_the_subcircuit_fail(tmp_path):
+    text = (CASES / "series.spice").read_text()
+    for changed, message in ((text + "Rext_5 PAD VSS 1\n", "outside the one subcircuit"),
+                             (text.replace(".ENDS iosafe_in\n", ""), "expected one .SUBCKT with its .ENDS"),
+                             (text.replace("PAD.P0.Metal2 1.5", "PAD.P0.Metal2 0"), "a resistance must be above 0")):
+        path = tmp_path / "changed.spice"
+        path.write_text(changed)
+        print(f"expecting: {message}")
+        with pytest.raises(ZapadError, match=re.escape(message)):
+            read_network(path)
+
+
+def excluding_x3(instance):
+    return instance.name != "X$3"
+
+
+@pytest.mark.parametrize("case, port, model, terminal, where, message", [
+    ("series.spice", "VDD_ESD", "diodevss_4kv", 1, None, "port VDD_ESD is not on the .SUBCKT line (PAD VDD VSS)"),
+    ("unreached.spice", "VSS", "diodevdd_4kv", 2, excluding_x3, "port VSS (node VSS) is on no resistor"),
+    ("series.spice", "PAD", "diodevdd_4kv", 1, None, "no instance of diodevdd_4kv found"),
+    ("parallel.spice", "PAD", "diodevdd_4kv", 1, lambda instance: False, "no instance of diodevdd_4kv found"),
+    ("series.spice", "PAD", "diodevss_4kv", 3, None, "X$1 (diodevss_4kv) has no terminal 3; it has 3"),
+    ("unreached.spice", "VDD_ESD", "diodevdd_4kv", 0, None,
+     "terminal 0 of X$2, X$3 (diodevdd_4kv) is not connected to port VDD_ESD through resistors"),
+    ("unreached.spice", "VSS", "diodevdd_4kv", 2, None, "terminal 2 of X$3 (diodevdd_4kv) sits on the port node VSS"),
+])
+def test_unsolvable_point_to_point_fails(case, port, model, terminal, where, message):
+    print(f"{case}: {port} to terminal {terminal} of {model}, expecting: {message}")
+    with pytest.raises(ZapadError, match=re.escape(message)):
+        point_to_point(network(case), port, model, terminal, where)
+
+
+# the klayout-pex run, with a stand-in for kpex
+
+FAKE_KPEX = """#!/bin/sh
+echo "$@" > "$(dirname "$0")/arguments"
+while [ $# -gt 0 ]; do
+    if [ "$1" = --out-netlist ]; then out="$2"; fi
+    shift
+done
+{write}
+exit {status}
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Point fullres at a stand-in kpex, GDS and schematic under tmp_path; return a writer of the stand-in."""
+    for name in ("gds/iosafe_in.gds", "cells/iosafe_in.spice"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("stand-in\n")
+    fake = tmp_path / "fake" / "kpex"
+    fake.parent.mkdir()
+    monkeypatch.setattr(fullres, "KPEX", fake)
+    monkeypatch.setattr(fullres, "GDS", tmp_path / "gds")
+    monkeypatch.setattr(fullres, "SCHEMATICS", tmp_path / "cells")
+
+    def write(command, status=0):
+        fake.write_text(FAKE_KPEX.format(write=command, status=status))
+        fake.chmod(0o755)
+        return fake
+    return write
+
+
+def test_extract_returns_the_netlist(stand_in, tmp_path):
+    fake = stand_in(f'cp "{CASES / "series.spice"}" "$out"')
+    netlist = fullres.extract("iosafe_in", tmp_path / "fullres")
+    assert netlist == tmp_path / "fullres" / "iosafe_in.spice"
+    assert (fake.parent / "arguments").read_text().split() == [
+        "extract", "--pdk", "ihp-sg13g2", "--2.5D", "--gds", str(tmp_path / "gds" / "iosafe_in.gds"),
+        "--schematic", str(tmp_path / "cells" / "iosafe_in.spice"), "--cell", "iosafe_in",
+        "--out-dir", str(tmp_path / "fullres" / "iosafe_in"), "--out-netlist", str(netlist),
+        "--threads", "1", "--mode", "R"]
+    assert point_to_point(read_network(netlist), "PAD", "diodevss_4kv", 1) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("command, status, message", [
+    ('echo "* netlist" > "$out"', 1, "klayout-pex exited with 1"),
+    ("true", 0, "klayout-pex wrote no netlist"),
+    (': > "$out"', 0, "klayout-pex wrote no netlist"),
+])
+def test_extract_fails_without_a_netlist(command, status, message, stand_in, tmp_path):
+    stand_in(command, status)
+
+    # leave a netlist of an earlier run, which must not pass for the new one
+    stale = tmp_path / "fullres" / "iosafe_in.spice"
+    stale.parent.mkdir()
+    stale.write_text((CASES / "series.spice").read_text())
+    with pytest.raises(ZapadError, match=re.escape(message)):
+        fullres.extract("iosafe_in", tmp_path / "fullres")
+    assert not stale.exists()
+
+
+def running(pid):
+    status = Path(f"/proc/{pid}/status")
+    return status.exists() and "\nState:\tZ" not in status.read_text()
+
+
+def test_extract_stops_at_its_time_limit(stand_in, tmp_path):
+    stand_in(f'sleep 5 & echo $! > "{tmp_path / "child"}"; wait')
+    with pytest.raises(ZapadError, match="klayout-pex stopped after 0.5 s"):
+        fullres.extract("iosafe_in", tmp_path / "fullres", timeout=0.5)
+
+    # check that the stand-in's own child was stopped with it
+    child = int((tmp_path / "child").read_text())
+    deadline = time.monotonic() + 2
+    while running(child) and time.monotonic() < deadline:
+        time.sleep(0.05)
+    print(f"child {child} of the stand-in: {'still running' if running(child) else 'stopped'}")
+    assert not running(child)
+
+
+def test_extract_fails_without_its_inputs(stand_in, tmp_path, monkeypatch):
+    stand_in("true")
+    with pytest.raises(ZapadError, match=re.escape("iosafe_in_nokit.gds is missing; run `make build` first")):
+        fullres.extract("iosafe_in_nokit", tmp_path / "fullres")
+    monkeypatch.setattr(fullres, "KPEX", tmp_path / "absent" / "kpex")
+    with pytest.raises(ZapadError, match="klayout-pex not found"):
+        fullres.extract("iosafe_in", tmp_path / "fullres")

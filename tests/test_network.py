@@ -1,0 +1,235 @@
+# lumped wiring networks: hand figures, the nodal solve, the join to the reduced netlist, and the budget
+
+import pytest
+
+from zapadfailsafe import RESISTIVE, ROOT, ZapadError
+from zapadfailsafe import network as wires
+from zapadfailsafe import wiring
+from zapadfailsafe.layout import pad
+from zapadfailsafe.network import Network, Resistor, resistance, shares, wire_text
+
+CASES = ROOT / "tests" / "cases" / "network"
+CELLS = ("clamp_esdbus", "clamp_vdd", "iosafe_in")
+
+# at most this many MOS and diode lines in a resistive netlist, so that a stress transient stays
+# near a core-minute
+INSTANCE_CAP = 150
+
+
+def series(*ohms):
+    nodes = ["a"] + [f"n{number}" for number in range(len(ohms) - 1)] + ["b"]
+    return [Resistor(one, two, value, 0.0, "test") for one, two, value in zip(nodes, nodes[1:], ohms)]
+
+
+# nodal solve
+
+def test_series_and_parallel_against_hand_figures():
+    print("solving a series chain and two parallel branches", flush=True)
+    assert resistance(series(1.0, 2.0, 3.0), {"a"}, {"b": 1.0}) == pytest.approx(6.0)
+    branches = series(1.0, 2.0) + [Resistor("a", "b", 6.0, 0.0, "test")]
+    assert resistance(branches, {"a"}, {"b": 1.0}) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("shares_", [(0.25, 0.75), (0.75, 0.25)])
+def test_loads_weight_the_mean_drop(shares_):
+    # a 1 ohm trunk to a node with 1 and 3 ohm branches to two loads
+    resistors = [Resistor("port", "mid", 1.0, 0.0, "trunk"), Resistor("mid", "near", 1.0, 0.0, "near"),
+                 Resistor("mid", "far", 3.0, 0.0, "far")]
+    near, far = shares_
+    hand = 1.0 + near ** 2 * 1.0 + far ** 2 * 3.0
+    assert resistance(resistors, {"port"}, {"near": near, "far": far}) == pytest.approx(hand)
+
+
+def test_shorted_loads_are_joined():
+    resistors = [Resistor("port", "near", 1.0, 0.0, "near"), Resistor("port", "far", 3.0, 0.0, "far")]
+    assert resistance(resistors, {"port"}, {"near": 0.5, "far": 0.5}, shorted=True) == pytest.approx(0.75)
+
+
+def test_temperature_coefficient_raises_the_figure():
+    resistors = [Resistor("a", "b", 1.0, 3.5e-3, "metal")]
+    assert resistance(resistors, {"a"}, {"b": 1.0}, temperature=125.0) == pytest.approx(1.0 + 3.5e-3 * 98)
+
+
+def test_unreached_load_fails():
+    resistors = series(1.0) + [Resistor("c", "d", 1.0, 0.0, "island")]
+    with pytest.raises(ZapadError, match="no resistor path"):
+        resistance(resistors, {"a"}, {"d": 1.0})
+
+
+def test_missing_load_fails():
+    with pytest.raises(ZapadError, match="no resistor reaches"):
+        resistance(series(1.0), {"a"}, {"nowhere": 1.0})
+
+
+def test_load_on_the_port_fails():
+    with pytest.raises(ZapadError, match="both ends"):
+        resistance(series(1.0), {"a"}, {"a": 1.0})
+
+
+# stripes and pieces
+
+def test_stripe_is_sheet_times_squares():
+    network = Network("test", ("A",))
+    stripe = network.stripe("A", (0, 0, 2_000, 50_000), ["Metal2"], "stripe")
+    network.tap(stripe, 1_000, 0, node="A")
+    end = network.tap(stripe, 1_000, 50_000, tag="end")
+    network.close()
+    assert network.resistors[0].ohms == pytest.approx(0.088 * 25)
+    assert resistance(network.resistors, {"A"}, {end: 1.0}) == pytest.approx(2.2)
+
+
+def test_stacked_metals_are_in_parallel():
+    assert wires.parallel_sheet(["TopMetal1", "TopMetal2"]) == pytest.approx(1 / (1 / 0.018 + 1 / 0.011))
+
+
+def test_tap_off_the_stripe_fails():
+    network = Network("test", ("A",))
+    stripe = network.stripe("A", (0, 0, 2_000, 50_000), ["Metal2"], "stripe")
+    with pytest.raises(ZapadError, match="off stripe"):
+        network.tap(stripe, 3_000, 10_000)
+
+
+def test_stripe_with_one_point_fails():
+    network = Network("test", ("A",))
+    stripe = network.stripe("A", (0, 0, 2_000, 50_000), ["Metal2"], "stripe")
+    network.tap(stripe, 1_000, 0, node="A")
+    with pytest.raises(ZapadError, match="fewer than two points"):
+        network.close()
+
+
+def test_pieces_of_an_ell_add_up():
+    import klayout.db as kdb
+
+    # 40 um up a 2 um stripe, then 20 um along a 2 um arm: 28 squares between the end pieces' centres
+    network = Network("test", ("A",))
+    boxes = [kdb.Box(0, 0, 2_000, 40_000), kdb.Box(0, 38_000, 20_000, 40_000)]
+    pieces = wires.Pieces(network, "A", boxes, 2_000, port_area=kdb.Box(0, 0, 2_000, 2_000))
+    far = pieces.at(19_000, 39_000)
+    ohms = resistance(network.resistors, {"A"}, {far: 1.0})
+    assert 0.088 * 25 < ohms < 0.088 * 30
+
+
+# the join to the reduced netlist
+
+def test_shares_fill_the_sites_in_order():
+    assert shares([10, 6], [8, 8], "test") == [[8, 2], [0, 6]]
+    assert shares([6, 10], [8, 8], "test") == [[6, 0], [2, 8]]
+
+
+def test_shares_refuse_a_count_that_differs():
+    with pytest.raises(ZapadError, match="holds 15 devices and the layout's sites 16"):
+        shares([10, 5], [8, 8], "test")
+
+
+def small_network(count=2):
+    network = Network("small", ("D", "S"))
+    for number in range(2):
+        network.resistor("D", f"D__seg{number}", 0.1 * (number + 1), "drain")
+        network.resistor("S", f"S__seg{number}", 0.1, "source")
+        network.site("big", "sg13_hv_nmos", ("D", "G", "S", "S"), count,
+                     {"D": f"D__seg{number}", "S": f"S__seg{number}"}, 0.6)
+    return network
+
+
+def test_join_splits_the_devices_over_the_sites():
+    source = CASES / "small.spice"
+    text = wire_text(source.read_text(), source, small_network(), "* small, wired")
+    lines = [line for line in text.splitlines() if line.startswith(("X", "R"))]
+    print("\n".join(lines), flush=True)
+    assert "X1_big0 D__seg0 G S__seg0 S__seg0 sg13_hv_nmos w=10u l=0.6u m=2" in lines
+    assert "X1_big1 D__seg1 G S__seg1 S__seg1 sg13_hv_nmos w=10u l=0.6u m=1" in lines
+    assert "X2_big1 S__seg1 G D__seg1 S__seg1 sg13_hv_nmos w=10u l=0.6u m=1" in lines
+    assert "X3 G D S S sg13_hv_nmos w=10u l=5u m=4" in lines
+    assert sum(line.startswith("Rwire") for line in lines) == 4
+    assert text.splitlines()[0] == "* small, wired"
+
+
+def test_join_refuses_sites_that_the_netlist_lacks():
+    source = CASES / "small.spice"
+    with pytest.raises(ZapadError, match="holds 4 devices and the layout's sites 6"):
+        wire_text(source.read_text(), source, small_network(count=3), "* small")
+    network = small_network()
+    network.site("bank", "diodevss_4kv", ("D", "D", "S"), 1, {"D": "D__seg0"})
+    with pytest.raises(ZapadError, match="no diodevss_4kv"):
+        wire_text(source.read_text(), source, network, "* small")
+
+
+# the built networks
+
+@pytest.fixture(scope="module")
+def networks():
+    return {cell: wiring.load(cell) for cell in CELLS}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_instance_count_is_capped(cell):
+    text = (RESISTIVE / f"{cell}.spice").read_text()
+    count = sum(1 for line in text.splitlines() if line.startswith("X"))
+    print(f"{cell}: {count} device lines", flush=True)
+    assert count <= INSTANCE_CAP
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_group_reaches_its_ports(cell, networks):
+    for port, group, ohms in wiring.table(networks[cell], wiring.SLOW):
+        print(f"{cell}: {port} to {group} {ohms:.4f} ohm", flush=True)
+        assert 0 < ohms < 10
+
+
+def test_dn_feed_is_sheet_times_squares(networks):
+    # The first DN hangs on the shared pad stripe of the DN columns, which nothing else joins
+    # below it: Metal2 from the top of the pad strip to the diode's centre.
+    spans = pad.spine(pad.COLUMNS[3], "right") + pad.spine(pad.COLUMNS[4], "left")
+    left, right = min(spans), max(spans)
+    middle = pad.ROWS[1] + 37_050 // 2
+    hand = 0.088 * (middle - pad.PAD_BOX[3]) / (right - left)
+    node = dict(next(site for site in networks["iosafe_in"].sites if site.group == "dn").nodes)["PAD"]
+    ohms = resistance(networks["iosafe_in"].resistors, {"PAD"}, {node: 1.0})
+    print(f"PAD to the first DN: {ohms:.4f} ohm, hand {hand:.4f} ohm "
+          f"({middle / 1000:g} um of a {(right - left) / 1000:g} um stripe)", flush=True)
+    assert hand / 2 < ohms < hand * 2
+    assert ohms == pytest.approx(hand, rel=0.1)
+
+
+# the budget: listed misses where a block breaks its share today
+
+KNOWN_OVER = {"PS": "iosafe_in's PAD feed of D3 takes 0.61 ohm at 125 C; the cell is redrawn for it next",
+              "PD": "iosafe_in's PAD and VDD_ESD feeds of D3 take 0.78 ohm at 125 C",
+              "NS": "iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)",
+              "ND": "iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)"}
+SHARE_OVER = {"iosafe_in": KNOWN_OVER["PD"],
+              "clamp_vdd": "the return bank's Metal2 stripes take 0.077 ohm at 125 C against 0.06"}
+
+
+@pytest.mark.parametrize("mode", list(wiring.PATHS))
+def test_path_sum_within_allowance(mode, networks, request):
+    if mode in KNOWN_OVER:
+        request.applymarker(pytest.mark.xfail(strict=False, reason=KNOWN_OVER[mode]))
+    total, allowance = wiring.path_sums(networks)[mode]
+    print(f"{mode}: {total:.4f} ohm at 125 C against {allowance:g}", flush=True)
+    assert total <= allowance
+
+
+@pytest.mark.parametrize("block", list(wiring.PD_SHARE))
+def test_pd_share_of_each_block(block, networks, request):
+    if block in SHARE_OVER:
+        request.applymarker(pytest.mark.xfail(strict=False, reason=SHARE_OVER[block]))
+    ohms, share = wiring.pd_shares(networks)[block]
+    print(f"{block}: {ohms:.4f} ohm of the PD path against its share of {share:g}", flush=True)
+    assert ohms <= share
+
+
+def test_path_sums_need_every_block(networks):
+    with pytest.raises(ZapadError, match="needs the network of clamp_vdd"):
+        wiring.path_sums({name: networks[name] for name in ("iosafe_in", "clamp_esdbus")})
+
+
+def test_missing_network_fails(tmp_path):
+    with pytest.raises(ZapadError, match="run `make extract` first"):
+        wiring.load("iosafe_in", tmp_path)
+
+
+def test_garbled_network_fails(tmp_path):
+    (tmp_path / "iosafe_in.json").write_text('{"cell": "iosafe_in", "ports": ["PAD"], "resistors": [{"a": 1}]}')
+    with pytest.raises(ZapadError, match="can't read the network"):
+        wiring.load("iosafe_in", tmp_path)

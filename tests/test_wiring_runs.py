@@ -1,0 +1,140 @@
+# the lumped networks against a full-resolution extraction, an unmerged netlist and a second simulation
+
+import concurrent.futures
+import os
+
+import pytest
+
+from zapadfailsafe import BUILD, EXTRACTED, REDUCED, RESISTIVE, kit
+from zapadfailsafe import fullres, wiring
+from zapadfailsafe.benches import stress
+from zapadfailsafe.cells import CELLS
+from zapadfailsafe.layout.build import network as draw_network
+from zapadfailsafe.network import wire_text
+from zapadfailsafe.reduce import schematic_ports, with_schematic_ports
+
+RUNS = BUILD / "tests" / "wiring"
+
+# PAD to DN is the feed of review R33, on the ND path; PAD to D3 is on the PS and PD paths.
+# The diodes' terminals are joined in both networks, as klayout-pex gives each terminal one node.
+FULL = [("PAD", "dn", "diodevss_4kv", 1), ("PAD", "d3", "diodevdd_4kv", 1)]
+
+# klayout-pex makes the whole TopMetal1 or Metal3 area of a terminal one node, so it reads
+# these feeds through the via stacks at a few milliohms.
+FULL_MISSES = {("VDD_ESD", "d3", "diodevdd_4kv", 0): "two D3 cathodes are TopMetal1 areas in klayout-pex, which "
+               "skips their via stacks: 0.004 ohm against 0.05",
+               ("VSS", "dn", "diodevss_4kv", 2): "two DN anodes are Metal3 areas in klayout-pex: 0.013 ohm "
+               "against 0.05"}
+
+
+@pytest.fixture(scope="module")
+def full_network():
+    folder = RUNS / "fullres"
+    print("fullres iosafe_in: klayout-pex in resistance mode, about a minute", flush=True)
+    return fullres.read_network(fullres.extract("iosafe_in", folder, timeout=1_800))
+
+
+@pytest.mark.parametrize("case", FULL + list(FULL_MISSES))
+def test_lumped_against_full_resolution(case, full_network, request):
+    if case in FULL_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=False, reason=FULL_MISSES[case]))
+    port, group, model, terminal = case
+    lumped = wiring.load("iosafe_in").point_to_point(port, group, shorted=True)
+    full = fullres.point_to_point(full_network, port, model, terminal)
+    print(f"{port} to {group}: lumped {lumped:.4f} ohm, full resolution {full:.4f} ohm", flush=True)
+    assert full / 2 < lumped < full * 2
+
+
+# the clamp bench at 1.33 A: unmerged against merged, and the wiring that it adds
+
+def unmerged(cell):
+    """The full extracted netlist with the same network, one instance a finger."""
+    source = CELLS[cell].extracted
+    text = with_schematic_ports(source.read_text(), source, schematic_ports(CELLS[cell].schematic, cell))
+    wired = wire_text(text, source, draw_network(CELLS[cell]), f"* {cell}, unmerged with its wiring")
+    path = RUNS / "unmerged" / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(wired)
+    return path
+
+
+def clamp_bench(label, paths):
+    corner = kit.corner("typ")
+    folder = RUNS / f"clamp-{label}"
+    print(f"clamp bench at typ on the {label} netlists", flush=True)
+    return stress.run_deck("clamp", corner, paths, folder, stress.figure_names("clamp_vdd", "clamp")
+                           + stress.figure_names("clamp_esdbus", "clamp"), flat=True)
+
+
+@pytest.fixture(scope="module")
+def clamp_runs():
+    sets = {"resistive": [RESISTIVE / "clamp_vdd.spice", RESISTIVE / "clamp_esdbus.spice"],
+            "reduced": [REDUCED / "clamp_vdd.spice", REDUCED / "clamp_esdbus.spice"],
+            "unmerged": [RESISTIVE / "clamp_vdd.spice", unmerged("clamp_esdbus")]}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        futures = {label: pool.submit(clamp_bench, label, paths) for label, paths in sets.items()}
+    return {label: future.result() for label, future in futures.items()}
+
+
+def test_merged_reads_as_unmerged(clamp_runs):
+    merged, full = clamp_runs["resistive"]["esdbus_vds_1a33_v"], clamp_runs["unmerged"]["esdbus_vds_1a33_v"]
+    print(f"clamp_esdbus at 1.33 A: merged {merged:.4f} V, unmerged {full:.4f} V", flush=True)
+    assert merged == pytest.approx(full, rel=0.01)
+
+
+# The BigFET's gate sits at the rail, so it runs saturated and its drain current hardly depends
+# on its drain voltage: at 1.33 A the wiring adds about the current times the source side alone.
+@pytest.mark.parametrize("cell", ["clamp_esdbus", "clamp_vdd"])
+def test_wiring_term_against_a_hand_figure(cell, clamp_runs):
+    key = f"{stress.prefix(cell)}_vds_1a33_v"
+    simulated = clamp_runs["resistive"][key] - clamp_runs["reduced"][key]
+    source = wiring.load(cell).point_to_point("VSS", "bigfet", temperature=25.0)
+    hand = 1.33 * source
+    print(f"{cell}: the wiring adds {simulated * 1000:.2f} mV at 1.33 A in ngspice; 1.33 A times the "
+          f"{source * 1000:.2f} mOhm of the source side is {hand * 1000:.2f} mV", flush=True)
+    assert hand / 2 < simulated < hand * 2
+
+
+# the stress and clamp rows on the resistive netlists, which signoff does not simulate
+
+CORNERS = ("typ", "slow", "fast")
+STANDIN_MODES = ("PS", "NS", "PD", "ND")
+CLAMP_MODES = ("clamp", "ramp", "pos", "neg")
+RUN_CASES = [(mode, corner) for mode in STANDIN_MODES + CLAMP_MODES for corner in CORNERS]
+
+# rows that the resistive netlists miss today, as listed misses
+ROW_MISSES = {("PD", "slow"): "standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring "
+                              "adds 0.06 V in clamp_esdbus and 0.10 V in the return bank of clamp_vdd"}
+
+
+def stress_run(mode, corner):
+    if mode in STANDIN_MODES:
+        wanted = stress.figure_names(stress.STANDIN, mode)
+        folder = RUNS / f"rows-standin-{mode}-{corner}"
+    else:
+        wanted = stress.figure_names("clamp_vdd", mode) + stress.figure_names("clamp_esdbus", mode)
+        folder = RUNS / f"rows-clamps-{mode}-{corner}"
+    print(f"stress: {mode} at {corner} on the resistive netlists, in {folder}", flush=True)
+    return stress.run_deck(mode, kit.corner(corner), stress.netlists("resistive"), folder, wanted, flat=True)
+
+
+@pytest.fixture(scope="module")
+def row_runs():
+    workers = max(1, min(4, (os.cpu_count() or 2)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {case: pool.submit(stress_run, *case) for case in RUN_CASES}
+    return {case: future.result() for case, future in futures.items()}
+
+
+@pytest.mark.parametrize("mode,corner", RUN_CASES)
+def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
+    if (mode, corner) in ROW_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=False, reason=ROW_MISSES[(mode, corner)]))
+    bench = stress.mode(mode).bench
+    bounds = stress.bench_limits(bench, corner=kit.corner(corner).name)
+    figures = row_runs[(mode, corner)]
+    held = sorted(name for name in figures if name in bounds)
+    print(f"{bench} at {corner}: {len(held)} rows, " + ", ".join(f"{name} {figures[name]:.4g}" for name in held),
+          flush=True)
+    assert held, f"no row of the specification reads {bench}"
+    assert stress.misses(figures, bounds) == []
