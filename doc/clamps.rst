@@ -169,29 +169,118 @@ The ramp bench reads the trigger time constant as the delay of RC behind the rai
 Wire resistance
 ---------------
 
-Sign-off extracts parasitic capacitance only, because a netlist with wire resistance (about 28,000 resistors for each clamp) made the runs of this check two to five times as long. Wire resistance was checked once on clamp_vdd at slow, on the layout of the first trigger (three inverters, commit 42ff132), and it has not been run again on the present trigger. With ``parasitics = "rc"`` on its [[cell]] entry in a scratch copy of the repository, ``signoff extract`` wrote the netlist, and the clamp and positive stress decks were run on clamp_vdd alone.
+A discharge carries 1.33 A through the metal of each block, so every stress figure of this guide is read on a netlist that holds the resistance of the nets that carry it. ``make extract`` writes that netlist for each block as build/resistive/CELL.spice, with ``python -m zapadfailsafe network CELL``. The network is lumped by design from the generator's own shapes, so that the fingers of a BigFET still merge.
 
-.. list-table:: clamp_vdd at slow, by extraction
+- Each Metal2 stripe that the generator draws on VSS or on the clamped rail is cut into pieces of at most 8 µm, and each piece is one node.
+- A BigFET column has one node on each of its nets for every 16 fingers, so clamp_esdbus has 80 BigFET sites and clamp_vdd 40. Each site meets its stripes through the Via1 and contacts that the drawing holds over those fingers.
+- Each diode of the return bank has a node on each of its two stripes.
+- The pad-ring buses are ladders across the block, fed at both abutment edges, with their layers in parallel and the slit row taken off the height. Via2 from each piece into its bus is counted in the drawing, and VDD_ESD adds the Via3, Via4 and TopVia1 of its islands.
+- Sheet and cut resistances are those of klayout-pex's ihp-sg13g2 technology, whose sheet figures are the SG13G2 Process Specification's (section 2.13): 110 mΩ/sq for Metal1, 88 for Metal2 to Metal5, 18 for TopMetal1 and 11 for TopMetal2, 17 Ω a contact, 9 Ω a Via1 to Via4 and 2.2 Ω a TopVia1. Each resistor carries tc1 of 3.5e-3 (3.8e-3 on the top metals), the figures that the stand-in decks use.
+
+The inner nodes that join four resistors or fewer are then eliminated exactly, and the devices of the reduced netlist are spread over the sites by count. clamp_esdbus keeps 786 resistors and 112 instance lines, clamp_vdd 482 resistors and 87 instance lines. The network leaves out the metal inside the kit's ESD diodes and the Metal1 rows between a finger and its stripes.
+
+``python -m zapadfailsafe resistance CELL`` prints the resistance from each port to each group of ESD devices, the way ESD sign-off flows report point-to-point resistance. The group's current is shared among its devices by their count, as it is when every device is far more resistive than the metal, and the figure is the current-weighted mean drop per ampere. The table is from that command on the networks of commit aaa46c5.
+
+.. list-table:: Point-to-point resistance of the clamps (mΩ)
+   :header-rows: 1
+
+   * - Block
+     - From
+     - To
+     - 27 °C
+     - 125 °C
+   * - clamp_esdbus
+     - VDD_ESD
+     - BigFET drains
+     - 23.9
+     - 32.2
+   * -
+     - VSS
+     - BigFET sources
+     - 11.5
+     - 15.5
+   * - clamp_vdd
+     - VDD
+     - BigFET drains
+     - 36.5
+     - 49.1
+   * -
+     - VSS
+     - BigFET sources
+     - 18.8
+     - 25.3
+   * -
+     - VDD
+     - bank cathodes
+     - 37.6
+     - 50.6
+   * -
+     - VSS
+     - bank anodes
+     - 19.9
+     - 26.8
+
+On the PD path, clamp_esdbus adds 47.8 mΩ at 125 °C and the return bank of clamp_vdd 77.4 mΩ, against the plan's share of about 60 mΩ for each clamp. The bank's own stripes are the largest part, because its first row of diodes lies under the VSS bus and reaches the VDD bus only through about 34 µm of Metal2. The figure counts every device's share of the current as fixed. In the stand-in PD deck the bank's diodes share the current unevenly and the wiring adds 0.065 V at 1.29 A, or 50 mΩ, which meets the share. tests/test_network.py holds both figures of the table to the shares, and clamp_vdd's is a listed miss.
+
+A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the wiring on its source side shows. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A and 26.3 mV to clamp_vdd, where 1.33 A times the source side alone gives 15.3 and 25.0 mV. tests/test_wiring_runs.py checks both against that hand figure, and checks that the merged resistive netlist of clamp_esdbus reads as the unmerged one, one instance a finger on the same network, within 1 %.
+
+signoff simulates the reduced netlists without resistance. It gives every bench the one extracted netlist of a cell, and ngspice's DC sweep of benches/powerdown.sp does not converge on the resistive netlists: the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad, once two resistive pads, or a resistive pad and a resistive clamp_vdd, share the deck. The power-down benches carry only leakage on this metal. tests/test_wiring_runs.py therefore runs the clamp, ramp, positive and negative stress and stand-in decks on the resistive netlists at typ, slow and fast, 24 runs in about 3.7 core-minutes, and holds every row of the specification that they print. The open item wiring:signoff:resistive says so.
+
+.. list-table:: Rows on the resistive netlists (V)
    :header-rows: 1
 
    * - Figure
-     - Capacitance only
-     - With wire resistance
+     - typ
+     - slow
+     - fast
      - Limit
-   * - drain-source voltage at 1.33 A (V)
-     - 2.70
-     - 2.77
+   * - clamp_esdbus at 1.33 A
+     - 1.69
+     - 1.96
+     - 1.51
      - at most 3.0
-   * - positive 2 kV stress, peak rail voltage (V)
-     - 5.19
-     - 4.70
+   * - clamp_vdd at 1.33 A
+     - 2.22
+     - 2.66
+     - 1.93
+     - at most 3.0
+   * - clamp_esdbus, positive 2 kV, rail peak
+     - 2.11
+     - 2.29
+     - 1.97
      - at most 5.3
-   * - positive 2 kV stress, peak BigFET gate (V)
-     - 2.65
-     - 2.71
-     - at most 6.0
+   * - clamp_vdd, positive 2 kV, rail peak
+     - 3.17
+     - 3.55
+     - 2.91
+     - at most 5.3
+   * - stand-in PS pad peak
+     - 3.39
+     - 3.60
+     - 3.24
+     - at most 5.3
+   * - stand-in NS pad peak
+     - 1.98
+     - 1.91
+     - 2.01
+     - at most 5.3
+   * - stand-in PD pad peak
+     - 4.19
+     - 4.27
+     - 4.12
+     - at most 5.3
+   * - stand-in PD pad peak, every guard ring open
+     - 4.76
+     - 4.95
+     - 4.60
+     - at most 4.9
+   * - stand-in ND pad peak
+     - 4.31
+     - 4.66
+     - 4.06
+     - at most 5.3
 
-The wiring adds 0.08 V to the BigFET's drop at 1.33 A, which the 3.0 V row still covers. The rail peak is lower with wire resistance, so at this corner the capacitance-only figure that sign-off reads is the higher of the two.
+The figures are from tests/test_wiring_runs.py at commit aaa46c5. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
 
 Pad stand-in
 ------------
@@ -354,7 +443,7 @@ The decks also print each term of the path at the peak of the discharge current,
 
 The return term with the rings open is 0.2 V above the plan's, because the plan's figure leaves out the buses of the return (1.29 A through 133 mΩ of VDD and 21.8 mΩ of VSS), which its terms for the positive path include. The guard rings are not a budget term: their junction to the substrate is modelled far outside its fit at this current (see :doc:`design_review`, R21), so the open-ring run is the one that binds, and the rings' share counts only as margin. tests/test_bank.py holds the bank alone to its hand figure from the kit's model parameters at 1.33 A.
 
-Note that the PD budget has 0.04 V of room at slow, less than the plan asks. The deck's source peaks at 1.29 A rather than the 1.33 A of the budget, and the buses inside the clamps and the pad cells are not in the stand-in, because the extracted netlists carry no wire resistance. Both would raise the open-ring figure. The slice, with its own extraction, is where the whole path is measured.
+Note that the table above is on the reduced netlists, which signoff reads. On the resistive netlists of the clamps (see Wire resistance), ``python -m zapadfailsafe stress standin --mode PD --corner slow`` reads the open-ring pad at 4.95 V, over the 4.9 V row, and prints the wiring terms from a second run of the deck on the reduced netlists: 0.021 V in clamp_esdbus and 0.065 V in the return bank, 0.086 V at the pad. The deck's source also peaks at 1.29 A rather than the 1.33 A of the budget, and the pad cells' own wiring is not in the stand-in. The slice, with its own extraction, is where the whole path is measured.
 
 First host edge
 ~~~~~~~~~~~~~~~
@@ -440,4 +529,11 @@ You can run any bench on one clamp, or on the stand-in, at one corner from the c
    .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
    .venv/bin/python -m zapadfailsafe stress standin --mode edge --corner fast --temp 125
 
-The clamp modes are clamp, ramp, pos, neg and kit. The stand-in modes are PS, NS, PD, ND and edge, and ``--temp`` sets the temperature of the edge mode, whose re-arm search runs only at the fast process and 125 °C. The corners are typ, slow and fast. The benches simulate the reduced netlists of build/reduced by default, and ``--netlist extracted`` or ``--netlist schematic`` takes the full extracted netlists (build/extracted for clamp_esdbus, and build/pex for clamp_vdd, copied with the schematic's ports) or the schematics. Figures outside their specification rows are printed as they are read.
+The clamp modes are clamp, ramp, pos, neg and kit. The stand-in modes are PS, NS, PD, ND and edge, and ``--temp`` sets the temperature of the edge mode, whose re-arm search runs only at the fast process and 125 °C. The corners are typ, slow and fast. The benches simulate the resistive netlists of build/resistive by default, and run the clamp, pos, neg and stand-in decks a second time on the reduced netlists of build/reduced to print the wiring terms (figures named ``*_wiring_v``). ``--netlist reduced``, ``--netlist extracted`` or ``--netlist schematic`` takes the reduced netlists, the full extracted netlists (build/extracted for clamp_esdbus, and build/pex for clamp_vdd, copied with the schematic's ports) or the schematics. Figures outside their specification rows are printed as they are read.
+
+.. code-block:: sh
+
+   .venv/bin/python -m zapadfailsafe resistance clamp_vdd
+   .venv/bin/python -m zapadfailsafe resistance paths
+
+``resistance paths`` sums the blocks' figures along the main path of each stress mode at 27 °C and at the slow corner's 125 °C, beside the plan's allowance for the wiring inside the blocks (PS 0.6 Ω, PD 0.27 Ω, NS 1.2 Ω, ND 0.5 Ω), and gives each block's part of the PD path.

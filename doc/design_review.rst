@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -154,7 +154,7 @@ Findings
      - The PD budget with the rings open leaves less than the 0.4 V that the plan asks of the pad cells. The deck's source peaks at 1.29 A, not the budget's 1.33 A, and scaled to 1.33 A the open-ring pad reads about 4.93 V at slow. The stand-in's buses stop at the clamp's edge, while the bank and the BigFET sit inside a 240 µm block, and counting that wiring raises the figure by up to 0.26 V. The plan's return term of 1.1 V also leaves out the return's own buses (0.2 V).
      - medium
      - Not fixed in this part. The row is met as the deck reads it (4.86 V at slow), and :doc:`clamps` states the room and what the stand-in leaves out. D3 stays at eight, because iosafe_in must fit 80 µm, and the bank at eighteen, which fills the room that clamp_vdd has.
-     - Row standin_pd_open_pad_peak. Not covered yet: the PD decks of the pad cells and the slice, whose extraction carries the wiring inside the blocks, with iosafe_in and the slice.
+     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_wiring_runs.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit aaa46c5, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Not covered yet: the PD decks of the pad cells and the slice, with iosafe_in and the slice.
    * - R28
      - The early rows have little room. On the reduced netlists the early ratio is at most 0.98 (PS at fast). In a review run on rebuilt netlists, 3 pF more on GATE than extraction gives raised it to 1.00 to 1.03.
      - medium
@@ -215,6 +215,41 @@ Findings
      - low
      - Not fixed in this part. An upper diode from GIN to VDD_ESD, which the plan allows, and a stronger lower clamp are to be weighed against the gate rows of the stress decks.
      - Not covered yet: the gate rows of the stress decks of iosafe_in, on the list of open items.
+   * - R40
+     - The PS and PD terms of the plan were read at 1.29 A, where the stand-in's source peaks. At 1.33 A PD is about 4.92 V, so the room to 5.3 V is 0.37 V, and an allowance of 0.2 Ω in each of the three blocks on the PD path would spend 0.8 V.
+     - high
+     - One wiring allowance a mode, summed along the path and split by block (PD 0.27 Ω, about 0.10 Ω in the pad cell and 0.06 Ω in each clamp), from the plan's stress budget. ``python -m zapadfailsafe resistance paths`` sums the point-to-point figures of the blocks along each path at 125 °C. At commit aaa46c5 PS reads 0.83 Ω, PD 0.91 Ω, NS 2.19 Ω and ND 2.27 Ω, nearly all of it in iosafe_in, whose redraw comes next. clamp_esdbus takes 0.048 Ω of PD and clamp_vdd's return bank 0.077 Ω, which simulates at 0.050 Ω in the stand-in PD deck.
+     - tests/test_network.py (test_path_sum_within_allowance for each mode and test_pd_share_of_each_block for each block), whose misses for iosafe_in and clamp_vdd are listed, and the open items wiring:allowance:PS to ND.
+   * - R41
+     - The pad cells' PD rows would be read with the guard rings in. The kit's diodevss_4kv carries dsub_4kv from VSS to the ring on VDD, which conducted beside the bank in PD and took 0.6 V off PD at slow, so a pad with three times its wiring allowance would pass the 5.3 V row.
+     - high
+     - Every PD deck runs twice, and the row binds the figure with every dsub_4kv opened. The stand-in PD deck does so today, and the pad cells' decks will.
+     - Row standin_pd_open_pad_peak, on the reduced netlists in signoff and on the resistive netlists in tests/test_wiring_runs.py. Not covered yet: the PD rows of the pad cells, with their stress decks.
+   * - R42
+     - A full-resolution resistance extraction gives each finger its own node, so no BigFET finger would merge and the stress decks would fall back to about 3.5 core-minutes a 2 µs transient.
+     - high
+     - The network is lumped by design: one node for every 16 fingers of a BigFET column, one for each diode, Metal2 pieces of at most 8 µm, and the inner nodes of four resistors or fewer eliminated exactly. clamp_esdbus keeps 112 instance lines and clamp_vdd 87. The 24 runs of the stress and clamp decks on the resistive netlists take about 3.7 core-minutes together.
+     - tests/test_network.py (test_instance_count_is_capped, at most 150 lines), and tests/test_wiring_runs.py, which compares the merged resistive netlist of clamp_esdbus with the unmerged one on the clamp bench within 1 %, and the lumped network of iosafe_in with klayout-pex's full-resolution extraction within a factor of two.
+   * - R43
+     - The order of work signed off iosafe_in's stress rows before the netlist that they need. On the capacitance-only netlist ND reads −4.29 V and passes, on a layout known to fail it.
+     - medium
+     - The wiring network came first. Its table gives 1.51 Ω from PAD to DN at 27 °C and 2.03 Ω at 125 °C, as R33 estimated, so the rows iosafe_in_pd_pad_peak and iosafe_in_nd_pad_peak stay open until the cell is redrawn.
+     - signoff/pending as CI prints it.
+   * - R44
+     - ngspice's DC sweep of benches/powerdown.sp fails on the resistive netlists. With two resistive pads in the deck, or a resistive pad and a resistive clamp_vdd, the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad. Scaling the network's resistors by 0.01 to 30, tighter tolerances, KLU, other pivot and gmin settings and shunts down to 1 TΩ did not help, and ops at single points gave wrong currents (tens of microamperes for the pair case).
+     - medium
+     - signoff keeps the reduced netlists as ``extracted``, so that every power-down row is read as before, and tests/test_wiring_runs.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast. The power-down benches carry only leakage on this metal.
+     - The open item wiring:signoff:resistive, with its 'tool:' reason, and tests/test_wiring_runs.py.
+   * - R45
+     - A wiring term taken as current times point-to-point resistance overstates the clamps. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A, while 1.33 A times its 35 mΩ of drain and source feeds gives 47 mV. A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the source side shows (1.33 A times 11.5 mΩ is 15.3 mV).
+     - low
+     - The stress command prints each wiring term as the difference between a run on the resistive and one on the reduced netlists. The point-to-point tables stay the conservative figure that the allowances are held to.
+     - tests/test_wiring_runs.py (test_wiring_term_against_a_hand_figure) compares the simulated wiring of each clamp at 1.33 A with 1.33 A times its source side within a factor of two.
+   * - R46
+     - In klayout-pex's full-resolution resistance extraction of iosafe_in, 580 nodes of VDD_ESD (GatPoly, Metal1 and pSD in Mp_in, about x 21 to 44 µm and y 117 to 139 µm) are joined to the VDD_ESD port by no resistor, though the cell's LVS counts them on VDD_ESD, and klayout-pex warns that those resistors touch no net.
+     - low
+     - Not resolved in this part. The lumped network joins Mp_in's sources to VDD_ESD through its first tap and its last gate strap, and the comparison with the full extraction leaves Mp_in out. It is to be read again on the redrawn cell, whose guard ring on VDD_ESD changes this wiring.
+     - Not covered yet: a comparison of Mp_in's feeds, with the redraw of iosafe_in.
 
 Checks of the hand figures
 --------------------------

@@ -82,6 +82,12 @@ def test_stacked_metals_are_in_parallel():
     assert wires.parallel_sheet(["TopMetal1", "TopMetal2"]) == pytest.approx(1 / (1 / 0.018 + 1 / 0.011))
 
 
+def test_stacked_metals_share_their_tc1_by_conductance():
+    hand = (3.5e-3 / 0.088 + 3.8e-3 / 0.011) / (1 / 0.088 + 1 / 0.011)
+    assert wires.parallel_tc1(["Metal3", "TopMetal2"]) == pytest.approx(hand)
+    assert wires.parallel_tc1(["TopMetal1", "TopMetal2"]) == pytest.approx(3.8e-3)
+
+
 def test_tap_off_the_stripe_fails():
     network = Network("test", ("A",))
     stripe = network.stripe("A", (0, 0, 2_000, 50_000), ["Metal2"], "stripe")

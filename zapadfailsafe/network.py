@@ -18,9 +18,18 @@ CUT = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia
 TC1 = {"thin": 3.5e-3, "top": 3.8e-3}
 
 
+def layer_tc1(layer):
+    return TC1["top" if layer.startswith("Top") else "thin"]
+
+
 def parallel_sheet(layers):
     """Sheet resistance of metals stacked in parallel."""
     return 1 / sum(1 / SHEET[layer] for layer in layers)
+
+
+def parallel_tc1(layers):
+    """tc1 of metals stacked in parallel, weighted by each layer's share of the current."""
+    return sum(layer_tc1(layer) / SHEET[layer] for layer in layers) / sum(1 / SHEET[layer] for layer in layers)
 
 
 @dataclass
@@ -105,10 +114,10 @@ class Network:
             raise ZapadError(f"{self.cell}: {what} has no {layer} cut")
         self.resistor(a, b, CUT[layer] / count, f"{what}, {count} {layer}")
 
-    def stripe(self, net, box, layers, name, top=False):
+    def stripe(self, net, box, layers, name):
         """A stripe of one or more stacked metals, given as a kdb.Box or (x0, y0, x1, y1) in nm."""
         x0, y0, x1, y1 = (box.left, box.bottom, box.right, box.top) if hasattr(box, "left") else box
-        stripe = Stripe(net, x0, y0, x1, y1, parallel_sheet(layers), TC1["top" if top else "thin"], name)
+        stripe = Stripe(net, x0, y0, x1, y1, parallel_sheet(layers), parallel_tc1(layers), name)
         self.stripes.append(stripe)
         return stripe
 
@@ -389,13 +398,13 @@ class Cuts:
 class Band:
     """A bus band across the block, fed at both edges from its port."""
 
-    def __init__(self, network, net, low, high, layers, width, slit=0, top=False):
+    def __init__(self, network, net, low, high, layers, width, slit=0):
         self.network = network
         self.net = net
         self.middle = (low + high) // 2
         height = (high - low) - slit
         self.stripe = network.stripe(net, (0, self.middle - height // 2, width, self.middle + height // 2),
-                                     layers, f"{net} bus at {low / 1000:g} um", top)
+                                     layers, f"{net} bus at {low / 1000:g} um")
         network.tap(self.stripe, 0, self.middle, node=net)
         network.tap(self.stripe, width, self.middle, node=net)
 

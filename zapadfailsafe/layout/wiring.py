@@ -33,7 +33,7 @@ class Buses:
         self.vss = [wires.Band(network, "VSS", low, high, VSS_LAYERS, width, SLIT),
                     wires.Band(network, "VSS", upper_low, upper_high, VSS_LAYERS, width)]
         self.vdd = wires.Band(network, "VDD", *ring.RAIL_BAND, VDD_LAYERS, width, SLIT)
-        self.esd = wires.Band(network, "VDD_ESD", *ring.RAIL_BAND, ESD_LAYERS, width, SLIT, top=True)
+        self.esd = wires.Band(network, "VDD_ESD", *ring.RAIL_BAND, ESD_LAYERS, width, SLIT)
 
     def feed(self, pieces):
         """Via2 from every piece of a net's Metal2 into its bus."""
