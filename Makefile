@@ -21,7 +21,7 @@ NETWORK_SOURCES := zapadfailsafe/network.py zapadfailsafe/wiring.py zapadfailsaf
 LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py $(NETWORK_SOURCES), \
 	$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) $(CELLS:%=cells/%.spice)
 
-.PHONY: all setup build extract test pytest check clean lock
+.PHONY: all setup build extract test pytest stress check clean lock
 
 all: build
 
@@ -72,12 +72,16 @@ $(RESISTIVE): build/resistive/%.spice: build/reduced/%.spice build/gds/%.gds $(N
 	$(PYTHON) -m zapadfailsafe network $*
 
 pytest: $(VENV)/.done build extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_stress_rows.py
+
+# the stress and clamp rows on the resistive netlists, which signoff does not simulate
+stress: $(VENV)/.done build extract
+	$(PYTHON) -m pytest -q -s tests/test_stress_rows.py
 
 check: build extract
 	signoff run $(CONFIG)
 
-test: pytest check
+test: pytest stress check
 
 clean:
 	rm -rf build

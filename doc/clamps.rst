@@ -179,7 +179,7 @@ A discharge carries 1.33 A through the metal of each block, so every stress figu
 
 The inner nodes that join four resistors or fewer are then eliminated exactly, and the devices of the reduced netlist are spread over the sites by count. clamp_esdbus keeps 786 resistors and 112 instance lines, clamp_vdd 482 resistors and 87 instance lines. The network leaves out the metal inside the kit's ESD diodes and the Metal1 rows between a finger and its stripes.
 
-``python -m zapadfailsafe resistance CELL`` prints the resistance from each port to each group of ESD devices, the way ESD sign-off flows report point-to-point resistance. The group's current is shared among its devices by their count, as it is when every device is far more resistive than the metal, and the figure is the current-weighted mean drop per ampere. The table is from that command on the networks of commit aaa46c5.
+``python -m zapadfailsafe resistance CELL`` prints the resistance from each port to each group of ESD devices, the way ESD sign-off flows report point-to-point resistance. The group's current is shared among its devices by their count, as it is when every device is far more resistive than the metal, and the figure is the current-weighted mean drop per ampere. The table is from that command on the networks of commit bef6e74.
 
 .. list-table:: Point-to-point resistance of the clamps (mΩ)
    :header-rows: 1
@@ -222,9 +222,9 @@ The inner nodes that join four resistors or fewer are then eliminated exactly, a
 
 On the PD path, clamp_esdbus adds 47.8 mΩ at 125 °C and the return bank of clamp_vdd 77.4 mΩ, against the plan's share of about 60 mΩ for each clamp. The bank's own stripes are the largest part, because its first row of diodes lies under the VSS bus and reaches the VDD bus only through about 34 µm of Metal2. The figure counts every device's share of the current as fixed. In the stand-in PD deck the bank's diodes share the current unevenly and the wiring adds 0.065 V at 1.29 A, or 50 mΩ, which meets the share. tests/test_network.py holds both figures of the table to the shares, and clamp_vdd's is a listed miss.
 
-A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the wiring on its source side shows. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A and 26.3 mV to clamp_vdd, where 1.33 A times the source side alone gives 15.3 and 25.0 mV. tests/test_wiring_runs.py checks both against that hand figure, and checks that the merged resistive netlist of clamp_esdbus reads as the unmerged one, one instance a finger on the same network, within 1 %.
+A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the wiring on its source side shows. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A and 26.3 mV to clamp_vdd, where 1.33 A times the source side alone gives 15.2 and 24.9 mV. tests/test_wiring_runs.py checks both against that hand figure, and checks that the merged resistive netlist of clamp_esdbus reads as the unmerged one, one instance a finger on the same network, within 1 %.
 
-signoff simulates the reduced netlists without resistance. It gives every bench the one extracted netlist of a cell, and ngspice's DC sweep of benches/powerdown.sp does not converge on the resistive netlists: the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad, once two resistive pads, or a resistive pad and a resistive clamp_vdd, share the deck. The power-down benches carry only leakage on this metal. tests/test_wiring_runs.py therefore runs the clamp, ramp, positive and negative stress and stand-in decks on the resistive netlists at typ, slow and fast, 24 runs in about 3.7 core-minutes, and holds every row of the specification that they print. The open item wiring:signoff:resistive says so.
+signoff simulates the reduced netlists without resistance. It gives every bench the one extracted netlist of a cell, and ngspice's DC sweep of benches/powerdown.sp does not converge on the resistive netlists: the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad, once two resistive pads, or a resistive pad and a resistive clamp_vdd, share the deck. The power-down benches carry only leakage on this metal. tests/test_stress_rows.py (``make stress``) therefore runs the clamp, ramp, positive and negative stress and stand-in decks on the resistive netlists at typ, slow and fast, 24 runs in about 3.7 core-minutes, and holds every row of the specification that they print. The open item wiring:signoff:resistive says so.
 
 .. list-table:: Rows on the resistive netlists (V)
    :header-rows: 1
@@ -280,7 +280,7 @@ signoff simulates the reduced netlists without resistance. It gives every bench 
      - 4.06
      - at most 5.3
 
-The figures are from tests/test_wiring_runs.py at commit aaa46c5. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
+The figures are from tests/test_stress_rows.py at commit bef6e74. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
 
 Pad stand-in
 ------------

@@ -154,7 +154,7 @@ Findings
      - The PD budget with the rings open leaves less than the 0.4 V that the plan asks of the pad cells. The deck's source peaks at 1.29 A, not the budget's 1.33 A, and scaled to 1.33 A the open-ring pad reads about 4.93 V at slow. The stand-in's buses stop at the clamp's edge, while the bank and the BigFET sit inside a 240 µm block, and counting that wiring raises the figure by up to 0.26 V. The plan's return term of 1.1 V also leaves out the return's own buses (0.2 V).
      - medium
      - Not fixed in this part. The row is met as the deck reads it (4.86 V at slow), and :doc:`clamps` states the room and what the stand-in leaves out. D3 stays at eight, because iosafe_in must fit 80 µm, and the bank at eighteen, which fills the room that clamp_vdd has.
-     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_wiring_runs.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit aaa46c5, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Not covered yet: the PD decks of the pad cells and the slice, with iosafe_in and the slice.
+     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_stress_rows.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit bef6e74, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Not covered yet: the PD decks of the pad cells and the slice, with iosafe_in and the slice.
    * - R28
      - The early rows have little room. On the reduced netlists the early ratio is at most 0.98 (PS at fast). In a review run on rebuilt netlists, 3 pF more on GATE than extraction gives raised it to 1.00 to 1.03.
      - medium
@@ -218,13 +218,13 @@ Findings
    * - R40
      - The PS and PD terms of the plan were read at 1.29 A, where the stand-in's source peaks. At 1.33 A PD is about 4.92 V, so the room to 5.3 V is 0.37 V, and an allowance of 0.2 Ω in each of the three blocks on the PD path would spend 0.8 V.
      - high
-     - One wiring allowance a mode, summed along the path and split by block (PD 0.27 Ω, about 0.10 Ω in the pad cell and 0.06 Ω in each clamp), from the plan's stress budget. ``python -m zapadfailsafe resistance paths`` sums the point-to-point figures of the blocks along each path at 125 °C. At commit aaa46c5 PS reads 0.83 Ω, PD 0.91 Ω, NS 2.19 Ω and ND 2.27 Ω, nearly all of it in iosafe_in, whose redraw comes next. clamp_esdbus takes 0.048 Ω of PD and clamp_vdd's return bank 0.077 Ω, which simulates at 0.050 Ω in the stand-in PD deck.
+     - One wiring allowance a mode, summed along the path and split by block (PD 0.27 Ω, about 0.10 Ω in the pad cell and 0.06 Ω in each clamp), from the plan's stress budget. ``python -m zapadfailsafe resistance paths`` sums the point-to-point figures of the blocks along each path at 125 °C. At commit bef6e74 PS reads 0.83 Ω, PD 0.91 Ω, NS 2.19 Ω and ND 2.27 Ω, nearly all of it in iosafe_in, whose redraw comes next. clamp_esdbus takes 0.048 Ω of PD and clamp_vdd's return bank 0.077 Ω, which simulates at 0.050 Ω in the stand-in PD deck.
      - tests/test_network.py (test_path_sum_within_allowance for each mode and test_pd_share_of_each_block for each block), whose misses for iosafe_in and clamp_vdd are listed, and the open items wiring:allowance:PS to ND.
    * - R41
      - The pad cells' PD rows would be read with the guard rings in. The kit's diodevss_4kv carries dsub_4kv from VSS to the ring on VDD, which conducted beside the bank in PD and took 0.6 V off PD at slow, so a pad with three times its wiring allowance would pass the 5.3 V row.
      - high
      - Every PD deck runs twice, and the row binds the figure with every dsub_4kv opened. The stand-in PD deck does so today, and the pad cells' decks will.
-     - Row standin_pd_open_pad_peak, on the reduced netlists in signoff and on the resistive netlists in tests/test_wiring_runs.py. Not covered yet: the PD rows of the pad cells, with their stress decks.
+     - Row standin_pd_open_pad_peak, on the reduced netlists in signoff and on the resistive netlists in tests/test_stress_rows.py. Not covered yet: the PD rows of the pad cells, with their stress decks.
    * - R42
      - A full-resolution resistance extraction gives each finger its own node, so no BigFET finger would merge and the stress decks would fall back to about 3.5 core-minutes a 2 µs transient.
      - high
@@ -238,10 +238,10 @@ Findings
    * - R44
      - ngspice's DC sweep of benches/powerdown.sp fails on the resistive netlists. With two resistive pads in the deck, or a resistive pad and a resistive clamp_vdd, the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad. Scaling the network's resistors by 0.01 to 30, tighter tolerances, KLU, other pivot and gmin settings and shunts down to 1 TΩ did not help, and ops at single points gave wrong currents (tens of microamperes for the pair case).
      - medium
-     - signoff keeps the reduced netlists as ``extracted``, so that every power-down row is read as before, and tests/test_wiring_runs.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast. The power-down benches carry only leakage on this metal.
-     - The open item wiring:signoff:resistive, with its 'tool:' reason, and tests/test_wiring_runs.py.
+     - signoff keeps the reduced netlists as ``extracted``, so that every power-down row is read as before, and tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast. The power-down benches carry only leakage on this metal.
+     - The open item wiring:signoff:resistive, with its 'tool:' reason, and tests/test_stress_rows.py.
    * - R45
-     - A wiring term taken as current times point-to-point resistance overstates the clamps. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A, while 1.33 A times its 35 mΩ of drain and source feeds gives 47 mV. A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the source side shows (1.33 A times 11.5 mΩ is 15.3 mV).
+     - A wiring term taken as current times point-to-point resistance overstates the clamps. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A, while 1.33 A times its 35 mΩ of drain and source feeds gives 47 mV. A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the source side shows (1.33 A times its 11.4 mΩ at 25 °C is 15.2 mV).
      - low
      - The stress command prints each wiring term as the difference between a run on the resistive and one on the reduced netlists. The point-to-point tables stay the conservative figure that the allowances are held to.
      - tests/test_wiring_runs.py (test_wiring_term_against_a_hand_figure) compares the simulated wiring of each clamp at 1.33 A with 1.33 A times its source side within a factor of two.

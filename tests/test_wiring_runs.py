@@ -1,11 +1,10 @@
 # the lumped networks against a full-resolution extraction, an unmerged netlist and a second simulation
 
 import concurrent.futures
-import os
 
 import pytest
 
-from zapadfailsafe import BUILD, EXTRACTED, REDUCED, RESISTIVE, kit
+from zapadfailsafe import BUILD, REDUCED, RESISTIVE, kit
 from zapadfailsafe import fullres, wiring
 from zapadfailsafe.benches import stress
 from zapadfailsafe.cells import CELLS
@@ -93,48 +92,3 @@ def test_wiring_term_against_a_hand_figure(cell, clamp_runs):
     print(f"{cell}: the wiring adds {simulated * 1000:.2f} mV at 1.33 A in ngspice; 1.33 A times the "
           f"{source * 1000:.2f} mOhm of the source side is {hand * 1000:.2f} mV", flush=True)
     assert hand / 2 < simulated < hand * 2
-
-
-# the stress and clamp rows on the resistive netlists, which signoff does not simulate
-
-CORNERS = ("typ", "slow", "fast")
-STANDIN_MODES = ("PS", "NS", "PD", "ND")
-CLAMP_MODES = ("clamp", "ramp", "pos", "neg")
-RUN_CASES = [(mode, corner) for mode in STANDIN_MODES + CLAMP_MODES for corner in CORNERS]
-
-# rows that the resistive netlists miss today, as listed misses
-ROW_MISSES = {("PD", "slow"): "standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring "
-                              "adds 0.06 V in clamp_esdbus and 0.10 V in the return bank of clamp_vdd"}
-
-
-def stress_run(mode, corner):
-    if mode in STANDIN_MODES:
-        wanted = stress.figure_names(stress.STANDIN, mode)
-        folder = RUNS / f"rows-standin-{mode}-{corner}"
-    else:
-        wanted = stress.figure_names("clamp_vdd", mode) + stress.figure_names("clamp_esdbus", mode)
-        folder = RUNS / f"rows-clamps-{mode}-{corner}"
-    print(f"stress: {mode} at {corner} on the resistive netlists, in {folder}", flush=True)
-    return stress.run_deck(mode, kit.corner(corner), stress.netlists("resistive"), folder, wanted, flat=True)
-
-
-@pytest.fixture(scope="module")
-def row_runs():
-    workers = max(1, min(4, (os.cpu_count() or 2)))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {case: pool.submit(stress_run, *case) for case in RUN_CASES}
-    return {case: future.result() for case, future in futures.items()}
-
-
-@pytest.mark.parametrize("mode,corner", RUN_CASES)
-def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
-    if (mode, corner) in ROW_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=False, reason=ROW_MISSES[(mode, corner)]))
-    bench = stress.mode(mode).bench
-    bounds = stress.bench_limits(bench, corner=kit.corner(corner).name)
-    figures = row_runs[(mode, corner)]
-    held = sorted(name for name in figures if name in bounds)
-    print(f"{bench} at {corner}: {len(held)} rows, " + ", ".join(f"{name} {figures[name]:.4g}" for name in held),
-          flush=True)
-    assert held, f"no row of the specification reads {bench}"
-    assert stress.misses(figures, bounds) == []

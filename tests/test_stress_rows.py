@@ -1,0 +1,66 @@
+# the stress and clamp rows on the resistive netlists, which signoff does not simulate
+
+import concurrent.futures
+import os
+import resource
+import time
+
+import pytest
+
+from zapadfailsafe import BUILD, kit
+from zapadfailsafe.benches import stress
+
+RUNS = BUILD / "tests" / "stress"
+
+CORNERS = ("typ", "slow", "fast")
+STANDIN_MODES = ("PS", "NS", "PD", "ND")
+CLAMP_MODES = ("clamp", "ramp", "pos", "neg")
+RUN_CASES = [(mode, corner) for mode in STANDIN_MODES + CLAMP_MODES for corner in CORNERS]
+
+# rows that the resistive netlists miss today, as listed misses
+ROW_MISSES = {("PD", "slow"): "standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring "
+                              "adds 0.06 V in clamp_esdbus and 0.10 V in the return bank of clamp_vdd"}
+
+
+def stress_run(mode, corner):
+    if mode in STANDIN_MODES:
+        wanted = stress.figure_names(stress.STANDIN, mode)
+        folder = RUNS / f"rows-standin-{mode}-{corner}"
+    else:
+        wanted = stress.figure_names("clamp_vdd", mode) + stress.figure_names("clamp_esdbus", mode)
+        folder = RUNS / f"rows-clamps-{mode}-{corner}"
+    print(f"stress: {mode} at {corner} on the resistive netlists, in {folder}", flush=True)
+    return stress.run_deck(mode, kit.corner(corner), stress.netlists("resistive"), folder, wanted, flat=True)
+
+
+@pytest.fixture(scope="module")
+def row_runs():
+    workers = max(1, min(4, (os.cpu_count() or 2)))
+    start, before = time.monotonic(), children_cpu()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {case: pool.submit(stress_run, *case) for case in RUN_CASES}
+    runs = {case: future.result() for case, future in futures.items()}
+
+    # the stress step's cost, for the CI budget
+    print(f"stress on the resistive netlists: {len(RUN_CASES)} runs in {time.monotonic() - start:.0f} s wall, "
+          f"{(children_cpu() - before) / 60:.1f} core-minutes", flush=True)
+    return runs
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@pytest.mark.parametrize("mode,corner", RUN_CASES)
+def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
+    if (mode, corner) in ROW_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=False, reason=ROW_MISSES[(mode, corner)]))
+    bench = stress.mode(mode).bench
+    bounds = stress.bench_limits(bench, corner=kit.corner(corner).name)
+    figures = row_runs[(mode, corner)]
+    held = sorted(name for name in figures if name in bounds)
+    print(f"{bench} at {corner}: {len(held)} rows, " + ", ".join(f"{name} {figures[name]:.4g}" for name in held),
+          flush=True)
+    assert held, f"no row of the specification reads {bench}"
+    assert stress.misses(figures, bounds) == []

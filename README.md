@@ -17,7 +17,7 @@ Each block carries all three buses straight across its width, so that clamps and
 On a fresh machine with the tools below, two commands do everything, including the set-up of the Python environment:
 
     make            # builds every cell: build/gds, build/lef, build/cdl
-    make test       # runs every test: pytest, extraction and signoff run
+    make test       # runs every test: pytest, the stress rows on the resistive netlists (make stress) and signoff run
 
 `make test` ends with `signoff run signoff/zapadfailsafe.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), the one list of unmet figures and of the cells, blocks and faults that are not built yet. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints that list.
 
@@ -33,7 +33,7 @@ You can also run single steps with the environment's Python:
 
 `make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd and iosafe_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice.
 
-The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_wiring_runs.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` sums it along each stress mode against the plan's allowances.
+The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` sums it along each stress mode against the plan's allowances.
 
 The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad). `powerdown` runs iosafe_in with both clamps in power-down at −40, 25 and 125 °C: the pad current at 3.3 V beside the traditional scheme's, and the first host edge. `toggle` toggles its pad at 50 MHz while VDD floats, and prints the settled VDD.
 
