@@ -246,10 +246,10 @@ Findings
      - The stress command prints each wiring term as the difference between a run on the resistive and one on the reduced netlists. The point-to-point tables stay the conservative figure that the allowances are held to.
      - tests/test_wiring_runs.py (test_wiring_term_against_a_hand_figure) compares the simulated wiring of each clamp at 1.33 A with 1.33 A times its source side within a factor of two.
    * - R46
-     - In klayout-pex's full-resolution resistance extraction of iosafe_in, 580 nodes of VDD_ESD (GatPoly, Metal1 and pSD in Mp_in, about x 21 to 44 µm and y 117 to 139 µm) are joined to the VDD_ESD port by no resistor, though the cell's LVS counts them on VDD_ESD, and klayout-pex warns that those resistors touch no net.
+     - In klayout-pex's full-resolution resistance extraction of iosafe_in, 580 nodes of VDD_ESD (GatPoly, Metal1 and pSD in Mp_in, about x 21 to 44 µm and y 117 to 139 µm) are joined to the VDD_ESD port by no resistor, though the cell's LVS counts them on VDD_ESD. By reading the generator: the Metal1 that joins the first column's gate strap to the second column's tap reaches no Via1, so the second column's sources and the first column's gates meet VDD_ESD only through the n-well and its taps.
      - low
-     - Not resolved in this part. The lumped network joins Mp_in's sources to VDD_ESD through its first tap and its last gate strap, and the comparison with the full extraction leaves Mp_in out. It is to be read again on the redrawn cell, whose guard ring on VDD_ESD changes this wiring.
-     - Not covered yet: a comparison of Mp_in's feeds, with the redraw of iosafe_in.
+     - Not fixed in this part. The lumped network joins the second column's sources to its own gate strap, which has Via1 to VDD_ESD, and so overstates that feed. Mp_in lies on no main path of a stress mode. The redraw of iosafe_in, with its n+ ring on VDD_ESD around Mp_in, is to tie both columns' sources and gates to VDD_ESD in metal.
+     - Not covered yet: a comparison of Mp_in's feeds with the full extraction, with the redraw of iosafe_in.
 
 Checks of the hand figures
 --------------------------
