@@ -102,15 +102,6 @@ def test_unsolvable_point_to_point_fails(case, port, model, terminal, where, mes
 
 # the klayout-pex run, with a stand-in for kpex
 
-FAKE_KPEX = """#!/bin/sh
-echo "$@" > "$(dirname "$0")/arguments"
-while [ $# -gt 0 ]; do
-    if [ "$1" = --out-netlist ]; then out="$2"; fi
-    shift
-done
-{write}
-exit {status}
-"""
 
 
 @pytest.fixture

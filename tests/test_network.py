@@ -197,32 +197,56 @@ def test_dn_feed_is_sheet_times_squares(networks):
     assert ohms == pytest.approx(hand, rel=0.1)
 
 
-# the budget: listed misses where a block breaks its share today
+# the budget: listed misses where a block breaks its share today, each held under a ceiling
+# 2 % above its figure, so that a change that makes it worse still fails
 
-KNOWN_OVER = {"PS": "iosafe_in's PAD feed of D3 takes 0.61 ohm at 125 C; the cell is redrawn for it next",
-              "PD": "iosafe_in's PAD and VDD_ESD feeds of D3 take 0.78 ohm at 125 C",
-              "NS": "iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)",
-              "ND": "iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)"}
-SHARE_OVER = {"iosafe_in": KNOWN_OVER["PD"],
-              "clamp_vdd": "the return bank's Metal2 stripes take 0.077 ohm at 125 C against 0.06"}
+KNOWN_OVER = {"PS": ("iosafe_in's PAD feed of D3 takes 0.65 ohm at 125 C; the cell is redrawn for it next", 0.896),
+              "PD": ("iosafe_in's PAD and VDD_ESD feeds of D3 take 0.85 ohm at 125 C", 0.974),
+              "NS": ("iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)", 2.194),
+              "ND": ("iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)", 2.269)}
+SHARE_OVER = {("iosafe_in", "both"): (KNOWN_OVER["PD"][0], 0.849),
+              ("iosafe_in", "worse"): (KNOWN_OVER["PD"][0], 0.856),
+              ("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.077 ohm at 125 C against 0.06", 0.0774),
+              ("clamp_vdd", "worse"): ("fed from its west edge alone, the return bank takes 0.196 ohm", 0.196),
+              ("clamp_esdbus", "worse"): ("fed from its east edge alone, clamp_esdbus takes 0.086 ohm", 0.0862)}
+CEILING = 1.02
 
 
 @pytest.mark.parametrize("mode", list(wiring.PATHS))
 def test_path_sum_within_allowance(mode, networks, request):
-    if mode in KNOWN_OVER:
-        request.applymarker(pytest.mark.xfail(strict=False, reason=KNOWN_OVER[mode]))
     total, allowance = wiring.path_sums(networks)[mode]
     print(f"{mode}: {total:.4f} ohm at 125 C against {allowance:g}", flush=True)
+    if mode in KNOWN_OVER:
+        reason, figure = KNOWN_OVER[mode]
+        assert total <= figure * CEILING, f"{mode} rose from its listed {figure:g} ohm"
+        request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert total <= allowance
 
 
+@pytest.mark.parametrize("feed", ["both", "worse"])
 @pytest.mark.parametrize("block", list(wiring.PD_SHARE))
-def test_pd_share_of_each_block(block, networks, request):
-    if block in SHARE_OVER:
-        request.applymarker(pytest.mark.xfail(strict=False, reason=SHARE_OVER[block]))
-    ohms, share = wiring.pd_shares(networks)[block]
-    print(f"{block}: {ohms:.4f} ohm of the PD path against its share of {share:g}", flush=True)
+def test_pd_share_of_each_block(block, feed, networks, request):
+    ohms, share = wiring.pd_shares(networks, feed=feed)[block]
+    print(f"{block}, buses fed from {feed} edges: {ohms:.4f} ohm of the PD path against its share of {share:g}",
+          flush=True)
+    if (block, feed) in SHARE_OVER:
+        reason, figure = SHARE_OVER[(block, feed)]
+        assert ohms <= figure * CEILING, f"{block} rose from its listed {figure:g} ohm"
+        request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert ohms <= share
+
+
+def test_one_edge_reads_more_than_both(networks):
+    for name, wires in networks.items():
+        for port, group in wiring.TABLES[name]:
+            both = wires.point_to_point(port, group, temperature=125.0)
+            for side in ("west", "east"):
+                assert wires.point_to_point(port, group, temperature=125.0, feed=side) >= both * (1 - 1e-9)
+
+
+def test_unknown_feed_fails(networks):
+    with pytest.raises(ZapadError, match="no feed 'north'"):
+        networks["clamp_vdd"].point_to_point("VDD", "bank", feed="north")
 
 
 def test_path_sums_need_every_block(networks):

@@ -17,9 +17,12 @@ STANDIN_MODES = ("PS", "NS", "PD", "ND")
 CLAMP_MODES = ("clamp", "ramp", "pos", "neg")
 RUN_CASES = [(mode, corner) for mode in STANDIN_MODES + CLAMP_MODES for corner in CORNERS]
 
-# rows that the resistive netlists miss today, as listed misses
-ROW_MISSES = {("PD", "slow"): "standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring "
-                              "adds 0.06 V in clamp_esdbus and 0.10 V in the return bank of clamp_vdd"}
+# rows that the resistive netlists miss today, as listed misses, each with its figure and a
+# ceiling 10 mV above it, so that a change that makes it worse still fails
+ROW_MISSES = {("PD", "slow"): ("standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring adds "
+                               "0.021 V in clamp_esdbus and 0.065 V in the return bank of clamp_vdd",
+                               {"open_pad_peak_v": 4.947})}
+CEILING_V = 0.01
 
 
 def stress_run(mode, corner):
@@ -54,8 +57,6 @@ def children_cpu():
 
 @pytest.mark.parametrize("mode,corner", RUN_CASES)
 def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
-    if (mode, corner) in ROW_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=False, reason=ROW_MISSES[(mode, corner)]))
     bench = stress.mode(mode).bench
     bounds = stress.bench_limits(bench, corner=kit.corner(corner).name)
     figures = row_runs[(mode, corner)]
@@ -63,4 +64,9 @@ def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
     print(f"{bench} at {corner}: {len(held)} rows, " + ", ".join(f"{name} {figures[name]:.4g}" for name in held),
           flush=True)
     assert held, f"no row of the specification reads {bench}"
+    if (mode, corner) in ROW_MISSES:
+        reason, listed = ROW_MISSES[(mode, corner)]
+        for name, value in listed.items():
+            assert figures[name] <= value + CEILING_V, f"{name} rose from its listed {value:g} V"
+        request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert stress.misses(figures, bounds) == []

@@ -86,6 +86,11 @@ class Resistor:
     what: str
 
 
+# the two abutment edges of a block, at x = 0 and at its width
+EDGES = ("west", "east")
+FEEDS = ("both",) + EDGES
+
+
 class Network:
     def __init__(self, cell, ports):
         self.cell = cell
@@ -94,6 +99,16 @@ class Network:
         self.resistors = []
         self.sites = []
         self.names = {}
+
+    def edge(self, net, side):
+        """The node of a port at one abutment edge. The netlist joins it to the port itself."""
+        if side not in EDGES:
+            raise ZapadError(f"{self.cell}: no edge {side!r}; the edges are {', '.join(EDGES)}")
+        return f"{net}__{side}"
+
+    def edge_nodes(self):
+        """{edge node: port} of every port that meets a bus edge."""
+        return {self.edge(port, side): port for port in self.ports for side in EDGES}
 
     # nodes and elements
 
@@ -161,7 +176,7 @@ class Network:
         that it holds exactly at 27 C and at the slow corner's 125 C. ngspice needed minutes
         for a DC sweep of four pads on the networks as drawn.
         """
-        kept = set(self.ports) | {node for site in self.sites for _, node in site.nodes}
+        kept = set(self.ports) | set(self.edge_nodes()) | {node for site in self.sites for _, node in site.nodes}
         hot = 125.0 - 27.0
         conductance = {}
 
@@ -222,14 +237,25 @@ class Network:
     def groups(self):
         return list(dict.fromkeys(site.group for site in self.sites))
 
-    def point_to_point(self, port, group, net=None, temperature=27.0, shorted=False):
+    def point_to_point(self, port, group, net=None, temperature=27.0, shorted=False, feed="both"):
         """Ohms from a port to a group's terminals on a net (the port's by default).
 
         The group's current is shared among its devices by their count, as it is when each
         device is far more resistive than the metal, and the figure is the current-weighted
-        mean drop per ampere. With shorted, the terminals are joined instead.
+        mean drop per ampere. With shorted, the terminals are joined instead. feed says which
+        abutment edges of the bus bands carry the port: both, west or east.
         """
-        return resistance(self.resistors, {port}, self.loads(group, net or port), self.cell, temperature, shorted)
+        if feed not in FEEDS:
+            raise ZapadError(f"{self.cell}: no feed {feed!r}; choose one of {', '.join(FEEDS)}")
+        edges = {node for node, one in self.edge_nodes().items() if one == port}
+        if feed == "both":
+            sources = {port} | edges
+        else:
+            sources = {self.edge(port, feed)} & self.nodes() or {port}
+        return resistance(self.resistors, sources, self.loads(group, net or port), self.cell, temperature, shorted)
+
+    def nodes(self):
+        return {node for resistor in self.resistors for node in (resistor.a, resistor.b)}
 
 
 def resistance(resistors, sources, loads, where="network", temperature=27.0, shorted=False):
@@ -396,7 +422,7 @@ class Cuts:
 
 
 class Band:
-    """A bus band across the block, fed at both edges from its port."""
+    """A bus band across the block, whose ends are its port at the two abutment edges."""
 
     def __init__(self, network, net, low, high, layers, width, slit=0):
         self.network = network
@@ -405,8 +431,8 @@ class Band:
         height = (high - low) - slit
         self.stripe = network.stripe(net, (0, self.middle - height // 2, width, self.middle + height // 2),
                                      layers, f"{net} bus at {low / 1000:g} um")
-        network.tap(self.stripe, 0, self.middle, node=net)
-        network.tap(self.stripe, width, self.middle, node=net)
+        for side, x in zip(EDGES, (0, width)):
+            network.tap(self.stripe, x, self.middle, node=network.edge(net, side))
 
     def at(self, x):
         return self.network.tap(self.stripe, x, self.middle, tag=f"bus{self.middle // 1000}_{x // 1000}")
@@ -510,7 +536,12 @@ def wire_text(text, source, network, title_line):
     lines = [title_line]
     for index, statement in enumerate(found[first:], start=first):
         if index == ending:
-            lines += [f"Rwire{number} {resistor.a} {resistor.b} {resistor.ohms:.6g} tc1={resistor.tc1:g}"
-                      for number, resistor in enumerate(network.resistors)]
+            edges = network.edge_nodes()
+            for number, resistor in enumerate(network.resistors):
+                a, b = edges.get(resistor.a, resistor.a), edges.get(resistor.b, resistor.b)
+                # Both edges are the port in the netlist, so a resistor between them carries nothing.
+                if a == b:
+                    continue
+                lines.append(f"Rwire{number} {a} {b} {resistor.ohms:.6g} tc1={resistor.tc1:g}")
         lines += replaced.get(index, statement.raw)
     return "\n".join(lines) + "\n"

@@ -6,7 +6,7 @@ from dataclasses import asdict
 
 from . import REDUCED, RESISTIVE, ROOT, ZapadError
 from .cells import cell as find_cell
-from .network import Network, Resistor, Site, wire_text
+from .network import EDGES, Network, Resistor, Site, wire_text
 
 # (port, group, terminal net) of each block's table; the terminal net is the port's unless given
 TABLES = {
@@ -84,52 +84,69 @@ def load(name, folder=RESISTIVE):
     return wires
 
 
-def table(wires, temperature):
-    """[(port, group, ohms)] of a block at one metal temperature."""
+def table(wires, temperature, feed="both"):
+    """[(port, group, ohms)] of a block at one metal temperature, its buses fed from these edges."""
     try:
         rows = TABLES[wires.cell]
     except KeyError:
         raise ZapadError(f"{wires.cell} has no resistance table; the tables hold {', '.join(TABLES)}") from None
-    return [(port, group, wires.point_to_point(port, group, temperature=temperature)) for port, group in rows]
+    return [(port, group, wires.point_to_point(port, group, temperature=temperature, feed=feed))
+            for port, group in rows]
 
 
-def path_sums(networks, temperature=SLOW):
+def block_sum(wires, steps, temperature, feed):
+    """Ohms of one block's steps of a path. The feed worse reads the edge that gives more."""
+    if feed == "worse":
+        return max(block_sum(wires, steps, temperature, side) for side in EDGES)
+    return sum(wires.point_to_point(port, group, temperature=temperature, feed=feed) for port, group in steps)
+
+
+def path_sums(networks, temperature=SLOW, feed="both"):
     """{mode: (ohms, allowance)} of the blocks' wiring along each mode's path."""
     sums = {}
     for mode, steps in PATHS.items():
         total = 0.0
-        for name, port, group in steps:
+        for name in dict.fromkeys(name for name, _, _ in steps):
             if name not in networks:
                 raise ZapadError(f"the {mode} path needs the network of {name}")
-            total += networks[name].point_to_point(port, group, temperature=temperature)
+            own = [(port, group) for block, port, group in steps if block == name]
+            total += block_sum(networks[name], own, temperature, feed)
         sums[mode] = (total, ALLOWANCE[mode])
     return sums
 
 
-def pd_shares(networks, temperature=SLOW):
+def pd_shares(networks, temperature=SLOW, feed="both"):
     """{block: (ohms, share)} of each block's part of the PD path."""
     found = {}
-    for name, port, group in PATHS["PD"]:
-        ohms = networks[name].point_to_point(port, group, temperature=temperature)
-        found[name] = (found.get(name, (0.0, PD_SHARE[name]))[0] + ohms, PD_SHARE[name])
+    for name in dict.fromkeys(name for name, _, _ in PATHS["PD"]):
+        own = [(port, group) for block, port, group in PATHS["PD"] if block == name]
+        found[name] = (block_sum(networks[name], own, temperature, feed), PD_SHARE[name])
     return found
 
 
 def print_table(name, temperature=None):
     """Print a block's point-to-point table, or with name 'paths' the sums of every mode."""
     temperatures = [temperature] if temperature is not None else [ROOM, SLOW]
+    hot = temperatures[-1]
+    columns = [(one, "both") for one in temperatures] + [(hot, side) for side in EDGES]
+    heads = [f"{one:g} C" + ("" if feed == "both" else f" {feed}") for one, feed in columns]
     if name == "paths":
         networks = {one: load(one) for one in TABLES}
-        print(f"{'mode':<6}" + "".join(f"  {f'{one:g} C ohm':>11}" for one in temperatures) + "  allowance")
-        sums = [path_sums(networks, one) for one in temperatures]
+        columns = columns[:-2] + [(hot, "worse")]
+        heads = heads[:-2] + [f"{hot:g} C worse"]
+        print("ohm, buses fed from both edges, or from the worse edge of each block")
+        print(f"{'mode':<6}" + "".join(f"  {head:>12}" for head in heads) + "  allowance")
+        sums = [path_sums(networks, one, feed) for one, feed in columns]
         for mode in PATHS:
-            print(f"{mode:<6}" + "".join(f"  {one[mode][0]:>11.4f}" for one in sums) + f"  {ALLOWANCE[mode]:>9g}")
-        print("PD shares at the slow corner's temperature:")
-        for block, (ohms, share) in pd_shares(networks).items():
-            print(f"  {block:<14} {ohms:.4f} ohm of {share:g}")
+            print(f"{mode:<6}" + "".join(f"  {one[mode][0]:>12.4f}" for one in sums) + f"  {ALLOWANCE[mode]:>9g}")
+        print(f"PD shares at {hot:g} C (both edges, worse edge):")
+        both, worse = pd_shares(networks, hot), pd_shares(networks, hot, "worse")
+        for block, (ohms, share) in both.items():
+            print(f"  {block:<14} {ohms:.4f}  {worse[block][0]:.4f} ohm of {share:g}")
         return
     wires = load(find_cell(name).name)
-    rows = [table(wires, one) for one in temperatures]
-    print(f"{'port':<8}  {'devices':<7}" + "".join(f"  {f'{one:g} C ohm':>11}" for one in temperatures))
+    rows = [table(wires, one, feed) for one, feed in columns]
+    print("ohm, buses fed from both edges, or from the west (x = 0) or east edge alone")
+    print(f"{'port':<8}  {'devices':<7}" + "".join(f"  {head:>12}" for head in heads))
     for number, (port, group, _) in enumerate(rows[0]):
-        print(f"{port:<8}  {group:<7}" + "".join(f"  {row[number][2]:>11.4f}" for row in rows))
+        print(f"{port:<8}  {group:<7}" + "".join(f"  {row[number][2]:>12.4f}" for row in rows))

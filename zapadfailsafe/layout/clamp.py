@@ -346,7 +346,7 @@ class Clamp:
         """The lumped resistance of VSS and the rail: buses, Metal2, and the BigFET and bank feeds."""
         network = wires.Network(self.name, ("VDD", "VDD_ESD", "VSS"))
         counter = wiring.cuts(self.drawing)
-        buses = wiring.Buses(network, counter, WIDTH)
+        buses = wiring.Buses(network, counter, WIDTH, self.ring.island_areas)
         pieces = {net: wires.Pieces(network, net, [box for one, box in self.stripes if one == net], wiring.PIECE)
                   for net in ("VSS", self.rail)}
         for one in pieces.values():

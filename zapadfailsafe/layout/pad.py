@@ -450,14 +450,14 @@ DIODE_GROUPS = {"diodevdd_4kv": "d3", "diodevss_4kv": "dn", "diodevdd_2kv": "d1"
 def network(pad):
     """The lumped resistance of PAD, VDD_ESD, VSS and VDD in a drawn pad block.
 
-    PAD is joined at the pad strip, which the bond pad above covers. The diodes meet their
-    spines at their centres, and each stack of Mn_in and Mp_in meets its Metal2 every SEGMENT
-    fingers.
+    PAD is joined where the pad strip carries every metal, which the bond pad above covers.
+    The diodes meet their spines at their centres, and each stack of Mn_in and Mp_in meets its
+    Metal2 every SEGMENT fingers.
     """
     net = wires.Network(pad.name, ("PAD", "Y", "VDD", "VDD_ESD", "VSS"))
     counter = wiring.cuts(pad.drawing)
-    buses = wiring.Buses(net, counter, WIDTH)
-    port = kdb.Box(0, PAD_BOX[1], WIDTH, PAD_BOX[3])
+    buses = wiring.Buses(net, counter, WIDTH, pad.ring.island_areas)
+    port = kdb.Box(*PAD_BOX)
     pad_metal = [kdb.Box(*PAD_BOX)]
     pieces = {name: wires.Pieces(net, name, [box for one, box in pad.stripes if one == name]
                                  + (pad_metal if name == "PAD" else []), wiring.PIECE,

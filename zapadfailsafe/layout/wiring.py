@@ -26,9 +26,10 @@ def cuts(drawing):
 class Buses:
     """The ring's bands as ladders across the block, and the cuts that reach them from Metal2."""
 
-    def __init__(self, network, counter, width):
+    def __init__(self, network, counter, width, islands):
         self.network = network
         self.counter = counter
+        self.islands = islands.merged()
         (low, high), (upper_low, upper_high) = ring.VSS_BANDS
         self.vss = [wires.Band(network, "VSS", low, high, VSS_LAYERS, width, SLIT),
                     wires.Band(network, "VSS", upper_low, upper_high, VSS_LAYERS, width)]
@@ -51,20 +52,29 @@ class Buses:
             elif pieces.net == "VDD":
                 network.cuts(node, self.vdd.at(x), "Via2", count, what)
             elif pieces.net == "VDD_ESD":
-                islands.setdefault((box.left, box.right), []).append((node, count, x, what))
+                island = self.island_of(box, what)
+                islands.setdefault((island.left, island.bottom, island.right, island.top), []).append(
+                    (node, count, x, what))
             else:
                 raise wires.ZapadError(f"{network.cell}: {pieces.net} has no bus")
 
-        # Each stripe's island stack, shared among its pieces by their Via2.
-        margin = ring.ISLAND_MARGIN
-        low, high = ring.ISLAND_WINDOW
-        for (left, right), fed in islands.items():
+        # Each island's stack, counted once and shared among the pieces above it by their Via2.
+        for (left, bottom, right, top), fed in islands.items():
             total = sum(count for _, count, _, _ in fed)
-            stack = {layer: counter.count(layer, left - margin, low - margin, right + margin, high + margin)
-                     for layer in ISLAND_LAYERS}
+            stack = {layer: counter.count(layer, left, bottom, right, top) for layer in ISLAND_LAYERS}
             for node, count, x, what in fed:
                 counts = {"Via2": count} | {layer: number * count / total for layer, number in stack.items()}
                 wires.island_stack(network, node, self.esd.at(x), counts, what)
+
+
+    def island_of(self, box, what):
+        """The bounding box of the one VDD_ESD island under a piece of Metal2."""
+        import klayout.db as kdb
+
+        found = list(self.islands.interacting(kdb.Region(box)).each())
+        if len(found) != 1:
+            raise wires.ZapadError(f"{self.network.cell}: {what} lies over {len(found)} VDD_ESD islands, not one")
+        return found[0].bbox()
 
 
 def stack_sites(network, counter, pieces, group, model, x, mos, left, right, gate, attach=None):
