@@ -174,12 +174,12 @@ A discharge carries 1.33 A through the metal of each block, so every stress figu
 - Each Metal2 stripe that the generator draws on VSS or on the clamped rail is cut into pieces of at most 8 µm, and each piece is one node.
 - A BigFET column has one node on each of its nets for every 16 fingers, so clamp_esdbus has 80 BigFET sites and clamp_vdd 40. Each site meets its stripes through the Via1 and contacts that the drawing holds over those fingers.
 - Each diode of the return bank has a node on each of its two stripes.
-- The pad-ring buses are ladders across the block, fed at both abutment edges, with their layers in parallel and the slit row taken off the height. Via2 from each piece into its bus is counted in the drawing, and VDD_ESD adds the Via3, Via4 and TopVia1 of its islands.
+- The pad-ring buses are ladders across the block, whose ends at the two abutment edges are the port, with their layers in parallel and the slit row taken off the height. Via2 from each piece into its bus is counted in the drawing, and VDD_ESD adds the Via3, Via4 and TopVia1 of its islands.
 - Sheet and cut resistances are those of klayout-pex's ihp-sg13g2 technology, whose sheet figures are the SG13G2 Process Specification's (section 2.13): 110 mΩ/sq for Metal1, 88 for Metal2 to Metal5, 18 for TopMetal1 and 11 for TopMetal2, 17 Ω a contact, 9 Ω a Via1 to Via4 and 2.2 Ω a TopVia1. Each resistor carries tc1 of 3.5e-3 (3.8e-3 on the top metals), the figures that the stand-in decks use.
 
 The inner nodes that join four resistors or fewer are then eliminated exactly, and the devices of the reduced netlist are spread over the sites by count. clamp_esdbus keeps 786 resistors and 112 instance lines, clamp_vdd 482 resistors and 87 instance lines. The network leaves out the metal inside the kit's ESD diodes and the Metal1 rows between a finger and its stripes.
 
-``python -m zapadfailsafe resistance CELL`` prints the resistance from each port to each group of ESD devices, the way ESD sign-off flows report point-to-point resistance. The group's current is shared among its devices by their count, as it is when every device is far more resistive than the metal, and the figure is the current-weighted mean drop per ampere. The table is from that command on the networks of commit bef6e74.
+``python -m zapadfailsafe resistance CELL`` prints the resistance from each port to each group of ESD devices, the way ESD sign-off flows report point-to-point resistance. The group's current is shared among its devices by their count, as it is when every device is far more resistive than the metal, and the figure is the current-weighted mean drop per ampere. The table is from that command on the networks of commit b2e52d7.
 
 .. list-table:: Point-to-point resistance of the clamps (mΩ)
    :header-rows: 1
@@ -189,38 +189,54 @@ The inner nodes that join four resistors or fewer are then eliminated exactly, a
      - To
      - 27 °C
      - 125 °C
+     - 125 °C, west edge alone
+     - 125 °C, east edge alone
    * - clamp_esdbus
      - VDD_ESD
      - BigFET drains
      - 23.9
      - 32.2
+     - 35.8
+     - 54.6
    * -
      - VSS
      - BigFET sources
      - 11.5
      - 15.5
+     - 17.8
+     - 31.6
    * - clamp_vdd
      - VDD
      - BigFET drains
      - 36.5
      - 49.1
+     - 53.6
+     - 179.6
    * -
      - VSS
      - BigFET sources
      - 18.8
      - 25.3
+     - 26.0
+     - 47.6
    * -
      - VDD
      - bank cathodes
      - 37.6
      - 50.6
+     - 150.2
+     - 63.3
    * -
      - VSS
      - bank anodes
      - 19.9
      - 26.8
+     - 46.2
+     - 28.1
 
-On the PD path, clamp_esdbus adds 47.8 mΩ at 125 °C and the return bank of clamp_vdd 77.4 mΩ, against the plan's share of about 60 mΩ for each clamp. The bank's own stripes are the largest part, because its first row of diodes lies under the VSS bus and reaches the VDD bus only through about 34 µm of Metal2. The figure counts every device's share of the current as fixed. In the stand-in PD deck the bank's diodes share the current unevenly and the wiring adds 0.065 V at 1.29 A, or 50 mΩ, which meets the share. tests/test_network.py holds both figures of the table to the shares, and clamp_vdd's is a listed miss.
+The first two columns feed the buses from both abutment edges, as between two neighbours in a ring, and so do the resistive netlists. A discharge from a pad on one side enters a clamp at one edge only, and then the far end of the block counts too. clamp_vdd's BigFET sits at the west end and its bank at the east end, so each is far from one edge.
+
+On the PD path, clamp_esdbus adds 47.8 mΩ at 125 °C and the return bank of clamp_vdd 77.4 mΩ, against the plan's share of about 60 mΩ for each clamp. Fed from its worse edge, clamp_esdbus takes 86.2 mΩ and the bank 196 mΩ. The bank's own stripes are the largest part, because its first row of diodes lies under the VSS bus and reaches the VDD bus only through about 34 µm of Metal2. The figure counts every device's share of the current as fixed. In the stand-in PD deck the bank's diodes share the current unevenly and the wiring adds 0.065 V at 1.29 A, or 50 mΩ, which meets the share. tests/test_network.py holds each block's PD figure to its share, fed from both edges and from the worse one, and lists clamp_vdd's two and clamp_esdbus's worse-edge figure as misses, each under a ceiling 2 % above its figure so that a change that makes it worse fails.
 
 A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the wiring on its source side shows. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A and 26.3 mV to clamp_vdd, where 1.33 A times the source side alone gives 15.2 and 24.9 mV. tests/test_wiring_runs.py checks both against that hand figure, and checks that the merged resistive netlist of clamp_esdbus reads as the unmerged one, one instance a finger on the same network, within 1 %.
 
@@ -280,7 +296,7 @@ signoff simulates the reduced netlists without resistance. It gives every bench 
      - 4.06
      - at most 5.3
 
-The figures are from tests/test_stress_rows.py at commit bef6e74. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
+The figures are from tests/test_stress_rows.py at commit b2e52d7, whose clamp networks read as those of bef6e74 in every row. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
 
 Pad stand-in
 ------------

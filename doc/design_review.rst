@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -154,7 +154,7 @@ Findings
      - The PD budget with the rings open leaves less than the 0.4 V that the plan asks of the pad cells. The deck's source peaks at 1.29 A, not the budget's 1.33 A, and scaled to 1.33 A the open-ring pad reads about 4.93 V at slow. The stand-in's buses stop at the clamp's edge, while the bank and the BigFET sit inside a 240 µm block, and counting that wiring raises the figure by up to 0.26 V. The plan's return term of 1.1 V also leaves out the return's own buses (0.2 V).
      - medium
      - Not fixed in this part. The row is met as the deck reads it (4.86 V at slow), and :doc:`clamps` states the room and what the stand-in leaves out. D3 stays at eight, because iosafe_in must fit 80 µm, and the bank at eighteen, which fills the room that clamp_vdd has.
-     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_stress_rows.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit bef6e74, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Not covered yet: the PD decks of the pad cells and the slice, with iosafe_in and the slice.
+     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_stress_rows.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit b2e52d7, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Not covered yet: the PD decks of the pad cells and the slice, with iosafe_in and the slice.
    * - R28
      - The early rows have little room. On the reduced netlists the early ratio is at most 0.98 (PS at fast). In a review run on rebuilt netlists, 3 pF more on GATE than extraction gives raised it to 1.00 to 1.03.
      - medium
@@ -218,7 +218,7 @@ Findings
    * - R40
      - The PS and PD terms of the plan were read at 1.29 A, where the stand-in's source peaks. At 1.33 A PD is about 4.92 V, so the room to 5.3 V is 0.37 V, and an allowance of 0.2 Ω in each of the three blocks on the PD path would spend 0.8 V.
      - high
-     - One wiring allowance a mode, summed along the path and split by block (PD 0.27 Ω, about 0.10 Ω in the pad cell and 0.06 Ω in each clamp), from the plan's stress budget. ``python -m zapadfailsafe resistance paths`` sums the point-to-point figures of the blocks along each path at 125 °C. At commit bef6e74 PS reads 0.83 Ω, PD 0.91 Ω, NS 2.19 Ω and ND 2.27 Ω, nearly all of it in iosafe_in, whose redraw comes next. clamp_esdbus takes 0.048 Ω of PD and clamp_vdd's return bank 0.077 Ω, which simulates at 0.050 Ω in the stand-in PD deck.
+     - One wiring allowance a mode, summed along the path and split by block (PD 0.27 Ω, about 0.10 Ω in the pad cell and 0.06 Ω in each clamp), from the plan's stress budget. ``python -m zapadfailsafe resistance paths`` sums the point-to-point figures of the blocks along each path at 125 °C. At commit b2e52d7, with the buses fed from both edges, PS reads 0.90 Ω, PD 0.97 Ω, NS 2.19 Ω and ND 2.27 Ω, nearly all of it in iosafe_in, whose redraw comes next. clamp_esdbus takes 0.048 Ω of PD and clamp_vdd's return bank 0.077 Ω, which simulates at 0.050 Ω in the stand-in PD deck.
      - tests/test_network.py (test_path_sum_within_allowance for each mode and test_pd_share_of_each_block for each block), whose misses for iosafe_in and clamp_vdd are listed, and the open items wiring:allowance:PS to ND.
    * - R41
      - The pad cells' PD rows would be read with the guard rings in. The kit's diodevss_4kv carries dsub_4kv from VSS to the ring on VDD, which conducted beside the bank in PD and took 0.6 V off PD at slow, so a pad with three times its wiring allowance would pass the 5.3 V row.
@@ -250,6 +250,41 @@ Findings
      - low
      - Not fixed in this part. The lumped network joins the second column's sources to its own gate strap, which has Via1 to VDD_ESD, and so overstates that feed. Mp_in lies on no main path of a stress mode. The redraw of iosafe_in, with its n+ ring on VDD_ESD around Mp_in, is to tie both columns' sources and gates to VDD_ESD in metal.
      - Not covered yet: a comparison of Mp_in's feeds with the full extraction, with the redraw of iosafe_in.
+   * - R47
+     - The bus bands of every block were tied to their port at both edges, which shorts a block's own band. A discharge from one pad enters a clamp at one edge only. Fed from one edge, VDD to the bank of clamp_vdd reads 0.150 Ω against 0.051 Ω, and VSS to the BigFET of clamp_esdbus 0.032 Ω against 0.016 Ω. In the reviewer's run, the stand-in PD pad with the rings open read 5.056 V at slow with both clamps fed from their worse edge, against 4.947 V.
+     - high
+     - Partly fixed. Each band's ends are now nodes of their own, and ``python -m zapadfailsafe resistance CELL`` prints every figure fed from both edges, from the west edge alone and from the east edge alone. ``resistance paths`` adds the sums with each block fed from its worse edge. The resistive netlists still feed both edges, because which edge faces the pad is a choice of the slice. Fed from its worse edge, clamp_vdd's bank takes 0.196 Ω of PD and clamp_esdbus 0.086 Ω, against 0.06 Ω each.
+     - tests/test_network.py (test_pd_share_of_each_block with feed worse, listed misses for both clamps, and test_one_edge_reads_more_than_both). Not covered yet: the stand-in decks on worse-edge netlists, and the slice, which fixes the edges.
+   * - R48
+     - CI could not see a wiring regression. signoff reads the reduced netlists, and the listed misses of the resistive rows and of the path sums pass whatever they read. With every resistor of clamp_vdd tripled, the open-ring PD pad reads 5.055 V at slow while the other corners stay under 4.9 V, and CI stays green.
+     - high
+     - Every listed miss of tests/test_network.py and tests/test_stress_rows.py now holds its figure under a ceiling (2 % above the listed resistance, 10 mV above the listed pad voltage), so that a change that makes it worse fails CI. The rows stay in a test of the project's, because signoff gives every bench the cell's one netlist (R44).
+     - tests/test_network.py and tests/test_stress_rows.py. Not covered yet: a [[fault]] that drops the bank's Via2 and turns the ceiling red, with the faults of the release.
+   * - R49
+     - The uniform-current table is an upper bound, not what a row sees. The simulated wiring term per ampere is 0.016 Ω for clamp_esdbus against the table's 0.048 Ω, because the saturated BigFET hides its drain side (R45), 0.050 Ω for the bank against 0.077 Ω, and, in the reviewer's run with iosafe_in in place of the stand-in, 1.26 Ω for DN in ND against 2.19 Ω.
+     - medium
+     - Not changed. The tables and path sums stay the conservative figure that the allowances are held to, and the stress command prints the simulated terms beside the rows. :doc:`clamps` gives both figures for the bank.
+     - tests/test_wiring_runs.py (test_wiring_term_against_a_hand_figure). Not covered yet: a test that each block's simulated term is at most its table figure.
+   * - R50
+     - The PD allowance does not keep the 0.1 V that it is meant to. 0.27 Ω at 1.33 A on the budget's 4.92 V gives 5.28 V, 0.02 V under the 5.3 V row, and 0.21 Ω would keep 0.1 V. The stand-in's 4.9 V row already leaves room for wiring, so reading it on the resistive netlists counts the clamps' wiring twice.
+     - medium
+     - Not changed in this part. The allowances are the plan's, and the project's 4.9 V row stays read on the resistive netlists, which is the stricter reading. Both are to be set again when the plan's budget is recounted with the pad cells' own wiring.
+     - tests/test_network.py (test_path_sum_within_allowance) and tests/test_stress_rows.py.
+   * - R51
+     - No stress figure includes the pad cell's wiring, because the stand-in is bare kit devices. In the reviewer's run with iosafe_in's resistive netlist in place of the stand-in, PD with the rings open read 5.88 V at slow (4.89 V on the reduced netlist), PD with the rings in 5.26 V and ND 6.18 V. Twelve D3 would buy 0.25 V against PD's excess of 0.58 V.
+     - high
+     - Not fixed in this part: iosafe_in is redrawn for the discharge current next, so that D3's feeds fall from 0.85 Ω to about 0.1 Ω, and its stress decks follow on the resistive netlist.
+     - The open items zapadfailsafe:spec:iosafe_in_pd_pad_peak and zapadfailsafe:spec:iosafe_in_nd_pad_peak, and the stress decks of iosafe_in when they are built.
+   * - R52
+     - The island cuts were counted for each x span of Metal2, so spans over one island counted it twice. The D3 cathode stripe at x 14.4 to 19.8 µm got 1056 Via3 against 880 drawn, and D1 and the third D3 column each got the whole island at x 44.2 µm.
+     - low
+     - Fixed. Each merged island is counted once and shared among the pieces above it by their Via2. VDD_ESD to D3 rises from 0.129 to 0.147 Ω at 27 °C.
+     - zapadfailsafe/layout/wiring.py refuses a piece over more than one island. Not covered yet: a test that the cuts credited never exceed those drawn.
+   * - R53
+     - The PAD port spanned the whole width of the pad strip, though above Metal2 the strip covers only x 5 to 75 µm, so D3's first column at x 0.25 to 3.86 µm joined the port with no Metal2 between.
+     - low
+     - Fixed. The port is the pad strip of every metal (PAD_BOX). PAD to D3 rises from 0.610 to 0.652 Ω at 125 °C.
+     - tests/test_network.py (test_dn_feed_is_sheet_times_squares, on the DN feed inside the strip). Not covered yet: a hand figure for the first D3 column.
 
 Checks of the hand figures
 --------------------------
