@@ -296,7 +296,7 @@ signoff simulates the reduced netlists without resistance. It gives every bench 
      - 4.06
      - at most 5.3
 
-The figures are from tests/test_stress_rows.py at commit b2e52d7, whose clamp networks read as those of bef6e74 in every row. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
+The figures are from tests/test_stress_rows.py at commit b2e52d7. Every early, late, share, ramp and gate row holds as well. The open-ring PD pad misses its row at slow by 0.05 V, a listed miss of the test and the open item wiring:rows:standin_pd_open_pad_peak. The pad cells will add their own wiring to these paths.
 
 Pad stand-in
 ------------
