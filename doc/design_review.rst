@@ -264,7 +264,7 @@ Findings
      - The uniform-current table is an upper bound, not what a row sees. The simulated wiring term per ampere is 0.016 Ω for clamp_esdbus against the table's 0.048 Ω, because the saturated BigFET hides its drain side (R45), 0.050 Ω for the bank against 0.077 Ω, and, in the reviewer's run with iosafe_in in place of the stand-in, 1.26 Ω for DN in ND against 2.19 Ω.
      - medium
      - Not changed. The tables and path sums stay the conservative figure that the allowances are held to, and the stress command prints the simulated terms beside the rows. :doc:`clamps` gives both figures for the bank.
-     - tests/test_wiring_runs.py (test_wiring_term_against_a_hand_figure). Not covered yet: a test that each block's simulated term is at most its table figure.
+     - tests/test_wiring_runs.py (test_wiring_term_against_a_hand_figure), and tests/test_stress_rows.py (test_simulated_pd_share_of_each_clamp), which holds each clamp's simulated part of the open-ring PD path at slow to its share and to its table figure: 16.4 mΩ for clamp_esdbus and 50.4 mΩ for clamp_vdd, against 60 mΩ.
    * - R50
      - The PD allowance does not keep the 0.1 V that it is meant to. 0.27 Ω at 1.33 A on the budget's 4.92 V gives 5.28 V, 0.02 V under the 5.3 V row, and 0.21 Ω would keep 0.1 V. The stand-in's 4.9 V row already leaves room for wiring, so reading it on the resistive netlists counts the clamps' wiring twice.
      - medium

@@ -70,3 +70,33 @@ def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
             assert figures[name] <= value + CEILING_V, f"{name} rose from its listed {value:g} V"
         request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert stress.misses(figures, bounds) == []
+
+
+# each clamp's part of the PD path as simulated: the open-ring deck at slow on the resistive
+# netlists less the same on the reduced ones, per ampere, against its share and its table figure
+
+SIMULATED = {"clamp_esdbus": ("open_esdbus_term_v", "open_esdbus_current_a"),
+             "clamp_vdd": ("open_return_term_v", "open_zap_current_a")}
+
+
+@pytest.fixture(scope="module")
+def unwired_pd():
+    folder = RUNS / "rows-standin-PD-slow-reduced"
+    print(f"stress: PD at slow on the reduced netlists, in {folder}", flush=True)
+    return stress.run_deck("PD", kit.corner("slow"), stress.netlists("reduced"), folder,
+                           stress.figure_names(stress.STANDIN, "PD"), flat=True)
+
+
+@pytest.mark.parametrize("block", list(SIMULATED))
+def test_simulated_pd_share_of_each_clamp(block, row_runs, unwired_pd):
+    from zapadfailsafe import wiring
+
+    term, current = SIMULATED[block]
+    wired = row_runs[("PD", "slow")]
+    ohms = (wired[term] - unwired_pd[term]) / wired[current]
+    steps = [(port, group) for name, port, group in wiring.PATHS["PD"] if name == block]
+    table = wiring.block_sum(wiring.load(block), steps, wiring.SLOW, "both")
+    print(f"{block}: {ohms * 1000:.1f} mOhm of the PD path as simulated at slow, against its table's "
+          f"{table * 1000:.1f} mOhm and its share of {wiring.PD_SHARE[block] * 1000:g} mOhm", flush=True)
+    assert 0 < ohms <= table
+    assert ohms <= wiring.PD_SHARE[block]
