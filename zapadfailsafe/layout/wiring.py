@@ -66,7 +66,6 @@ class Buses:
                 counts = {"Via2": count} | {layer: number * count / total for layer, number in stack.items()}
                 wires.island_stack(network, node, self.esd.at(x), counts, what)
 
-
     def island_of(self, box, what):
         """The bounding box of the one VDD_ESD island under a piece of Metal2."""
         import klayout.db as kdb
