@@ -9,6 +9,8 @@ import pytest
 from zapadfailsafe import ROOT, ZapadError, fullres
 from zapadfailsafe.fullres import Instance, Resistor, point_to_point, read_network
 
+from test_reduce import FAKE_KPEX
+
 CASES = ROOT / "tests" / "cases" / "fullres"
 
 
