@@ -240,7 +240,9 @@ On the PD path, clamp_esdbus adds 47.8 mΩ at 125 °C and the return bank of cla
 
 A BigFET with its gate at the rail runs saturated, so its current hardly depends on its drain voltage, and mostly the wiring on its source side shows. On the clamp bench at typ, the wiring adds 16.0 mV to clamp_esdbus at 1.33 A and 26.3 mV to clamp_vdd, where 1.33 A times the source side alone gives 15.2 and 24.9 mV. tests/test_wiring_runs.py checks both against that hand figure, and checks that the merged resistive netlist of clamp_esdbus reads as the unmerged one, one instance a finger on the same network, within 1 %.
 
-signoff simulates the reduced netlists without resistance. It gives every bench the one extracted netlist of a cell, and ngspice's DC sweep of benches/powerdown.sp does not converge on the resistive netlists: the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad, once two resistive pads, or a resistive pad and a resistive clamp_vdd, share the deck. The power-down benches carry only leakage on this metal. tests/test_stress_rows.py (``make stress``) therefore runs the clamp, ramp, positive and negative stress and stand-in decks on the resistive netlists at typ, slow and fast, 24 runs in about 3.7 core-minutes, and holds every row of the specification that they print. The open item wiring:signoff:resistive says so.
+signoff simulates the reduced netlists without resistance. It gives every bench the one extracted netlist of a cell, and ngspice's DC sweep of benches/powerdown.sp does not converge on the resistive netlists: the Newton iteration and then gmin and source stepping fail between 0.2 and 0.5 V, where VDD_ESD floats a few tens of millivolts below the pad, once two resistive pads, or a resistive pad and a resistive clamp_vdd, share the deck. The power-down benches carry only leakage on this metal. tests/test_stress_rows.py (``make stress``) therefore runs the clamp, ramp, positive and negative stress and stand-in decks on the resistive netlists at typ, slow and fast, and holds every row of the specification that they print. The open item wiring:signoff:resistive says so.
+
+The CI budget was recounted from the .ci/run on a clean clone of commit 5be1abf. The 24 runs of ``make stress`` took 42 s of wall time and 2.7 core-minutes, against 20 core-minutes that the plan gives the stress decks. A stand-in or clamp stress deck on the resistive netlists takes 10 to 18 s on one core, four to five times the reduced netlists, and the extraction step, with the three networks, took 179 s and 4.9 core-minutes. The whole run took 719 s, of which the tests and signoff took 456 s and 20.4 core-minutes.
 
 .. list-table:: Rows on the resistive netlists (V)
    :header-rows: 1

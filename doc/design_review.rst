@@ -228,7 +228,7 @@ Findings
    * - R42
      - A full-resolution resistance extraction gives each finger its own node, so no BigFET finger would merge and the stress decks would fall back to about 3.5 core-minutes a 2 µs transient.
      - high
-     - The network is lumped by design: one node for every 16 fingers of a BigFET column, one for each diode, Metal2 pieces of at most 8 µm, and the inner nodes of four resistors or fewer eliminated exactly. clamp_esdbus keeps 112 instance lines and clamp_vdd 87. The 24 runs of the stress and clamp decks on the resistive netlists take about 3.7 core-minutes together.
+     - The network is lumped by design: one node for every 16 fingers of a BigFET column, one for each diode, Metal2 pieces of at most 8 µm, and the inner nodes of four resistors or fewer eliminated exactly. clamp_esdbus keeps 112 instance lines and clamp_vdd 87. The 24 runs of the stress and clamp decks on the resistive netlists took 2.7 core-minutes together in the .ci/run on a clean clone of commit 5be1abf.
      - tests/test_network.py (test_instance_count_is_capped, at most 150 lines), and tests/test_wiring_runs.py, which compares the merged resistive netlist of clamp_esdbus with the unmerged one on the clamp bench within 1 %, and the lumped network of iosafe_in with klayout-pex's full-resolution extraction within a factor of two.
    * - R43
      - The order of work signed off iosafe_in's stress rows before the netlist that they need. On the capacitance-only netlist ND reads −4.29 V and passes, on a layout known to fail it.
