@@ -234,7 +234,7 @@ The inner nodes that join four resistors or fewer are then eliminated exactly, a
      - 46.2
      - 28.1
 
-The first two columns feed the buses from both abutment edges, as between two neighbours in a ring, and so do the resistive netlists. A discharge from a pad on one side enters a clamp at one edge only, and then the far end of the block counts too. clamp_vdd's BigFET sits at the west end and its bank at the east end, so each is far from one edge.
+The first two columns feed the buses from both abutment edges, as between two neighbours in a ring, and so do the resistive netlists. A discharge from a pad on one side enters a clamp at one edge only, and then the far end of the block counts too. clamp_vdd's BigFET sits at the west end and its bank at the east end, so each is far from one edge. With clamp_vdd fed from its west edge and clamp_esdbus from its east edge, the worse edge of each for PD, the stand-in PD deck at slow reads the pad at 4.29 V with the rings in and 5.05 V with them open (tests/test_stress_rows.py).
 
 On the PD path, clamp_esdbus adds 47.8 mΩ at 125 °C and the return bank of clamp_vdd 77.4 mΩ, against the plan's share of about 60 mΩ for each clamp. Fed from its worse edge, clamp_esdbus takes 86.2 mΩ and the bank 196 mΩ. The bank's own stripes are the largest part, because its first row of diodes lies under the VSS bus and reaches the VDD bus only through about 34 µm of Metal2. The figure counts every device's share of the current as fixed. In the stand-in PD deck the bank's diodes share the current unevenly and the wiring adds 0.065 V at 1.29 A, or 50 mΩ, which meets the share. tests/test_stress_rows.py holds that simulated figure of each clamp to its share and to its table figure (16.4 mΩ for clamp_esdbus and 50.4 mΩ for the bank, open rings at slow). tests/test_network.py holds each block's PD figure to its share, fed from both edges and from the worse one, and lists clamp_vdd's two and clamp_esdbus's worse-edge figure as misses, each under a ceiling 2 % above its figure so that a change that makes it worse fails.
 

@@ -254,7 +254,7 @@ Findings
      - The bus bands of every block were tied to their port at both edges, which shorts a block's own band. A discharge from one pad enters a clamp at one edge only. Fed from one edge, VDD to the bank of clamp_vdd reads 0.150 Ω against 0.051 Ω, and VSS to the BigFET of clamp_esdbus 0.032 Ω against 0.016 Ω. In the reviewer's run, the stand-in PD pad with the rings open read 5.056 V at slow with both clamps fed from their worse edge, against 4.947 V.
      - high
      - Partly fixed. Each band's ends are now nodes of their own, and ``python -m zapadfailsafe resistance CELL`` prints every figure fed from both edges, from the west edge alone and from the east edge alone. ``resistance paths`` adds the sums with each block fed from its worse edge. The resistive netlists still feed both edges, because which edge faces the pad is a choice of the slice. Fed from its worse edge, clamp_vdd's bank takes 0.196 Ω of PD and clamp_esdbus 0.086 Ω, against 0.06 Ω each.
-     - tests/test_network.py (test_pd_share_of_each_block with feed worse, listed misses for both clamps, and test_one_edge_reads_more_than_both). Not covered yet: the stand-in decks on worse-edge netlists, and the slice, which fixes the edges.
+     - tests/test_network.py (test_pd_share_of_each_block with feed worse, listed misses for both clamps, and test_one_edge_reads_more_than_both), and tests/test_stress_rows.py (test_pd_rows_with_each_clamp_fed_from_its_worse_edge), where the stand-in PD pad reads 4.29 V with the rings in and 5.052 V with them open at slow, clamp_vdd fed from its west edge and clamp_esdbus from its east edge. The 5.3 V row holds and the 4.9 V row is a listed miss. Not covered yet: the slice, which fixes the edges.
    * - R48
      - CI could not see a wiring regression. signoff reads the reduced netlists, and the listed misses of the resistive rows and of the path sums pass whatever they read. With every resistor of clamp_vdd tripled, the open-ring PD pad reads 5.055 V at slow while the other corners stay under 4.9 V, and CI stays green.
      - high

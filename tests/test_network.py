@@ -263,3 +263,16 @@ def test_garbled_network_fails(tmp_path):
     (tmp_path / "iosafe_in.json").write_text('{"cell": "iosafe_in", "ports": ["PAD"], "resistors": [{"a": 1}]}')
     with pytest.raises(ZapadError, match="can't read the network"):
         wiring.load("iosafe_in", tmp_path)
+
+
+def test_join_feeds_the_chosen_edge_only():
+    source = CASES / "small.spice"
+    network = small_network()
+    network.resistor("D__west", "D__seg0", 0.01, "bus")
+    network.resistor("D__east", "D__seg1", 0.01, "bus")
+    both = wire_text(source.read_text(), source, network, "* small")
+    west = wire_text(source.read_text(), source, network, "* small", feed="west")
+    assert "D__west" not in both and "D__east" not in both
+    assert " D D__seg0 " in west and " D__east D__seg1 " in west
+    with pytest.raises(ZapadError, match="no feed 'north'"):
+        wire_text(source.read_text(), source, network, "* small", feed="north")

@@ -66,10 +66,16 @@ def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
     assert held, f"no row of the specification reads {bench}"
     if (mode, corner) in ROW_MISSES:
         reason, listed = ROW_MISSES[(mode, corner)]
-        for name, value in listed.items():
-            assert figures[name] <= value + CEILING_V, f"{name} rose from its listed {value:g} V"
+        hold_listed(figures, bounds, listed)
         request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert stress.misses(figures, bounds) == []
+
+
+def hold_listed(figures, bounds, listed):
+    """Every row but the listed misses holds, and each listed miss stays under its ceiling."""
+    assert stress.misses(figures, {name: row for name, row in bounds.items() if name not in listed}) == []
+    for name, value in listed.items():
+        assert figures[name] <= value + CEILING_V, f"{name} rose from its listed {value:g} V"
 
 
 # each clamp's part of the PD path as simulated: the open-ring deck at slow on the resistive
@@ -100,3 +106,40 @@ def test_simulated_pd_share_of_each_clamp(block, row_runs, unwired_pd):
           f"{table * 1000:.1f} mOhm and its share of {wiring.PD_SHARE[block] * 1000:g} mOhm", flush=True)
     assert 0 < ohms <= table
     assert ohms <= wiring.PD_SHARE[block]
+
+
+# the stand-in PD deck with each clamp fed from the edge of its buses that gives it more
+
+def worse_edge_netlists(folder):
+    from zapadfailsafe import REDUCED, wiring
+    from zapadfailsafe.network import wire_text
+
+    paths = []
+    for block in stress.PREFIXES:
+        wires = wiring.load(block)
+        steps = [(port, group) for name, port, group in wiring.PATHS["PD"] if name == block]
+        feed = max(("west", "east"), key=lambda side: wiring.block_sum(wires, steps, wiring.SLOW, side))
+        source = REDUCED / f"{block}.spice"
+        path = folder / "netlists" / f"{block}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(wire_text(source.read_text(), source, wires, f"* {block}, fed from its {feed} edge", feed))
+        print(f"{block}: buses fed from the {feed} edge alone", flush=True)
+        paths.append(path)
+    return paths
+
+
+# open-ring PD at slow misses 4.9 V here as on the netlists fed from both edges
+WORSE_EDGE_MISSES = {"open_pad_peak_v": 5.052}
+
+
+def test_pd_rows_with_each_clamp_fed_from_its_worse_edge(request):
+    folder = RUNS / "rows-standin-PD-slow-worse-edge"
+    figures = stress.run_deck("PD", kit.corner("slow"), worse_edge_netlists(folder), folder,
+                              stress.figure_names(stress.STANDIN, "PD"), flat=True)
+    bounds = stress.bench_limits("standin_pd", corner="slow")
+    print("standin_pd at slow, worse edges: " + ", ".join(f"{name} {figures[name]:.4g}" for name in sorted(bounds)
+                                                           if name in figures), flush=True)
+    hold_listed(figures, bounds, WORSE_EDGE_MISSES)
+    request.applymarker(pytest.mark.xfail(strict=False, reason="standin_pd_open_pad_peak reads 5.052 V against "
+                                          "4.9 V with clamp_vdd fed from its west edge"))
+    assert stress.misses(figures, bounds) == []

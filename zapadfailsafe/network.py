@@ -485,8 +485,14 @@ def shares(lines, sites, where):
     return table
 
 
-def wire_text(text, source, network, title_line):
-    """The reduced netlist with each site's devices on its own nodes, and the network's resistors."""
+def wire_text(text, source, network, title_line, feed="both"):
+    """The reduced netlist with each site's devices on its own nodes, and the network's resistors.
+
+    feed names the abutment edges whose bus ends are the port: both, west or east. The ends at
+    the other edge are then left as inner nodes.
+    """
+    if feed not in FEEDS:
+        raise ZapadError(f"{network.cell}: no feed {feed!r}; choose one of {', '.join(FEEDS)}")
     found = statements(text, source)
     opening, ending = subcircuit(found, source)
     by_key = {}
@@ -536,7 +542,8 @@ def wire_text(text, source, network, title_line):
     lines = [title_line]
     for index, statement in enumerate(found[first:], start=first):
         if index == ending:
-            edges = network.edge_nodes()
+            edges = {node: port for node, port in network.edge_nodes().items()
+                     if feed == "both" or node == network.edge(port, feed)}
             for number, resistor in enumerate(network.resistors):
                 a, b = edges.get(resistor.a, resistor.a), edges.get(resistor.b, resistor.b)
                 # Both edges are the port in the netlist, so a resistor between them carries nothing.
