@@ -118,7 +118,7 @@ def worse_edge_netlists(folder):
     for block in stress.PREFIXES:
         wires = wiring.load(block)
         steps = [(port, group) for name, port, group in wiring.PATHS["PD"] if name == block]
-        feed = max(("west", "east"), key=lambda side: wiring.block_sum(wires, steps, wiring.SLOW, side))
+        feed = wiring.worse_edge(wires, steps)
         source = REDUCED / f"{block}.spice"
         path = folder / "netlists" / f"{block}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)

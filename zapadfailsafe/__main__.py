@@ -7,7 +7,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import BUILD, REDUCED, RESISTIVE, ROOT, ZapadError
+from . import BUILD, REDUCED, ROOT, ZapadError, write_staged
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
@@ -92,16 +92,6 @@ def reduce(args):
     if reduction.inner:
         counts += f"; {' '.join(reduction.inner)} kept as inner nets"
     print(f"reduce {cell.name}: {counts}; wrote {shown}", flush=True)
-
-
-def write_staged(target, text):
-    """Stage, then move, so that a failure leaves no half-written file."""
-    target.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=target.parent, prefix=f".{target.stem}.") as staging:
-        staged = Path(staging) / target.name
-        staged.write_text(text)
-        shutil.move(staged, target)
-    return target.relative_to(ROOT) if target.is_relative_to(ROOT) else target
 
 
 def network(args):

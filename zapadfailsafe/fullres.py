@@ -9,9 +9,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
-from scipy.sparse.linalg import spsolve
 
 from . import BUILD, ROOT, ZapadError
+from . import network as wires
 from .kit import pdk_root
 from .reduce import split_instance, statements, value
 
@@ -197,7 +197,6 @@ def point_to_point(network, port, model, terminal, where=None):
         raise ZapadError(f"{network.source}: port {port} (node {node}) is on no resistor")
     a = np.array([index[resistor.a] for resistor in network.resistors])
     b = np.array([index[resistor.b] for resistor in network.resistors])
-    conductance = np.array([1.0 / resistor.ohms for resistor in network.resistors])
     size = len(names)
     _, labels = connected_components(coo_matrix((np.ones(len(a)), (a, b)), shape=(size, size)), directed=False)
     unreached = [instance.name for instance in instances if instance.terminals[terminal] not in index
@@ -206,20 +205,8 @@ def point_to_point(network, port, model, terminal, where=None):
         raise ZapadError(f"{network.source}: terminal {terminal} of {', '.join(unreached)} ({model}) is not "
                          f"connected to port {port} through resistors")
 
-    # assemble the nodal matrix of the port's part of the network
-    matrix = coo_matrix((np.concatenate([conductance, conductance, -conductance, -conductance]),
-                         (np.concatenate([a, b, a, b]), np.concatenate([a, b, b, a]))),
-                        shape=(size, size)).tocsr()
-
-    # Ground the shorted terminals and drive 1 A into the port; the port voltage is then the resistance.
-    # Nodes off the port's part are left out, as they would make the matrix singular.
-    grounded = np.array([index[name] for name in targets])
-    kept = np.flatnonzero(labels == labels[index[node]])
-    kept = kept[~np.isin(kept, grounded)]
-    current = np.zeros(len(kept))
-    current[np.searchsorted(kept, index[node])] = 1.0
-    voltages = spsolve(matrix[kept][:, kept].tocsc(), current)
-    ohms = float(np.atleast_1d(voltages)[np.searchsorted(kept, index[node])])
-    if not np.isfinite(ohms) or ohms < 0:
-        raise ZapadError(f"{network.source}: the nodal solve from {port} to {model} gave {ohms} Ohm")
-    return ohms
+    # solve with the terminals joined
+    resistors = [wires.Resistor(resistor.a, resistor.b, resistor.ohms, 0.0, resistor.name)
+                 for resistor in network.resistors]
+    return wires.resistance(resistors, {node}, {name: 1.0 / len(targets) for name in targets}, network.source,
+                            shorted=True)

@@ -259,8 +259,15 @@ class Network:
 
 
 def resistance(resistors, sources, loads, where="network", temperature=27.0, shorted=False):
-    """Ohms from the source nodes, joined, to loads ({node: share of 1 A}), by a nodal solve."""
+    """Ohms from the source nodes, joined, to loads ({node: share of 1 A}), by a sparse nodal solve.
+
+    The figure is the loads' current-weighted mean voltage with the sources grounded. With shorted,
+    the loads are joined into one node that takes the whole ampere.
+    """
     import numpy
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.csgraph import connected_components
+    from scipy.sparse.linalg import spsolve
 
     sinks = set(loads)
     if sources & sinks:
@@ -269,54 +276,43 @@ def resistance(resistors, sources, loads, where="network", temperature=27.0, sho
     if shorted:
         merged |= {node: "sink" for node in sinks}
         loads = {"sink": 1.0}
+
+    # number the nodes, with the sources as one
     index = {"source": 0}
+    ends = []
     for resistor in resistors:
-        for node in (resistor.a, resistor.b):
-            index.setdefault(merged.get(node, node), len(index))
+        a, b = (index.setdefault(merged.get(node, node), len(index)) for node in (resistor.a, resistor.b))
+        if a != b:
+            ends.append((a, b, 1 / (resistor.ohms * (1 + resistor.tc1 * (temperature - 27.0)))))
     missing = [node for node in loads if node not in index]
     if missing:
         raise ZapadError(f"{where}: no resistor reaches {missing[0]}")
+    ends = numpy.array(ends, dtype=float).reshape(-1, 3)
+    first, second, conductance = ends[:, 0].astype(int), ends[:, 1].astype(int), ends[:, 2]
     size = len(index)
-    matrix = numpy.zeros((size, size))
-    for resistor in resistors:
-        a, b = index[merged.get(resistor.a, resistor.a)], index[merged.get(resistor.b, resistor.b)]
-        if a == b:
-            continue
-        conductance = 1 / (resistor.ohms * (1 + resistor.tc1 * (temperature - 27.0)))
-        matrix[a, a] += conductance
-        matrix[b, b] += conductance
-        matrix[a, b] -= conductance
-        matrix[b, a] -= conductance
 
-    # Ground the source and drive the loads; nodes that the source doesn't reach are dropped.
-    reached = reachable(resistors, merged)
-    cut_off = [node for node in loads if node not in reached]
-    if "source" not in index or cut_off:
+    # Keep the part of the network that the sources reach; a load outside it has no path.
+    _, labels = connected_components(coo_matrix((numpy.ones(len(first)), (first, second)), shape=(size, size)),
+                                     directed=False)
+    cut_off = [node for node in loads if labels[index[node]] != labels[0]]
+    if cut_off or not (first == 0).any() and not (second == 0).any():
         raise ZapadError(f"{where}: no resistor path joins {', '.join(sorted(sources))} "
                          f"to {(cut_off or sorted(sinks))[0]}")
-    keep = [number for node, number in index.items() if node in reached and node != "source"]
-    position = {number: place for place, number in enumerate(keep)}
+    matrix = coo_matrix((numpy.concatenate([conductance, conductance, -conductance, -conductance]),
+                         (numpy.concatenate([first, second, first, second]),
+                          numpy.concatenate([first, second, second, first]))), shape=(size, size)).tocsr()
+
+    # Ground the source and drive the loads.
+    keep = numpy.flatnonzero(labels == labels[0])
+    keep = keep[keep != 0]
     current = numpy.zeros(len(keep))
     for node, share in loads.items():
-        current[position[index[node]]] += share
-    voltage = numpy.linalg.solve(matrix[numpy.ix_(keep, keep)], current)
-    return float(sum(share * voltage[position[index[node]]] for node, share in loads.items()))
-
-
-def reachable(resistors, merged):
-    """Nodes joined to the source through resistors."""
-    links = {}
-    for resistor in resistors:
-        a, b = merged.get(resistor.a, resistor.a), merged.get(resistor.b, resistor.b)
-        links.setdefault(a, set()).add(b)
-        links.setdefault(b, set()).add(a)
-    seen, todo = {"source"}, ["source"]
-    while todo:
-        for other in links.get(todo.pop(), ()):
-            if other not in seen:
-                seen.add(other)
-                todo.append(other)
-    return seen
+        current[numpy.searchsorted(keep, index[node])] += share
+    voltage = numpy.atleast_1d(spsolve(matrix[keep][:, keep].tocsc(), current))
+    ohms = float(sum(share * voltage[numpy.searchsorted(keep, index[node])] for node, share in loads.items()))
+    if not numpy.isfinite(ohms) or ohms < 0:
+        raise ZapadError(f"{where}: the nodal solve gave {ohms} ohm")
+    return ohms
 
 
 class Pieces:

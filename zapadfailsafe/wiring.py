@@ -4,11 +4,11 @@ import json
 import time
 from dataclasses import asdict
 
-from . import REDUCED, RESISTIVE, ROOT, ZapadError
+from . import REDUCED, RESISTIVE, ROOT, ZapadError, write_staged
 from .cells import cell as find_cell
 from .network import EDGES, Network, Resistor, Site, wire_text
 
-# (port, group, terminal net) of each block's table; the terminal net is the port's unless given
+# (port, group) of each block's table, the group's terminals taken on the port's net
 TABLES = {
     "clamp_esdbus": [("VDD_ESD", "bigfet"), ("VSS", "bigfet")],
     "clamp_vdd": [("VDD", "bigfet"), ("VSS", "bigfet"), ("VDD", "bank"), ("VSS", "bank")],
@@ -53,7 +53,6 @@ def write_network(cell):
              f"`python -m zapadfailsafe network {cell.name}` from {shown}")
     text = wire_text(source.read_text(), source, wires, title)
 
-    from .__main__ import write_staged
     record = {"cell": cell.name, "ports": list(wires.ports),
               "resistors": [asdict(resistor) for resistor in wires.resistors],
               "sites": [asdict(site) for site in wires.sites]}
@@ -94,10 +93,15 @@ def table(wires, temperature, feed="both"):
             for port, group in rows]
 
 
+def worse_edge(wires, steps, temperature=SLOW):
+    """The abutment edge whose feed alone gives a block's steps of a path more resistance."""
+    return max(EDGES, key=lambda side: block_sum(wires, steps, temperature, side))
+
+
 def block_sum(wires, steps, temperature, feed):
     """Ohms of one block's steps of a path. The feed worse reads the edge that gives more."""
     if feed == "worse":
-        return max(block_sum(wires, steps, temperature, side) for side in EDGES)
+        feed = worse_edge(wires, steps, temperature)
     return sum(wires.point_to_point(port, group, temperature=temperature, feed=feed) for port, group in steps)
 
 
