@@ -430,21 +430,19 @@ def drawn_sizes():
     return sizes
 
 
-def drawn_diodes():
-    """{(model, nets on the kit's ports VDD, PAD and VSS): count} of the ESD diodes."""
-    terminals = {"diodevdd_4kv": ("VDD_ESD", "PAD", "VSS"), "diodevss_4kv": ("VDD", "PAD", "VSS"),
-                 "diodevdd_2kv": ("VDD_ESD", "VDD", "VSS")}
-    counts = {}
-    for column in COLUMNS + [D1]:
-        key = (column.model, terminals[column.model])
-        counts[key] = counts.get(key, 0) + max(len(column.rows), 1)
-    return counts
-
-
-# models and kit port nets of the diodes, and the nets whose terminals get nodes of their own
+# nets on the kit's ports VDD, PAD and VSS of each diode model, and its group in the network
 DIODE_NETS = {"diodevdd_4kv": ("VDD_ESD", "PAD", "VSS"), "diodevss_4kv": ("VDD", "PAD", "VSS"),
               "diodevdd_2kv": ("VDD_ESD", "VDD", "VSS")}
 DIODE_GROUPS = {"diodevdd_4kv": "d3", "diodevss_4kv": "dn", "diodevdd_2kv": "d1"}
+
+
+def drawn_diodes():
+    """{(model, nets on the kit's ports VDD, PAD and VSS): count} of the ESD diodes."""
+    counts = {}
+    for column in COLUMNS + [D1]:
+        key = (column.model, DIODE_NETS[column.model])
+        counts[key] = counts.get(key, 0) + max(len(column.rows), 1)
+    return counts
 
 
 def network(pad):
@@ -458,9 +456,8 @@ def network(pad):
     counter = wiring.cuts(pad.drawing)
     buses = wiring.Buses(net, counter, WIDTH, pad.ring.island_areas)
     port = kdb.Box(*PAD_BOX)
-    pad_metal = [kdb.Box(*PAD_BOX)]
     pieces = {name: wires.Pieces(net, name, [box for one, box in pad.stripes if one == name]
-                                 + (pad_metal if name == "PAD" else []), wiring.PIECE,
+                                 + ([port] if name == "PAD" else []), wiring.PIECE,
                                  port if name == "PAD" else None)
               for name in ("PAD", "VDD_ESD", "VSS", "VDD")}
     for name in ("VDD_ESD", "VSS", "VDD"):
