@@ -60,7 +60,7 @@ def test_pad_diodes_match_the_schematic():
             key = (words[-1], tuple(words[1:4]))
             wanted[key] = wanted.get(key, 0) + 1
     assert pad.drawn_diodes() == wanted
-    assert sum(wanted.values()) == 13
+    assert sum(wanted.values()) == 17
 
 
 def test_clamp_refuses_another_rail():

@@ -35,7 +35,7 @@ CELLS = {
     "clamp_vdd": Cell("clamp_vdd", ("VDD", "VDD_ESD", "VSS"), rail="VDD", width_um=240.0,
                       extraction="kpex"),
     "clamp_esdbus": Cell("clamp_esdbus", ("VDD", "VDD_ESD", "VSS"), rail="VDD_ESD", width_um=240.0),
-    "iosafe_in": Cell("iosafe_in", ("PAD", "Y", "VDD", "VDD_ESD", "VSS"), width_um=80.0, extraction="kpex"),
+    "iosafe_in": Cell("iosafe_in", ("PAD", "Y", "VDD", "VDD_ESD", "VSS"), width_um=160.0, extraction="kpex"),
 }
 
 

@@ -316,23 +316,39 @@ def resistance(resistors, sources, loads, where="network", temperature=27.0, sho
 
 
 class Pieces:
-    """The Metal2 of one net, cut into rectangles no longer than a given length, each a node."""
+    """The Metal2 of one net, cut into rectangles no longer than a given length, each a node.
 
-    def __init__(self, network, net, boxes, longest, port_area=None):
+    Pieces inside the doubled boxes have Metal1 under them, joined by Via1 arrays, and take
+    the two metals' parallel sheet.
+    """
+
+    def __init__(self, network, net, boxes, longest, port_area=None, doubled=()):
         import klayout.db as kdb
 
         self.network = network
         self.net = net
         self.boxes = []
+        self.sheets = []
         region = kdb.Region()
         for box in boxes:
             region.insert(box)
-        for polygon in region.merged().each():
-            for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
-                box = part.bbox()
-                if part.area() != box.area():
-                    raise ZapadError(f"{network.cell}: {net} Metal2 is not rectilinear at {box}")
-                self.boxes += split(box, longest)
+        region.merge()
+        under = kdb.Region()
+        for box in doubled:
+            under.insert(box)
+        under.merge()
+        if not (under - region).is_empty():
+            raise ZapadError(f"{network.cell}: {net} Metal1 under its Metal2 reaches beyond it")
+        sheets = {"single": SHEET["Metal2"], "double": parallel_sheet(["Metal1", "Metal2"])}
+        for kind, part in (("single", region - under), ("double", region & under)):
+            for polygon in part.each():
+                for trapezoid in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                    box = trapezoid.bbox()
+                    if trapezoid.area() != box.area():
+                        raise ZapadError(f"{network.cell}: {net} Metal2 is not rectilinear at {box}")
+                    for piece in split(box, longest):
+                        self.boxes.append(piece)
+                        self.sheets.append(sheets[kind])
 
         # Pieces inside the port area are the port itself.
         self.nodes = []
@@ -343,7 +359,6 @@ class Pieces:
 
     def join(self):
         """Resistors between pieces that share an edge, centre to centre."""
-        sheet = SHEET["Metal2"]
         order = sorted(range(len(self.boxes)), key=lambda number: self.boxes[number].left)
         for place, first in enumerate(order):
             one = self.boxes[first]
@@ -354,8 +369,9 @@ class Pieces:
                 shared = shared_edge(one, other)
                 if shared is None:
                     continue
-                length, distance = shared
-                self.network.resistor(self.nodes[first], self.nodes[second], sheet * distance / length,
+                length, (near, far) = shared
+                ohms = (self.sheets[first] * near + self.sheets[second] * far) / length
+                self.network.resistor(self.nodes[first], self.nodes[second], ohms,
                                       f"{self.net} Metal2 at {one.center()}")
 
     def at(self, x, y):
@@ -388,16 +404,17 @@ def split(box, longest):
 
 
 def shared_edge(one, other):
-    """(length of the shared edge, centre-to-centre distance across it) of two touching boxes."""
+    """(length of the shared edge, (half of one's depth, half of the other's) across it) of two
+    touching boxes."""
     if one.top == other.bottom or other.top == one.bottom:
         length = min(one.right, other.right) - max(one.left, other.left)
-        distance = (one.height() + other.height()) / 2
+        halves = (one.height() / 2, other.height() / 2)
     elif one.right == other.left or other.right == one.left:
         length = min(one.top, other.top) - max(one.bottom, other.bottom)
-        distance = (one.width() + other.width()) / 2
+        halves = (one.width() / 2, other.width() / 2)
     else:
         return None
-    return (length, distance) if length > 0 else None
+    return (length, halves) if length > 0 else None
 
 
 class Cuts:

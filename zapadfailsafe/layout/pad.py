@@ -7,31 +7,28 @@ import klayout.db as kdb
 from .. import network as wires
 from . import devices, ring, wiring
 from .drawing import Drawing
-from .layers import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1, TOPMETAL2,
-                     TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, pin_of, text_of)
+from .layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, THICKGATEOX, TOPMETAL1,
+                     TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4, pin_of, text_of)
 from .ring import TOPVIA1_PITCH, TOPVIA1_SIZE, TOPVIA2_PITCH, TOPVIA2_SIZE, VIA_PITCH, VIA_SIZE
-from .stack import STRIPES, VIA1_PITCH, Mos, active, draw_stack, strap, stripe_vias
+from .stack import CONT_PITCH, CONT_SIZE, STRIPES, VIA1_PITCH, Mos, active, draw_stack, strap, stripe_vias
 
 # All lengths are in nm.
-WIDTH = 80_000
+WIDTH = 160_000
 HEIGHT = ring.HEIGHT
 
 # PAD at the pad edge, on Metal2 and up as in the kit's I/O cells
-PAD_BOX = (5_000, 0, 75_000, 3_000)
+PAD_BOX = (5_000, 0, 155_000, 3_000)
 PAD_METALS = [METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 
-# Y leaves at the core edge on Metal2
-Y_WIRE = (51_000, 51_800)
-Y_PIN_LOW = 140_000
-
-# ESD diodes in five columns of rows abutted in y, 37.05 um apart. Neighbouring columns share
-# the Metal2 stripe along their spines where the nets agree, so a column may be mirrored. Where
-# two anode spines share a stripe, the columns stand 0.68 um apart, so that the wider stripe
-# keeps its Metal2 space from the cathode frames beside it.
-ROWS = [3_500, 40_550, 77_600]
+# ESD diodes in two rows abutted in y, 37.05 um apart, nearest the pad strip. Neighbouring
+# columns are mirrored so that they share the Metal2 stripe along their spines, and they stand
+# apart where the stripe carries PAD or VDD_ESD, so that the stripe is wide and has Metal1 under it.
+ROWS = [3_500, 40_550]
 DIODE_TOP = ROWS[-1] + devices.ESD_HEIGHT
 RING_SIDE = 1_350
 SPACE = 300                 # Metal2 space kept from a stripe of another net
+M1_SPACE = 300              # Metal1 space kept from a diode's ring
+EDGE = 300                  # Metal2 kept in from the abutment edges
 
 
 @dataclass(frozen=True)
@@ -45,15 +42,36 @@ class Column:
     y: int = 0              # bottom of a single diode, in place of rows
 
 
-# D3 in the first three columns, DN in the last two, and D1 above the third
-COLUMNS = [
-    Column(2_550, "diodevdd_4kv", (0, 1, 2), False, "PAD", "VDD_ESD"),
-    Column(17_370, "diodevdd_4kv", (0, 1, 2), True, "VDD_ESD", "PAD"),
-    Column(32_370, "diodevdd_4kv", (0, 1), False, "PAD", "VDD_ESD"),
-    Column(49_290, "diodevss_4kv", (1, 2), True, "VSS", "PAD"),
-    Column(64_290, "diodevss_4kv", (1, 2), False, "PAD", "VSS"),
-]
-D1 = Column(36_970, "diodevdd_2kv", (), False, "VDD", "VDD_ESD", y=78_200)
+RING_WIDTH = {"diodevdd_4kv": 14_320, "diodevss_4kv": 14_320, "diodevdd_2kv": 9_720}
+
+# rings apart at a shared PAD stripe, at a shared VDD_ESD stripe, between the DN columns,
+# and where D3 meets DN
+PAD_GAP = 4_000
+ESD_GAP = 4_000
+DN_GAP = 4_800
+KIND_GAP = 2_600
+D3_COLUMNS = 6
+D3_X = 1_500
+
+
+def diode_columns():
+    """D3 in pairs that share a PAD stripe, then the DN pair, each spanning both rows."""
+    columns, x = [], D3_X
+    for index in range(D3_COLUMNS):
+        mirror = index % 2 == 0
+        nets = ("VDD_ESD", "PAD") if mirror else ("PAD", "VDD_ESD")
+        columns.append(Column(x, "diodevdd_4kv", (0, 1), mirror, *nets))
+        last = index == D3_COLUMNS - 1
+        x += RING_WIDTH["diodevdd_4kv"] + (KIND_GAP if last else PAD_GAP if mirror else ESD_GAP)
+    columns.append(Column(x, "diodevss_4kv", (0, 1), True, "VSS", "PAD"))
+    x += RING_WIDTH["diodevss_4kv"] + DN_GAP
+    columns.append(Column(x, "diodevss_4kv", (0, 1), False, "PAD", "VSS"))
+    return columns
+
+
+COLUMNS = diode_columns()
+# D1 above the last D3 column, its cathode spine in line with that column's VDD_ESD stripe
+D1 = Column(COLUMNS[D3_COLUMNS - 1].x + 4_520, "diodevdd_2kv", (), False, "VDD", "VDD_ESD", y=78_200)
 
 # spines of the combs as drawn: the anode or cathode comb on the left, the frame on the right
 SPINES = {
@@ -61,26 +79,48 @@ SPINES = {
     "diodevss_4kv": ((-2_310, 1_295), (11_820, 15_460)),
     "diodevdd_2kv": ((-2_120, 1_480), (7_340, 10_940)),
 }
-RING_WIDTH = {"diodevdd_4kv": 14_320, "diodevss_4kv": 14_320, "diodevdd_2kv": 9_720}
 
-# input pair: Mn_in under the DN columns, Mp_in above the D3 columns
-MN_Y = 5_000
-MN_TAPS = [48_700, 66_300]
+# VDD_ESD plate over the D3 columns, whose Via2 reach islands only below the slit row, so that
+# the VDD bus keeps its metal above. It stops short of D1's anode stripe, so that the VDD
+# bus around that stripe's Via2 is not cut away for the islands.
+ESD_PLATE = (EDGE, 74_400, D1.x - 2_120 - 1_800, 90_000)
+PAD_SPINE_TOP = 74_000
+
+# Mn_in at the east edge under the lower VSS band, in its own p+ ring
+MN_TAP = 146_000
+MN_Y = [5_000, 30_600]
 MN_FINGERS = [25, 24]
-MP_Y = 116_600
-MP_TAPS = [20_300, 32_600]
-MP_FINGERS = [25, 24]
-PAD_LINK = (112_000, 114_000)       # Mp_in's drains onto the pad stripe
 
-# second stage, right of the DN pad stripe
-RPPD_X, RPPD_Y = 67_000, 121_000
+# Mp_in above the DN columns under the VDD_ESD islands, in its own n+ ring
+MP_Y = 81_500
+MP_TAPS = [111_500, 123_800]
+MP_FINGERS = [25, 24]
+PAD_LINK = (79_600, 80_900)         # Mp_in's drains onto the DN pad stripe
+GIN_FEED = (143_000, 144_200)       # PAD up from Mp_in's drains to the second stage
+TOP_LINK = (104_200, 105_000)
+
+# guard rings: Activ, contacts and Metal1, and their inner edges
+GUARD = 600
+MN_GUARD = (144_700, 3_500, 158_600, 55_900)
+MP_GUARD = (111_100, 80_900, 135_900, 104_400)
+RX_GUARD = (127_300, 118_000, 157_000, 130_500)
+
+# second stage and receiver, beside the east edge above Mp_in
+RPPD_X, RPPD_Y = 147_000, 121_000
 RPPD_LENGTH, RPPD_WIDTH = 1_300, 2_000
-GG_TAP, GG_Y = 70_500, 127_000
+GG_TAP, GG_Y = 150_500, 127_000
+# upper clamp of GIN: a pMOS with gate, source and n-well on VDD_ESD, below the receiver's ring
+MU_TAP, MU_Y = 152_500, 109_000
+VDD_FEED_LOW = 108_000
 
 # receiver: the second inverter beside its taps on the left, the first mirrored on the right
 RX_P_Y, RX_N_Y = 119_500, 127_000
 GIN_ROW = (125_300, 125_900)        # Metal1 from the resistor to the first inverter's gates
 YN_ROW = (124_000, 124_600)         # Metal2 from the first inverter to the second's gates
+
+# Y leaves at the core edge on Metal2
+Y_WIRE = (131_000, 131_800)
+Y_PIN_LOW = 140_000
 
 
 def spine(column, side):
@@ -107,10 +147,10 @@ def receiver_stacks():
     """{name: (tap x, mirrored, Mos)} of the receiver. Each inverter's two stacks end at the
     same x on their gate side, so that one strap serves both gates."""
     return {
-        "p2": (48_600, False, Mos("pmos", 500, 2, RX_P_Y, "VDD", "Y", 4_000)),
-        "n2": (48_600, False, Mos("nmos", 600, 1, RX_N_Y, "VSS", "Y", 4_000)),
-        "p1": (60_600, True, Mos("pmos", 500, 1, RX_P_Y, "VDD", "YN", 4_000)),
-        "n1": (58_600, True, Mos("nmos", 600, 1, RX_N_Y, "VSS", "YN", 2_000)),
+        "p2": (128_600, False, Mos("pmos", 500, 2, RX_P_Y, "VDD", "Y", 4_000)),
+        "n2": (128_600, False, Mos("nmos", 600, 1, RX_N_Y, "VSS", "Y", 4_000)),
+        "p1": (140_600, True, Mos("pmos", 500, 1, RX_P_Y, "VDD", "YN", 4_000)),
+        "n1": (138_600, True, Mos("nmos", 600, 1, RX_N_Y, "VSS", "YN", 2_000)),
     }
 
 
@@ -118,9 +158,13 @@ def gg_stack():
     return Mos("nmos", 600, 2, GG_Y, "VSS", "GIN", 4_000)
 
 
+def mu_stack():
+    return Mos("pmos", 500, 2, MU_Y, "VDD_ESD", "GIN", 4_000)
+
+
 def mn_stacks():
-    """[(tap x, Mos)] of Mn_in's two columns."""
-    return [(x, Mos("nmos", 600, count, MN_Y, "VSS", "PAD")) for x, count in zip(MN_TAPS, MN_FINGERS)]
+    """[(tap x, Mos)] of Mn_in's two stacks, one above the other."""
+    return [(MN_TAP, Mos("nmos", 600, count, y, "VSS", "PAD")) for y, count in zip(MN_Y, MN_FINGERS)]
 
 
 def mp_stacks():
@@ -134,6 +178,7 @@ class InputPad:
         self.drawing = Drawing()
         self.ring = ring.Ring(self.drawing, WIDTH)
         self.stripes = []       # (net, Box) of every Metal2 piece but the ring ties
+        self.doubled = []       # (net, Box) of Metal1 under a net's Metal2, joined by Via1
         self.pins = {}
 
     def network(self):
@@ -147,6 +192,7 @@ class InputPad:
         self.draw_mp_in()
         self.draw_second_stage()
         self.draw_receiver()
+        self.draw_guard_rings()
         self.draw_ring_ties()
         self.ring.draw_islands()
         self.ring.draw_buses()
@@ -171,27 +217,56 @@ class InputPad:
 
         # Tie D1's ring to the ring of the D3 below it.
         low, high = spine(D1, "left")[1] + SPACE, spine(D1, "right")[0] - SPACE
-        self.drawing.rect(METAL1, low, ROWS[2] - RING_SIDE, high, D1.y + RING_SIDE)
+        self.drawing.rect(METAL1, low, DIODE_TOP - RING_SIDE, high, D1.y + RING_SIDE)
 
     def stripe(self, net, x0, y0, x1, y1):
         """A piece of Metal2 on a net; the ring ties keep clear of the other nets' pieces."""
         self.drawing.rect(METAL2, x0, y0, x1, y1)
         self.stripes.append((net, kdb.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))))
 
+    def under(self, net, x0, y0, x1, y1):
+        """Metal1 under a net's Metal2, joined to it by a Via1 array."""
+        self.drawing.rect(METAL1, x0, y0, x1, y1)
+        self.drawing.cuts(VIA1, x0, y0, x1, y1, VIA_SIZE, VIA_PITCH, 100)
+        self.doubled.append((net, kdb.Box(x0, y0, x1, y1)))
+
     def draw_spines(self):
-        """Metal2 stripes along the spines: PAD down to the pad, the others into their buses."""
+        """Metal2 along the spines, widened across the gaps between the rings, with Metal1 under
+        it in the gaps: PAD down to the pad strip, the others into their buses."""
         for column in COLUMNS + [D1]:
             bottom, top = span_y(column)
             for side in ("left", "right"):
                 net = getattr(column, side)
                 x0, x1 = spine(column, side)
-                # D1's anode stripe stops short of the link that carries Mp_in's drains across it.
-                # The VSS stripe at the right edge runs on into the upper VSS band, so that
-                # the two bands are joined inside the block.
-                end = min(top, PAD_LINK[0] - 2_000) if net == "VDD" else top
-                if net == "VSS" and column is COLUMNS[-1]:
-                    end = ring.VSS_BANDS[1][1] - 500
-                self.stripe(net, x0, 0 if net == "PAD" else bottom, x1, end)
+                if net == "PAD":
+                    self.stripe(net, x0, 0, x1, PAD_SPINE_TOP)
+                elif net == "VDD_ESD" and column is not D1:
+                    self.stripe(net, x0, bottom, x1, ESD_PLATE[1] + 1_000)
+                else:
+                    self.stripe(net, x0, bottom, x1, top)
+
+        # Widen each shared stripe across its gap, and the first one out to the edge.
+        for left, right in zip(COLUMNS, COLUMNS[1:]):
+            net = left.right
+            if net != right.left:
+                continue
+            ring_right, ring_left = left.x + RING_WIDTH[left.model], right.x
+            bottom, top = span_y(left)
+            low, high = spine(left, "right")[0], spine(right, "left")[1]
+            if net == "PAD":
+                self.stripe(net, low, 0, high, PAD_SPINE_TOP)
+                self.under(net, ring_right + M1_SPACE, 300, ring_left - M1_SPACE, PAD_SPINE_TOP)
+            else:
+                self.stripe(net, low, bottom, high, ESD_PLATE[1] + 1_000 if net == "VDD_ESD" else top)
+                if net == "VDD_ESD":
+                    self.under(net, ring_right + M1_SPACE, bottom, ring_left - M1_SPACE, top)
+        first = COLUMNS[0]
+        self.stripe(first.left, EDGE, span_y(first)[0], spine(first, "left")[1], ESD_PLATE[1] + 1_000)
+
+        # VDD_ESD plate over the D3 columns, and D1's cathode stripe down to the last D3 column's
+        self.stripe("VDD_ESD", *ESD_PLATE)
+        x0, x1 = spine(D1, "right")
+        self.stripe("VDD_ESD", x0, ESD_PLATE[1], x1, D1.y + 4_000)
         for net in ("VDD", "VDD_ESD", "VSS"):
             self.supply_cuts(net, kdb.Region([box for other, box in self.stripes if other == net]))
 
@@ -256,50 +331,49 @@ class InputPad:
         for x, mos in stacks:
             left, _ = draw_stack(draw, x, mos)
             self.gate_to_source(x, mos)
-            for offset_low, offset_high, role in STRIPES:
-                x0, x1 = left + offset_low, left + offset_high
-                net = "VSS" if role == "S" else "PAD"
-                self.stripe(net, x0, mos.y if role == "S" else 0, x1, mos.top)
+        x, first = stacks[0]
+        top = stacks[-1][1].top
+        left, right = active(x, first)
+        for offset_low, offset_high, role in STRIPES:
+            x0, x1 = left + offset_low, left + offset_high
+            net = "VSS" if role == "S" else "PAD"
+            self.stripe(net, x0, first.y if role == "S" else 0, x1, top)
+            for _, mos in stacks:
                 stripe_vias(draw, mos, net, x0, x1)
-                if role == "S":
-                    self.supply_cuts(net, kdb.Region(kdb.Box(x0, mos.y, x1, mos.top)))
-        top = max(mos.top for _, mos in stacks)
-        last, mos = stacks[-1]
-        self.thick_oxide(stacks[0][0] - 800, MN_Y - 1_000, active(last, mos)[1] + 1_200, top + 1_000)
+            if role == "S":
+                self.supply_cuts(net, kdb.Region(kdb.Box(x0, first.y, x1, top)))
+        self.thick_oxide(x - 800, first.y - 1_000, right + 1_200, top + 1_000)
 
     def draw_mp_in(self):
-        """Mp_in: gates, sources and n-well on VDD_ESD, between the two D3 cathode stripes."""
+        """Mp_in: gates, sources and n-well on VDD_ESD, with Via2 from its source stripes up to
+        the islands, and drains onto the DN pad stripe below."""
         draw = self.drawing
         stacks = mp_stacks()
         for x, mos in stacks:
             left, _ = draw_stack(draw, x, mos)
-
-            # drains down to the link onto the pad stripe
+            self.gate_to_source(x, mos)
             for offset_low, offset_high, role in STRIPES:
+                x0, x1 = left + offset_low, left + offset_high
                 if role == "D":
-                    x0, x1 = left + offset_low, left + offset_high
-                    self.stripe("PAD", x0, PAD_LINK[0], x1, mos.top)
+                    self.stripe("PAD", x0, PAD_LINK[0], x1, TOP_LINK[1])
                     stripe_vias(draw, mos, "PAD", x0, x1)
+                else:
+                    self.stripe("VDD_ESD", x0, mos.y, x1, mos.top)
+                    stripe_vias(draw, mos, "VDD_ESD", x0, x1)
+                    self.supply_cuts("VDD_ESD", kdb.Region(kdb.Box(x0, mos.y, x1, mos.top)))
         (x, mos), (x2, mos2) = stacks
-        self.stripe("PAD", active(x, mos)[0] + STRIPES[1][0], PAD_LINK[0], active(x2, mos2)[1], PAD_LINK[1])
+        first, last = active(x, mos)[0] + STRIPES[1][0], active(x2, mos2)[1]
+        pad = (spine(COLUMNS[-2], "right")[0], spine(COLUMNS[-1], "left")[1])
+        self.stripe("PAD", pad[0], PAD_SPINE_TOP - 1_000, pad[1], PAD_LINK[1])
+        self.stripe("PAD", min(first, pad[0]), PAD_LINK[0], max(last, pad[1]), PAD_LINK[1])
 
-        # first tap onto the VDD_ESD stripe on its left, first strap onto the second tap
-        esd = spine(COLUMNS[0], "right")
-        self.stripe("VDD_ESD", esd[0], DIODE_TOP - 1_000, esd[1], MP_Y)
-        self.stripe("VDD_ESD", esd[0], MP_Y - 200, x + 700, mos.top + 200)
-        draw.cuts(VIA1, x + 60, mos.y, x + 340, mos.top, VIA_SIZE, VIA1_PITCH, 45)
-        draw.rect(METAL1, strap(x, mos)[0], mos.y, x2 + 340, mos.top)
+        # PAD on to the second stage, from the drains' top ends
+        self.stripe("PAD", active(x2, mos2)[0] + STRIPES[3][0], TOP_LINK[0], GIN_FEED[1], TOP_LINK[1])
 
-        # last strap onto the VDD_ESD stripe on its right
-        low, high = strap(x2, mos2)
-        esd = spine(D1, "right")
-        self.stripe("VDD_ESD", esd[0], D1.y + devices.ESD_HEIGHT - 1_000, esd[1], MP_Y)
-        self.stripe("VDD_ESD", low - 10, MP_Y - 200, esd[1], mos2.top + 200)
-        draw.rect(METAL1, low, mos2.y, high, mos2.top)
-        draw.cuts(VIA1, low, mos2.y, high, mos2.top, VIA_SIZE, VIA1_PITCH, 55)
-
-        draw.add(NWELL, kdb.Region(kdb.Box(x - 620, MP_Y - 620, active(x2, mos2)[1] + 620, mos.top + 620)))
-        self.thick_oxide(x - 800, MP_Y - 600, high + 400, mos.top + 600)
+        # n-well and thick oxide over the whole n+ ring
+        ring_box = kdb.Box(*MP_GUARD).enlarged(GUARD, GUARD)
+        draw.add(NWELL, kdb.Region(ring_box.enlarged(700, 700)))
+        self.thick_oxide(*box_corners(ring_box.enlarged(300, 300)))
 
     def gate_to_source(self, x, mos, mirror=False):
         """Tie a stack's gate strap to its first source row."""
@@ -315,6 +389,46 @@ class InputPad:
     def thick_oxide(self, x0, y0, x1, y1):
         self.drawing.rect(THICKGATEOX, x0, y0, x1, y1)
 
+    # guard rings
+
+    def guard_ring(self, inner, p_type):
+        """A ring of Activ, contacts and Metal1 just outside an inner box; p+ for a VSS ring."""
+        x0, y0, x1, y1 = inner
+        outer = kdb.Box(x0 - GUARD, y0 - GUARD, x1 + GUARD, y1 + GUARD)
+        shape = kdb.Region(outer) - kdb.Region(kdb.Box(*inner))
+        draw = self.drawing
+        draw.add(ACTIV, shape)
+        draw.add(METAL1, shape)
+        if p_type:
+            draw.add(PSD, kdb.Region(outer.enlarged(50, 50)) - kdb.Region(kdb.Box(*inner).enlarged(-50, -50)))
+        for side in ((outer.left, y0, x0, y1), (x1, y0, outer.right, y1),
+                     (outer.left, outer.bottom, outer.right, y0), (outer.left, y1, outer.right, outer.top)):
+            draw.cuts(CONT, *side, CONT_SIZE, CONT_PITCH, 220)
+        return outer
+
+    def draw_guard_rings(self):
+        draw = self.drawing
+
+        # Mn_in's ring, tied to the DN column's VSS stripe beside it
+        outer = self.guard_ring(MN_GUARD, True)
+        x0 = spine(COLUMNS[-1], "right")[0]
+        self.stripe("VSS", x0, MN_GUARD[1], outer.left + GUARD, MN_GUARD[3])
+        draw.cuts(VIA1, outer.left, MN_GUARD[1], outer.left + GUARD, MN_GUARD[3], VIA_SIZE, VIA_PITCH, 100)
+        self.supply_cuts("VSS", kdb.Region(kdb.Box(x0, MN_GUARD[1], outer.left + GUARD, MN_GUARD[3])))
+
+        # Mp_in's ring, joined to the first tap
+        outer = self.guard_ring(MP_GUARD, False)
+        tap, mos = mp_stacks()[0]
+        draw.rect(METAL1, MP_GUARD[0], mos.y, tap + 340, mos.top)
+
+        # the ring of the second stage and the receiver, whose top side lies in the upper VSS band
+        outer = self.guard_ring(RX_GUARD, True)
+        top = kdb.Box(outer.left, RX_GUARD[3], outer.right, outer.top)
+        stub = self.clear_of_stripes("VSS", top.enlarged(0, 300))
+        draw.add(METAL2, stub)
+        draw.cuts_in(VIA1, stub & kdb.Region(top), VIA_SIZE, VIA_PITCH, 100)
+        self.supply_cuts("VSS", stub)
+
     # second stage and receiver
 
     def tap_to_vss(self, x, mos):
@@ -325,9 +439,9 @@ class InputPad:
         self.supply_cuts("VSS", kdb.Region(box))
 
     def tap_to_vdd(self, x, mos, mirror):
-        """A Metal2 feeder from a tap spine down into the VDD bus, wide enough to meet the ring tie below."""
+        """A Metal2 feeder from a tap spine down into the VDD bus."""
         x0, x1 = (x - 700, x + 700) if mirror else (x - 300, x + 1_100)
-        box = kdb.Box(x0, DIODE_TOP + 600, x1, mos.top + 300)
+        box = kdb.Box(x0, VDD_FEED_LOW, x1, mos.top + 300)
         self.stripe("VDD", *box_corners(box))
         self.drawing.cuts(VIA1, x + 60, mos.y, x + 340, mos.top, VIA_SIZE, VIA1_PITCH, 45)
         self.supply_cuts("VDD", kdb.Region(box))
@@ -340,11 +454,10 @@ class InputPad:
         low_head = (RPPD_Y - 430, RPPD_Y - 130)
         high_head = (RPPD_Y + RPPD_LENGTH + 130, RPPD_Y + RPPD_LENGTH + 430)
 
-        # PAD from the shared pad stripe of the DN columns into the lower head
-        pad_stripe = (spine(COLUMNS[4], "left")[0], spine(COLUMNS[3], "right")[1])
+        # PAD from Mp_in's drains up into the lower head
         link = (RPPD_Y - 1_200, RPPD_Y - 50)
-        self.stripe("PAD", pad_stripe[0], DIODE_TOP - 1_000, pad_stripe[1], link[1])
-        self.stripe("PAD", pad_stripe[0], link[0], RPPD_X + RPPD_WIDTH, link[1])
+        self.stripe("PAD", GIN_FEED[0], TOP_LINK[0], GIN_FEED[1], link[1])
+        self.stripe("PAD", GIN_FEED[0], link[0], RPPD_X + RPPD_WIDTH, link[1])
         draw.rect(METAL1, RPPD_X + 20, link[0], RPPD_X + RPPD_WIDTH - 20, low_head[1])
         draw.cuts(VIA1, RPPD_X + 20, link[0], RPPD_X + RPPD_WIDTH - 20, low_head[0], VIA_SIZE, VIA1_PITCH, 60)
 
@@ -359,10 +472,27 @@ class InputPad:
         draw.cuts(VIA1, x0, GIN_ROW[0], x1, GIN_ROW[1], VIA_SIZE, VIA1_PITCH, 100)
         self.thick_oxide(GG_TAP - 600, GG_Y - 700, right + 1_100, mos.top + 700)
 
-        # GIN from the upper head along Metal1 to the first inverter's gates
+        # upper clamp, drain up to the GIN row
+        upper = mu_stack()
+        left, right = draw_stack(draw, MU_TAP, upper)
+        self.gate_to_source(MU_TAP, upper)
+        # The feeder is wide enough that its island takes TopVia1.
+        box = kdb.Box(MU_TAP - 2_000, upper.y - 800, MU_TAP + 700, upper.top + 800)
+        self.stripe("VDD_ESD", *box_corners(box))
+        draw.cuts(VIA1, MU_TAP + 60, upper.y, MU_TAP + 340, upper.top, VIA_SIZE, VIA1_PITCH, 45)
+        self.supply_cuts("VDD_ESD", kdb.Region(box))
+        gin = (left + 600, left + 1_200)
+        self.stripe("GIN", gin[0], upper.row_centre(1) - 250, gin[1], GIN_ROW[1])
+        stripe_vias(draw, upper, "GIN", *gin)
+        draw.cuts(VIA1, gin[0], GIN_ROW[0], gin[1], GIN_ROW[1], VIA_SIZE, VIA1_PITCH, 100)
+        draw.add(NWELL, kdb.Region(kdb.Box(MU_TAP - 620, upper.y - 620, strap(MU_TAP, upper)[1] + 700,
+                                           upper.top + 620)))
+        self.thick_oxide(MU_TAP - 800, upper.y - 1_000, strap(MU_TAP, upper)[1] + 900, upper.top + 1_000)
+
+        # GIN from the upper head along Metal1 to the first inverter's gates and the upper clamp
         tap, mirror, first = receiver_stacks()["p1"]
         draw.rect(METAL1, RPPD_X + 20, high_head[0], RPPD_X + 1_000, GIN_ROW[1])
-        draw.rect(METAL1, strap(tap, first, mirror)[0], GIN_ROW[0], x1, GIN_ROW[1])
+        draw.rect(METAL1, strap(tap, first, mirror)[0], GIN_ROW[0], gin[1], GIN_ROW[1])
 
     def draw_receiver(self):
         draw = self.drawing
@@ -421,6 +551,7 @@ def drawn_sizes():
     """{(kind, length, gate, {source, drain}): total width in nm} of every MOS that the generator draws."""
     stacks = [(mos, "VSS") for _, mos in mn_stacks()] + [(mos, "VDD_ESD") for _, mos in mp_stacks()]
     stacks.append((gg_stack(), "VSS"))
+    stacks.append((mu_stack(), "VDD_ESD"))
     gates = {"YN": "GIN", "Y": "YN"}
     stacks += [(mos, gates[mos.drain]) for _, _, mos in receiver_stacks().values()]
     sizes = {}
@@ -449,7 +580,7 @@ def network(pad):
     """The lumped resistance of PAD, VDD_ESD, VSS and VDD in a drawn pad block.
 
     PAD is joined where the pad strip carries every metal, which the bond pad above covers.
-    The diodes meet their spines at their centres, and each stack of Mn_in and Mp_in meets its
+    Where Metal1 lies under a stripe with a Via1 array, the two count in parallel. The diodes meet their spines at their centres, and each stack of Mn_in and Mp_in meets its
     Metal2 every SEGMENT fingers.
     """
     net = wires.Network(pad.name, ("PAD", "Y", "VDD", "VDD_ESD", "VSS"))
@@ -458,7 +589,8 @@ def network(pad):
     port = kdb.Box(*PAD_BOX)
     pieces = {name: wires.Pieces(net, name, [box for one, box in pad.stripes if one == name]
                                  + ([port] if name == "PAD" else []), wiring.PIECE,
-                                 port if name == "PAD" else None)
+                                 port if name == "PAD" else None,
+                                 [box for one, box in pad.doubled if one == name])
               for name in ("PAD", "VDD_ESD", "VSS", "VDD")}
     for name in ("VDD_ESD", "VSS", "VDD"):
         buses.feed(pieces[name])
@@ -480,13 +612,10 @@ def network(pad):
         left, right = active(x, mos)
         wiring.stack_sites(net, counter, pieces, "mn_in", "sg13_hv_nmos", x, mos, left, right, "VSS")
 
-    # Mp_in, whose sources reach VDD_ESD through the first tap and the last gate strap
-    (x, mos), (x2, mos2) = mp_stacks()
-    for tap, stack, feed in ((x, mos, (x + 60, x + 340)), (x2, mos2, strap(x2, mos2))):
-        left, right = active(tap, stack)
-        attach = {"VDD_ESD": ((feed[0] + feed[1]) // 2, feed)}
-        wiring.stack_sites(net, counter, pieces, "mp_in", "sg13_hv_pmos", tap, stack, left, right, "VDD_ESD",
-                           attach)
+    # Mp_in, with sources and drains on stripes over the fingers
+    for x, mos in mp_stacks():
+        left, right = active(x, mos)
+        wiring.stack_sites(net, counter, pieces, "mp_in", "sg13_hv_pmos", x, mos, left, right, "VDD_ESD")
     return net.close()
 
 
