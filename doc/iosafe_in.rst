@@ -1,14 +1,14 @@
 Input pad iosafe_in
 ===================
 
-iosafe_in is the input pad block of the library. A host drives its pad between 0 and 3.3 V, and Y follows the pad at the level of VDD. While VDD is off, the pad may stay high, and iosafe_in then charges only VDD_ESD, never VDD. It is an 80 × 180 µm pad-ring block that carries the three buses straight across, so you place it in the ring beside the clamps and the other pad blocks.
+iosafe_in is the input pad block of the library. A host drives its pad between 0 and 3.3 V, and Y follows the pad at the level of VDD. While VDD is off, the pad may stay high, and iosafe_in then charges only VDD_ESD, never VDD. It is a 160 × 180 µm pad-ring block, two pad pitches wide, that carries the three buses straight across, so you place it in the ring beside the clamps and the other pad blocks.
 
 Circuit
 -------
 
 The protection is that of Ker and Lin's input pad (section II). The kit's ESD diodes carry the discharge current, because the drain junctions of the thick-oxide MOS are modelled only up to about 2 mA a finger. D3 takes a positive pad into VDD_ESD, where clamp_esdbus sinks it to VSS. DN takes a negative pad from VSS, and D1 feeds VDD_ESD from VDD in normal operation. The paper's input pair Mp_in and Mn_in is kept beside the diodes. No junction of the pad has VDD on its other side, so a pad held high with VDD at 0 V forward-biases only D3 and Mp_in's drain, both into VDD_ESD, and D1 blocks VDD_ESD from VDD.
 
-The receiver is two thick-oxide inverters on VDD, behind a second stage of an rppd resistor and a gate-grounded nMOS that limits what a fast pad edge puts on the first inverter's gates. With VDD off, the receiver's gates see the pad, but no current flows from a gate, so the receiver draws nothing from the host.
+The receiver is two thick-oxide inverters on VDD, behind a second stage of an rppd resistor, a gate-grounded nMOS to VSS and a pMOS with its gate and source on VDD_ESD, which limit what a fast pad edge puts on the first inverter's gates. With VDD off, the receiver's gates see the pad, but no current flows from a gate, so the receiver draws nothing from the host.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +18,8 @@ The receiver is two thick-oxide inverters on VDD, behind a second stage of an rp
      - Kit device and size (W/L in µm)
      - Between
    * - D3
-     - xd3_1 to xd3_8
-     - 8 diodevdd_4kv
+     - xd3_1 to xd3_12
+     - 12 diodevdd_4kv
      - anode PAD, cathode VDD_ESD
    * - DN
      - xdn_1 to xdn_4
@@ -45,6 +45,10 @@ The receiver is two thick-oxide inverters on VDD, behind a second stage of an rp
      - xmg
      - sg13_hv_nmos, 8/0.6 in 2 fingers
      - GIN to VSS
+   * - upper clamp of GIN
+     - xmu
+     - sg13_hv_pmos, 8/0.5 in 2 fingers
+     - GIN to VDD_ESD, gate and n-well on VDD_ESD
    * - first inverter
      - xmn_rx1, xmp_rx1
      - n 2/0.6, p 4/0.5
@@ -68,11 +72,11 @@ Ports
      - Meaning
    * - PAD
      - inout
-     - Metal2 to TopMetal2, x 5 to 75, y 0 to 3
+     - Metal2 to TopMetal2, x 5 to 155, y 0 to 3
      - bond-pad side, as in the kit's I/O cells
    * - Y
      - output
-     - Metal2, x 51 to 51.8, y 140 to 180
+     - Metal2, x 131 to 131.8, y 140 to 180
      - the pad's level on VDD, to the core
    * - VDD
      - supply
@@ -92,7 +96,13 @@ Y is a 0.8 µm Metal2 wire that crosses the kit's core track (y 140 to 178 µm) 
 Layout
 ------
 
-The thirteen ESD diodes stand in five columns of rows abutted in y, drawn by ihp-gdsfactory: three columns of D3 (three, three and two diodes) on the left and two columns of two DN on the right, with D1 above the shortest D3 column. Neighbouring columns face each other with the spines of the same net, so that each pair shares one Metal2 stripe. The pad stripes run down to the PAD pin, the VDD_ESD stripes of D3 and D1 reach TopMetal1 through islands in the VDD bus, and the VSS stripes of DN drop into the lower VSS band through Via2. Each D3 ring is tied to the lower VSS band, and each DN ring to the VDD bus, through Via1 and Via2 on the ring sides that lie under its own bus. Mn_in stands in two columns of horizontal fingers below DN, its drains running down to the pad and its sources up into the VSS band. Mp_in stands in two columns above D3, between two VDD_ESD stripes. The second stage and the receiver sit above DN, with their nMOS under the upper VSS band and their pMOS fed from the VDD bus.
+The cell is drawn for the discharge current. The twelve D3 and the four DN stand in two rows abutted in y right above the pad strip, six columns of D3 on the west and two columns of DN east of them, each column holding one diode of each row. Neighbouring columns are mirrored, so that each pair faces with the spines of one net and shares one Metal2 stripe, and the rings stand 4 µm apart wherever that stripe carries PAD or VDD_ESD (4.8 µm between the two DN columns). Each such stripe spans the gap between the rings, 6.6 to 8.9 µm of Metal2, with Metal1 under it in the gap, joined by a Via1 array. The PAD stripes run down into the pad strip, so that every anode of D3 and every cathode of DN is fed along the whole column from below. The VDD_ESD stripes run up into a Metal2 plate over the D3 columns (y 74.4 to 90 µm), which reaches TopMetal1 through islands cut into the VDD bus below its slit row, so that the VDD bus keeps its full metal from y 91 to 119 µm. The VSS stripes of DN drop into the lower VSS band through Via2 along their whole length. D1 stands above the last D3 column, its cathode stripe in line with that column's VDD_ESD stripe and its anode stripe in the VDD bus.
+
+The width follows from the diode count. A row holds at most five columns in 80 µm with no room for a stripe between the rings, so the twelve diodes of eight D3 and four DN need a third row, whose feeds are 75 µm or more long, as in the first layout of the cell, whose PAD and VDD_ESD feeds of D3 took 0.85 Ω at 125 °C against a share of 0.10 Ω. At 160 µm, two rows hold every diode with the gaps, and D3 takes twelve diodes, which drop 1.35 V at 1.33 A, 0.25 V less than eight. That count was not weighed in a drawn trial at 80 µm.
+
+Mn_in stands at the east edge under the lower VSS band, two stacks of horizontal fingers one above the other, with its drains running down to the pad and its sources up into the VSS band. Mp_in stands above the DN columns under the VDD_ESD islands. Its sources, gates, taps and n-well reach VDD_ESD through Metal1 and Metal2 stripes over its fingers, with Via2 up to the islands, and its drains join the DN pad stripe. The second stage and the receiver sit at the east edge above Mp_in, with their nMOS under the upper VSS band and their pMOS fed from the VDD bus, and the upper clamp of GIN stands just below them.
+
+Three guard rings of Activ, contacts and Metal1 surround the devices whose junctions face the pad, as in the kit's I/O cells (:doc:`design_review`, R36). A p+ ring on VSS surrounds Mn_in and is tied to the VSS stripe of the DN column beside it. A p+ ring on VSS surrounds the second stage and the receiver, and its top side lies in the upper VSS band, which it reaches through Via1, Metal2 and Via2. An n+ ring on VDD_ESD surrounds Mp_in inside its n-well, and is joined to the first tap in Metal1. signoff's drc passes the cell with the kit's rules, the latch-up rules LU.a and LU.b among them.
 
 The lower VSS band's TopMetal2 starts at y = 8.5 µm in every block of the library, as in the kit's I/O cells, so that it keeps the 5 µm of rule TM2.bR from the pad's TopMetal2. The LEF is CLASS BLOCK, with PAD and Y as signal pins, the buses as pins on every layer that carries them, and obstructions over the rest of Metal1 and Metal2 and over the islands.
 

@@ -115,6 +115,60 @@ def test_pieces_of_an_ell_add_up():
     assert 0.088 * 25 < ohms < 0.088 * 30
 
 
+def two_stripes(doubled=()):
+    """A 2 um stripe of 40 um beside a 4 um one that starts 3 um lower, both fed from below."""
+    import klayout.db as kdb
+
+    network = Network("test", ("A",))
+    boxes = [kdb.Box(0, 3_000, 2_000, 43_000), kdb.Box(2_000, 0, 6_000, 43_000), kdb.Box(0, -1_000, 6_000, 0)]
+    pieces = wires.Pieces(network, "A", boxes, 8_000, kdb.Box(0, -1_000, 6_000, 0), doubled)
+    return network, pieces
+
+
+def test_neighbours_cut_at_different_heights_add_in_parallel():
+    # 40 um of the wide stripe from the port's edge to a piece centre at 36 um, with the narrow
+    # stripe in parallel from 3 um up: the two stripes' conductance at most
+    network, pieces = two_stripes()
+    node = pieces.at(4_000, 36_000)
+    ohms = resistance(network.resistors, {"A"}, {node: 1.0})
+    wide = 0.088 * 36 / 4
+    both = 1 / (4 / 0.088 / 36 + 2 / 0.088 / 33)
+    print(f"two stripes: {ohms:.4f} ohm, wide alone {wide:.4f}, both in parallel {both:.4f}", flush=True)
+    assert both * 0.95 < ohms < wide
+
+
+def test_metal1_under_a_stripe_takes_the_parallel_sheet():
+    import klayout.db as kdb
+
+    network, plain = two_stripes()
+    doubled_network, doubled = two_stripes([kdb.Box(2_000, 0, 6_000, 43_000)])
+    assert sorted(set(doubled.sheets)) == [pytest.approx(wires.parallel_sheet(["Metal1", "Metal2"])), 0.088]
+    single = resistance(network.resistors, {"A"}, {plain.at(4_000, 36_000): 1.0})
+    double = resistance(doubled_network.resistors, {"A"}, {doubled.at(4_000, 36_000): 1.0})
+    print(f"two stripes: {single:.4f} ohm, with Metal1 under the wide one {double:.4f} ohm", flush=True)
+    assert double < single * 0.8
+
+
+def test_metal1_beyond_the_stripe_fails():
+    import klayout.db as kdb
+
+    with pytest.raises(ZapadError, match="reaches beyond it"):
+        two_stripes([kdb.Box(2_000, 0, 6_000, 44_000)])
+
+
+@pytest.mark.parametrize("box, cuts", [((0, 300, 100, 16_000), [300, 8_000, 16_000]),
+                                       ((0, 0, 100, 8_000), [0, 8_000]),
+                                       ((0, 0, 100, 8_001), [0, 8_000, 8_001]),
+                                       ((0, 0, 24_000, 100), [0, 8_000, 16_000, 24_000])])
+def test_pieces_are_cut_on_one_grid(box, cuts):
+    import klayout.db as kdb
+
+    pieces = wires.split(kdb.Box(*box), 8_000)
+    ends = [pieces[0].bottom] + [one.top for one in pieces] if box[3] - box[1] > box[2] - box[0] else \
+        [pieces[0].left] + [one.right for one in pieces]
+    assert ends == cuts
+
+
 # the join to the reduced netlist
 
 def test_shares_fill_the_sites_in_order():
@@ -184,15 +238,17 @@ def test_every_group_reaches_its_ports(cell, networks):
 
 def test_dn_feed_is_sheet_times_squares(networks):
     # The first DN hangs on the shared pad stripe of the DN columns, which nothing else joins
-    # below it: Metal2 from the top of the pad strip to the diode's centre.
-    spans = pad.spine(pad.COLUMNS[3], "right") + pad.spine(pad.COLUMNS[4], "left")
-    left, right = min(spans), max(spans)
-    middle = pad.ROWS[1] + 37_050 // 2
-    hand = 0.088 * (middle - pad.PAD_BOX[3]) / (right - left)
+    # below it: Metal2 from the top of the pad strip to the diode's centre, with Metal1 under
+    # it in the gap between the two rings.
+    first, second = pad.COLUMNS[-2:]
+    left, right = pad.spine(first, "right")[0], pad.spine(second, "left")[1]
+    under = (second.x - pad.M1_SPACE) - (first.x + pad.RING_WIDTH[first.model] + pad.M1_SPACE)
+    middle = pad.ROWS[0] + 37_050 // 2
+    hand = (middle - pad.PAD_BOX[3]) / ((right - left) / 0.088 + under / 0.110)
     node = dict(next(site for site in networks["iosafe_in"].sites if site.group == "dn").nodes)["PAD"]
     ohms = resistance(networks["iosafe_in"].resistors, {"PAD"}, {node: 1.0})
-    print(f"PAD to the first DN: {ohms:.4f} ohm, hand {hand:.4f} ohm "
-          f"({middle / 1000:g} um of a {(right - left) / 1000:g} um stripe)", flush=True)
+    print(f"PAD to the first DN: {ohms:.4f} ohm, hand {hand:.4f} ohm ({(middle - pad.PAD_BOX[3]) / 1000:g} um "
+          f"of a {(right - left) / 1000:g} um stripe over {under / 1000:g} um of Metal1)", flush=True)
     assert hand / 2 < ohms < hand * 2
     assert ohms == pytest.approx(hand, rel=0.1)
 

@@ -386,20 +386,19 @@ class Pieces:
 
 
 def split(box, longest):
-    """A box cut into equal pieces along its longer side, none longer than longest."""
+    """A box cut along its longer side at the multiples of longest, so that the cuts of
+    neighbouring boxes line up and no piece joins two pieces of its neighbour that lie apart."""
     import klayout.db as kdb
 
     vertical = box.height() >= box.width()
-    length = box.height() if vertical else box.width()
-    count = max(1, -(-length // longest))
+    low, high = (box.bottom, box.top) if vertical else (box.left, box.right)
+    cuts = [low] + [step * longest for step in range(low // longest + 1, -(-high // longest))] + [high]
     pieces = []
-    for number in range(count):
-        low = length * number // count
-        high = length * (number + 1) // count
+    for start, end in zip(cuts, cuts[1:]):
         if vertical:
-            pieces.append(kdb.Box(box.left, box.bottom + low, box.right, box.bottom + high))
+            pieces.append(kdb.Box(box.left, start, box.right, end))
         else:
-            pieces.append(kdb.Box(box.left + low, box.bottom, box.left + high, box.top))
+            pieces.append(kdb.Box(start, box.bottom, end, box.top))
     return pieces
 
 

@@ -29,8 +29,11 @@ PATHS = {
     "ND": [("iosafe_in", "PAD", "dn"), ("iosafe_in", "VSS", "dn"),
            ("clamp_vdd", "VSS", "bigfet"), ("clamp_vdd", "VDD", "bigfet")],
 }
-ALLOWANCE = {"PS": 0.6, "PD": 0.27, "NS": 1.2, "ND": 0.5}
-PD_SHARE = {"iosafe_in": 0.10, "clamp_esdbus": 0.06, "clamp_vdd": 0.06}
+# iosafe_in holds twelve diodevdd_4kv in D3, which drop 1.35 V at 1.33 A, 0.25 V less than the
+# budget's eight. The room that they buy goes to the pad cell's share of PS and PD.
+D3_ROOM = 0.25 / 1.33
+ALLOWANCE = {"PS": 0.6 + D3_ROOM, "PD": 0.27 + D3_ROOM, "NS": 1.2, "ND": 0.5}
+PD_SHARE = {"iosafe_in": 0.10 + D3_ROOM, "clamp_esdbus": 0.06, "clamp_vdd": 0.06}
 
 # metal temperatures of the tables: room and the slow corner, where the budget is kept
 ROOM, SLOW = 27.0, 125.0
@@ -142,11 +145,11 @@ def print_table(name, temperature=None):
         print(f"{'mode':<6}" + "".join(f"  {head:>12}" for head in heads) + "  allowance")
         sums = [path_sums(networks, one, feed) for one, feed in columns]
         for mode in PATHS:
-            print(f"{mode:<6}" + "".join(f"  {one[mode][0]:>12.4f}" for one in sums) + f"  {ALLOWANCE[mode]:>9g}")
+            print(f"{mode:<6}" + "".join(f"  {one[mode][0]:>12.4f}" for one in sums) + f"  {ALLOWANCE[mode]:>9.3f}")
         print(f"PD shares at {hot:g} C (both edges, worse edge):")
         both, worse = pd_shares(networks, hot), pd_shares(networks, hot, "worse")
         for block, (ohms, share) in both.items():
-            print(f"  {block:<14} {ohms:.4f}  {worse[block][0]:.4f} ohm of {share:g}")
+            print(f"  {block:<14} {ohms:.4f}  {worse[block][0]:.4f} ohm of {share:.3f}")
         return
     wires = load(find_cell(name).name)
     rows = [table(wires, one, feed) for one, feed in columns]

@@ -46,9 +46,9 @@ RING_WIDTH = {"diodevdd_4kv": 14_320, "diodevss_4kv": 14_320, "diodevdd_2kv": 9_
 
 # rings apart at a shared PAD stripe, at a shared VDD_ESD stripe, between the DN columns,
 # and where D3 meets DN
-PAD_GAP = 4_000
+PAD_GAP = 3_000
 ESD_GAP = 4_000
-DN_GAP = 4_800
+DN_GAP = 7_800
 KIND_GAP = 2_600
 D3_COLUMNS = 6
 D3_X = 1_500
