@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -183,8 +183,8 @@ Findings
    * - R33
      - The extracted netlist of iosafe_in holds no wiring resistance, because klayout-pex runs in capacitance mode. Inside the cell, PAD is on Metal3 and above only in the strip at y 0 to 3 µm, and the four DN hang on one 3.94 µm Metal2 stripe up to 115 µm long. A resistance grid of the Metal2 gives 1.3 to 2.3 Ω from the pad to each DN. With those resistances in front of the diodes, 2 kV at slow reads −5.44 to −5.59 V in ND against the 5.3 V row (−4.29 V without them), 4.61 to 4.72 V in PD and 4.12 V in PS. In NS and ND the DN stripe carries about 0.34 A per µm of width.
      - high
-     - Not fixed in this part, which signs off the cell's power-down and logic. The stress decks of iosafe_in must carry the cell's wire resistance (klayout-pex's 2.5D engine has an RC mode), and the feed of DN and D3 must become wider, for example with DN beside the pad strip and the pad carried on stacked Metal1 and Metal2.
-     - Not covered yet: rows iosafe_in_nd_pad_peak and iosafe_in_pd_pad_peak on the stress decks of iosafe_in, which are on the list of open items and name this finding.
+     - Fixed by the redraw. Every D3 and DN stands in the two rows right above the pad strip, and the PAD and VDD_ESD stripes span the gaps between the rings with Metal1 under them. PAD to DN falls from 2.03 to 0.25 Ω at 125 °C and PAD to D3 from 0.65 to 0.14 Ω. In the review run of R56, ND read 4.79 V and PD with the rings open 4.98 V at slow on the resistive netlist.
+     - ``python -m zapadfailsafe resistance iosafe_in`` and tests/test_network.py (test_path_sum_within_allowance, test_pd_share_of_each_block, test_dn_feed_is_sheet_times_squares). Not covered yet: rows iosafe_in_nd_pad_peak and iosafe_in_pd_pad_peak on the stress decks of iosafe_in, which are on the list of open items.
    * - R34
      - A host that keeps toggling a powered-down pad holds clamp_esdbus on far longer than one edge does. The clamp pulls VDD_ESD down in each low half period, D3 lifts it by about 0.8 V in each high one, and the coupling capacitor of clamp_esdbus lifts the BigFET gate with it. At ff and 125 °C the reviewer's run lost 279 high half periods (5.6 µs) below 2.0 V, against 1.46 µs for a single edge, with a mean pad current of 16.7 mA over the first 3 µs.
      - medium
@@ -198,8 +198,8 @@ Findings
    * - R36
      - The input pair and the receiver have no guard rings. Mp_in's 490 µm of p+ drain on PAD sits in an n-well on VDD_ESD that is tied by two 0.4 µm stripes only, about 6 µm from the n+ of the receiver and the second stage on VSS. In the models Mp_in carries about a third of the pad current during the first host edge. The kit's models hold no parasitic bipolar, so no bench can see a latch-up path.
      - medium
-     - Not fixed in this part. A p+ ring on VSS around Mn_in, the receiver and the second stage, and an n+ ring on VDD_ESD around Mp_in, are to come with the new layout of R33.
-     - Not coverable by the kit's models. signoff's drc checks the kit's rules LU.a and LU.b only.
+     - Fixed by the redraw. A p+ ring on VSS surrounds Mn_in, another surrounds the second stage and the receiver, and an n+ ring on VDD_ESD surrounds Mp_in inside its n-well.
+     - signoff's drc, whose kit decks hold the latch-up rules LU.a and LU.b, passes the cell with its rings. The injection itself is not coverable by the kit's models.
    * - R37
      - The first-edge low time depends on how it is read. At ss and −40 °C the pad reaches 2.02 V at 23 ns, falls below 2.0 V at 30 ns and stays below until 315 ns, so a reading at the first upward crossing would give 23 ns.
      - low
@@ -213,8 +213,8 @@ Findings
    * - R39
      - The second stage does little. In PS and PD its input GIN follows the pad (3.42 V in PS and 4.01 V in PD at slow), and in NS and ND it holds back only about 0.34 V. With an undershoot of −0.7 V at VDD = 3.6 V, the oxide of the receiver's pMOS sees 4.28 V.
      - low
-     - Not fixed in this part. An upper diode from GIN to VDD_ESD, which the plan allows, and a stronger lower clamp are to be weighed against the gate rows of the stress decks.
-     - Not covered yet: the gate rows of the stress decks of iosafe_in, on the list of open items.
+     - An upper clamp was added: xmu, an sg13_hv_pmos of 8/0.5 µm in 2 fingers from GIN to VDD_ESD, with gate and n-well on VDD_ESD. On the schematic in the stand-in decks at slow, the largest gate figure on GIN (PD with the rings open) falls from 4.79 to 4.51 V against the 6.0 V row. It adds 6.6 pA of power-down current at slow and 0.7 ps of delay from PAD to Y at typ. A gate-grounded nMOS of four times the width lowered GIN in NS only from 1.44 to 1.10 V, where the margin is already large, and neither choice removes the undershoot figure of 4.28 V at VDD = 3.6 V, which the rppd's 200 Ω sets. A diodevdd_2kv as the upper clamp read 4.09 V but takes 360 µm² and adds 3.5 nA at slow.
+     - Runs of the schematic variants in the stand-in decks, not kept in the project. Not covered yet: the gate rows of the stress decks of iosafe_in, on the list of open items.
    * - R40
      - The PS and PD terms of the plan were read at 1.29 A, where the stand-in's source peaks. At 1.33 A PD is about 4.92 V, so the room to 5.3 V is 0.37 V, and an allowance of 0.2 Ω in each of the three blocks on the PD path would spend 0.8 V.
      - high
@@ -248,8 +248,8 @@ Findings
    * - R46
      - In klayout-pex's full-resolution resistance extraction of iosafe_in, 580 nodes of VDD_ESD (GatPoly, Metal1 and pSD in Mp_in, about x 21 to 44 µm and y 117 to 139 µm) are joined to the VDD_ESD port by no resistor, though the cell's LVS counts them on VDD_ESD. By reading the generator: the Metal1 that joins the first column's gate strap to the second column's tap reaches no Via1, so the second column's sources and the first column's gates meet VDD_ESD only through the n-well and its taps.
      - low
-     - Not fixed in this part. The lumped network joins the second column's sources to its own gate strap, which has Via1 to VDD_ESD, and so overstates that feed. Mp_in lies on no main path of a stress mode. The redraw of iosafe_in, with its n+ ring on VDD_ESD around Mp_in, is to tie both columns' sources and gates to VDD_ESD in metal.
-     - Not covered yet: a comparison of Mp_in's feeds with the full extraction, with the redraw of iosafe_in.
+     - Fixed by the redraw. Each stack of Mp_in has its gate strap tied to its first source row in Metal1, and Metal2 stripes over its source rows reach the VDD_ESD islands through Via2, so the network's stack sites follow the drawn stripes.
+     - signoff's lvs of iosafe_in. Not covered yet: a comparison of Mp_in's feeds with the full extraction.
    * - R47
      - The bus bands of every block were tied to their port at both edges, which shorts a block's own band. A discharge from one pad enters a clamp at one edge only. Fed from one edge, VDD to the bank of clamp_vdd reads 0.150 Ω against 0.051 Ω, and VSS to the BigFET of clamp_esdbus 0.032 Ω against 0.016 Ω. In the reviewer's run, the stand-in PD pad with the rings open read 5.056 V at slow with both clamps fed from their worse edge, against 4.947 V.
      - high
@@ -273,8 +273,8 @@ Findings
    * - R51
      - No stress figure includes the pad cell's wiring, because the stand-in is bare kit devices. In the reviewer's run with iosafe_in's resistive netlist in place of the stand-in, PD with the rings open read 5.88 V at slow (4.89 V on the reduced netlist), PD with the rings in 5.26 V and ND 6.18 V. Twelve D3 would buy 0.25 V against PD's excess of 0.58 V.
      - high
-     - Not fixed in this part: iosafe_in is redrawn for the discharge current next, so that D3's feeds fall from 0.85 Ω to about 0.1 Ω, and its stress decks follow on the resistive netlist.
-     - The open items zapadfailsafe:spec:iosafe_in_pd_pad_peak and zapadfailsafe:spec:iosafe_in_nd_pad_peak, and the stress decks of iosafe_in when they are built.
+     - Fixed by the redraw with twelve D3 (R55). In the review run of R56 at slow on the resistive netlist, PD read 4.975 V with the rings open and 4.313 V with them in, and ND 4.790 V, against the 5.3 V rows.
+     - The open items zapadfailsafe:spec:iosafe_in_pd_pad_peak and zapadfailsafe:spec:iosafe_in_nd_pad_peak, which carry the review figures until the stress decks of iosafe_in are built.
    * - R52
      - The island cuts were counted for each x span of Metal2, so spans over one island counted it twice. The D3 cathode stripe at x 14.4 to 19.8 µm got 1056 Via3 against 880 drawn, and D1 and the third D3 column each got the whole island at x 44.2 µm.
      - low
@@ -285,6 +285,46 @@ Findings
      - low
      - Fixed. The port is the pad strip of every metal (PAD_BOX). PAD to D3 rises from 0.610 to 0.652 Ω at 125 °C.
      - tests/test_network.py (test_dn_feed_is_sheet_times_squares, on the DN feed inside the strip). Not covered yet: a hand figure for the first D3 column.
+   * - R54
+     - The network's Metal2 pieces were cut into equal parts of each box, so that neighbouring boxes of different lengths were cut at different heights. A piece then joined two pieces of its neighbour across their shared edges, and current crossed over through it at the cost of two half-widths, which shortcut the length between them. Once Metal1 lay under the middle of the redrawn DN pad stripe, PAD to the first DN read 0.074 Ω against 0.156 Ω by hand.
+     - high
+     - Fixed. Every piece is cut at the multiples of the piece length, so that the cuts of neighbours line up. PAD to D3 of the redrawn cell rose from 0.049 to 0.116 Ω and PAD to DN from 0.146 to 0.310 Ω at 125 °C, before the gaps were set again, and the clamps moved by 2 % or less.
+     - tests/test_network.py (test_neighbours_cut_at_different_heights_add_in_parallel, which reads 0.432 Ω with the old cuts against at least 0.487 Ω, test_pieces_are_cut_on_one_grid and test_dn_feed_is_sheet_times_squares).
+   * - R55
+     - In 80 µm a row holds at most five diode columns with no room for a stripe between the rings, so the eight D3 and four DN need a third row whose feeds are 75 µm or more long. The first layout did so and took 0.85 Ω of the PD path against a share of 0.10 Ω.
+     - high
+     - iosafe_in takes 160 µm and twelve D3, which drop 1.35 V at 1.33 A, 0.25 V less than eight. The room goes to the pad cell's share, so PS and PD gain 0.19 Ω of allowance (0.788 and 0.458 Ω) and iosafe_in's PD share is 0.288 Ω. No drawn trial at 80 µm was made. The allowances still leave PD 0.02 V under 5.3 V at 1.33 A, as R50 found for eight.
+     - tests/test_powerdown.py (test_twelve_d3_buy_the_budgeted_room, 1.592 V for eight and 1.346 V for twelve at 1.33 A and 125 °C from the kit's model parameters), tests/test_network.py (test_path_sum_within_allowance).
+   * - R56
+     - The network's VDD band of iosafe_in has the full band height, but the VDD_ESD islands of the plate, of Mp_in, of D1 and of the upper clamp cut Metal3 to Metal5 away over much of it. Across the cell the drawn VDD takes 4.76 squares a layer against 3.11, and only 8.4 µm of it is left at one place. With a slice bus made of such cells (0.21 Ω against the deck's 0.133 Ω), PD with the rings open and each block fed from its worse edge rose from 5.095 to 5.177 V at slow, and ND with both clamps west from 4.838 to 4.946 V.
+     - medium
+     - Not fixed in this part. The band should be built from the drawn bus metal, and the slice's bus figure counted from the drawn cells. The plate's islands were kept below the slit row so that the VDD bus keeps its metal from y 91 to 119 µm.
+     - The open item wiring:network:vdd_islands.
+   * - R57
+     - The upper clamp xmu stood outside every guard ring, although its drain is p+ on GIN in an n-well on VDD_ESD and is forward biased by 1.31 V in PS and PD, and by about a diode drop whenever a host holds a powered-down pad high.
+     - medium
+     - Fixed. xmu stands inside the p+ ring of the second stage and the receiver, beside the resistor, and its VDD_ESD feeder runs down to an island below the ring.
+     - signoff's drc and lvs of iosafe_in. The injection is not coverable by the kit's models.
+   * - R58
+     - The VDD_ESD stripes of the outer D3 columns, at the west edge and beside DN, were single Metal2 stripes 3.66 µm wide fed from the plate at one end. The lower diodes there saw 1.87 and 1.99 Ω alone at 125 °C against 0.63 Ω for the inner ones, and carried 90 and 93 mA at the PS peak against 105 mA.
+     - low
+     - Fixed. The columns start 3.5 µm in from the west edge and stand 4.6 µm from DN, and both outer stripes span their gaps with Metal1 under them. VDD_ESD to D3 falls from 0.123 to 0.118 Ω at 125 °C, and the two worst diodes alone from 1.39 and 1.49 Ω to about 0.57 and 0.65 Ω at 27 °C.
+     - ``python -m zapadfailsafe resistance iosafe_in``, and tests/test_network.py (test_pd_share_of_each_block).
+   * - R59
+     - The DN guard rings reach VDD only at the top side of the upper DN row, through Via1 and Via2, and the lower rings reach that tie only along their own Metal1, 1.32 µm wide, over up to 74 µm. The network puts every ring on the VDD port. With hand ties of 1 Ω for each upper ring and 3 Ω for each lower one, PD with the rings in read 4.44 V against 4.31 V, and the rings' share fell from 0.49 to 0.30.
+     - low
+     - Not fixed. The PD row binds the figure with every ring open, which does not move (4.975 V). The figure with the rings in, printed as margin, is about 0.13 V too good.
+     - Not covered. The rings' resistance is not in the network.
+   * - R60
+     - The second stage hangs on the network's ports. The rppd is reached from Mp_in's drain stripes, 1.26 to 1.72 Ω from PAD, and the network gives it the ideal PAD.
+     - low
+     - No change. The ideal feed overstates the stress on GIN.
+     - Not covered.
+   * - R61
+     - In the review run at slow, Mp_in carries 0.106 A (about 2.2 mA a finger) at the PS peak and Mn_in 0.168 A (about 3.4 mA a finger) at the ND peak, above the drain junction's fitted limit of about 2 mA a finger. If Mn_in carried nothing, ND would rise by about 0.2 V.
+     - low
+     - No change. Every MOS in the netlists keeps one instance a finger, so that the limit applies to each, and the diodes carry nine tenths of the current.
+     - Not covered. The stress decks of iosafe_in are to print the split.
 
 Checks of the hand figures
 --------------------------

@@ -64,4 +64,4 @@ def test_pad_cdl(tmp_path):
     assert [line for line in lines if line.startswith("Rrs")] == ["Rrs PAD GIN $SUB=VSS $[rppd] w=2u l=1.3u"]
     diodes = [line.split()[-1] for line in lines if line.startswith("xd")]
     assert sorted(set(diodes)) == ["diodevdd_2kv", "diodevdd_4kv", "diodevss_4kv"]
-    assert [diodes.count(model) for model in ("diodevdd_4kv", "diodevss_4kv", "diodevdd_2kv")] == [8, 4, 1]
+    assert [diodes.count(model) for model in ("diodevdd_4kv", "diodevss_4kv", "diodevdd_2kv")] == [12, 4, 1]

@@ -103,10 +103,10 @@ def lef_pin(text, name):
 def test_pad_pins_sit_where_the_kit_puts_them():
     text = (ROOT / "lef" / "iosafe_in.lef").read_text()
     print("reading lef/iosafe_in.lef")
-    assert "  CLASS BLOCK ;" in text and "  SIZE 80 BY 180 ;" in text
+    assert "  CLASS BLOCK ;" in text and "  SIZE 160 BY 180 ;" in text
     direction, shapes = lef_pin(text, "PAD")
     assert direction == "INOUT"
-    assert shapes == {layer: [(5.0, 0.0, 75.0, 3.0)]
+    assert shapes == {layer: [(5.0, 0.0, 155.0, 3.0)]
                       for layer in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
     direction, shapes = lef_pin(text, "Y")
     assert direction == "OUTPUT"

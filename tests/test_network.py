@@ -256,15 +256,10 @@ def test_dn_feed_is_sheet_times_squares(networks):
 # the budget: listed misses where a block breaks its share today, each held under a ceiling
 # 2 % above its figure, so that a change that makes it worse still fails
 
-KNOWN_OVER = {"PS": ("iosafe_in's PAD feed of D3 takes 0.65 ohm at 125 C; the cell is redrawn for it next", 0.896),
-              "PD": ("iosafe_in's PAD and VDD_ESD feeds of D3 take 0.85 ohm at 125 C", 0.974),
-              "NS": ("iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)", 2.194),
-              "ND": ("iosafe_in's single Metal2 stripe to DN takes 2.0 ohm at 125 C (review R33)", 2.269)}
-SHARE_OVER = {("iosafe_in", "both"): (KNOWN_OVER["PD"][0], 0.849),
-              ("iosafe_in", "worse"): (KNOWN_OVER["PD"][0], 0.856),
-              ("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.077 ohm at 125 C against 0.06", 0.0774),
-              ("clamp_vdd", "worse"): ("fed from its west edge alone, the return bank takes 0.196 ohm", 0.196),
-              ("clamp_esdbus", "worse"): ("fed from its east edge alone, clamp_esdbus takes 0.086 ohm", 0.0862)}
+KNOWN_OVER = {}
+SHARE_OVER = {("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.076 ohm at 125 C against 0.06", 0.0759),
+              ("clamp_vdd", "worse"): ("fed from its west edge alone, the return bank takes 0.195 ohm", 0.195),
+              ("clamp_esdbus", "worse"): ("fed from its east edge alone, clamp_esdbus takes 0.088 ohm", 0.0877)}
 CEILING = 1.02
 
 

@@ -3,7 +3,7 @@
 import pytest
 from test_bank import device_area, esd_library, forward_voltage, model_card
 
-from zapadfailsafe import ROOT, ZapadError, kit
+from zapadfailsafe import ROOT, ZapadError, kit, wiring
 from zapadfailsafe.benches import powerdown, stress
 from zapadfailsafe.cells import cell
 
@@ -304,6 +304,16 @@ def d3_current(voltage, count, temp_c):
     return (low + high) / 2
 
 
+def test_twelve_d3_buy_the_budgeted_room():
+    # The pad cell's share of PS and PD grows by what twelve D3 drop less than eight at 1.33 A.
+    text = esd_library().read_text()
+    card = model_card(text, "diodevdd_mod")
+    area = device_area(text, "diodevdd_4kv")
+    eight, twelve = (forward_voltage(1.33, card, area, count, 125.0) for count in (8, 12))
+    print(f"at 1.33 A and 125 C: eight diodevdd_4kv {eight:.3f} V, twelve {twelve:.3f} V", flush=True)
+    assert wiring.D3_ROOM * 1.33 == pytest.approx(eight - twelve, rel=0.2)
+
+
 def test_hand_figure_inverts_the_forward_voltage():
     text = esd_library().read_text()
     card = model_card(text, "diodevdd_mod")
@@ -318,12 +328,13 @@ def test_hand_figure_inverts_the_forward_voltage():
 # about nine tenths of it. Below about 1 V Mp_in's channel carries more than D3 (in a sweep of
 # the parts alone at typ, D3 drew 1.9 mA of 8.8 mA at 0.8 V), so the hand figure holds only high
 # up. At 3.3 V in the same sweep, eight diodevdd_4kv drew 4.39 A, and Mp_in 0.43 A as 49
-# one-finger devices or 0.15 A as the schematic's two devices with ng. The deck must read D3's
+# one-finger devices or 0.15 A as the schematic's two devices with ng, on the first layout with
+# eight D3. The deck must read D3's
 # current and at most a fifth more, so a wrong probe or a pad with half its diodes fails.
 @pytest.mark.parametrize("netlist", ["schematic", "reduced"])
 def test_traditional_current_against_hand_figure(netlist, tmp_path):
     count = d3_count()
-    assert count == 8
+    assert count == 12
     hand = d3_current(HOST_V, count, TYP.temp)
     print(f"hand figure: {count} diodevdd_4kv at {HOST_V} V and {TYP.temp:g} C: {hand:.4g} A", flush=True)
     paths = powerdown.netlists("iosafe_in", netlist, netlist)

@@ -29,6 +29,7 @@ RING_SIDE = 1_350
 SPACE = 300                 # Metal2 space kept from a stripe of another net
 M1_SPACE = 300              # Metal1 space kept from a diode's ring
 EDGE = 300                  # Metal2 kept in from the abutment edges
+WIDE_SPACE = 600            # Metal2 space beside a stripe wider than 5 um (rule M2.f)
 
 
 @dataclass(frozen=True)
@@ -47,11 +48,11 @@ RING_WIDTH = {"diodevdd_4kv": 14_320, "diodevss_4kv": 14_320, "diodevdd_2kv": 9_
 # rings apart at a shared PAD stripe, at a shared VDD_ESD stripe, between the DN columns,
 # and where D3 meets DN
 PAD_GAP = 3_000
-ESD_GAP = 4_000
-DN_GAP = 7_800
-KIND_GAP = 2_600
+ESD_GAP = 2_500
+DN_GAP = 6_300
+KIND_GAP = 4_600
 D3_COLUMNS = 6
-D3_X = 1_500
+D3_X = 3_500
 
 
 def diode_columns():
@@ -103,14 +104,15 @@ TOP_LINK = (104_200, 105_000)
 GUARD = 600
 MN_GUARD = (144_700, 3_500, 158_600, 55_900)
 MP_GUARD = (111_100, 80_900, 135_900, 104_400)
-RX_GUARD = (127_300, 118_000, 157_000, 130_500)
+RX_GUARD = (127_300, 118_000, 157_800, 130_500)
 
 # second stage and receiver, beside the east edge above Mp_in
 RPPD_X, RPPD_Y = 147_000, 121_000
 RPPD_LENGTH, RPPD_WIDTH = 1_300, 2_000
 GG_TAP, GG_Y = 150_500, 127_000
-# upper clamp of GIN: a pMOS with gate, source and n-well on VDD_ESD, below the receiver's ring
-MU_TAP, MU_Y = 152_500, 109_000
+# upper clamp of GIN: a pMOS with gate, source and n-well on VDD_ESD, inside the receiver's ring
+MU_TAP, MU_Y = 150_800, 120_000
+MU_FEED_LOW = 110_000
 VDD_FEED_LOW = 108_000
 
 # receiver: the second inverter beside its taps on the left, the first mirrored on the right
@@ -260,8 +262,16 @@ class InputPad:
                 self.stripe(net, low, bottom, high, ESD_PLATE[1] + 1_000 if net == "VDD_ESD" else top)
                 if net == "VDD_ESD":
                     self.under(net, ring_right + M1_SPACE, bottom, ring_left - M1_SPACE, top)
+        # The outer VDD_ESD stripes, at the west edge and beside DN, are as wide as their gaps allow.
         first = COLUMNS[0]
-        self.stripe(first.left, EDGE, span_y(first)[0], spine(first, "left")[1], ESD_PLATE[1] + 1_000)
+        bottom, top = span_y(first)
+        self.stripe(first.left, EDGE, bottom, spine(first, "left")[1], ESD_PLATE[1] + 1_000)
+        self.under(first.left, EDGE, bottom, first.x - M1_SPACE, top)
+        last, beside = COLUMNS[D3_COLUMNS - 1], COLUMNS[D3_COLUMNS]
+        ring_right = last.x + RING_WIDTH[last.model]
+        end = spine(beside, "left")[0] - WIDE_SPACE
+        self.stripe(last.right, spine(last, "right")[0], bottom, end, ESD_PLATE[1] + 1_000)
+        self.under(last.right, ring_right + M1_SPACE, bottom, min(end, beside.x - M1_SPACE), ESD_PLATE[1] + 1_000)
 
         # VDD_ESD plate over the D3 columns, and D1's cathode stripe down to the last D3 column's
         self.stripe("VDD_ESD", *ESD_PLATE)
@@ -472,27 +482,26 @@ class InputPad:
         draw.cuts(VIA1, x0, GIN_ROW[0], x1, GIN_ROW[1], VIA_SIZE, VIA1_PITCH, 100)
         self.thick_oxide(GG_TAP - 600, GG_Y - 700, right + 1_100, mos.top + 700)
 
-        # upper clamp, drain up to the GIN row
+        # upper clamp, its drain stripe up onto the nMOS's drain stripe
         upper = mu_stack()
         left, right = draw_stack(draw, MU_TAP, upper)
         self.gate_to_source(MU_TAP, upper)
-        # The feeder is wide enough that its island takes TopVia1.
-        box = kdb.Box(MU_TAP - 2_000, upper.y - 800, MU_TAP + 700, upper.top + 800)
+        # The feeder runs down to the islands below the ring, wide enough that its island takes TopVia1.
+        box = kdb.Box(MU_TAP - 1_300, MU_FEED_LOW, MU_TAP + 700, upper.top + 300)
         self.stripe("VDD_ESD", *box_corners(box))
         draw.cuts(VIA1, MU_TAP + 60, upper.y, MU_TAP + 340, upper.top, VIA_SIZE, VIA1_PITCH, 45)
         self.supply_cuts("VDD_ESD", kdb.Region(box))
         gin = (left + 600, left + 1_200)
         self.stripe("GIN", gin[0], upper.row_centre(1) - 250, gin[1], GIN_ROW[1])
         stripe_vias(draw, upper, "GIN", *gin)
-        draw.cuts(VIA1, gin[0], GIN_ROW[0], gin[1], GIN_ROW[1], VIA_SIZE, VIA1_PITCH, 100)
         draw.add(NWELL, kdb.Region(kdb.Box(MU_TAP - 620, upper.y - 620, strap(MU_TAP, upper)[1] + 700,
                                            upper.top + 620)))
         self.thick_oxide(MU_TAP - 800, upper.y - 1_000, strap(MU_TAP, upper)[1] + 900, upper.top + 1_000)
 
-        # GIN from the upper head along Metal1 to the first inverter's gates and the upper clamp
+        # GIN from the upper head along Metal1 to the first inverter's gates
         tap, mirror, first = receiver_stacks()["p1"]
         draw.rect(METAL1, RPPD_X + 20, high_head[0], RPPD_X + 1_000, GIN_ROW[1])
-        draw.rect(METAL1, strap(tap, first, mirror)[0], GIN_ROW[0], gin[1], GIN_ROW[1])
+        draw.rect(METAL1, strap(tap, first, mirror)[0], GIN_ROW[0], x1, GIN_ROW[1])
 
     def draw_receiver(self):
         draw = self.drawing
