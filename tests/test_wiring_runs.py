@@ -14,20 +14,17 @@ from zapadfailsafe.reduce import schematic_ports, with_schematic_ports
 
 RUNS = BUILD / "tests" / "wiring"
 
-# PAD to DN is the feed of review R33, on the ND path; PAD to D3 is on the PS and PD paths.
-# The diodes' terminals are joined in both networks, as klayout-pex gives each terminal one node.
-FULL = []
+# VDD_ESD to D3 and VSS to DN, with the diodes' terminals joined in both networks, as klayout-pex
+# gives each terminal one node.
+FULL = [("VDD_ESD", "d3", "diodevdd_4kv", 0), ("VSS", "dn", "diodevss_4kv", 2)]
 
-# klayout-pex makes the whole TopMetal1 or Metal3 area of a terminal one node, so it reads
-# these feeds through the via stacks at a few milliohms.
-FULL_MISSES = {("VDD_ESD", "d3", "diodevdd_4kv", 0): "two D3 cathodes are TopMetal1 areas in klayout-pex, which "
-               "skips their via stacks: 0.004 ohm against 0.05",
-               ("VSS", "dn", "diodevss_4kv", 2): "two DN anodes are Metal3 areas in klayout-pex: 0.013 ohm "
-               "against 0.05",
-               ("PAD", "dn", "diodevss_4kv", 1): "on the redrawn cell the lumped network reads 0.121 ohm against "
-               "0.366 in full; the cause is not found yet (review R62)",
-               ("PAD", "d3", "diodevdd_4kv", 1): "on the redrawn cell the lumped network reads 0.067 ohm against "
-               "0.147 in full; the cause is not found yet (review R62)"}
+# PAD to DN (review R33, on the ND path) and PAD to D3 (PS and PD) read far below the full
+# extraction on the redrawn cell. Each is held above its listed share of the full figure, less
+# 2 %, so that a change that takes it further away still fails.
+FULL_MISSES = {("PAD", "dn", "diodevss_4kv", 1): ("on the redrawn cell the lumped network reads 0.121 ohm against "
+                                                  "0.366 in full; the cause is not found yet (review R62)", 0.330),
+               ("PAD", "d3", "diodevdd_4kv", 1): ("on the redrawn cell the lumped network reads 0.067 ohm against "
+                                                  "0.147 in full; the cause is not found yet (review R62)", 0.456)}
 
 
 @pytest.fixture(scope="module")
@@ -39,12 +36,14 @@ def full_network():
 
 @pytest.mark.parametrize("case", FULL + list(FULL_MISSES))
 def test_lumped_against_full_resolution(case, full_network, request):
-    if case in FULL_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=False, reason=FULL_MISSES[case]))
     port, group, model, terminal = case
     lumped = wiring.load("iosafe_in").point_to_point(port, group, shorted=True)
     full = fullres.point_to_point(full_network, port, model, terminal)
     print(f"{port} to {group}: lumped {lumped:.4f} ohm, full resolution {full:.4f} ohm", flush=True)
+    if case in FULL_MISSES:
+        reason, share = FULL_MISSES[case]
+        assert lumped >= full * share * 0.98, f"{port} to {group} fell below its listed {share:g} of the full figure"
+        request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert full / 2 < lumped < full * 2
 
 
