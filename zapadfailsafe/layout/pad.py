@@ -503,6 +503,9 @@ class InputPad:
         draw.rect(METAL1, RPPD_X + 20, high_head[0], RPPD_X + 1_000, GIN_ROW[1])
         draw.rect(METAL1, strap(tap, first, mirror)[0], GIN_ROW[0], x1, GIN_ROW[1])
 
+        # Name GIN, so that the stress benches can read the receiver's gates on the extracted netlist.
+        draw.label(text_of(METAL2), "GIN", (x0 + x1) // 2, (GIN_ROW[0] + GIN_ROW[1]) // 2)
+
     def draw_receiver(self):
         draw = self.drawing
         stacks = receiver_stacks()
@@ -526,6 +529,7 @@ class InputPad:
         self.stripe("YN", yn[0], RX_P_Y + 700, yn[1], mos.row_centre(1) + 250)
         for name in ("p1", "n1"):
             stripe_vias(draw, stacks[name][2], "YN", *yn)
+        draw.label(text_of(METAL2), "YN", (yn[0] + yn[1]) // 2, RX_P_Y + 800)
         x, mirror, mos = stacks["n2"]
         low, high = strap(x, mos, mirror)
         self.stripe("YN", low - 50, YN_ROW[0], yn[1], YN_ROW[1])
