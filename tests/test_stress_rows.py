@@ -13,27 +13,36 @@ from zapadfailsafe.benches import stress
 RUNS = BUILD / "tests" / "stress"
 
 CORNERS = ("typ", "slow", "fast")
-STANDIN_MODES = ("PS", "NS", "PD", "ND")
+PAD_MODES = ("PS", "NS", "PD", "ND")
 CLAMP_MODES = ("clamp", "ramp", "pos", "neg")
-RUN_CASES = [(mode, corner) for mode in STANDIN_MODES + CLAMP_MODES for corner in CORNERS]
+PAD = "iosafe_in"
+RUN_CASES = ([(stress.STANDIN, mode, corner) for mode in PAD_MODES for corner in CORNERS]
+             + [(PAD, mode, corner) for mode in PAD_MODES for corner in CORNERS]
+             + [("clamps", mode, corner) for mode in CLAMP_MODES for corner in CORNERS])
 
 # rows that the resistive netlists miss today, as listed misses, each with its figure and a
 # ceiling 10 mV above it, so that a change that makes it worse still fails
-ROW_MISSES = {("PD", "slow"): ("standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring adds "
+ROW_MISSES = {(stress.STANDIN, "PD", "slow"): ("standin_pd_open_pad_peak reads 4.947 V against 4.9 V: the clamps' wiring adds "
                                "0.021 V in clamp_esdbus and 0.065 V in the return bank of clamp_vdd",
                                {"open_pad_peak_v": 4.947})}
 CEILING_V = 0.01
 
 
-def stress_run(mode, corner):
-    if mode in STANDIN_MODES:
-        wanted = stress.figure_names(stress.STANDIN, mode)
-        folder = RUNS / f"rows-standin-{mode}-{corner}"
-    else:
+def bench_mode(kind, mode):
+    return stress.mode(mode, None if kind == "clamps" else kind)
+
+
+def stress_run(kind, mode, corner):
+    cells = tuple(stress.PREFIXES)
+    if kind == "clamps":
         wanted = stress.figure_names("clamp_vdd", mode) + stress.figure_names("clamp_esdbus", mode)
-        folder = RUNS / f"rows-clamps-{mode}-{corner}"
-    print(f"stress: {mode} at {corner} on the resistive netlists, in {folder}", flush=True)
-    return stress.run_deck(mode, kit.corner(corner), stress.netlists("resistive"), folder, wanted, flat=True)
+    else:
+        wanted = stress.figure_names(kind, mode)
+        cells += (kind,) if kind in stress.PAD_MODES else ()
+    folder = RUNS / f"rows-{kind}-{mode}-{corner}"
+    print(f"stress: {kind} {mode} at {corner} on the resistive netlists, in {folder}", flush=True)
+    return stress.run_deck(bench_mode(kind, mode), kit.corner(corner), stress.netlists("resistive", cells), folder,
+                           wanted, flat=True)
 
 
 @pytest.fixture(scope="module")
@@ -55,20 +64,45 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-@pytest.mark.parametrize("mode,corner", RUN_CASES)
-def test_rows_hold_on_the_resistive_netlists(mode, corner, row_runs, request):
-    bench = stress.mode(mode).bench
+@pytest.mark.parametrize("kind,mode,corner", RUN_CASES)
+def test_rows_hold_on_the_resistive_netlists(kind, mode, corner, row_runs, request):
+    bench = bench_mode(kind, mode).bench
     bounds = stress.bench_limits(bench, corner=kit.corner(corner).name)
-    figures = row_runs[(mode, corner)]
+    figures = row_runs[(kind, mode, corner)]
     held = sorted(name for name in figures if name in bounds)
     print(f"{bench} at {corner}: {len(held)} rows, " + ", ".join(f"{name} {figures[name]:.4g}" for name in held),
           flush=True)
     assert held, f"no row of the specification reads {bench}"
-    if (mode, corner) in ROW_MISSES:
-        reason, listed = ROW_MISSES[(mode, corner)]
+    if (kind, mode, corner) in ROW_MISSES:
+        reason, listed = ROW_MISSES[(kind, mode, corner)]
         hold_listed(figures, bounds, listed)
         request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert stress.misses(figures, bounds) == []
+
+
+# iosafe_in's PD with the rings in, printed as margin, holds the same rows as the open-ring run
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pd_rows_of_iosafe_in_with_the_rings_in(corner, row_runs):
+    figures = row_runs[(PAD, "PD", corner)]
+    bounds = stress.bench_limits("stress_in_pd", corner=corner)
+    ringed = {name: figures[f"rings_{name}"] for name in bounds}
+    print(f"stress_in_pd at {corner}, rings in: " + ", ".join(f"{name} {value:.4g}" for name, value in ringed.items()),
+          flush=True)
+    assert stress.misses(ringed, bounds) == []
+
+
+# The open-ring run holds no path through a dsub_4kv: opening them takes at least 98 % of the
+# return out of the pad's VDD lead, and the pad stands higher. What is left can only flow
+# through the receiver's pMOS drains, the cell's other junctions on VDD (0.4 % at fast).
+@pytest.mark.parametrize("corner", CORNERS)
+def test_open_ring_pd_of_iosafe_in_has_no_ring_path(corner, row_runs):
+    figures = row_runs[(PAD, "PD", corner)]
+    print(f"stress_in_pd at {corner}: rings' share {figures['rings_share']:.4g} with them in, "
+          f"{figures['open_rings_share']:.3g} open; pad {figures['rings_pad_peak_v']:.4g} V in, "
+          f"{figures['pad_peak_v']:.4g} V open", flush=True)
+    assert figures["rings_share"] > 0.1
+    assert figures["open_rings_share"] < 0.02 * figures["rings_share"]
+    assert figures["pad_peak_v"] > figures["rings_pad_peak_v"]
 
 
 def hold_listed(figures, bounds, listed):
@@ -98,7 +132,7 @@ def test_simulated_pd_share_of_each_clamp(block, row_runs, unwired_pd):
     from zapadfailsafe import wiring
 
     term, current = SIMULATED[block]
-    wired = row_runs[("PD", "slow")]
+    wired = row_runs[(stress.STANDIN, "PD", "slow")]
     ohms = (wired[term] - unwired_pd[term]) / wired[current]
     steps = [(port, group) for name, port, group in wiring.PATHS["PD"] if name == block]
     table = wiring.block_sum(wiring.load(block), steps, wiring.SLOW, "both")

@@ -48,7 +48,7 @@ def stress(args):
         raise ZapadError(f"{error}, or {STANDIN} for the pad stand-in") from None
     corner = find_corner(args.corner)
     mode(args.mode, cell)
-    figures = run_mode(cell, args.mode, corner, netlist=args.netlist, temp=args.temp)
+    figures = run_mode(cell, args.mode, corner, netlist=args.netlist, temp=args.temp, volts=args.volts)
     width = max(len(name) for name, _ in figures)
     print(f"{'figure':<{width}}  value")
     for name, value in figures:
@@ -114,12 +114,16 @@ def main(argv=None):
     build_parser.set_defaults(run=build)
 
     stress_parser = commands.add_parser("stress", help="run a clamp or pad stand-in bench and print its figures")
-    stress_parser.add_argument("cell", help="a clamp, or standin for the pad stand-in with both clamps")
+    stress_parser.add_argument("cell", help="a clamp, iosafe_in, or standin for the pad stand-in with both clamps")
     stress_parser.add_argument("--mode", required=True,
-                               help="clamp, ramp, pos, neg or kit for a clamp; PS, NS, PD, ND or edge for standin")
+                               help="clamp, ramp, pos, neg or kit for a clamp; PS, NS, PD or ND for iosafe_in; "
+                               "PS, NS, PD, ND or edge for standin")
     stress_parser.add_argument("--corner", default="typ")
     stress_parser.add_argument("--temp", type=float,
                                help="temperature in C in place of the corner's, for the edge mode of standin")
+    stress_parser.add_argument("--volts", type=float,
+                               help="magnitude of the discharge in V in place of 2000, for iosafe_in (4000 for the "
+                               "stretch rows)")
     stress_parser.add_argument("--netlist", choices=NETLISTS, default="resistive",
                                help="netlist to simulate (default: build/resistive/CELL.spice, which make extract writes)")
     stress_parser.set_defaults(run=stress)

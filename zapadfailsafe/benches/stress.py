@@ -70,6 +70,23 @@ STANDIN_MODES = {
                  rearm=("rearm_idle_s", "rearm_found")),
 }
 
+# iosafe_in with both clamps: the figures of one run of a mode's deck
+GATE_FIGURES = ("gate_peak_v", "mn_in_gate_v", "mp_in_gate_v", "mg_gate_v", "mu_gate_v", "rx1_gate_v", "rx2_gate_v")
+PAD_RUN = PAD_FIGURES + GATE_FIGURES + ("zap_current_a",)
+POSITIVE_RUN = POSITIVE_TERMS + ("esdbus_current_a", "esdbus_share", "esdbus_gate_peak_v", "vdd_gate_peak_v")
+PD_RUN = PAD_RUN + POSITIVE_RUN + ("return_term_v",)
+
+# PD binds its rows with every dsub_4kv opened; the run with the rings in is printed as rings_*
+PAD_MODES = {
+    "iosafe_in": {
+        "PS": Mode("stress_in_ps", (), PAD_RUN + POSITIVE_RUN),
+        "NS": Mode("stress_in_ns", (), PAD_RUN + ("dn_term_v",)),
+        "PD": Mode("stress_in_pd", (), PD_RUN + tuple(f"rings_{name}" for name in PD_RUN)
+                   + ("rings_share", "open_rings_share"), transients=2),
+        "ND": Mode("stress_in_nd", (), PAD_RUN + ("dn_term_v", "vdd_term_v", "vdd_current_a")),
+    },
+}
+
 # Search the re-arm time where VDD_ESD leaks fastest, at the fast process and 125 C.
 REARM_PROCESS, REARM_TEMP = "ff", 125
 
@@ -85,6 +102,13 @@ STANDIN_WIRING = {
     "PD": [PAD_WIRING, ("esdbus_wiring_v", "esdbus_term_v"), ("return_wiring_v", "return_term_v"),
            ("open_pad_wiring_v", "open_current_peak_pad_v"), ("open_esdbus_wiring_v", "open_esdbus_term_v"),
            ("open_return_wiring_v", "open_return_term_v")],
+    "ND": [PAD_WIRING, ("vdd_wiring_v", "vdd_term_v")],
+}
+PAD_CELL_WIRING = {
+    "PS": [PAD_WIRING, ("esdbus_wiring_v", "esdbus_term_v")],
+    "NS": [PAD_WIRING],
+    "PD": [PAD_WIRING, ("esdbus_wiring_v", "esdbus_term_v"), ("return_wiring_v", "return_term_v"),
+           ("rings_pad_wiring_v", "rings_current_peak_pad_v")],
     "ND": [PAD_WIRING, ("vdd_wiring_v", "vdd_term_v")],
 }
 CLAMP_WIRING = {"pos": ("wiring_v", "current_peak_rail_v"), "neg": ("wiring_v", "rail_peak_v"),
@@ -103,7 +127,9 @@ ERROR = re.compile(
 
 
 def modes(cell):
-    return STANDIN_MODES if cell == STANDIN else MODES
+    if cell == STANDIN:
+        return STANDIN_MODES
+    return PAD_MODES.get(cell, MODES)
 
 
 def mode(name, cell=None):
@@ -120,7 +146,8 @@ def mode(name, cell=None):
 def spelling(name, cell=None):
     """The mode's own spelling, such as PD for pd."""
     chosen = mode(name, cell)
-    return next(key for key, value in (MODES | STANDIN_MODES).items() if value is chosen)
+    choices = modes(cell) if cell else MODES | STANDIN_MODES
+    return next(key for key, value in choices.items() if value is chosen)
 
 
 def prefix(cell):
@@ -132,7 +159,7 @@ def prefix(cell):
 
 def figure_names(cell, mode_name):
     chosen = mode(mode_name, cell)
-    if cell == STANDIN:
+    if cell == STANDIN or cell in PAD_MODES:
         return list(chosen.shared)
     return [f"{prefix(cell)}_{figure}" for figure in chosen.figures] + list(chosen.shared)
 
@@ -252,11 +279,12 @@ def parse_figures(text, wanted):
     return figures
 
 
-def bench_limits(bench, paths=None, corner=None):
+def bench_limits(bench, paths=None, corner=None, at=None):
     """{figure: (min, max, stretch)} of the specification's rows on one bench.
 
-    A row that names its corners holds only there, when a corner is given. Without paths, the
-    rows of both the limits file and the configuration are read.
+    A row that names its corners holds only there, when a corner is given. A row with 'at' holds
+    only in a run with exactly those parameters, and the plain rows only in a plain run. Without
+    paths, the rows of both the limits file and the configuration are read.
     """
     rows = []
     for source in paths or [SPECIFICATION, CONFIG]:
@@ -272,13 +300,16 @@ def bench_limits(bench, paths=None, corner=None):
             continue
         if corner is not None and "corners" in row and corner not in row["corners"]:
             continue
+        if row.get("at", {}) != (at or {}):
+            continue
         found[name.lower()] = (row.get("min"), row.get("max"), bool(row.get("stretch")))
     return found
 
 
-def limits(mode_name, path=None):
-    """{figure: (min, max, stretch)} of the specification's rows on a mode's bench."""
-    return bench_limits(mode(mode_name).bench, [path] if path else None)
+def limits(mode_name, path=None, at=None):
+    """{figure: (min, max, stretch)} of the specification's rows on a mode's bench, by name or Mode."""
+    chosen = mode_name if isinstance(mode_name, Mode) else mode(mode_name)
+    return bench_limits(chosen.bench, [path] if path else None, at=at)
 
 
 def misses(figures, bounds, stretch=False):
@@ -334,8 +365,8 @@ def run_file(deck, corner, paths, folder, wanted, flat=False, timeout=TIMEOUT_S,
 
 
 def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None, params=None):
-    """Run one mode's deck on these cell netlists, and return the wanted figures."""
-    chosen = mode(mode_name)
+    """Run one mode's deck, by name or Mode, on these cell netlists, and return the wanted figures."""
+    chosen = mode_name if isinstance(mode_name, Mode) else mode(mode_name)
     return run_file(chosen.deck, corner, paths, folder, wanted, flat, timeout or TIMEOUT_S * chosen.transients,
                     params)
 
@@ -344,6 +375,8 @@ def wiring_steps(cell, mode_name):
     """[(wiring figure, figure it is read from)] of one cell's run."""
     if cell == STANDIN:
         return STANDIN_WIRING.get(mode_name, [])
+    if cell in PAD_MODES:
+        return PAD_CELL_WIRING.get(mode_name, [])
     if mode_name in CLAMP_WIRING:
         key = prefix(cell)
         figure, source = CLAMP_WIRING[mode_name]
@@ -360,10 +393,11 @@ def rearm_searched(corner):
     return corner.process == REARM_PROCESS and corner.temp == REARM_TEMP
 
 
-def run_mode(cell, mode_name, corner, netlist="resistive", folder=None, temp=None):
-    """[(figure, value)] of one clamp, or of the pad stand-in, in one bench at one corner.
+def run_mode(cell, mode_name, corner, netlist="resistive", folder=None, temp=None, volts=None):
+    """[(figure, value)] of one clamp, the pad stand-in or a pad cell, in one bench at one corner.
 
-    temp overrides the corner's temperature in the edge mode of the stand-in.
+    temp overrides the corner's temperature in the edge mode of the stand-in, and volts the
+    discharge's magnitude in a pad cell's deck.
     """
     name = cell if isinstance(cell, str) else cell.name
     if name != STANDIN:
@@ -386,26 +420,38 @@ def run_mode(cell, mode_name, corner, netlist="resistive", folder=None, temp=Non
         if rearm_searched(corner):
             wanted += list(chosen.rearm)
 
+    # the discharge's magnitude, which the pad cells' decks give a polarity of their own
+    at = {}
+    if volts is not None:
+        if name not in PAD_MODES:
+            raise ZapadError(f"--volts applies to the pad cells only: {', '.join(PAD_MODES)}")
+        if not volts > 0:
+            raise ZapadError(f"--volts is the magnitude of the discharge, not {volts:g}")
+        params["zap_volts"] = int(volts) if float(volts).is_integer() else volts
+        at = {"zap_volts": params["zap_volts"]}
+        label = f"{label}-{volts / 1000:g}kV"
+
     # Check the kit and the netlists before anything is written
     spiceinit()
     header(corner)
-    paths = netlists(netlist)
+    paths = netlists(netlist, tuple(PREFIXES) + ((name,) if name in PAD_MODES else ()))
     if chosen.kit_cells:
         paths.append(kit.kit_file(KIT_IO))
 
     folder = folder or RUNS / f"{name}-{mode_name}-{label}-{netlist}"
     where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    print(f"stress {name}: {mode_name} at {corner.name}, {corner.temp:g} C, on the {netlist} netlists, "
+    discharge = f", {params['zap_volts']:g} V discharge" if at else ""
+    print(f"stress {name}: {mode_name} at {corner.name}, {corner.temp:g} C{discharge}, on the {netlist} netlists, "
           f"in {where}", flush=True)
     if chosen.rearm and not rearm_searched(corner):
         print(f"stress {name}: the re-arm search runs only with --corner fast --temp {REARM_TEMP}", flush=True)
     start = time.monotonic()
-    figures = run_deck(mode_name, corner, paths, folder, wanted, flat=netlist != "schematic", params=params)
+    figures = run_deck(chosen, corner, paths, folder, wanted, flat=netlist != "schematic", params=params)
     print(f"stress {name}: ngspice done in {time.monotonic() - start:.1f} s", flush=True)
     if figures.get("rearm_found") == 0:
         print(f"stress {name}: no idle gap in the list re-armed clamp_esdbus, so rearm_idle_s is only "
               "a lower bound", flush=True)
-    for text in misses(figures, limits(mode_name)):
+    for text in misses(figures, limits(chosen, at=at), stretch=bool(at)):
         print(f"stress {name}: {text}", flush=True)
 
     # the same deck on the reduced netlists, for the wiring terms
@@ -414,8 +460,9 @@ def run_mode(cell, mode_name, corner, netlist="resistive", folder=None, temp=Non
     if netlist == "resistive" and steps:
         print(f"stress {name}: {mode_name} again on the reduced netlists, for the wiring terms", flush=True)
         start = time.monotonic()
-        reduced = run_deck(mode_name, corner, netlists("reduced"), folder.with_name(folder.name + "-unwired"),
-                           wanted, flat=True, params=params)
+        unwired = netlists("reduced", tuple(PREFIXES) + ((name,) if name in PAD_MODES else ()))
+        reduced = run_deck(chosen, corner, unwired, folder.with_name(folder.name + "-unwired"), wanted, flat=True,
+                           params=params)
         print(f"stress {name}: ngspice done in {time.monotonic() - start:.1f} s", flush=True)
         terms = wiring_terms(steps, figures, reduced)
     return list(figures.items()) + terms

@@ -1,0 +1,180 @@
+* iosafe_in and both clamps, PD: human-body discharge of +2 kV into PAD against VDD, VSS floating
+.param zap_volts=2000
+.param polarity=1
+.param stop_time=4u
+.csparam stop_time={stop_time}
+
+* The 100 pF is charged by a 10 ps step in series rather than by an initial condition,
+* so that the run starts from a solved operating point with every node at 0 V.
+.subckt hbm out ret
+vcharge source ret pwl(0 0 10p {polarity * zap_volts})
+chbm source charge 100p
+rhbm charge series 1500
+lhbm series out 2u
+.ends hbm
+
+* Bus of the slice from the pad to each clamp, 240 um (three pad pitches) on either side.
+* Sheet resistances are the targets of the SG13G2 Process Specification, section 2.13:
+* 88 mOhm/sq for Metal3 to Metal5, 18 for TopMetal1 and 11 for TopMetal2.
+*   VSS, Metal3 to TopMetal2 on 53 + 8 um: 5.54 mOhm/sq x 240/61 sq = 21.8 mOhm
+*   VDD, Metal3 to Metal5 on 53 um: 29.3 mOhm/sq x 240/53 sq = 133 mOhm
+*   VDD_ESD, TopMetal1 and TopMetal2 on 53 um: 6.83 mOhm/sq x 240/53 sq = 30.9 mOhm
+* tc1 is the section's temperature coefficient, weighted by each layer's share of the current.
+* The slit rows take less than 5 % of a band and are left out.
+.param vss_bus=21.8m vdd_bus=133m esd_bus=30.9m
+
+* pad, VDD grounded, Y on a small core load. The probe in the pad's VDD lead reads the
+* return through DN's n-well guard rings, which sit on VDD.
+xzap zap 0 hbm
+vzap zap pad 0
+vpad_vdd vdd_pad vdd 0
+xpad pad y vdd_pad vdd_esd vss iosafe_in
+cy y vss 10f
+vground vdd 0 0
+rvss_float vss 0 1meg
+
+* clamp_esdbus, with a probe in its VDD_ESD lead
+rvss_esdbus vss vss_esdbus {vss_bus} tc1=3.7e-3
+rvdd_esdbus vdd vdd_esdbus {vdd_bus} tc1=3.5e-3
+resd_esdbus vdd_esd esd_esdbus {esd_bus} tc1=3.8e-3
+vesdbus esd_esdbus esd_esdbus_in 0
+xdut_esdbus vdd_esdbus esd_esdbus_in vss_esdbus clamp_esdbus
+
+* clamp_vdd, with a probe in its VSS lead
+rvss_vdd vss vss_vdd {vss_bus} tc1=3.7e-3
+vvdd_clamp vss_vdd vss_vdd_in 0
+rvdd_vdd vdd vdd_vdd {vdd_bus} tc1=3.5e-3
+resd_vdd vdd_esd esd_vdd {esd_bus} tc1=3.8e-3
+xdut_vdd vdd_vdd esd_vdd vss_vdd_in clamp_vdd
+
+* Tighten reltol, as in the clamp stress decks, to resolve a pad peak in the first nanosecond.
+* Cap the step at 2 ns, where the default cap of 0.1 ns would take 40,000 steps.
+.option reltol=1e-4
+
+* The gates are read between the cell's ports and its named nets GIN and YN, so the wiring
+* inside the cell, which lies between them, can only lower the figure at a device.
+.control
+* The rings are the kit's dsub_4kv junctions, whose fit doesn't hold at this current, so the
+* figures that the rows bind come from a second run with every dsub_4kv opened. This first
+* run, with the rings in, is printed as margin under the prefix rings_.
+tran 0.1n $&stop_time 0 2n
+
+* pad against VDD
+let pad_mag = abs(v(pad) - v(vdd))
+let zap_mag = abs(i(vzap))
+meas tran rings_pad_peak_v max pad_mag
+let rings_pad_peak_time_s = vecmax((pad_mag ge vecmax(pad_mag)) * time)
+meas tran rings_early_peak_v max pad_mag from=0 to=1n
+let current_peak_s = vecmax((zap_mag ge vecmax(zap_mag)) * time)
+meas tran rings_current_peak_pad_v find pad_mag at=$&current_peak_s
+meas tran rings_late_peak_v max pad_mag from=200n
+meas tran rings_zap_current_a find zap_mag at=$&current_peak_s
+let rings_early_ratio = rings_early_peak_v / rings_current_peak_pad_v
+let rings_late_ratio = rings_late_peak_v / rings_current_peak_pad_v
+print rings_pad_peak_time_s rings_early_ratio rings_late_ratio
+
+* thick-oxide gates: Mn_in and Mp_in, the second stage, and both receiver inverters
+let mn_in_gate = abs(v(pad) - v(vss))
+let mp_in_gate = abs(v(pad) - v(vdd_esd))
+let mg_gate = abs(v(xpad.gin) - v(vss))
+let mu_gate = abs(v(xpad.gin) - v(vdd_esd))
+let rx1_gate = max(max(abs(v(xpad.gin) - v(vss)), abs(v(xpad.gin) - v(vdd_pad))), abs(v(xpad.gin) - v(xpad.yn)))
+let rx2_gate = max(max(abs(v(xpad.yn) - v(vss)), abs(v(xpad.yn) - v(vdd_pad))), abs(v(xpad.yn) - v(y)))
+meas tran rings_mn_in_gate_v max mn_in_gate
+meas tran rings_mp_in_gate_v max mp_in_gate
+meas tran rings_mg_gate_v max mg_gate
+meas tran rings_mu_gate_v max mu_gate
+meas tran rings_rx1_gate_v max rx1_gate
+meas tran rings_rx2_gate_v max rx2_gate
+let rings_gate_peak_v = max(max(max(rings_mn_in_gate_v, rings_mp_in_gate_v), max(rings_mg_gate_v, rings_mu_gate_v)), max(rings_rx1_gate_v, rings_rx2_gate_v))
+print rings_gate_peak_v
+
+* budget terms at the current peak
+let d3_drop = abs(v(pad) - v(vdd_esd))
+let bus_drop = abs(v(vdd_esd) - v(esd_esdbus_in)) + abs(v(vss_esdbus) - v(vss))
+let esdbus_drop = abs(v(esd_esdbus_in) - v(vss_esdbus))
+let return_drop = abs(v(vss) - v(vdd))
+meas tran rings_d3_term_v find d3_drop at=$&current_peak_s
+meas tran rings_bus_term_v find bus_drop at=$&current_peak_s
+meas tran rings_esdbus_term_v find esdbus_drop at=$&current_peak_s
+meas tran rings_return_term_v find return_drop at=$&current_peak_s
+let esdbus_current = abs(i(vesdbus))
+meas tran rings_esdbus_current_a find esdbus_current at=$&current_peak_s
+
+* charge through clamp_esdbus, and back through the pad's guard rings
+meas tran rings_zap_charge_c integ i(vzap)
+meas tran rings_esdbus_charge_c integ i(vesdbus)
+meas tran rings_charge_c integ i(vpad_vdd)
+let rings_esdbus_share = rings_esdbus_charge_c / rings_zap_charge_c
+let rings_share = rings_charge_c / rings_zap_charge_c
+print rings_esdbus_share rings_share
+
+* BigFET gates against their sources
+let esdbus_gate = abs(v(xdut_esdbus.gate) - v(vss_esdbus))
+let vdd_gate = abs(v(xdut_vdd.gate) - v(vss_vdd_in))
+meas tran rings_esdbus_gate_peak_v max esdbus_gate
+meas tran rings_vdd_gate_peak_v max vdd_gate
+
+* Run again with every guard ring open, the pad's and the return bank's, so that the return
+* from VSS to VDD rests on the fitted diodes of clamp_vdd's bank alone. D3's own dsub_4kv is
+* reverse biased in PD.
+altermod dsub_4kv_mod is=1e-40
+tran 0.1n $&stop_time 0 2n
+
+* pad against VDD
+let pad_mag = abs(v(pad) - v(vdd))
+let zap_mag = abs(i(vzap))
+meas tran pad_peak_v max pad_mag
+let pad_peak_time_s = vecmax((pad_mag ge vecmax(pad_mag)) * time)
+meas tran early_peak_v max pad_mag from=0 to=1n
+let current_peak_s = vecmax((zap_mag ge vecmax(zap_mag)) * time)
+meas tran current_peak_pad_v find pad_mag at=$&current_peak_s
+meas tran late_peak_v max pad_mag from=200n
+meas tran zap_current_a find zap_mag at=$&current_peak_s
+let early_ratio = early_peak_v / current_peak_pad_v
+let late_ratio = late_peak_v / current_peak_pad_v
+print pad_peak_time_s early_ratio late_ratio
+
+* thick-oxide gates: Mn_in and Mp_in, the second stage, and both receiver inverters
+let mn_in_gate = abs(v(pad) - v(vss))
+let mp_in_gate = abs(v(pad) - v(vdd_esd))
+let mg_gate = abs(v(xpad.gin) - v(vss))
+let mu_gate = abs(v(xpad.gin) - v(vdd_esd))
+let rx1_gate = max(max(abs(v(xpad.gin) - v(vss)), abs(v(xpad.gin) - v(vdd_pad))), abs(v(xpad.gin) - v(xpad.yn)))
+let rx2_gate = max(max(abs(v(xpad.yn) - v(vss)), abs(v(xpad.yn) - v(vdd_pad))), abs(v(xpad.yn) - v(y)))
+meas tran mn_in_gate_v max mn_in_gate
+meas tran mp_in_gate_v max mp_in_gate
+meas tran mg_gate_v max mg_gate
+meas tran mu_gate_v max mu_gate
+meas tran rx1_gate_v max rx1_gate
+meas tran rx2_gate_v max rx2_gate
+let gate_peak_v = max(max(max(mn_in_gate_v, mp_in_gate_v), max(mg_gate_v, mu_gate_v)), max(rx1_gate_v, rx2_gate_v))
+print gate_peak_v
+
+* budget terms at the current peak
+let d3_drop = abs(v(pad) - v(vdd_esd))
+let bus_drop = abs(v(vdd_esd) - v(esd_esdbus_in)) + abs(v(vss_esdbus) - v(vss))
+let esdbus_drop = abs(v(esd_esdbus_in) - v(vss_esdbus))
+let return_drop = abs(v(vss) - v(vdd))
+meas tran d3_term_v find d3_drop at=$&current_peak_s
+meas tran bus_term_v find bus_drop at=$&current_peak_s
+meas tran esdbus_term_v find esdbus_drop at=$&current_peak_s
+meas tran return_term_v find return_drop at=$&current_peak_s
+let esdbus_current = abs(i(vesdbus))
+meas tran esdbus_current_a find esdbus_current at=$&current_peak_s
+
+* charge through clamp_esdbus, and back through the pad's guard rings
+meas tran zap_charge_c integ i(vzap)
+meas tran esdbus_charge_c integ i(vesdbus)
+meas tran open_rings_charge_c integ i(vpad_vdd)
+let esdbus_share = esdbus_charge_c / zap_charge_c
+let open_rings_share = abs(open_rings_charge_c / zap_charge_c)
+print esdbus_share open_rings_share
+
+* BigFET gates against their sources
+let esdbus_gate = abs(v(xdut_esdbus.gate) - v(vss_esdbus))
+let vdd_gate = abs(v(xdut_vdd.gate) - v(vss_vdd_in))
+meas tran esdbus_gate_peak_v max esdbus_gate
+meas tran vdd_gate_peak_v max vdd_gate
+.endc
+.end
