@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, and R63 with the stress decks of iosafe_in. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -324,13 +324,18 @@ Findings
      - In the review run at slow, Mp_in carries 0.106 A (about 2.2 mA a finger) at the PS peak and Mn_in 0.168 A (about 3.4 mA a finger) at the ND peak, above the drain junction's fitted limit of about 2 mA a finger. If Mn_in carried nothing, ND would rise by about 0.2 V.
      - low
      - No change. Every MOS in the netlists keeps one instance a finger, so that the limit applies to each, and the diodes carry nine tenths of the current.
-     - Not covered. The stress decks of iosafe_in are to print the split.
+     - Not covered. The stress decks of iosafe_in (benches/stress_in_ps.sp to stress_in_nd.sp) print the terms of each path, not the split of each term between the diodes and the MOS.
 
    * - R62
      - On the redrawn cell, the lumped network reads less than half of klayout-pex's full-resolution resistance extraction, with each group's terminals joined: PAD to DN 0.121 Ω against 0.366 Ω, and PAD to D3 0.067 Ω against 0.147 Ω at 27 °C. On the first layout the two agreed within 10 % and 20 %. The full extraction follows each diode's own Metal2 combs and Metal1 fingers, which the network leaves out at the spine's centre, and it counts Metal1 under the stripes only where klayout-pex joins it.
      - high
-     - Not found yet. The point-to-point tables and path sums of the redrawn cell may be optimistic by a factor of two to three, so the stress decks of iosafe_in, which come next, must read the rows on the resistive netlist and compare its wiring term with a run on a netlist from the full extraction.
-     - tests/test_wiring_runs.py (test_lumped_against_full_resolution), whose PAD cases are listed misses, and the open item wiring:network:full_resolution.
+     - Not found yet. The point-to-point tables and path sums of the redrawn cell may be optimistic by a factor of two to three. The stress decks of iosafe_in were therefore run at slow on a copy of the full extraction that ngspice can read (each resistor with the tc1 of its metal, no capacitance), with the resistive clamps. PD with the rings open reads 5.037 V there against 4.971 V on the lumped network, and ND 5.158 V against 4.826 V, so both rows hold with the full wiring, ND with 0.14 V to spare. The cell's own wiring term, the pad on each netlist less the pad on the reduced one, is 0.295 V lumped against 0.361 V in full for PD, and 0.279 V against 0.611 V for ND, less than half.
+     - tests/test_wiring_runs.py (test_lumped_against_full_resolution and test_stress_rows_on_the_full_extraction, and test_wiring_term_against_the_full_extraction, whose ND case is a listed miss), and the open item wiring:network:full_resolution.
+   * - R63
+     - At 4 kV (2.57 A at the current peak) at typ, iosafe_in's pad reads 6.13 V in PD with the rings open and 6.46 V in ND, against 5.3 V. The wiring terms double with the current, and each diode and clamp term grows by 0.5 to 1.0 V.
+     - low
+     - No change in this part. 4 kV is a stretch goal, and its rows are stretch rows. Meeting it would take more D3 and DN and a wider return path, which was not tried.
+     - The stretch rows iosafe_in_pd_pad_peak_4kv and iosafe_in_nd_pad_peak_4kv in signoff/zapadfailsafe.toml, printed by signoff.
 
 Checks of the hand figures
 --------------------------

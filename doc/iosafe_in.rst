@@ -199,6 +199,143 @@ The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 
 
 The sums are from ``python -m zapadfailsafe resistance paths`` at commit 71c4845. The allowances are the plan's stress budget, which keeps the pad 0.1 V under the 5.3 V row at 1.33 A at the slow corner, with the room that twelve D3 buy over eight (0.25 V, or 0.19 Ω) added to PS and PD. iosafe_in's share of PD is then 0.288 Ω, and it takes 0.260 Ω (0.273 Ω fed from its worse edge). With the buses fed from both edges, every path is within its allowance. With each block fed from its worse edge, PD and ND are over, mostly in the clamps, whose edge the slice fixes. The open items wiring:feed:one_edge and wiring:share:clamp_vdd_bank carry those figures.
 
+Human-body stress
+-----------------
+
+Four decks put a 2 kV human-body discharge (100 pF, 1.5 kΩ, 2 µH) on the pad of an unpowered iosafe_in, with clamp_esdbus and clamp_vdd each 240 µm away along the slice's buses, one deck for each mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Deck
+     - Discharge
+     - Reference
+     - Path
+   * - PS
+     - benches/stress_in_ps.sp
+     - positive, into PAD
+     - VSS
+     - D3, VDD_ESD, clamp_esdbus
+   * - NS
+     - benches/stress_in_ns.sp
+     - negative, into PAD
+     - VSS
+     - DN
+   * - PD
+     - benches/stress_in_pd.sp
+     - positive, into PAD
+     - VDD
+     - D3, clamp_esdbus, then VSS back to VDD through clamp_vdd's bank and DN's rings
+   * - ND
+     - benches/stress_in_nd.sp
+     - negative, into PAD
+     - VDD
+     - clamp_vdd from VDD to VSS, then DN
+
+Each deck prints the peak pad voltage against the mode's reference, the peak across every thick-oxide gate of the cell, and in PS and PD the share of the discharge's charge that clamp_esdbus carries. The gates are read between the cell's ports and its named nets GIN and YN: Mn_in (PAD to VSS), Mp_in (PAD to VDD_ESD), the second stage's nMOS and pMOS (GIN to VSS and to VDD_ESD), and each receiver inverter from its gate to VSS, to VDD and to its drain. The receiver's pMOS have their sources on VDD, so their gates see the pad less VDD in PD and ND. The wiring inside the cell lies between those nodes and the devices, so it can only lower the figure at a device. gate_peak_v is the largest of them, and the deck prints each one too.
+
+PD runs twice. The kit fits dsub_4kv, the junction under DN's n-well guard rings, far below the current that the rings would carry from VSS to VDD, so the figures that the rows bind come from the second run, with every dsub_4kv opened. The first run, with the rings in, is printed under the prefix ``rings_`` as margin, with the share of the charge that returns through the pad's VDD lead (rings_share). In the open run that share falls below 2 % of the run with the rings (tests/test_stress_rows.py), and what is left can only flow through the receiver's pMOS drains.
+
+You run one deck with its table as follows. The stress command simulates the resistive netlists, runs the deck again on the reduced ones, and prints the difference of the pad voltages at the current peak as pad_wiring_v, the wiring term.
+
+::
+
+    .venv/bin/python -m zapadfailsafe stress iosafe_in --mode PD --corner slow
+    .venv/bin/python -m zapadfailsafe stress iosafe_in --mode PD --corner typ --volts 4000
+
+.. list-table:: iosafe_in under 2 kV on the resistive netlists
+   :header-rows: 1
+
+   * - Mode
+     - Corner
+     - Pad peak (V)
+     - Worst gate (V)
+     - clamp_esdbus share
+     - Wiring term (V)
+   * - PS
+     - typ / slow / fast
+     - 3.34 / 3.62 / 3.14
+     - 3.34 / 3.62 / 3.14 (Mn_in)
+     - 1.000 at every corner
+     - 0.23 / 0.32 / 0.18
+   * - NS
+     - typ / slow / fast
+     - 2.04 / 2.07 / 2.01
+     - 2.04 / 2.07 / 2.01 (Mn_in)
+     -
+     - 0.20 / 0.28 / 0.15
+   * - PD, rings open
+     - typ / slow / fast
+     - 4.71 / 4.97 / 4.50
+     - 4.45 / 4.68 / 4.25 (first inverter)
+     - 1.000 at every corner
+     - 0.28 / 0.38 / 0.21
+   * - PD, rings in
+     - typ / slow / fast
+     - 4.16 / 4.31 / 4.03
+     - 3.92 / 4.02 / 3.88 (first inverter)
+     - 1.000, rings' share 0.48 / 0.49 / 0.46
+     - 0.25 / 0.34 / 0.19
+   * - ND
+     - typ / slow / fast
+     - 4.38 / 4.83 / 4.05
+     - 3.96 / 4.39 / 3.74 (first inverter)
+     -
+     - 0.22 / 0.31 / 0.17
+
+The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 556d764. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it.
+
+The plan's stress budget sets the terms of each path at 1.33 A and the slow corner. The decks read the same terms at the current peak (1.29 A), from the cell's ports, so the measured terms include the cell's wiring.
+
+.. list-table:: Budget terms at slow against the decks (V)
+   :header-rows: 1
+
+   * - Mode
+     - Term
+     - Budget at 1.33 A
+     - Deck at 1.29 A, resistive netlists
+   * - PS
+     - D3 (PAD to VDD_ESD)
+     - 1.59
+     - 1.60
+   * - PS
+     - buses of the slice
+     - 0.09
+     - 0.09
+   * - PS
+     - clamp_esdbus
+     - 1.94
+     - 1.93
+   * - PS
+     - pad
+     - 3.6
+     - 3.62
+   * - PD
+     - return from VSS to VDD, rings open
+     - 1.30
+     - 1.35
+   * - PD
+     - pad, rings open
+     - 4.92
+     - 4.97
+   * - NS
+     - DN (PAD to VSS)
+     - 1.94
+     - 2.07
+   * - ND
+     - DN and clamp_vdd
+     - 1.94 + 2.62
+     - 2.07 + 2.76
+
+One diode drop is checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps from the PS deck at typ, written out by ngspice, which agrees with the deck's own figure within 1 %.
+
+At 4 kV (2.57 A) the rows are stretch rows at typ. PS reads 4.59 V and NS 3.08 V, within 5.3 V. PD reads 6.13 V with the rings open and 5.46 V with them in, and ND 6.46 V, so the cell doesn't meet 5.3 V at 4 kV in those modes. Every gate stays within 6.0 V (5.63 V at most, the first inverter in PD). These figures are from ``stress iosafe_in --corner typ --volts 4000`` at commit 556d764, and signoff prints the stretch rows on the reduced netlists.
+
+The lumped network reads the cell's wiring low against klayout-pex's full-resolution extraction (:doc:`design_review`, R62), so the PD and ND decks were also run at slow with a copy of the full extraction in place of the resistive netlist (tests/test_wiring_runs.py). PD reads 5.04 V there with the rings open and ND 5.16 V, so both rows hold with the full wiring too, ND with 0.14 V to spare. The cell's own wiring term in ND is 0.61 V in the full extraction against 0.28 V in the lumped network.
+
+A copy of the project without the BigFET of clamp_esdbus fails the PS row. That copy is the planted fault no_esdbus_clamp (tests/faults/no_esdbus_clamp.patch), which keeps the clamp's trigger and ports so that the deck still runs, and signoff's faults check reads 12.09 V on it at fast, against 5.3 V (``signoff run signoff/zapadfailsafe.toml --only faults`` on the tree of this change).
+
 Power-down
 ----------
 
@@ -297,4 +434,4 @@ Limits of use
 - Below VSS, DN conducts from VSS into the pad, and nothing is drawn from VDD. Keep undershoot within a diode drop, because the second stage passes most of it to the receiver's gates (R39).
 - The power-down figures hold for one pad on one VDD_ESD bus. Each further pad that the host holds low while one is high adds the current given under Power-down.
 - The toggle bench lets VDD discharge only through the cells' own leakage. At −40 °C that leakage is at ngspice's gmin, and a pad held high for long would leave a floating VDD near 0.5 to 0.7 V in the models (R38). On a real chip, the core's own leakage sets that level.
-- The stress rows of the cell are read by its own stress decks, which come with the next part of the release. Until then, the figures of the review runs in :doc:`design_review` (R51, R56) stand for them.
+- The stress figures hold for 2 kV. At 4 kV the pad passes 5.3 V in PD and ND (see Human-body stress).

@@ -180,3 +180,31 @@ def test_extract_fails_without_its_inputs(stand_in, tmp_path, monkeypatch):
     monkeypatch.setattr(fullres, "KPEX", tmp_path / "absent" / "kpex")
     with pytest.raises(ZapadError, match="klayout-pex not found"):
         fullres.extract("iosafe_in", tmp_path / "fullres")
+
+
+# the copy that ngspice runs in the stress benches
+
+def test_simulation_netlist_takes_the_schematic_ports_and_clean_names(tmp_path):
+    target = fullres.simulation_netlist(CASES / "simulated.spice", "iosafe_in", tmp_path / "run.spice")
+    lines = [line for line in target.read_text().splitlines() if line and not line.startswith("*")]
+    print("\n".join(lines))
+    assert lines[0] == ".SUBCKT iosafe_in PAD Y VDD VDD_ESD VSS"
+    assert lines[1] == "X_1 VDD_ESD_P0_Metal1 PAD_P0_Metal2 VSS_P0_Metal1 diodevdd_4kv m=1"
+    assert lines[2] == ("X_2 PAD_P2_nSD __5 VSS_P2_nSD VSS sg13_hv_nmos w=1e-05 l=6e-07 as=3.4e-12 ad=1.9e-12 "
+                        "ps=2.068e-05 pd=1.038e-05")
+    assert lines[3] == "Rext_1 PAD__0_TopMetal1 PAD__1_TopMetal1 0.5 tc1=0.0038"
+    assert lines[4] == "Rext_2 PAD__1_TopMetal1 PAD_P0_Metal2 2 tc1=0.0035"
+    assert lines[6] == "Rext_4 GIN GIN__0_GatPoly 13.7666666667 tc1=0.0035"
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Rext_3 PAD.P0.Metal2 PAD.P2.nSD 17", "Rext_3 PAD.P0.Metal2 17"), "can't read the resistor line"),
+    (("Rext_", "* Rext_"), "no resistor"),
+    (("X$1 ", "C1 "), "unexpected statement"),
+])
+def test_simulation_netlist_refuses_a_garbled_netlist(change, message, tmp_path):
+    case = tmp_path / "case.spice"
+    case.write_text((CASES / "simulated.spice").read_text().replace(*change))
+    with pytest.raises(ZapadError, match=message):
+        fullres.simulation_netlist(case, "iosafe_in", tmp_path / "run.spice")
+    assert not (tmp_path / "run.spice").exists()

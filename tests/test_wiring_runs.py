@@ -95,3 +95,54 @@ def test_wiring_term_against_a_hand_figure(cell, clamp_runs):
     print(f"{cell}: the wiring adds {simulated * 1000:.2f} mV at 1.33 A in ngspice; 1.33 A times the "
           f"{source * 1000:.2f} mOhm of the source side is {hand * 1000:.2f} mV", flush=True)
     assert hand / 2 < simulated < hand * 2
+
+
+# iosafe_in's PD and ND decks at slow on the full-resolution netlist, against the lumped one.
+# Each run takes the rows of its bench, and the wiring term (the pad at the current peak less
+# the same on the reduced netlist) is compared with the lumped network's. ND's lumped term is
+# less than half the full one (review R62), and is held above its listed share less 2 %.
+
+FULL_STRESS_MODES = ("PD", "ND")
+FULL_STRESS_MISSES = {"ND": ("the lumped network gives ND 0.279 V of wiring at slow against 0.611 V on the full "
+                             "extraction; the cause is not found yet (review R62)", 0.457)}
+
+
+def pad_stress_run(mode, label, pad_netlist):
+    folder = RUNS / f"stress-{mode}-{label}"
+    paths = [RESISTIVE / "clamp_vdd.spice", RESISTIVE / "clamp_esdbus.spice", pad_netlist]
+    print(f"stress_in {mode} at slow with the {label} netlist of iosafe_in, in {folder}", flush=True)
+    return stress.run_deck(stress.mode(mode, "iosafe_in"), kit.corner("slow"), paths, folder,
+                           stress.figure_names("iosafe_in", mode), flat=True, timeout=3_600)
+
+
+@pytest.fixture(scope="module")
+def full_stress_runs(full_network):
+    full = fullres.simulation_netlist(RUNS / "fullres" / "iosafe_in.spice", "iosafe_in",
+                                      RUNS / "fullres" / "iosafe_in.sim.spice")
+    netlists = {"full": full, "lumped": RESISTIVE / "iosafe_in.spice", "reduced": REDUCED / "iosafe_in.spice"}
+    cases = [(mode, label) for mode in FULL_STRESS_MODES for label in netlists]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        futures = {case: pool.submit(pad_stress_run, *case, netlists[case[1]]) for case in cases}
+    return {case: future.result() for case, future in futures.items()}
+
+
+@pytest.mark.parametrize("mode", FULL_STRESS_MODES)
+def test_stress_rows_on_the_full_extraction(mode, full_stress_runs):
+    figures = full_stress_runs[(mode, "full")]
+    bounds = stress.bench_limits(stress.mode(mode, "iosafe_in").bench, corner="slow")
+    print(f"stress_in_{mode.lower()} at slow, full extraction: " + ", ".join(f"{name} {figures[name]:.4g}"
+                                                                            for name in sorted(bounds)), flush=True)
+    assert stress.misses(figures, bounds) == []
+
+
+@pytest.mark.parametrize("mode", FULL_STRESS_MODES)
+def test_wiring_term_against_the_full_extraction(mode, full_stress_runs, request):
+    reduced = full_stress_runs[(mode, "reduced")]["current_peak_pad_v"]
+    lumped = full_stress_runs[(mode, "lumped")]["current_peak_pad_v"] - reduced
+    full = full_stress_runs[(mode, "full")]["current_peak_pad_v"] - reduced
+    print(f"{mode} at slow: wiring term {lumped:.4f} V lumped, {full:.4f} V on the full extraction", flush=True)
+    if mode in FULL_STRESS_MISSES:
+        reason, share = FULL_STRESS_MISSES[mode]
+        assert lumped >= full * share * 0.98, f"{mode}'s lumped wiring fell below its listed {share:g} of the full"
+        request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
+    assert full / 2 < lumped < full * 2

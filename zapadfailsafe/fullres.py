@@ -1,6 +1,7 @@
 """Full-resolution resistance of the discharge metal."""
 
 import os
+import re
 import signal
 import subprocess
 import time
@@ -210,3 +211,46 @@ def point_to_point(network, port, model, terminal, where=None):
                  for resistor in network.resistors]
     return wires.resistance(resistors, {node}, {name: 1.0 / len(targets) for name in targets}, network.source,
                             shorted=True)
+
+
+def simulation_netlist(source, cell_name, target):
+    """A copy of a resistance-only netlist that ngspice can run in the benches.
+
+    The .subckt line takes the schematic's ports, so that a labelled inner net such as GIN stays
+    inside. klayout-pex writes node names with '.' and '$', which ngspice reads as hierarchy and
+    comments, so both become '_'. Each resistor takes the tc1 of the metal that its nodes name.
+    """
+    from .reduce import schematic_ports, with_schematic_ports
+
+    text = with_schematic_ports(source.read_text(), source, schematic_ports(SCHEMATICS / f"{cell_name}.spice",
+                                                                            cell_name))
+    lines = []
+    resistors = 0
+    for statement in statements(text, source):
+        words = statement.words
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            lines += statement.raw
+            continue
+        letter = words[0][0].upper()
+        if letter == "R":
+            if len(words) != 4:
+                raise ZapadError(f"{source}:{statement.number}: can't read the resistor line: {' '.join(words)}")
+            layers = [node.rsplit(".", 1)[-1] for node in words[1:3]]
+            tc1 = wires.TC1["top" if all(layer.startswith("Top") for layer in layers) else "thin"]
+            lines.append(f"{clean_name(words[0])} {clean_name(words[1])} {clean_name(words[2])} {words[3]} tc1={tc1:g}")
+            resistors += 1
+        elif letter == "X":
+            nets, model, parameters = split_instance(statement, source)
+            lines.append(" ".join([clean_name(words[0])] + [clean_name(net) for net in nets] + [model]
+                                  + [f"{name}={written}" for name, written in parameters]))
+        else:
+            raise ZapadError(f"{source}:{statement.number}: unexpected statement: {' '.join(words)}")
+    if not resistors:
+        raise ZapadError(f"{source}: no resistor in the netlist")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def clean_name(name):
+    return re.sub(r"[.$\\]", "_", name)

@@ -8,7 +8,7 @@ The first cells are the two rail clamps and the input pad.
 |---|---|---|---|
 | clamp_vdd | 240 × 180 µm | VDD, VDD_ESD, VSS | clamps VDD to VSS, with a return bank of diodes from VSS to VDD |
 | clamp_esdbus | 240 × 180 µm | VDD, VDD_ESD, VSS | clamps VDD_ESD to VSS |
-| iosafe_in | 80 × 180 µm | PAD, Y, VDD, VDD_ESD, VSS | input pad: Y follows PAD, and a powered-down chip draws nothing from a high pad |
+| iosafe_in | 160 × 180 µm | PAD, Y, VDD, VDD_ESD, VSS | input pad: Y follows PAD, and a powered-down chip draws nothing from a high pad |
 
 Each block carries all three buses straight across its width, so that clamps and pad blocks abut in a ring. The user guide is in [doc/index.rst](doc/index.rst), and the specification's rows are in [signoff/zapadfailsafe.limits.toml](signoff/zapadfailsafe.limits.toml).
 
@@ -27,6 +27,7 @@ You can also run single steps with the environment's Python:
     make extract
     .venv/bin/python -m zapadfailsafe stress clamp_vdd --mode pos --corner slow
     .venv/bin/python -m zapadfailsafe stress standin --mode PD --corner slow
+    .venv/bin/python -m zapadfailsafe stress iosafe_in --mode PD --corner slow
     .venv/bin/python -m zapadfailsafe powerdown iosafe_in --corner fast
     .venv/bin/python -m zapadfailsafe toggle iosafe_in --corner typ
     .venv/bin/python -m zapadfailsafe resistance clamp_vdd
@@ -35,7 +36,7 @@ You can also run single steps with the environment's Python:
 
 The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` sums it along each stress mode against the plan's allowances.
 
-The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad). `powerdown` runs iosafe_in with both clamps in power-down at −40, 25 and 125 °C: the pad current at 3.3 V beside the traditional scheme's, and the first host edge. `toggle` toggles its pad at 50 MHz while VDD floats, and prints the settled VDD.
+The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad). The cell iosafe_in takes the same four stress modes, with both clamps, and `--volts 4000` runs its decks at 4 kV. `powerdown` runs iosafe_in with both clamps in power-down at −40, 25 and 125 °C: the pad current at 3.3 V beside the traditional scheme's, and the first host edge. `toggle` toggles its pad at 50 MHz while VDD floats, and prints the settled VDD.
 
 ## Tools
 
