@@ -457,8 +457,8 @@ def test_rearm_search_says_when_no_gap_loads(tmp_path):
 
 def test_rearm_search_only_fast_and_hot(tmp_path, monkeypatch, capsys):
     (tmp_path / "params.spice").write_text("* test parameters\n.param fake_hold=2u\n")
-    monkeypatch.setattr(stress, "netlists", lambda netlist: [tmp_path / "params.spice",
-                                                             CASES / "fake_clamps_edge.spice"])
+    monkeypatch.setattr(stress, "netlists", lambda netlist, cells=(): [tmp_path / "params.spice",
+                                                                       CASES / "fake_clamps_edge.spice"])
     figures = dict(stress.run_mode("standin", "edge", "typ", netlist="schematic", folder=tmp_path / "typ"))
     assert "rearm_idle_s" not in figures
     assert "re-arm search runs only" in capsys.readouterr().out

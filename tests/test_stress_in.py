@@ -22,9 +22,9 @@ def pad_mode(name):
     return stress.mode(name, PAD)
 
 
-def run_fake(mode, folder, gin=0.1, yn=0.1, clamps="fake_clamps_standin.spice", pad=True):
+def run_fake(mode, folder, gin=0.1, yn=0.1, clamps="fake_clamps_standin.spice", pad=True, clamps_params=FAKE_CLAMPS):
     (folder / "params.spice").parent.mkdir(parents=True, exist_ok=True)
-    (folder / "params.spice").write_text(f"* test parameters\n{FAKE_CLAMPS}\n.param fake_gin={gin} fake_yn={yn}\n")
+    (folder / "params.spice").write_text(f"* test parameters\n{clamps_params}\n.param fake_gin={gin} fake_yn={yn}\n")
     paths = [folder / "params.spice", CASES / clamps] + ([CASES / "fake_pad_stress.spice"] if pad else [])
     return stress.run_deck(pad_mode(mode), TYP, paths, folder / "run", stress.figure_names(PAD, mode))
 
@@ -90,6 +90,14 @@ def test_a_row_at_other_parameters_leaves_the_plain_row(order, tmp_path):
     path.write_text(plain + other if order == "plain first" else other + plain)
     assert stress.bench_limits("stress_in_ps", [path]) == {"pad_peak_v": (None, 5.3, False)}
     assert stress.bench_limits("stress_in_ps", [path], at={"zap_volts": 4000}) == {"pad_peak_v": (None, 9.0, True)}
+    assert stress.bench_limits("stress_in_ps", [path], at={"zap_volts": 3000}) == {}
+
+
+def test_a_row_at_temperatures_holds_in_a_plain_run(tmp_path):
+    path = tmp_path / "rows.toml"
+    path.write_text(ROW.format(name="swept", limit=5.3, extra="at = {temp = [-40, 25, 125]}"))
+    assert stress.bench_limits("stress_in_ps", [path]) == {"pad_peak_v": (None, 5.3, False)}
+    assert stress.bench_limits("stress_in_ps", [path], at={"zap_volts": 4000}) == {}
 
 
 PAD_FIGURES = sorted({name for chosen in stress.PAD_MODES[PAD].values() for name in chosen.shared})
@@ -125,6 +133,18 @@ def test_gate_peak_is_the_largest_gate_in_either_order(mode, gin, yn, largest, t
     assert figures["gate_peak_v"] == pytest.approx(figures[largest], rel=1e-6)
     if mode == "PD":
         assert figures["rings_gate_peak_v"] == pytest.approx(max(figures[f"rings_{name}"] for name in GATES), rel=1e-6)
+
+
+# Fake clamps of 1 ohm peak the pad with the current; at 10 ohm in the first nanosecond the
+# pad stands higher before it.
+@pytest.mark.parametrize("early, first", [(1, False), (0.1, True)])
+@pytest.mark.parametrize("mode", ["PS", "PD"])
+def test_pad_peak_is_the_larger_of_early_and_current_peak(mode, early, first, tmp_path):
+    figures = run_fake(mode, tmp_path, clamps_params=f".param fake_early={early} fake_on=1 fake_off=1 fake_release=1")
+    print(mode, {name: round(figures[name], 4) for name in ("early_peak_v", "current_peak_pad_v", "pad_peak_v")})
+    assert figures["pad_peak_v"] == pytest.approx(max(figures["early_peak_v"], figures["current_peak_pad_v"]), rel=1e-4)
+    assert (figures["early_peak_v"] > 1.2 * figures["current_peak_pad_v"]) == first
+    assert (figures["pad_peak_time_s"] <= 1e-9) == first
 
 
 def test_gate_figures_against_hand_figures(tmp_path):

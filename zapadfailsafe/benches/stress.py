@@ -76,7 +76,7 @@ PAD_RUN = PAD_FIGURES + GATE_FIGURES + ("zap_current_a",)
 POSITIVE_RUN = POSITIVE_TERMS + ("esdbus_current_a", "esdbus_share", "esdbus_gate_peak_v", "vdd_gate_peak_v")
 PD_RUN = PAD_RUN + POSITIVE_RUN + ("return_term_v",)
 
-# PD binds its rows with every dsub_4kv opened; the run with the rings in is printed as rings_*
+# PD binds its rows with every dsub_4kv opened, and prints the run with the rings in as rings_*
 PAD_MODES = {
     "iosafe_in": {
         "PS": Mode("stress_in_ps", (), PAD_RUN + POSITIVE_RUN),
@@ -282,9 +282,9 @@ def parse_figures(text, wanted):
 def bench_limits(bench, paths=None, corner=None, at=None):
     """{figure: (min, max, stretch)} of the specification's rows on one bench.
 
-    A row that names its corners holds only there, when a corner is given. A row with 'at' holds
-    only in a run with exactly those parameters, and the plain rows only in a plain run. Without
-    paths, the rows of both the limits file and the configuration are read.
+    A row that names its corners holds only there, when a corner is given. A row whose 'at' sets
+    deck parameters holds only in a run with those parameters (at), and a row without them only in
+    a run without. Without paths, the rows of both the limits file and the configuration are read.
     """
     rows = []
     for source in paths or [SPECIFICATION, CONFIG]:
@@ -300,10 +300,22 @@ def bench_limits(bench, paths=None, corner=None, at=None):
             continue
         if corner is not None and "corners" in row and corner not in row["corners"]:
             continue
-        if row.get("at", {}) != (at or {}):
+        if not parameters_match(row.get("at", {}), at or {}):
             continue
         found[name.lower()] = (row.get("min"), row.get("max"), bool(row.get("stretch")))
     return found
+
+
+# Conditions of signoff's 'at', which a bench sweeps by itself, rather than parameters of a deck
+CONDITIONS = ("temp", "vdd")
+
+
+def parameters_match(row_at, at):
+    """Whether a row whose 'at' is row_at holds in a run with these deck parameters."""
+    wanted = {name: value for name, value in row_at.items() if name not in CONDITIONS}
+    if set(wanted) != set(at):
+        return False
+    return all(at[name] in (value if isinstance(value, list) else [value]) for name, value in wanted.items())
 
 
 def limits(mode_name, path=None, at=None):
@@ -451,7 +463,7 @@ def run_mode(cell, mode_name, corner, netlist="resistive", folder=None, temp=Non
     if figures.get("rearm_found") == 0:
         print(f"stress {name}: no idle gap in the list re-armed clamp_esdbus, so rearm_idle_s is only "
               "a lower bound", flush=True)
-    for text in misses(figures, limits(chosen, at=at), stretch=bool(at)):
+    for text in misses(figures, bench_limits(chosen.bench, corner=corner.name, at=at), stretch=bool(at)):
         print(f"stress {name}: {text}", flush=True)
 
     # the same deck on the reduced netlists, for the wiring terms
