@@ -48,6 +48,11 @@ VDD_WINDOWS = windows(*RAIL_BAND)
 ISLAND_WINDOW = (71_000, 114_000)
 ISLAND_MARGIN = 300
 HOLE_CLEARANCE = 1_000
+# Islands keep the hole clearance from the abutment edges too, because a neighbour's VDD bus
+# runs up to the edge.
+ISLAND_EDGE = HOLE_CLEARANCE + ISLAND_MARGIN
+# A hole that ends less than this short of an edge is carried out to it, to leave no sliver of VDD.
+EDGE_SLIVER = 600
 
 
 def slit_holes(width):
@@ -82,6 +87,10 @@ class Ring:
         places = {"VSS": VSS_WINDOWS, "VDD": VDD_WINDOWS, "VDD_ESD": [ISLAND_WINDOW]}.get(net)
         if places is None:
             return
+        if net == "VDD_ESD":
+            x0, x1 = max(x0, ISLAND_EDGE), min(x1, self.width - ISLAND_EDGE)
+            if x1 - x0 < VIA_SIZE + 200:
+                return
         for low, high in places:
             bottom, top = max(y0, low), min(y1, high)
             if top - bottom < VIA_SIZE + 200:
@@ -118,6 +127,9 @@ class Ring:
         band = kdb.Region(kdb.Box(0, RAIL_BAND[0], self.width, RAIL_BAND[1]))
         rail = band - slits
         holes = self.island_areas.merged().sized(HOLE_CLEARANCE)
+        edges = kdb.Region(kdb.Box(0, 0, EDGE_SLIVER, HEIGHT)) + kdb.Region(
+            kdb.Box(self.width - EDGE_SLIVER, 0, self.width, HEIGHT))
+        holes += holes.sized(EDGE_SLIVER, 0, 2) & edges
         # Where an island already breaks the VDD metal, a slit beside it would leave slivers.
         vdd = band - holes - slits.not_interacting(holes.sized(SLIT_CLEARANCE))
 
