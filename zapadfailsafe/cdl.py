@@ -56,9 +56,23 @@ def to_cdl(line):
     return " ".join([name, *nodes, model, *params])
 
 
+def blocks_of(body):
+    """The library's own cells that a schematic calls, in order of first use."""
+    from .cells import CELLS
+
+    called = [line.split()[-1] for line in body[1:-1] if "=" not in line.split()[-1]]
+    return list(dict.fromkeys(model for model in called if model in CELLS))
+
+
 def write_cdl(cell, path):
+    from .cells import CELLS
+
     body = read_subckt(cell.schematic, cell.name)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = [f"* {cell.name}, CDL written from {cell.schematic.name} by zapadfailsafe build"]
+
+    # Write the blocks of a row ahead of it, so that the CDL stands alone.
+    for name in blocks_of(body):
+        text += [to_cdl(line) for line in read_subckt(CELLS[name].schematic, name)] + [""]
     text += [to_cdl(line) for line in body]
     path.write_text("\n".join(text) + "\n")

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .. import ZapadError
-from . import clamp, lef, pad
+from . import clamp, lef, pad, row
 from .layers import METAL1, METAL2, METAL3, METAL4, METAL5
 
 RAILS = ("VDD", "VDD_ESD")
@@ -14,12 +14,33 @@ PADS = {"iosafe_in": pad.InputPad}
 
 def generator(cell):
     """The generator of a cell, and the size that it draws."""
+    if cell.name in row.ROWS:
+        return row_generator(cell)
     if cell.name in PADS:
         return PADS[cell.name](cell.name), (pad.WIDTH, pad.HEIGHT)
     if cell.rail in RAILS:
         return clamp.Clamp(cell.name, cell.rail), (clamp.WIDTH, clamp.HEIGHT)
     raise ZapadError(f"{cell.name} has no layout generator: only the clamps to {' or '.join(RAILS)} "
                      f"and {', '.join(PADS)} are drawn")
+
+
+def row_generator(cell):
+    """A row of blocks, each checked against its plan; blocks of one cell share one drawer."""
+    from ..cells import cell as find_cell
+
+    drawers, blocks = {}, []
+    for number, placement in enumerate(row.ROWS[cell.name], start=1):
+        try:
+            block = find_cell(placement.cell)
+        except ZapadError as error:
+            raise ZapadError(f"{cell.name}: block {number}: {error}") from None
+        if block.name in row.ROWS:
+            raise ZapadError(f"{cell.name}: block {number} ({block.name}) is itself a row")
+        if block.name not in drawers:
+            drawers[block.name] = check(block)
+        blocks.append((placement, *drawers[block.name]))
+    drawer = row.Row(cell.name, blocks)
+    return drawer, (drawer.width, drawer.height)
 
 
 def check(cell):
@@ -61,8 +82,7 @@ def write_gds(component, path):
 def abstract(drawer, size, path, name):
     """Bus and signal pins; Metal1 and Metal2 blocked, and on Metal3 to Metal5 whatever is no pin."""
     drawing = drawer.drawing
-    pins = dict(drawer.ring.buses)
-    pins.update(getattr(drawer, "pins", {}))
+    pins = drawer.merged_pins() if isinstance(drawer, row.Row) else row.block_pins(drawer)
     obstructions = []
     for layer in (METAL1, METAL2):
         blocked = kdb.Region(drawing.merged(layer).bbox())
