@@ -1,8 +1,11 @@
 # zapadfailsafe
 
-CELLS := clamp_vdd clamp_esdbus iosafe_in
+CELLS := clamp_vdd clamp_esdbus iosafe_in padrow_in
 # cells with ESD diodes, which Magic can't extract (extraction = "kpex" in zapadfailsafe/cells.py)
-KPEX_CELLS := clamp_vdd iosafe_in
+KPEX_CELLS := clamp_vdd iosafe_in padrow_in
+# Rows of abutted blocks get no resistive netlist, because the wiring network is drawn for one
+# block at a time and the stress benches take the blocks one by one.
+ROW_CELLS := padrow_in
 MAGIC_CELLS := $(filter-out $(KPEX_CELLS),$(CELLS))
 CONFIG := signoff/zapadfailsafe.toml
 
@@ -16,7 +19,7 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice) $(KPEX_CELLS:%=build/pex/%.spice)
 REDUCED := $(CELLS:%=build/reduced/%.spice)
-RESISTIVE := $(CELLS:%=build/resistive/%.spice)
+RESISTIVE := $(patsubst %,build/resistive/%.spice,$(filter-out $(ROW_CELLS),$(CELLS)))
 NETWORK_SOURCES := zapadfailsafe/network.py zapadfailsafe/wiring.py zapadfailsafe/layout/wiring.py
 LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py $(NETWORK_SOURCES), \
 	$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) $(CELLS:%=cells/%.spice)

@@ -36,6 +36,9 @@ CELLS = {
                       extraction="kpex"),
     "clamp_esdbus": Cell("clamp_esdbus", ("VDD", "VDD_ESD", "VSS"), rail="VDD_ESD", width_um=240.0),
     "iosafe_in": Cell("iosafe_in", ("PAD", "Y", "VDD", "VDD_ESD", "VSS"), width_um=160.0, extraction="kpex"),
+    # clamp_esdbus, iosafe_in, clamp_vdd and iosafe_in, abutted west to east
+    "padrow_in": Cell("padrow_in", ("PAD1", "Y1", "PAD2", "Y2", "VDD", "VDD_ESD", "VSS"), width_um=800.0,
+                      extraction="kpex"),
 }
 
 
