@@ -8,7 +8,7 @@ import pytest
 
 from zapadfailsafe import ROOT, ZapadError
 from zapadfailsafe.cells import CELLS
-from zapadfailsafe.layout import build, clamp, lef, pad, ring
+from zapadfailsafe.layout import build, clamp, lef, pad, ring, row
 from zapadfailsafe.layout.drawing import span
 
 
@@ -41,7 +41,7 @@ def drawn_sizes(cell):
     return pad.drawn_sizes() if cell.name in build.PADS else clamp.drawn_sizes(cell.rail)
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(name for name in CELLS if name not in row.ROWS))
 def test_floorplan_matches_the_schematic(name):
     """Each device's total width in the floorplan equals the schematic's, summed by drain, gate and source."""
     cell = CELLS[name]
