@@ -24,6 +24,7 @@ A positive discharge on a pad goes through D3 into VDD_ESD and through clamp_esd
 
    clamps
    iosafe_in
+   padrow_in
    specification
    design_review
 
@@ -50,8 +51,13 @@ Cells
      - drawn
    * - iosafe_in
      - pad block
-     - 80 × 180 µm
+     - 160 × 180 µm
      - PAD, Y, VDD, VDD_ESD, VSS
+     - drawn
+   * - padrow_in
+     - row of abutted blocks, for checks across the joins
+     - 800 × 180 µm
+     - PAD1, Y1, PAD2, Y2, VDD, VDD_ESD, VSS
      - drawn
    * - iosafe_out
      - pad block

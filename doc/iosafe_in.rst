@@ -96,7 +96,7 @@ Y is a 0.8 µm Metal2 wire that crosses the kit's core track (y 140 to 178 µm) 
 Layout
 ------
 
-The cell is drawn for the discharge current. The twelve D3 and the four DN stand in two rows abutted in y right above the pad strip, six columns of D3 on the west and two columns of DN east of them, each column holding one diode of each row. Neighbouring columns are mirrored, so that each pair faces with the spines of one net and shares one Metal2 stripe, and the rings stand apart wherever that stripe carries PAD or VDD_ESD: 3 µm at a PAD stripe of D3, 2.5 µm at a VDD_ESD stripe, and 6.3 µm between the two DN columns. Each such stripe spans the gap between the rings, 5.6 to 8.9 µm of Metal2, with Metal1 under it in the gap, joined by a Via1 array. The two outer VDD_ESD stripes of D3, at the west edge and beside DN, span the 3.5 µm from the edge and the 4.6 µm to DN in the same way. The PAD stripes run down into the pad strip, so that every anode of D3 and every cathode of DN is fed along the whole column from below. The VDD_ESD stripes run up into a Metal2 plate over the D3 columns (y 74.4 to 90 µm), which reaches TopMetal1 through islands cut into the VDD bus below its slit row, so that the VDD bus keeps its full metal from y 91 to 119 µm. The VSS stripes of DN drop into the lower VSS band through Via2 along their whole length. D1 stands above the last D3 column, its cathode stripe in line with that column's VDD_ESD stripe and its anode stripe in the VDD bus.
+The cell is drawn for the discharge current. The twelve D3 and the four DN stand in two rows abutted in y right above the pad strip, six columns of D3 on the west and two columns of DN east of them, each column holding one diode of each row. Neighbouring columns are mirrored, so that each pair faces with the spines of one net and shares one Metal2 stripe, and the rings stand apart wherever that stripe carries PAD or VDD_ESD: 3 µm at a PAD stripe of D3, 2.5 µm at a VDD_ESD stripe, and 6.3 µm between the two DN columns. Each such stripe spans the gap between the rings, 5.6 to 8.9 µm of Metal2, with Metal1 under it in the gap, joined by a Via1 array. The two outer VDD_ESD stripes of D3, at the west edge and beside DN, span the 3.5 µm from the edge and the 4.6 µm to DN in the same way. The PAD stripes run down into the pad strip, so that every anode of D3 and every cathode of DN is fed along the whole column from below. The VDD_ESD stripes run up into a Metal2 plate over the D3 columns (y 74.4 to 90 µm), which reaches TopMetal1 through islands cut into the VDD bus below its slit row, so that the VDD bus keeps its full metal from y 91 to 119 µm. The islands keep 1 µm from both abutment edges, as they do from the cell's own VDD metal, because a neighbour's VDD bus runs up to the edge (:doc:`padrow_in`). The VSS stripes of DN drop into the lower VSS band through Via2 along their whole length. D1 stands above the last D3 column, its cathode stripe in line with that column's VDD_ESD stripe and its anode stripe in the VDD bus.
 
 The width follows from the diode count. A row holds at most five columns in 80 µm with no room for a stripe between the rings, so the twelve diodes of eight D3 and four DN need a third row, whose feeds are 75 µm or more long, as in the first layout of the cell, whose PAD and VDD_ESD feeds of D3 took 0.85 Ω at 125 °C against a share of 0.10 Ω. At 160 µm, two rows hold every diode with the gaps, and D3 takes twelve diodes, which drop 1.35 V at 1.33 A, 0.25 V less than eight. That count was not weighed in a drawn trial at 80 µm.
 
