@@ -31,7 +31,9 @@ all: build
 # Python 3.12 environment with gdsfactory, through uv
 setup: $(VENV)/.done
 
+# Refuse a linked environment, because venv --clear would empty the one that it points to.
 $(VENV)/.done: requirements.txt requirements-nodeps.txt
+	@test ! -L $(VENV) || { echo "error: $(VENV) is a link; make setup would clear the environment it points to"; exit 1; }
 	@test -n "$(PYTHON312)" || { echo "error: Python 3.12 not found; set PYTHON312"; exit 1; }
 	$(PYTHON312) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install -q uv==0.13.15

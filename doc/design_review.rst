@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, and R63 with the stress decks of iosafe_in. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -336,6 +336,11 @@ Findings
      - low
      - No change in this part. 4 kV is a stretch goal, and its rows are stretch rows. Meeting it would take more D3 and DN and a wider return path, which was not tried.
      - The stretch rows iosafe_in_pd_pad_peak_4kv and iosafe_in_nd_pad_peak_4kv in signoff/zapadfailsafe.toml, printed by signoff.
+   * - R64
+     - In a row of abutted blocks, the VDD_ESD islands of iosafe_in came within 0.18 µm of its west edge, so the VDD bus of the clamp to the west came within 0.18 µm of them on Metal3 to Metal5, against the spacing rules M3.b and M3.f (M4 and M5 alike). Each block alone was clean.
+     - high
+     - Fixed. The islands keep 1 µm from both abutment edges, the clearance that they keep from the cell's own VDD metal, and a hole that would leave a sliver of VDD at an edge is carried out to it.
+     - signoff's drc of padrow_in. Two iosafe_in side by side are in no checked row (open item release:row:pad_pair).
 
 Checks of the hand figures
 --------------------------

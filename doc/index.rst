@@ -93,6 +93,6 @@ The blocks are 180 µm tall like the kit's sg13g2_io cells, with the pad side at
      - 66 to 119
      - TopMetal1 and TopMetal2
 
-The 53 µm bands are wider than rule Slt.c allows without slits, so every bus metal has a row of 5.3 × 2.5 µm holes across the middle of each band (y = 32.25 to 34.75 µm and 91.25 to 93.75 µm), 8.3 µm apart and centred in the block, so that at least 2.65 µm of metal is left at each side (2.65 µm in the 160 µm iosafe_in and 5.3 µm in the 240 µm clamps). The lower band's TopMetal2 starts at y = 8.5 µm, as in the kit's I/O cells, so that it keeps the 5 µm of rule TM2.bR from a pad's TopMetal2 at y = 0 to 3 µm. Inside a clamp, the two VSS bands are joined by 4 µm Metal2 straps at both sides (x = 1 to 5 µm from each edge), so each block is in one piece on VSS by itself. In clamp_vdd, the anode stripes of the return bank take the place of the right-hand strap.
+The 53 µm bands are wider than rule Slt.c allows without slits, so every bus metal has a row of 5.3 × 2.5 µm holes across the middle of each band (y = 32.25 to 34.75 µm and 91.25 to 93.75 µm), 8.3 µm apart and centred in the block, so that at least 2.65 µm of metal is left at each side (2.65 µm in the 160 µm iosafe_in, 5.3 µm in the 240 µm clamps). The lower band's TopMetal2 starts at y = 8.5 µm, as in the kit's I/O cells, so that it keeps the 5 µm of rule TM2.bR from a pad's TopMetal2 at y = 0 to 3 µm. Inside a clamp, the two VSS bands are joined by 4 µm Metal2 straps at both sides (x = 1 to 5 µm from each edge), so each block is in one piece on VSS by itself. In clamp_vdd, the anode stripes of the return bank take the place of the right-hand strap.
 
 The core track (y = 140 to 178 µm) is kept free for the 1.2 V interface of a later release. Note that the kit's own I/O cells use TopMetal1 and TopMetal2 for iovdd at the height of VDD_ESD, so a block of this library must never abut a kit I/O cell directly.

@@ -284,7 +284,7 @@ You run one deck with its table as follows. The stress command simulates the res
      -
      - 0.22 / 0.31 / 0.17
 
-The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 556d764. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it.
+The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 556d764, and its runs after the islands of the VDD_ESD plate were pulled back from the abutment edges (commit a882d45) read the same within 1 mV. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it.
 
 The plan's stress budget sets the terms of each path at 1.33 A and the slow corner. The decks read the same terms at the current peak (1.29 A), from the cell's ports, so the measured terms include the cell's wiring.
 

@@ -50,7 +50,7 @@ The row is 800 × 180 µm.
 Orientation
 -----------
 
-Every block is placed unmirrored (R0), because a ring places all blocks of one edge in the same orientation. Nothing in the blocks asks for mirroring: each carries its buses at the same heights at both edges, and iosafe_in keeps its diodes at the west and its receiver at the east on every pad site. So the second iosafe_in is placed R0 like the first, and the row has both joins that a ring of these blocks can hold: a clamp's east edge against a pad's west edge, and a pad's east edge against a clamp's west edge.
+Every block is placed unmirrored (R0), because a ring places all blocks of one edge in the same orientation. Nothing in the blocks asks for mirroring: each carries its buses at the same heights at both edges, and iosafe_in keeps its diodes at the west and its receiver at the east on every pad site. So the second iosafe_in is placed R0 like the first. The row holds a clamp's east edge against a pad's west edge, and a pad's east edge against a clamp's west edge. Two pads side by side, as a ring places them between its clamps, are not in the row. A scratch row of two iosafe_in and clamp_esdbus was run once through the kit's KLayout DRC deck (run_drc.py, on this change), and it flagged only the density rules AFil.g and M1.j, which apply to a finished chip and which signoff runs only on cells marked as finished tiles. That join is not checked in CI.
 
 Layout
 ------
