@@ -24,7 +24,7 @@ NETWORK_SOURCES := zapadfailsafe/network.py zapadfailsafe/wiring.py zapadfailsaf
 LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py $(NETWORK_SOURCES), \
 	$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) $(CELLS:%=cells/%.spice)
 
-.PHONY: all setup build extract test pytest stress check clean lock
+.PHONY: all setup build extract blocks test tests pytest stress check clean lock
 
 all: build
 
@@ -52,6 +52,10 @@ build/gds/%.gds: $(VENV)/.done $(LAYOUT_SOURCES)
 
 extract: $(EXTRACTED) $(REDUCED) $(RESISTIVE)
 
+# every netlist but the rows', which only signoff reads
+BLOCKS := $(filter-out $(ROW_CELLS),$(CELLS))
+blocks: $(filter-out $(ROW_CELLS:%=build/pex/%.spice),$(EXTRACTED)) $(BLOCKS:%=build/reduced/%.spice) $(RESISTIVE)
+
 # Extract with the reduced var empty, because [library] names the reduced netlist as the extracted
 # one and signoff extract refuses a netlist that isn't written yet.
 build/extracted/%.spice: build/gds/%.gds
@@ -59,11 +63,16 @@ build/extracted/%.spice: build/gds/%.gds
 
 # Extract the cells with ESD diodes by klayout-pex, in one run folder a cell and on one thread.
 # The old netlist is removed first, so that a run that fails or writes nothing leaves none behind.
+# Its log goes to build/pex/CELL.log, whose tail is printed when the run fails.
 $(KPEX_CELLS:%=build/pex/%.spice): build/pex/%.spice: build/gds/%.gds cells/%.spice
 	rm -rf build/pex/$* $@
 	mkdir -p build/pex
+	@echo "klayout-pex $*: started, log in build/pex/$*.log"
+	@start=$$(date +%s); \
 	$(KPEX) extract --pdk $(PDK) --2.5D --gds $< --schematic cells/$*.spice --cell $* \
-		--out-dir build/pex/$* --out-netlist $@ --threads 1 --mode CC || { rm -f $@; exit 1; }
+		--out-dir build/pex/$* --out-netlist $@ --threads 1 --mode CC > build/pex/$*.log 2>&1 \
+		|| { tail -40 build/pex/$*.log; rm -f $@; exit 1; }; \
+	echo "klayout-pex $*: done in $$(( $$(date +%s) - start )) s"
 	@test -s $@ || { echo "error: klayout-pex wrote no netlist $@" >&2; rm -f $@; exit 1; }
 
 # merge the fingers and diodes for the benches
@@ -76,17 +85,25 @@ $(REDUCED): zapadfailsafe/reduce.py zapadfailsafe/cells.py
 $(RESISTIVE): build/resistive/%.spice: build/reduced/%.spice build/gds/%.gds $(NETWORK_SOURCES)
 	$(PYTHON) -m zapadfailsafe network $*
 
-pytest: $(VENV)/.done build extract
+pytest: $(VENV)/.done build blocks
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_stress_rows.py
 
 # the stress and clamp rows on the resistive netlists, which signoff does not simulate
-stress: $(VENV)/.done build extract
+stress: $(VENV)/.done build blocks
 	$(PYTHON) -m pytest -q -s tests/test_stress_rows.py
 
 check: build extract
 	signoff run $(CONFIG)
 
-test: pytest stress check
+# The row's klayout-pex run takes about ten minutes and no test reads it, so it runs beside
+# pytest and the stress rows, which run one after the other.
+test: $(VENV)/.done build blocks
+	$(MAKE) -j2 extract tests
+	signoff run $(CONFIG)
+
+tests:
+	$(MAKE) pytest
+	$(MAKE) stress
 
 clean:
 	rm -rf build

@@ -15,9 +15,15 @@ def run(*args, env=None):
                           capture_output=True, text=True, env=env, timeout=300)
 
 
+# folders that the extraction, signoff and other tests write, which may run beside these tests
+OTHERS = ("pex", "signoff", "tests")
+
+
 def build_listing():
     build = ROOT / "build"
-    return sorted(str(path) for path in build.rglob("*")) if build.exists() else []
+    if not build.exists():
+        return []
+    return sorted(str(path) for path in build.rglob("*") if path.relative_to(build).parts[0] not in OTHERS)
 
 
 def test_build_unknown_cell():

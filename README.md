@@ -2,13 +2,14 @@
 
 zapadfailsafe is a thick-oxide IHP SG13G2 library for a pad slice that stays safe while its chip is powered down. A host may keep driving 3.3 V lines into the chip with VDD off, and no pad may leak into VDD or wake the core. The library follows the VDD_ESD bus scheme of Ker and Lin ("Design on ESD Protection Scheme for IC with Power-Down-Mode Operation", section II): every pad charges a separate ESD bus through diodes, and one RC-triggered BigFET clamp guards each bus. All devices are sg13_hv_nmos, sg13_hv_pmos and rppd, with the kit's ESD diodes.
 
-The first cells are the two rail clamps and the input pad.
+The first cells are the two rail clamps and the input pad, with a row of them abutted.
 
 | Cell | Size | Ports | Role |
 |---|---|---|---|
 | clamp_vdd | 240 × 180 µm | VDD, VDD_ESD, VSS | clamps VDD to VSS, with a return bank of diodes from VSS to VDD |
 | clamp_esdbus | 240 × 180 µm | VDD, VDD_ESD, VSS | clamps VDD_ESD to VSS |
 | iosafe_in | 160 × 180 µm | PAD, Y, VDD, VDD_ESD, VSS | input pad: Y follows PAD, and a powered-down chip draws nothing from a high pad |
+| padrow_in | 800 × 180 µm | PAD1, Y1, PAD2, Y2, VDD, VDD_ESD, VSS | clamp_esdbus, iosafe_in, clamp_vdd and iosafe_in abutted as in a ring, so that DRC and LVS are checked across the joins |
 
 Each block carries all three buses straight across its width, so that clamps and pad blocks abut in a ring. The user guide is in [doc/index.rst](doc/index.rst), and the specification's rows are in [signoff/zapadfailsafe.limits.toml](signoff/zapadfailsafe.limits.toml).
 
@@ -32,7 +33,7 @@ You can also run single steps with the environment's Python:
     .venv/bin/python -m zapadfailsafe toggle iosafe_in --corner typ
     .venv/bin/python -m zapadfailsafe resistance clamp_vdd
 
-`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd and iosafe_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice.
+`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, iosafe_in and the row padrow_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice. The row gets no resistive netlist, because the network is drawn block by block. `make blocks` does all of this but the row, whose klayout-pex run takes about ten minutes and which only signoff reads, and `make test` runs the row's extraction beside the tests.
 
 The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` sums it along each stress mode against the plan's allowances.
 
