@@ -24,7 +24,7 @@ NETWORK_SOURCES := zapadfailsafe/network.py zapadfailsafe/wiring.py zapadfailsaf
 LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py $(NETWORK_SOURCES), \
 	$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) $(CELLS:%=cells/%.spice)
 
-.PHONY: all setup build extract blocks test tests pytest stress check clean lock
+.PHONY: all setup build extract blocks test tests pytest rowtests stress check clean lock
 
 all: build
 
@@ -86,7 +86,11 @@ $(RESISTIVE): build/resistive/%.spice: build/reduced/%.spice build/gds/%.gds $(N
 	$(PYTHON) -m zapadfailsafe network $*
 
 pytest: $(VENV)/.done build blocks
-	$(PYTHON) -m pytest -q tests --ignore=tests/test_stress_rows.py
+	$(PYTHON) -m pytest -q -m "not row" tests --ignore=tests/test_stress_rows.py
+
+# the tests that read a row's extraction
+rowtests: $(VENV)/.done build extract
+	$(PYTHON) -m pytest -q -m row tests --ignore=tests/test_stress_rows.py
 
 # the stress and clamp rows on the resistive netlists, which signoff does not simulate
 stress: $(VENV)/.done build blocks
@@ -99,6 +103,7 @@ check: build extract
 # pytest and the stress rows, which run one after the other.
 test: $(VENV)/.done build blocks
 	$(MAKE) -j2 extract tests
+	$(MAKE) rowtests
 	signoff run $(CONFIG)
 
 tests:

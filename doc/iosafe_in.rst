@@ -328,7 +328,7 @@ The plan's stress budget sets the terms of each path at 1.33 A and the slow corn
      - 1.94 + 2.62
      - 2.07 + 2.76
 
-One diode drop is checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps from the PS deck at typ, written out by ngspice, which agrees with the deck's own figure within 1 %.
+One diode drop is checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps, written out by ngspice from the PS deck at typ on the reduced netlists, and the result agrees with the deck's own figure within 1 %.
 
 At 4 kV (2.57 A) the rows are stretch rows at typ. PS reads 4.59 V and NS 3.08 V, within 5.3 V. PD reads 6.13 V with the rings open and 5.46 V with them in, and ND 6.46 V, so the cell doesn't meet 5.3 V at 4 kV in those modes. Every gate stays within 6.0 V (5.63 V at most, the first inverter in PD). These figures are from ``stress iosafe_in --corner typ --volts 4000`` at commit 556d764, and signoff prints the stretch rows on the reduced netlists.
 

@@ -12,6 +12,7 @@ import pytest
 
 from zapadfailsafe import REDUCED, ROOT, ZapadError, kit
 from zapadfailsafe.benches import powerdown, stress
+from zapadfailsafe.layout.row import ROWS
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.reduce import reduce_file, reduce_text, schematic_ports, with_schematic_ports
 
@@ -484,7 +485,8 @@ def reduced_netlist(cell):
     return checked(REDUCED / f"{cell}.spice")
 
 
-@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("cell", [pytest.param(name, marks=pytest.mark.row) if name in ROWS else name
+                                  for name in sorted(CELLS)])
 def test_extracted_netlists(cell):
     source = source_netlist(cell)
     ports = schematic_ports(CELLS[cell].schematic, cell)

@@ -33,7 +33,7 @@ You can also run single steps with the environment's Python:
     .venv/bin/python -m zapadfailsafe toggle iosafe_in --corner typ
     .venv/bin/python -m zapadfailsafe resistance clamp_vdd
 
-`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, iosafe_in and the row padrow_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice. The row gets no resistive netlist, because the network is drawn block by block. `make blocks` does all of this but the row, whose klayout-pex run takes about ten minutes and which only signoff reads, and `make test` runs the row's extraction beside the tests.
+`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, iosafe_in and the row padrow_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice. The row gets no resistive netlist, because the network is drawn block by block. `make blocks` does all of this but the row, whose klayout-pex run takes about ten minutes and which only signoff reads, and `make test` runs the row's extraction beside the tests, then the tests that read it (pytest marker row).
 
 The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` sums it along each stress mode against the plan's allowances.
 
