@@ -200,6 +200,7 @@ def test_simulation_netlist_takes_the_schematic_ports_and_clean_names(tmp_path):
 @pytest.mark.parametrize("change, message", [
     (("Rext_3 PAD.P0.Metal2 PAD.P2.nSD 17", "Rext_3 PAD.P0.Metal2 17"), "can't read the resistor line"),
     (("Rext_", "* Rext_"), "no resistor"),
+    (("PAD.P2.nSD 17", "PAD.P2.nSD 0"), "a resistance must be above 0"),
     (("X$1 ", "C1 "), "unexpected statement"),
 ])
 def test_simulation_netlist_refuses_a_garbled_netlist(change, message, tmp_path):

@@ -40,9 +40,15 @@ def test_lumped_against_full_resolution(case, full_network, request):
     lumped = wiring.load("iosafe_in").point_to_point(port, group, shorted=True)
     full = fullres.point_to_point(full_network, port, model, terminal)
     print(f"{port} to {group}: lumped {lumped:.4f} ohm, full resolution {full:.4f} ohm", flush=True)
-    if case in FULL_MISSES:
-        reason, share = FULL_MISSES[case]
-        assert lumped >= full * share * 0.98, f"{port} to {group} fell below its listed {share:g} of the full figure"
+    agrees_with_full(lumped, full, FULL_MISSES.get(case), f"{port} to {group}", request)
+
+
+def agrees_with_full(lumped, full, listed, what, request):
+    """The lumped figure lies within a factor of two of the full one, or, for a listed miss
+    (reason, share), stays above its listed share of the full figure less 2 %."""
+    if listed:
+        reason, share = listed
+        assert lumped >= full * share * 0.98, f"{what} fell below its listed {share:g} of the full figure"
         request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
     assert full / 2 < lumped < full * 2
 
@@ -141,8 +147,4 @@ def test_wiring_term_against_the_full_extraction(mode, full_stress_runs, request
     lumped = full_stress_runs[(mode, "lumped")]["current_peak_pad_v"] - reduced
     full = full_stress_runs[(mode, "full")]["current_peak_pad_v"] - reduced
     print(f"{mode} at slow: wiring term {lumped:.4f} V lumped, {full:.4f} V on the full extraction", flush=True)
-    if mode in FULL_STRESS_MISSES:
-        reason, share = FULL_STRESS_MISSES[mode]
-        assert lumped >= full * share * 0.98, f"{mode}'s lumped wiring fell below its listed {share:g} of the full"
-        request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
-    assert full / 2 < lumped < full * 2
+    agrees_with_full(lumped, full, FULL_STRESS_MISSES.get(mode), f"{mode}'s lumped wiring term", request)

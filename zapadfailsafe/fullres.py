@@ -233,8 +233,8 @@ def simulation_netlist(source, cell_name, target):
             continue
         letter = words[0][0].upper()
         if letter == "R":
-            if len(words) != 4:
-                raise ZapadError(f"{source}:{statement.number}: can't read the resistor line: {' '.join(words)}")
+            # Read and check it as the point-to-point solver does.
+            read_statement(statement, source, Network(cell_name, (), [], [], str(source)))
             layers = [node.rsplit(".", 1)[-1] for node in words[1:3]]
             tc1 = wires.TC1["top" if all(layer.startswith("Top") for layer in layers) else "thin"]
             lines.append(f"{clean_name(words[0])} {clean_name(words[1])} {clean_name(words[2])} {words[3]} tc1={tc1:g}")
