@@ -6,21 +6,16 @@ import re
 import pytest
 
 from zapadfailsafe import ZapadError, kit
-from zapadfailsafe.cells import cell
 from zapadfailsafe.benches import stress
-from zapadfailsafe.reduce import statements, value
+from zapadfailsafe.cells import cell
+from zapadfailsafe.diodes import (BOLTZMANN, CHARGE, KELVIN, bank_voltage, device_area, esd_library,
+                                  forward_voltage, library_text, model_card)
 
 CURRENT_A = 1.33
 BANK = 18
 DEVICE = "diodevss_4kv"
 MODEL = "diodevss_mod"
-NEEDED = ("is", "n", "rs", "ikf", "eg", "xti", "tnom")
 TOLERANCE = 0.03
-
-# physical constants as ngspice defines them
-CHARGE = 1.6021766208e-19
-BOLTZMANN = 1.38064852e-23
-KELVIN = 273.15
 
 DECK = """* return bank of {count} {device}, anodes on VSS, cathodes and rings on VDD
 {header}
@@ -36,79 +31,6 @@ meas dc bank_forward_v find v(vss) when i(vbank)=-{current}
 .endc
 .end
 """
-
-
-def esd_library():
-    return kit.model_dir() / "sg13g2_esd.lib"
-
-
-def model_card(text, name=MODEL):
-    """{parameter: value} of one .MODEL line, with the parameters of NEEDED all present."""
-    found = [statement for statement in statements(text, "model")
-             if len(statement.words) >= 2 and statement.words[0].lower() == ".model"
-             and statement.words[1].lower() == name]
-    if len(found) != 1:
-        raise ZapadError(f"expected one .MODEL {name}, found {len(found)}")
-    body = " ".join(found[0].words[2:])
-    match = re.fullmatch(r"(?i)d\s*\((.*)\)", body)
-    if not match:
-        raise ZapadError(f".MODEL {name} is no diode card: {body}")
-    pairs = re.findall(r"(\w+)\s*=\s*(\S+)", match[1])
-    leftover = re.sub(r"(\w+)\s*=\s*(\S+)", "", match[1]).strip()
-    if leftover:
-        raise ZapadError(f".MODEL {name}: can't read '{leftover}'")
-    card = {}
-    for parameter, written in pairs:
-        try:
-            card[parameter.lower()] = value(written)
-        except ValueError:
-            raise ZapadError(f".MODEL {name}: can't read {parameter}={written}") from None
-    missing = [parameter for parameter in NEEDED if parameter not in card]
-    if missing:
-        raise ZapadError(f".MODEL {name} lacks {', '.join(missing)}")
-    return card
-
-
-def device_area(text, device=DEVICE):
-    """DEV_A of the kit's subcircuit for one ESD device."""
-    inside = False
-    for statement in statements(text, "library"):
-        words = [word.lower() for word in statement.words]
-        if words[:2] == [".subckt", device]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words[:1] == [".param"]:
-            for parameter, written in re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(statement.words[1:])):
-                if parameter.lower() == "dev_a":
-                    return value(written)
-    raise ZapadError(f"no DEV_A in .subckt {device}")
-
-
-def diode_current(junction_v, card, area, temp_c):
-    temp = temp_c + KELVIN
-    nominal = card["tnom"] + KELVIN
-    thermal = BOLTZMANN * temp / CHARGE
-    emission = card["n"] * thermal
-    scale = (temp / nominal - 1) * card["eg"] / emission + card["xti"] / card["n"] * math.log(temp / nominal)
-    saturation = card["is"] * area * math.exp(scale)
-    ideal = saturation * math.expm1(junction_v / emission)
-    return ideal / (1 + math.sqrt(max(ideal, 0.0) / (card["ikf"] * area)))
-
-
-def forward_voltage(current, card, area, count, temp_c, steps=200):
-    """Voltage across count devices in parallel at this current, by bisection on the junction."""
-    each = current / count
-    low, high = 0.0, 10.0
-    if diode_current(high, card, area, temp_c) < each:
-        raise ZapadError(f"no junction voltage below {high} V carries {each} A")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if diode_current(middle, card, area, temp_c) < each:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2 + each * card["rs"] / area
 
 
 # the hand figure
@@ -177,6 +99,24 @@ def test_device_area_needs_the_subcircuit():
         device_area(text.replace("DEV_A=70 ", ""))
     with pytest.raises(ZapadError, match="no DEV_A"):
         device_area(text.replace("diodevss_4kv VDD", "diodevdd_4kv VDD"))
+    with pytest.raises(ZapadError, match="can't read DEV_A=7x0"):
+        device_area(text.replace("DEV_A=70", "DEV_A=7x0"))
+
+
+def test_missing_model_file_fails(tmp_path):
+    print(f"reading {tmp_path / 'none.lib'}")
+    with pytest.raises(ZapadError, match="can't read the ESD models"):
+        library_text(tmp_path / "none.lib")
+    with pytest.raises(ZapadError, match="can't read the ESD models"):
+        bank_voltage(DEVICE, BANK, CURRENT_A, 125.0, tmp_path / "none.lib")
+
+
+def test_bank_voltage_refuses_an_unknown_device_or_an_empty_bank():
+    print("asking for a bank of rppd, then for none of diodevss_4kv")
+    with pytest.raises(ZapadError, match="no model card known for rppd"):
+        bank_voltage("rppd", BANK, CURRENT_A, 125.0)
+    with pytest.raises(ZapadError, match="a bank of 0 diodevss_4kv"):
+        bank_voltage(DEVICE, 0, CURRENT_A, 125.0)
 
 
 # ngspice against the hand figure
@@ -192,8 +132,8 @@ def test_bank_is_the_one_in_the_schematic():
 def test_bank_forward_voltage(tmp_path):
     corner = kit.corner("slow")
     text = esd_library().read_text()
-    card = model_card(text)
-    area = device_area(text)
+    card = model_card(text, MODEL)
+    area = device_area(text, DEVICE)
     hand = forward_voltage(CURRENT_A, card, area, BANK, corner.temp)
     print(f"hand figure: {BANK} x {DEVICE} (area {area:g}) at {CURRENT_A} A, {corner.temp:g} C: {hand:.4f} V",
           flush=True)

@@ -2,9 +2,10 @@
 
 import pytest
 
-from zapadfailsafe import RESISTIVE, ROOT, ZapadError
+from zapadfailsafe import RESISTIVE, ROOT, ZapadError, diodes
 from zapadfailsafe import network as wires
 from zapadfailsafe import wiring
+from zapadfailsafe.cells import cell
 from zapadfailsafe.layout import pad
 from zapadfailsafe.network import Network, Resistor, resistance, shares, wire_text
 
@@ -256,8 +257,11 @@ def test_dn_feed_is_sheet_times_squares(networks):
 # the budget: listed misses where a block breaks its share today, each held under a ceiling
 # 2 % above its figure, so that a change that makes it worse still fails
 
-KNOWN_OVER = {}
-SHARE_OVER = {("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.076 ohm at 125 C against 0.06", 0.0759),
+KNOWN_OVER = {"ND": ("DN's wiring in iosafe_in (0.278 ohm) and clamp_vdd's BigFET (0.077 ohm) take 0.355 ohm "
+                      "at 125 C against 0.273", 0.3549)}
+SHARE_OVER = {("iosafe_in", "both"): ("D3's PAD and VDD_ESD wiring takes 0.261 ohm at 125 C against 0.22", 0.2607),
+              ("iosafe_in", "worse"): ("fed from its east edge alone, iosafe_in takes 0.273 ohm", 0.2735),
+              ("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.076 ohm at 125 C against 0.06", 0.0759),
               ("clamp_vdd", "worse"): ("fed from its west edge alone, the return bank takes 0.195 ohm", 0.195),
               ("clamp_esdbus", "worse"): ("fed from its east edge alone, clamp_esdbus takes 0.088 ohm", 0.0877)}
 CEILING = 1.02
@@ -265,26 +269,170 @@ CEILING = 1.02
 
 @pytest.mark.parametrize("mode", list(wiring.PATHS))
 def test_path_sum_within_allowance(mode, networks, request):
-    total, allowance = wiring.path_sums(networks)[mode]
+    sums = wiring.path_sums(networks)
+    total, allowance = sums[mode]
     print(f"{mode}: {total:.4f} ohm at 125 C against {allowance:g}", flush=True)
     if mode in KNOWN_OVER:
         reason, figure = KNOWN_OVER[mode]
         assert total <= figure * CEILING, f"{mode} rose from its listed {figure:g} ohm"
         request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
-    assert total <= allowance
+    assert mode not in wiring.over(sums)
 
 
 @pytest.mark.parametrize("feed", ["both", "worse"])
-@pytest.mark.parametrize("block", list(wiring.PD_SHARE))
+@pytest.mark.parametrize("block", wiring.PD_BLOCKS)
 def test_pd_share_of_each_block(block, feed, networks, request):
-    ohms, share = wiring.pd_shares(networks, feed=feed)[block]
+    found = wiring.pd_shares(networks, feed=feed)
+    ohms, share = found[block]
     print(f"{block}, buses fed from {feed} edges: {ohms:.4f} ohm of the PD path against its share of {share:g}",
           flush=True)
     if (block, feed) in SHARE_OVER:
         reason, figure = SHARE_OVER[(block, feed)]
         assert ohms <= figure * CEILING, f"{block} rose from its listed {figure:g} ohm"
         request.applymarker(pytest.mark.xfail(strict=False, reason=reason))
-    assert ohms <= share
+    assert block not in wiring.over(found)
+
+
+# the stress budget from the kit's diode models
+
+def test_pad_diode_drops_against_the_model_card():
+    found = wiring.budget()
+    for name, (device, _) in wiring.PAD_DIODES.items():
+        print(f"{name}: {found.counts[name]} {device} drop {found.drops[name]:.4f} V at 1.33 A and 125 C", flush=True)
+    assert found.counts == {"D3": 12, "DN": 4}
+    assert found.drops["D3"] == pytest.approx(1.346, rel=0.01)
+    assert found.drops["DN"] == pytest.approx(1.937, rel=0.01)
+
+
+def test_allowances_against_the_plan():
+    found = wiring.budget()
+    for mode in wiring.PATHS:
+        print(f"{mode}: {found.sums[mode]:.3f} V before wiring, allowance {found.allowance[mode]:.4f} ohm", flush=True)
+    assert found.allowance["PD"] == pytest.approx(0.39, abs=0.01)
+    assert found.allowance["ND"] == pytest.approx(0.27, abs=0.01)
+    assert (found.allowance["PS"], found.allowance["NS"]) == (0.6, 1.2)
+
+
+def test_pd_shares_fit_the_pd_allowance():
+    total = sum(wiring.PD_SHARE.values())
+    print(f"PD shares sum to {total:.3f} ohm against {wiring.budget().allowance['PD']:.4f}", flush=True)
+    assert set(wiring.PD_SHARE) == {*wiring.PD_BLOCKS, "slice"}
+    assert total <= wiring.budget().allowance["PD"]
+
+
+def test_budget_printout_names_every_term(capsys):
+    wiring.print_budget()
+    output = capsys.readouterr().out
+    print(output)
+    assert "D3: 12 diodevdd_4kv in parallel, 1.346 V" in output
+    assert "DN: 4 diodevss_4kv in parallel, 1.937 V" in output
+    rows = {words[0]: words[1:] for words in map(str.split, output.splitlines())
+            if len(words) == 4 and words[0] in wiring.PATHS}
+    assert rows["PD"] == ["4.676", "0.394", "0.394"]
+    assert rows["ND"] == ["4.837", "0.273", "0.273"]
+    assert rows["PS"][2] == "0.600" and rows["NS"][2] == "1.200"
+
+@pytest.mark.parametrize("margin_v, fails", [(-0.01, True), (0.01, False)])
+def test_budget_needs_room_under_the_target(margin_v, fails, monkeypatch):
+    nd = wiring.budget().sums["ND"]
+    monkeypatch.setattr(wiring, "TARGET_V", nd + margin_v)
+    print(f"target {nd + margin_v:.3f} V against ND's {nd:.3f} V before wiring", flush=True)
+    if fails:
+        with pytest.raises(ZapadError, match="ND sums to .* no room"):
+            wiring.recount()
+    else:
+        assert wiring.recount().allowance["ND"] == pytest.approx(0.01 / 1.33)
+
+
+def test_missing_model_file_fails_the_budget(tmp_path):
+    print(f"recounting the budget from {tmp_path / 'none.lib'}", flush=True)
+    with pytest.raises(ZapadError, match="can't read the ESD models"):
+        wiring.recount(library=tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rs=289.6", "rs=289,6", "can't read rs=289,6"),
+    (".MODEL diodevss_mod", ".MODEL diodevss_old", "expected one .MODEL diodevss_mod, found 0"),
+    ("ikf=10m", "", "diodevdd_mod lacks ikf"),
+    ("DEV_A=70 ", "DEV_A=7o ", "can't read DEV_A=7o"),
+])
+def test_garbled_model_card_fails_the_budget(old, new, message, tmp_path):
+    text = diodes.library_text()
+    assert old in text
+    garbled = tmp_path / "sg13g2_esd.lib"
+    garbled.write_text(text.replace(old, new, 1))
+    print(f"model file with {old!r} as {new!r}", flush=True)
+    with pytest.raises(ZapadError, match=message):
+        wiring.recount(library=garbled)
+
+
+@pytest.mark.parametrize("prefix, missing", [("xd3_", "D3"), ("xdn_", "DN")])
+def test_schematic_without_a_pad_diode_fails(prefix, missing, tmp_path):
+    text = cell("iosafe_in").schematic.read_text()
+    schematic = tmp_path / "iosafe_in.spice"
+    schematic.write_text("".join(line for line in text.splitlines(keepends=True) if not line.startswith(prefix)))
+    print(f"schematic without its {missing} lines", flush=True)
+    with pytest.raises(ZapadError, match=f"holds no {missing}"):
+        wiring.recount(schematic=schematic)
+
+
+def test_multiplier_counts_each_device():
+    text = cell("iosafe_in").schematic.read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("xdn_")]
+    lines.insert(1, "xdn VDD PAD VSS diodevss_4kv m=3")
+    counts = wiring.count_pad_diodes("\n".join(lines), "test")
+    print(f"one DN line with m=3: {counts}", flush=True)
+    assert counts == {"D3": 12, "DN": 3}
+
+
+# the path-sum and share checks on stand-in networks
+
+class Fixed:
+    """A stand-in network whose point-to-point figures are given, scaled by feed."""
+
+    def __init__(self, name, ohms, feeds=None):
+        self.cell = name
+        self.ohms = ohms
+        self.feeds = feeds or {}
+
+    def point_to_point(self, port, group, temperature=None, feed="both"):
+        return self.ohms.get((port, group), 0.0) * self.feeds.get(feed, 1.0)
+
+
+def spread(steps, total, feeds=None):
+    """Stand-in networks that put total ohms evenly on these steps of a path."""
+    ohms = {name: {} for name in wiring.TABLES}
+    for name, port, group in steps:
+        ohms[name][(port, group)] = total / len(steps)
+    return {name: Fixed(name, one, feeds) for name, one in ohms.items()}
+
+
+@pytest.mark.parametrize("factor, fails", [(1.01, True), (0.99, False)])
+@pytest.mark.parametrize("mode", list(wiring.PATHS))
+def test_path_sum_just_past_its_allowance(mode, factor, fails):
+    allowance = wiring.budget().allowance[mode]
+    sums = wiring.path_sums(spread(wiring.PATHS[mode], allowance * factor))
+    print(f"{mode}: {sums[mode][0]:.4f} ohm against {allowance:.4f}", flush=True)
+    assert (mode in wiring.over(sums)) == fails
+
+
+@pytest.mark.parametrize("factor, fails", [(1.01, True), (0.99, False)])
+@pytest.mark.parametrize("block", wiring.PD_BLOCKS)
+def test_pd_share_just_past_its_limit(block, factor, fails):
+    steps = [step for step in wiring.PATHS["PD"] if step[0] == block]
+    found = wiring.pd_shares(spread(steps, wiring.PD_SHARE[block] * factor))
+    print(f"{block}: {found[block][0]:.4f} ohm against its share of {wiring.PD_SHARE[block]:g}", flush=True)
+    assert (block in wiring.over(found)) == fails
+
+
+@pytest.mark.parametrize("west, east, worse", [(1.2, 1.1, "west"), (1.1, 1.2, "east")])
+def test_worse_edge_takes_the_larger_sum(west, east, worse):
+    steps = [step for step in wiring.PATHS["PD"] if step[0] == "clamp_vdd"]
+    networks = spread(steps, 0.05, {"west": west, "east": east})
+    found = wiring.pd_shares(networks, feed="worse")["clamp_vdd"][0]
+    print(f"west {west}, east {east}: the worse edge reads {found:.4f} ohm", flush=True)
+    assert wiring.worse_edge(networks["clamp_vdd"], [(port, group) for _, port, group in steps]) == worse
+    assert found == pytest.approx(0.05 * max(west, east))
 
 
 def test_one_edge_reads_more_than_both(networks):

@@ -1,11 +1,11 @@
 # power-down and toggle benches of iosafe_in
 
 import pytest
-from test_bank import device_area, esd_library, forward_voltage, model_card
 
 from zapadfailsafe import ROOT, ZapadError, kit, wiring
 from zapadfailsafe.benches import powerdown, stress
 from zapadfailsafe.cells import cell
+from zapadfailsafe.diodes import device_area, esd_library, forward_voltage, model_card
 
 CASES = ROOT / "tests" / "cases" / "benches"
 TYP = kit.corner("typ")
@@ -304,14 +304,18 @@ def d3_current(voltage, count, temp_c):
     return (low + high) / 2
 
 
-def test_twelve_d3_buy_the_budgeted_room():
-    # The pad cell's share of PS and PD grows by what twelve D3 drop less than eight at 1.33 A.
-    text = esd_library().read_text()
-    card = model_card(text, "diodevdd_mod")
-    area = device_area(text, "diodevdd_4kv")
-    eight, twelve = (forward_voltage(1.33, card, area, count, 125.0) for count in (8, 12))
-    print(f"at 1.33 A and 125 C: eight diodevdd_4kv {eight:.3f} V, twelve {twelve:.3f} V", flush=True)
-    assert wiring.D3_ROOM * 1.33 == pytest.approx(eight - twelve, rel=0.2)
+# Eight D3 would drop about 0.25 V more at 1.33 A, and PD's allowance would lose that room.
+def test_twelve_d3_buy_the_budgeted_room(tmp_path):
+    text = cell("iosafe_in").schematic.read_text()
+    eight = tmp_path / "iosafe_in.spice"
+    eight.write_text("".join(line for line in text.splitlines(keepends=True)
+                             if not line.startswith(("xd3_9 ", "xd3_10 ", "xd3_11 ", "xd3_12 "))))
+    twelve_budget, eight_budget = wiring.budget(), wiring.recount(schematic=eight)
+    room = twelve_budget.allowance["PD"] - eight_budget.allowance["PD"]
+    print(f"PD allowance with {twelve_budget.counts['D3']} D3 {twelve_budget.allowance['PD']:.3f} ohm, with "
+          f"{eight_budget.counts['D3']} {eight_budget.allowance['PD']:.3f} ohm", flush=True)
+    assert (twelve_budget.counts["D3"], eight_budget.counts["D3"]) == (12, 8)
+    assert room == pytest.approx(0.25 / 1.33, rel=0.2)
 
 
 def test_hand_figure_inverts_the_forward_voltage():

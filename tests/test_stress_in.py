@@ -4,11 +4,11 @@ import re
 
 import numpy
 import pytest
-from test_bank import device_area, esd_library, forward_voltage, model_card
 
 from zapadfailsafe import REDUCED, ROOT, ZapadError, kit
 from zapadfailsafe.__main__ import main
 from zapadfailsafe.benches import stress
+from zapadfailsafe.diodes import device_area, esd_library, forward_voltage, model_card
 
 CASES = ROOT / "tests" / "cases" / "benches"
 TYP = kit.corner("typ")
