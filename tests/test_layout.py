@@ -10,6 +10,7 @@ from zapadfailsafe import ROOT, ZapadError
 from zapadfailsafe.cells import CELLS
 from zapadfailsafe.layout import build, clamp, lef, pad, ring, row
 from zapadfailsafe.layout.drawing import span
+from zapadfailsafe.layout.layers import text_of
 
 
 def test_span_fits_cuts():
@@ -106,7 +107,8 @@ def test_pad_pins_sit_where_the_kit_puts_them():
     assert "  CLASS BLOCK ;" in text and "  SIZE 160 BY 180 ;" in text
     direction, shapes = lef_pin(text, "PAD")
     assert direction == "INOUT"
-    assert shapes == {layer: [(5.0, 0.0, 155.0, 3.0)]
+    # the edge that the bond pad joins, centred as the platform centres it on an 80 um cell
+    assert shapes == {layer: [(45.0, 0.0, 115.0, 3.0)]
                       for layer in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
     direction, shapes = lef_pin(text, "Y")
     assert direction == "OUTPUT"
@@ -120,3 +122,18 @@ def test_lower_vss_band_keeps_clear_of_the_pad_on_topmetal2():
     lowest = {layer: min(rect[1] for rect in rects) for layer, rects in shapes.items()}
     assert lowest["TopMetal2"] == ring.TOPMETAL2_VSS_LOW / 1000 == 8.5
     assert all(lowest[layer] == 7.0 for layer in ("Metal3", "Metal4", "Metal5", "TopMetal1"))
+
+
+def test_pad_labels_stand_along_the_bond_pad_edge():
+    print("drawing iosafe_in's pins")
+    drawer = pad.InputPad()
+    drawer.draw_pins()
+    places = sorted({(label.x, label.y) for label in drawer.drawing.labels if label.text == "PAD"})
+    layers = {label.layer for label in drawer.drawing.labels if label.text == "PAD"}
+    print(f"{len(places)} PAD labels on {len(layers)} layers, from x {places[0][0] / 1000:g} to {places[-1][0] / 1000:g} um")
+    assert layers == {text_of(layer) for layer in pad.PAD_METALS}
+    assert all(y == pad.LABEL_Y and pad.BOND_PAD[0] < x < pad.BOND_PAD[1] for x, y in places)
+    assert places[0][0] - pad.BOND_PAD[0] <= pad.LABEL_PITCH and pad.BOND_PAD[1] - places[-1][0] <= pad.LABEL_PITCH
+    assert all(after[0] - before[0] == pad.LABEL_PITCH for before, after in zip(places, places[1:]))
+    assert sum(1 for label in drawer.drawing.labels if label.text == "PAD") == len(places) * len(pad.PAD_METALS)
+    assert (pad.BOND_PAD[0] + pad.BOND_PAD[1]) // 2 == pad.WIDTH // 2 and pad.BOND_SIZE == 70_000

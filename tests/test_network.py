@@ -157,17 +157,67 @@ def test_metal1_beyond_the_stripe_fails():
         two_stripes([kdb.Box(2_000, 0, 6_000, 44_000)])
 
 
-@pytest.mark.parametrize("box, cuts", [((0, 300, 100, 16_000), [300, 8_000, 16_000]),
-                                       ((0, 0, 100, 8_000), [0, 8_000]),
-                                       ((0, 0, 100, 8_001), [0, 8_000, 8_001]),
-                                       ((0, 0, 24_000, 100), [0, 8_000, 16_000, 24_000])])
-def test_pieces_are_cut_on_one_grid(box, cuts):
+@pytest.mark.parametrize("box, extra, cuts", [((0, 300, 100, 16_000), (), [300, 8_000, 16_000]),
+                                              ((0, 0, 100, 8_000), (), [0, 8_000]),
+                                              ((0, 0, 100, 8_001), (), [0, 8_000, 8_001]),
+                                              ((0, 0, 24_000, 100), (), [0, 8_000, 16_000, 24_000]),
+                                              ((0, 0, 24_000, 100), (5_000, 8_000, 24_000, 30_000),
+                                               [0, 5_000, 8_000, 16_000, 24_000]),
+                                              ((0, 0, 100, 16_000), (50,), [0, 8_000, 16_000])])
+def test_pieces_are_cut_on_one_grid(box, extra, cuts):
     import klayout.db as kdb
 
-    pieces = wires.split(kdb.Box(*box), 8_000)
+    pieces = wires.split(kdb.Box(*box), 8_000, extra)
     ends = [pieces[0].bottom] + [one.top for one in pieces] if box[3] - box[1] > box[2] - box[0] else \
         [pieces[0].left] + [one.right for one in pieces]
     assert ends == cuts
+
+
+class EvenCuts:
+    """Cuts of every layer spread evenly along x, so many a micrometre."""
+
+    def __init__(self, per_um):
+        self.per_um = per_um
+
+    def count(self, name, x0, y0, x1, y1):
+        return round(self.per_um * (x1 - x0) / 1000)
+
+
+def strip_reading(per_um):
+    """PAD to the far end of a 20 um pad strip, fed on every metal over its first 4 um."""
+    import klayout.db as kdb
+
+    from zapadfailsafe.layout import wiring as layout_wiring
+
+    network = Network("strip", ("PAD",))
+    strip = kdb.Box(0, 0, 20_000, 3_000)
+    pieces = wires.Pieces(network, "PAD", [strip], 8_000, kdb.Box(0, 0, 4_000, 3_000), cuts=(4_000,))
+    layout_wiring.strip_ladder(network, EvenCuts(per_um), pieces, strip, (0, 4_000))
+    network.close()
+    return resistance(network.resistors, {"PAD"}, {pieces.at(18_000, 1_500): 1.0})
+
+
+def test_strip_ladder_with_ideal_cuts_is_the_parallel_stack():
+    # piece centres at 2 (the port) and 18 um: 16 um of a 3 um strip on all six metals
+    hand = 16 / 3 * wires.parallel_sheet(["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"])
+    ideal = strip_reading(1e6)
+    print(f"strip with ideal cuts: {ideal:.5f} ohm, parallel stack {hand:.5f} ohm", flush=True)
+    assert ideal == pytest.approx(hand, rel=0.02)
+
+
+def test_strip_ladder_counts_its_cuts():
+    # With one cut a micrometre, each station's cuts add to the stack, and Metal2 alone is the bound.
+    stack = strip_reading(1e6)
+    drawn = strip_reading(1)
+    metal2 = 16 / 3 * wires.SHEET["Metal2"]
+    print(f"strip: {stack:.5f} ohm with ideal cuts, {drawn:.5f} with one a micrometre, Metal2 alone {metal2:.5f}",
+          flush=True)
+    assert stack * 1.2 < drawn < metal2
+
+
+def test_strip_ladder_without_cuts_fails():
+    with pytest.raises(ZapadError, match="no Via2"):
+        strip_reading(0)
 
 
 # the join to the reduced netlist
@@ -237,18 +287,34 @@ def test_every_group_reaches_its_ports(cell, networks):
         assert 0 < ohms < 10
 
 
-def test_dn_feed_is_sheet_times_squares(networks):
+@pytest.fixture(scope="module")
+def drawn_pad():
+    """iosafe_in's network as drawn, before its inner nodes are eliminated."""
+    from zapadfailsafe.cells import cell
+    from zapadfailsafe.layout.build import network
+
+    print("drawing iosafe_in's network", flush=True)
+    return network(cell("iosafe_in"))
+
+
+def strip_pieces(drawn):
+    """Nodes of the Metal2 pieces of the pad strip, which its Via2 join to Metal3."""
+    return {resistor.a for resistor in drawn.resistors if ", Metal2 to Metal3, " in resistor.what}
+
+
+def test_dn_feed_is_sheet_times_squares(drawn_pad):
     # The first DN hangs on the shared pad stripe of the DN columns, which nothing else joins
     # below it: Metal2 from the top of the pad strip to the diode's centre, with Metal1 under
-    # it in the gap between the two rings.
+    # it in the gap between the two rings. The strip's Metal2 is held at one potential here.
     first, second = pad.COLUMNS[-2:]
     left, right = pad.spine(first, "right")[0], pad.spine(second, "left")[1]
     under = (second.x - pad.M1_SPACE) - (first.x + pad.RING_WIDTH[first.model] + pad.M1_SPACE)
     middle = pad.ROWS[0] + 37_050 // 2
     hand = (middle - pad.PAD_BOX[3]) / ((right - left) / 0.088 + under / 0.110)
-    node = dict(next(site for site in networks["iosafe_in"].sites if site.group == "dn").nodes)["PAD"]
-    ohms = resistance(networks["iosafe_in"].resistors, {"PAD"}, {node: 1.0})
-    print(f"PAD to the first DN: {ohms:.4f} ohm, hand {hand:.4f} ohm ({(middle - pad.PAD_BOX[3]) / 1000:g} um "
+    node = dict(next(site for site in drawn_pad.sites if site.group == "dn").nodes)["PAD"]
+    strip = strip_pieces(drawn_pad)
+    ohms = resistance(drawn_pad.resistors, strip, {node: 1.0})
+    print(f"pad strip to the first DN: {ohms:.4f} ohm, hand {hand:.4f} ohm ({(middle - pad.PAD_BOX[3]) / 1000:g} um "
           f"of a {(right - left) / 1000:g} um stripe over {under / 1000:g} um of Metal1)", flush=True)
     assert hand / 2 < ohms < hand * 2
     assert ohms == pytest.approx(hand, rel=0.1)
@@ -257,10 +323,13 @@ def test_dn_feed_is_sheet_times_squares(networks):
 # the budget: listed misses where a block breaks its share today, each held under a ceiling
 # 2 % above its figure, so that a change that makes it worse still fails
 
-KNOWN_OVER = {"ND": ("DN's wiring in iosafe_in (0.278 ohm) and clamp_vdd's BigFET (0.077 ohm) take 0.355 ohm "
-                      "at 125 C against 0.273", 0.3549)}
-SHARE_OVER = {("iosafe_in", "both"): ("D3's PAD and VDD_ESD wiring takes 0.261 ohm at 125 C against 0.22", 0.2607),
-              ("iosafe_in", "worse"): ("fed from its east edge alone, iosafe_in takes 0.273 ohm", 0.2735),
+KNOWN_OVER = {"PD": ("fed from the bond pad, D3's PAD and VDD_ESD wiring in iosafe_in takes 0.285 ohm, so the PD "
+                      "path sums to 0.410 ohm at 125 C against 0.394", 0.4099),
+              "ND": ("fed from the bond pad, DN's wiring in iosafe_in (0.407 ohm) and clamp_vdd's BigFET (0.077 ohm) "
+                     "take 0.485 ohm at 125 C against 0.273", 0.4845)}
+SHARE_OVER = {("iosafe_in", "both"): ("fed from the bond pad, D3's PAD and VDD_ESD wiring takes 0.285 ohm at 125 C "
+                                      "against 0.22", 0.2847),
+              ("iosafe_in", "worse"): ("fed from its east edge alone, iosafe_in takes 0.297 ohm", 0.2974),
               ("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.076 ohm at 125 C against 0.06", 0.0759),
               ("clamp_vdd", "worse"): ("fed from its west edge alone, the return bank takes 0.195 ohm", 0.195),
               ("clamp_esdbus", "worse"): ("fed from its east edge alone, clamp_esdbus takes 0.088 ohm", 0.0877)}

@@ -56,9 +56,13 @@ def test_ports_and_labels(drawn, tmp_path):
     assert set(drawer.merged_pins()) == set(PORTS)
     assert ROW.ports == PORTS == schematic_ports(ROW.schematic, ROW.name)
 
-    # Each pad's label lies on its own pad strip.
-    pads = {label.text: label.x for label in drawer.drawing.labels if label.text.startswith("PAD")}
-    assert pads == {"PAD1": 320_000, "PAD2": 720_000}
+    # Each pad's labels lie along its own bond-pad edge, centred on the block.
+    pads = {}
+    for label in drawer.drawing.labels:
+        if label.text.startswith("PAD"):
+            pads.setdefault(label.text, set()).add(label.x)
+    assert {name: (min(places) + max(places)) // 2 for name, places in pads.items()} == {"PAD1": 320_000,
+                                                                                           "PAD2": 720_000}
 
     print("writing the LEF and CDL of padrow_in")
     path = tmp_path / "padrow_in.lef"

@@ -319,10 +319,11 @@ class Pieces:
     """The Metal2 of one net, cut into rectangles no longer than a given length, each a node.
 
     Pieces inside the doubled boxes have Metal1 under them, joined by Via1 arrays, and take
-    the two metals' parallel sheet.
+    the two metals' parallel sheet. Horizontal boxes are also cut at the x places in cuts, so
+    that a port area or a strip of other metals can end where a piece ends.
     """
 
-    def __init__(self, network, net, boxes, longest, port_area=None, doubled=()):
+    def __init__(self, network, net, boxes, longest, port_area=None, doubled=(), cuts=()):
         import klayout.db as kdb
 
         self.network = network
@@ -346,7 +347,7 @@ class Pieces:
                     box = trapezoid.bbox()
                     if trapezoid.area() != box.area():
                         raise ZapadError(f"{network.cell}: {net} Metal2 is not rectilinear at {box}")
-                    for piece in split(box, longest):
+                    for piece in split(box, longest, cuts):
                         self.boxes.append(piece)
                         self.sheets.append(sheets[kind])
 
@@ -385,16 +386,20 @@ class Pieces:
         return zip(self.boxes, self.nodes)
 
 
-def split(box, longest):
+def split(box, longest, cuts=()):
     """A box cut along its longer side at the multiples of longest, so that the cuts of
-    neighbouring boxes line up and no piece joins two pieces of its neighbour that lie apart."""
+    neighbouring boxes line up and no piece joins two pieces of its neighbour that lie apart.
+    A horizontal box is also cut at each x of cuts that lies inside it."""
     import klayout.db as kdb
 
     vertical = box.height() >= box.width()
     low, high = (box.bottom, box.top) if vertical else (box.left, box.right)
-    cuts = [low] + [step * longest for step in range(low // longest + 1, -(-high // longest))] + [high]
+    places = {step * longest for step in range(low // longest + 1, -(-high // longest))}
+    if not vertical:
+        places |= {place for place in cuts if low < place < high}
+    places = [low] + sorted(places) + [high]
     pieces = []
-    for start, end in zip(cuts, cuts[1:]):
+    for start, end in zip(places, places[1:]):
         if vertical:
             pieces.append(kdb.Box(box.left, start, box.right, end))
         else:

@@ -20,6 +20,16 @@ HEIGHT = ring.HEIGHT
 PAD_BOX = (5_000, 0, 155_000, 3_000)
 PAD_METALS = [METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 
+# The bond pad (the kit's bondpad PCell, square, 70 um, Metal2 to TopMetal2) is placed centred
+# below the pad edge, as the platform's place_bondpad centres bondpad_70x70 on an 80 um cell.
+# PAD's pin is the edge that it joins, and its labels stand along that edge on every metal, so
+# that an extraction feeds PAD there and not at one point.
+BOND_PAD = (45_000, 115_000)
+BOND_SIZE = BOND_PAD[1] - BOND_PAD[0]
+PAD_PIN = (BOND_PAD[0], 0, BOND_PAD[1], PAD_BOX[3])
+LABEL_PITCH = 2_000
+LABEL_Y = 500
+
 # ESD diodes in two rows abutted in y, 37.05 um apart, nearest the pad strip. Neighbouring
 # columns are mirrored so that they share the Metal2 stripe along their spines, and they stand
 # apart where the stripe carries PAD or VDD_ESD, so that the stripe is wide and has Metal1 under it.
@@ -550,14 +560,20 @@ class InputPad:
 
     def draw_pins(self):
         draw = self.drawing
-        x0, y0, x1, y1 = PAD_BOX
+        x0, y0, x1, y1 = PAD_PIN
         for layer in PAD_METALS:
             draw.rect(pin_of(layer), x0, y0, x1, y1)
-            draw.label(text_of(layer), "PAD", (x0 + x1) // 2, (y0 + y1) // 2)
+            for x in label_places():
+                draw.label(text_of(layer), "PAD", x, LABEL_Y)
         draw.rect(pin_of(METAL2), Y_WIRE[0], Y_PIN_LOW, Y_WIRE[1], HEIGHT)
         draw.label(text_of(METAL2), "Y", (Y_WIRE[0] + Y_WIRE[1]) // 2, HEIGHT - 1_000)
-        self.pins = {"PAD": [(layer, kdb.Region(kdb.Box(*PAD_BOX))) for layer in PAD_METALS],
+        self.pins = {"PAD": [(layer, kdb.Region(kdb.Box(*PAD_PIN))) for layer in PAD_METALS],
                      "Y": [(METAL2, kdb.Region(kdb.Box(Y_WIRE[0], Y_PIN_LOW, Y_WIRE[1], HEIGHT)))]}
+
+
+def label_places():
+    """x of PAD's labels along the bond pad's edge, a pitch apart and half a pitch in from its ends."""
+    return list(range(PAD_PIN[0] + LABEL_PITCH // 2, PAD_PIN[2], LABEL_PITCH))
 
 
 def drawn_sizes():
@@ -592,19 +608,22 @@ def drawn_diodes():
 def network(pad):
     """The lumped resistance of PAD, VDD_ESD, VSS and VDD in a drawn pad block.
 
-    PAD is joined where the pad strip carries every metal, which the bond pad above covers.
-    Where Metal1 lies under a stripe with a Via1 array, the two count in parallel. The diodes meet their spines at their centres, and each stack of Mn_in and Mp_in meets its
-    Metal2 every SEGMENT fingers.
+    PAD is joined along the pad edge where the bond pad meets it, on every metal of the strip,
+    and each metal of the strip beside that is a ladder of its own over the Metal2. Where Metal1
+    lies under a stripe with a Via1 array, the two count in parallel. The diodes meet their spines at their centres, and each
+    stack of Mn_in and Mp_in meets its Metal2 every SEGMENT fingers.
     """
     net = wires.Network(pad.name, ("PAD", "Y", "VDD", "VDD_ESD", "VSS"))
     counter = wiring.cuts(pad.drawing)
     buses = wiring.Buses(net, counter, WIDTH, pad.ring.island_areas)
-    port = kdb.Box(*PAD_BOX)
+    strip = kdb.Box(*PAD_BOX)
     pieces = {name: wires.Pieces(net, name, [box for one, box in pad.stripes if one == name]
-                                 + ([port] if name == "PAD" else []), wiring.PIECE,
-                                 port if name == "PAD" else None,
-                                 [box for one, box in pad.doubled if one == name])
+                                 + ([strip] if name == "PAD" else []), wiring.PIECE,
+                                 kdb.Box(*PAD_PIN) if name == "PAD" else None,
+                                 [box for one, box in pad.doubled if one == name],
+                                 BOND_PAD + (PAD_BOX[0], PAD_BOX[2]) if name == "PAD" else ())
               for name in ("PAD", "VDD_ESD", "VSS", "VDD")}
+    wiring.strip_ladder(net, counter, pieces["PAD"], strip, BOND_PAD)
     for name in ("VDD_ESD", "VSS", "VDD"):
         buses.feed(pieces[name])
 

@@ -2,7 +2,7 @@
 
 from .. import network as wires
 from . import ring
-from .layers import CONT, TOPVIA1, VIA1, VIA2, VIA3, VIA4
+from .layers import CONT, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4
 from .stack import STRIPES
 
 # Fingers that share one node along a column, and the longest piece of Metal2 that is one node.
@@ -14,13 +14,17 @@ VDD_LAYERS = ["Metal3", "Metal4", "Metal5"]
 ESD_LAYERS = ["TopMetal1", "TopMetal2"]
 ISLAND_LAYERS = ("Via3", "Via4", "TopVia1")
 
+# metals of a pad strip over its Metal2, each with the cut below it
+STRIP_LAYERS = [("Metal3", "Via2"), ("Metal4", "Via3"), ("Metal5", "Via4"), ("TopMetal1", "TopVia1"),
+                ("TopMetal2", "TopVia2")]
+
 # the slit row takes this much of a wide band's height, on average along x
 SLIT = (ring.SLIT_ROWS[0][1] - ring.SLIT_ROWS[0][0]) * ring.SLIT_LENGTH // ring.SLIT_PITCH
 
 
 def cuts(drawing):
     return wires.Cuts(drawing, {"Cont": CONT, "Via1": VIA1, "Via2": VIA2, "Via3": VIA3, "Via4": VIA4,
-                                "TopVia1": TOPVIA1})
+                                "TopVia1": TOPVIA1, "TopVia2": TOPVIA2})
 
 
 class Buses:
@@ -115,3 +119,47 @@ def stack_sites(network, counter, pieces, group, model, x, mos, left, right, gat
             nodes[net] = device
         network.site(group, model, (mos.drain, gate, mos.source, mos.source), last - first, nodes,
                      mos.length / 1000)
+
+
+def strip_ladder(network, counter, pieces, strip, port_span):
+    """The metals of a pad strip over its Metal2 pieces, a ladder each, joined layer to layer by
+    the cuts drawn at each station along the strip. The stations lie between the x edges of the
+    strip's Metal2 pieces. Inside port_span (x0, x1) every metal is the port itself, because the
+    bond pad joins the strip there on each of them.
+
+    A stack counted as one parallel sheet would take the strip's current down to Metal2 at no
+    cost, though a diode's Metal2 spine beyond the bond pad draws it through the vias at its foot.
+    """
+    found = [(box, node) for box, node in pieces.each()
+             if strip.left <= box.left and box.right <= strip.right and strip.bottom <= box.bottom
+             and box.top <= strip.top]
+    if not found:
+        raise wires.ZapadError(f"{network.cell}: no {pieces.net} Metal2 piece lies in the strip {strip}")
+    edges = sorted({box.left for box, _ in found} | {box.right for box, _ in found})
+    middle = (strip.bottom + strip.top) // 2
+    stripes = [(network.stripe(pieces.net, strip, [layer], f"{pieces.net} strip {layer}"), layer, cut)
+               for layer, cut in STRIP_LAYERS]
+
+    # every metal at each station, and the cuts between them
+    drawn = 0
+    for left, right in zip(edges, edges[1:]):
+        x = (left + right) // 2
+        inside = port_span[0] <= x <= port_span[1]
+        what = f"{pieces.net} strip at x {left / 1000:g} to {right / 1000:g} um"
+        below = None
+        for stripe, layer, cut in stripes:
+            node = network.tap(stripe, x, middle, node=pieces.net if inside else None, tag=f"strip_{layer}")
+            if below is None:
+                for box, piece in found:
+                    count = counter.count(cut, max(box.left, left), box.bottom, min(box.right, right), box.top) \
+                        if box.left < right and left < box.right else 0
+                    if count:
+                        network.cuts(piece, node, cut, count, f"{what}, Metal2 to {layer}")
+                        drawn += count
+            else:
+                count = counter.count(cut, left, strip.bottom, right, strip.top)
+                if count:
+                    network.cuts(below, node, cut, count, f"{what}, up to {layer}")
+            below = node
+    if not drawn:
+        raise wires.ZapadError(f"{network.cell}: the {pieces.net} strip has no Via2 to its Metal2")
