@@ -4,6 +4,7 @@ import re
 import time
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from zapadfailsafe import ROOT, ZapadError, fullres
@@ -209,3 +210,54 @@ def test_simulation_netlist_refuses_a_garbled_netlist(change, message, tmp_path)
     with pytest.raises(ZapadError, match=message):
         fullres.simulation_netlist(case, "iosafe_in", tmp_path / "run.spice")
     assert not (tmp_path / "run.spice").exists()
+
+
+# The kit's LVS deck gives each ESD diode's pad terminal (its emitter) as a 1 um square at the
+# middle of the device (e_1x1 in its ESD derivations), and klayout-pex takes that square as the
+# terminal's one node. The full extraction therefore draws a diode's whole current through its
+# Metal2 comb to that point, while the lumped network joins the diode at its spine's centre.
+# One diode labelled PAD on that spine shows the term that this adds.
+
+ACCESS_FLOOR = 0.08
+
+
+def one_diode_layout(model, path):
+    """One kit ESD diode with PAD labelled on its left spine at the device's centre height."""
+    from zapadfailsafe.layout import devices
+    from zapadfailsafe.layout.layers import METAL1, METAL2, pin_of, text_of
+    from zapadfailsafe.layout.pad import SPINES
+
+    shapes = devices.esd_diode(model)
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("one_diode")
+    for layer, region in shapes.items():
+        top.shapes(layout.layer(*layer)).insert(region)
+
+    # PAD on the left spine, the frame's net on the right one, the ring's net on the ring
+    frame, ring = ("VSS", "VDD") if model == "diodevss_4kv" else ("VDD", "VSS")
+    (left_low, left_high), (right_low, right_high) = SPINES[model]
+    middle = devices.ESD_HEIGHT // 2
+    for net, layer, x, y in (("PAD", METAL2, (left_low + left_high) // 2, middle),
+                             (frame, METAL2, (right_low + right_high) // 2, middle), (ring, METAL1, 300, 300)):
+        top.shapes(layout.layer(*pin_of(layer))).insert(kdb.Box(x - 100, y - 100, x + 100, y + 100))
+        top.shapes(layout.layer(*text_of(layer))).insert(kdb.Text(net, kdb.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def one_diode_access(model, folder):
+    """Ohms that klayout-pex puts between a diode's PAD spine at its centre and its PAD terminal."""
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = one_diode_layout(model, folder / f"{model}.gds")
+    netlist = fullres.extract("one_diode", folder / model, timeout=600, gds=gds,
+                              schematic=CASES / f"one_{model}.spice")
+    return point_to_point(read_network(netlist), "PAD", model, 1)
+
+
+@pytest.mark.parametrize("model", ["diodevss_4kv", "diodevdd_4kv"])
+def test_full_extraction_feeds_a_diode_at_its_centre(model, tmp_path):
+    ohms = one_diode_access(model, tmp_path)
+    print(f"one {model}, PAD on its spine at the centre height: {ohms:.4f} ohm to its PAD terminal in "
+          f"klayout-pex, none in the lumped network", flush=True)
+    assert ohms > ACCESS_FLOOR

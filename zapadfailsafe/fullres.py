@@ -46,10 +46,11 @@ class Network:
     source: str
 
 
-def extract(cell_name, folder, timeout=None):
-    """Run klayout-pex in resistance-only mode on build/gds/CELL.gds and return the netlist path."""
-    gds = GDS / f"{cell_name}.gds"
-    schematic = SCHEMATICS / f"{cell_name}.spice"
+def extract(cell_name, folder, timeout=None, gds=None, schematic=None):
+    """Run klayout-pex in resistance-only mode on build/gds/CELL.gds, or the layout and schematic
+    given, and return the netlist path."""
+    gds = gds or GDS / f"{cell_name}.gds"
+    schematic = schematic or SCHEMATICS / f"{cell_name}.spice"
     if not KPEX.is_file() or not os.access(KPEX, os.X_OK):
         raise ZapadError(f"klayout-pex not found at {KPEX}; run `make setup`")
     for path, hint in ((gds, "run `make build` first"), (schematic, "no schematic of the cell")):

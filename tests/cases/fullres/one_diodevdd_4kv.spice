@@ -1,0 +1,4 @@
+* one diodevdd_4kv, for the terminal that the kit's LVS deck gives it
+.SUBCKT one_diode VDD PAD VSS
+X1 VDD PAD VSS diodevdd_4kv m=1
+.ENDS
