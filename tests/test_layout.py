@@ -137,3 +137,53 @@ def test_pad_labels_stand_along_the_bond_pad_edge():
     assert all(after[0] - before[0] == pad.LABEL_PITCH for before, after in zip(places, places[1:]))
     assert sum(1 for label in drawer.drawing.labels if label.text == "PAD") == len(places) * len(pad.PAD_METALS)
     assert (pad.BOND_PAD[0] + pad.BOND_PAD[1]) // 2 == pad.WIDTH // 2 and pad.BOND_SIZE == 70_000
+
+
+def test_bond_pad_pcell_covers_the_pin_edge():
+    import json
+    import os
+    import shutil
+    import subprocess
+
+    from zapadfailsafe.kit import pdk_root
+    from zapadfailsafe.layout.layers import METALS
+
+    # Draw the kit's bondpad PCell with the parameters that the user guide states.
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    script = ROOT / "tests" / "cases" / "bondpad_boxes.py"
+    environment = os.environ | {"KLAYOUT_PATH": str(pdk_root() / "libs.tech" / "klayout")}
+    print(f"drawing bondpad with {pad.BOND_PCELL}", flush=True)
+    done = subprocess.run([klayout, "-zz", "-rd", f"params={json.dumps(pad.BOND_PCELL)}", "-r", str(script)],
+                          capture_output=True, text=True, env=environment, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    boxes = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("box "):
+            layer, *corners = line.split()[1:]
+            boxes[tuple(int(part) for part in layer.split("/"))] = tuple(int(corner) for corner in corners)
+    print("\n".join(f"  {layer}: {box}" for layer, box in sorted(boxes.items())), flush=True)
+
+    # Centred below the pad edge, it covers the pin on every metal of the pin and no lower metal.
+    half = pad.BOND_SIZE // 2
+    centre = ((pad.BOND_PAD[0] + pad.BOND_PAD[1]) // 2, -half)
+    for name in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        x0, y0, x1, y1 = boxes[METALS[name]]
+        assert (x0 + centre[0], y0 + centre[1], x1 + centre[0], y1 + centre[1]) == \
+            (pad.BOND_PAD[0], -pad.BOND_SIZE, pad.BOND_PAD[1], 0), name
+    assert METALS["Metal1"] not in boxes
+    assert {METALS[name] for name in METALS if name != "Metal1"} == set(pad.PAD_METALS)
+
+
+def test_bond_pad_script_fails_without_the_kit(tmp_path):
+    import json
+    import os
+    import shutil
+    import subprocess
+
+    script = ROOT / "tests" / "cases" / "bondpad_boxes.py"
+    environment = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"} | {"HOME": str(tmp_path)}
+    done = subprocess.run([shutil.which("klayout"), "-zz", "-rd", f"params={json.dumps(pad.BOND_PCELL)}", "-r",
+                           str(script)], capture_output=True, text=True, env=environment, timeout=300)
+    print(f"without the kit's KLAYOUT_PATH: exit {done.returncode}, {(done.stdout + done.stderr).strip()[-120:]}")
+    assert done.returncode != 0 and "box " not in done.stdout

@@ -26,6 +26,7 @@ PAD_METALS = [METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 # that an extraction feeds PAD there and not at one point.
 BOND_PAD = (45_000, 115_000)
 BOND_SIZE = BOND_PAD[1] - BOND_PAD[0]
+BOND_PCELL = {"shape": "square", "diameter": "70u", "bottomMetal": "2", "topMetal": "TM2"}
 PAD_PIN = (BOND_PAD[0], 0, BOND_PAD[1], PAD_BOX[3])
 LABEL_PITCH = 2_000
 LABEL_Y = 500
