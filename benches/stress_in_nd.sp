@@ -61,11 +61,17 @@ let pad_peak_time_s = vecmax((pad_mag ge vecmax(pad_mag)) * time)
 meas tran early_peak_v max pad_mag from=0 to=1n
 let current_peak_s = vecmax((zap_mag ge vecmax(zap_mag)) * time)
 meas tran current_peak_pad_v find pad_mag at=$&current_peak_s
-meas tran late_peak_v max pad_mag from=200n
 meas tran zap_current_a find zap_mag at=$&current_peak_s
 let early_ratio = early_peak_v / current_peak_pad_v
+print pad_peak_time_s early_ratio
+
+* Measure the late figures only when the run reaches past 200 ns, because ngspice
+* fails a measure whose window lies beyond the end of a cut run.
+if $&stop_time gt 2e-7
+meas tran late_peak_v max pad_mag from=200n
 let late_ratio = late_peak_v / current_peak_pad_v
-print pad_peak_time_s early_ratio late_ratio
+print late_ratio
+end
 
 * thick-oxide gates: Mn_in and Mp_in, the second stage, and both receiver inverters
 let mn_in_gate = abs(v(pad) - v(vss))

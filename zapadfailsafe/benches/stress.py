@@ -5,7 +5,9 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import tempfile
 import time
 import tomllib
 from dataclasses import dataclass
@@ -162,6 +164,17 @@ def figure_names(cell, mode_name):
     if cell == STANDIN or cell in PAD_MODES:
         return list(chosen.shared)
     return [f"{prefix(cell)}_{figure}" for figure in chosen.figures] + list(chosen.shared)
+
+
+# Figures that a run cut short of the decks' 4 us can't give. The decks measure the late ones only
+# past 200 ns, and a charge share integrates over the run, so a cut run's share is only part of it.
+WHOLE_RUN = ("late_peak_v", "late_ratio", "esdbus_share", "rings_share", "open_rings_share")
+
+
+def cut_figure_names(cell, mode_name):
+    """The figures of a run cut short: all but the late figures and the charge shares."""
+    return [name for name in figure_names(cell, mode_name)
+            if name not in WHOLE_RUN and name.removeprefix("rings_") not in WHOLE_RUN]
 
 
 def header(corner):
@@ -338,29 +351,78 @@ def misses(figures, bounds, stretch=False):
     return found
 
 
-def simulate(text, folder, timeout=TIMEOUT_S):
-    """Run ngspice in batch on one thread in its own folder, and return its log."""
+@dataclass
+class Cost:
+    """Wall time and CPU time of the ngspice runs it is passed to, in seconds."""
+    wall_s: float = 0.0
+    cpu_s: float = 0.0
+
+
+def simulate(text, folder, timeout=TIMEOUT_S, cost=None):
+    """Run ngspice in batch on one thread in its own folder, and return its log.
+
+    The run's wall and CPU time are added to cost when one is given.
+    """
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(text)
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2",
                                 "PDK_ROOT": str(kit.pdk_root().parent), "OMP_NUM_THREADS": "1"}
     if not shutil.which("ngspice"):
         raise ZapadError("ngspice not found on PATH")
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        log = expired.stdout or ""
-        (folder / "run.log").write_text(log.decode(errors="replace") if isinstance(log, bytes) else log)
-        raise ZapadError(f"ngspice timed out after {timeout} s; see {folder / 'run.log'}") from None
-    log = done.stdout + "\n" + done.stderr
+    start = time.monotonic()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=out, stderr=err)
+        code, cpu_s = wait_for(process, timeout)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = (stream.read().decode(errors="replace") for stream in (out, err))
+    if cost is not None:
+        cost.wall_s += time.monotonic() - start
+        cost.cpu_s += cpu_s
+    if code is None:
+        (folder / "run.log").write_text(stdout)
+        raise ZapadError(f"ngspice timed out after {timeout} s; see {folder / 'run.log'}")
+    log = stdout + "\n" + stderr
     (folder / "run.log").write_text(log)
-    if done.returncode != 0 and not errors(log):
-        raise ZapadError(f"ngspice exited with code {done.returncode}; see {folder / 'run.log'}")
+    if code != 0 and not errors(log):
+        raise ZapadError(f"ngspice exited with code {code}; see {folder / 'run.log'}")
     return log
 
 
-def run_file(deck, corner, paths, folder, wanted, flat=False, timeout=TIMEOUT_S, params=None):
+def wait_for(process, timeout):
+    """(exit code, CPU seconds) of a child, with no exit code when it was killed at the time-out.
+
+    The child is reaped by its own id with wait4, so that its CPU time is its own even while
+    other runs overlap it, which the children's total of getrusage can't tell apart.
+    """
+    deadline = time.monotonic() + timeout
+    pause = 0.01
+    try:
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                return process.returncode, usage.ru_utime + usage.ru_stime
+            if time.monotonic() > deadline:
+                break
+            time.sleep(pause)
+            pause = min(pause * 2, 0.1)
+    except BaseException:
+        kill_child(process)
+        raise
+    usage = kill_child(process)
+    return None, usage.ru_utime + usage.ru_stime
+
+
+def kill_child(process):
+    """Kill a child that has not been reaped yet, reap it and return its usage."""
+    os.kill(process.pid, signal.SIGKILL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage
+
+
+def run_file(deck, corner, paths, folder, wanted, flat=False, timeout=TIMEOUT_S, params=None, cost=None):
     """Run a deck on these cell netlists in its own folder, and return the wanted figures."""
     if not deck.is_file():
         raise ZapadError(f"bench deck missing: {deck}")
@@ -369,18 +431,18 @@ def run_file(deck, corner, paths, folder, wanted, flat=False, timeout=TIMEOUT_S,
     for old in folder.iterdir():
         if old.is_file():
             old.unlink()
-    log = simulate(text, folder, timeout)
+    log = simulate(text, folder, timeout, cost)
     try:
         return parse_figures(log, wanted)
     except ZapadError as error:
         raise ZapadError(f"{error}; see {folder / 'run.log'}") from None
 
 
-def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None, params=None):
+def run_deck(mode_name, corner, paths, folder, wanted, flat=False, timeout=None, params=None, cost=None):
     """Run one mode's deck, by name or Mode, on these cell netlists, and return the wanted figures."""
     chosen = mode_name if isinstance(mode_name, Mode) else mode(mode_name)
     return run_file(chosen.deck, corner, paths, folder, wanted, flat, timeout or TIMEOUT_S * chosen.transients,
-                    params)
+                    params, cost)
 
 
 def wiring_steps(cell, mode_name):
@@ -399,6 +461,35 @@ def wiring_steps(cell, mode_name):
 def wiring_terms(steps, resistive, reduced):
     """[(wiring figure, volts)]: each figure on the resistive netlists less the reduced one."""
     return [(figure, resistive[source] - reduced[source]) for figure, source in steps]
+
+
+def wiring_ratio(full, lumped, reduced):
+    """The wiring term on a full extraction over the lumped network's, from one figure of the same
+    deck on the full, lumped and reduced netlists."""
+    full, lumped, reduced = (number(name, value) for name, value in
+                             (("full", full), ("lumped", lumped), ("reduced", reduced)))
+    if not lumped > reduced:
+        raise ZapadError(f"the lumped wiring term is {lumped - reduced:g} V; a ratio needs a positive term")
+    if full < reduced:
+        raise ZapadError(f"the full wiring term is {full - reduced:g} V; wiring can't lower the pad")
+    return (full - reduced) / (lumped - reduced)
+
+
+def scaled_wiring(reduced, lumped, ratio):
+    """A figure on the reduced netlist plus its lumped wiring term times ratio."""
+    reduced, lumped, ratio = (number(name, value) for name, value in
+                              (("reduced", reduced), ("lumped", lumped), ("ratio", ratio)))
+    if lumped < reduced:
+        raise ZapadError(f"the lumped wiring term is {lumped - reduced:g} V; wiring can't lower the pad")
+    if ratio < 0:
+        raise ZapadError(f"the wiring ratio is {ratio:g}; it can't be negative")
+    return reduced + (lumped - reduced) * ratio
+
+
+def number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ZapadError(f"{name} is {value!r}, not a finite number")
+    return float(value)
 
 
 def rearm_searched(corner):
