@@ -35,7 +35,7 @@ You can also run single steps with the environment's Python:
 
 `make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, iosafe_in and the row padrow_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice. The row gets no resistive netlist, because the network is drawn block by block. `make blocks` does all of this but the row, whose klayout-pex run takes about ten minutes and which only signoff reads, and `make test` runs the row's extraction beside the tests, then the tests that read it (pytest marker row).
 
-The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` sums it along each stress mode against the plan's allowances.
+The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` prints the stress budget, with D3's and DN's drops from the kit's model card, and sums the resistance along each stress mode against the allowance that the budget leaves. iosafe_in's PAD is fed along the edge where its bond pad joins the pad strip (x 45 to 115 µm), in the lumped network and, through PAD's labels along that edge, in klayout-pex. tests/test_wiring_runs.py compares the two, and holds iosafe_in's PD and ND rows at slow on klayout-pex's full-resolution extraction too, in runs cut to the first 50 ns.
 
 The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 1 ms and 10 µs), pos and neg (2 kV human-body stress from the rail to VSS) and kit (BigFET current at 3.0 V and 5.3 V, against the clamp of the kit's sg13g2_IOPadIOVdd). The cell `standin` is one pad made of the kit's ESD devices on both clamps, with the modes PS, NS, PD and ND (2 kV human-body stress on the pad) and edge (the first host edge into a powered-down pad). The cell iosafe_in takes the same four stress modes, with both clamps, and `--volts 4000` runs its decks at 4 kV. `powerdown` runs iosafe_in with both clamps in power-down at −40, 25 and 125 °C: the pad current at 3.3 V beside the traditional scheme's, and the first host edge. `toggle` toggles its pad at 50 MHz while VDD floats, and prints the settled VDD.
 
