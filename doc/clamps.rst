@@ -554,4 +554,4 @@ The clamp modes are clamp, ramp, pos, neg and kit. The stand-in modes are PS, NS
    .venv/bin/python -m zapadfailsafe resistance clamp_vdd
    .venv/bin/python -m zapadfailsafe resistance paths
 
-``resistance paths`` sums the blocks' figures along the main path of each stress mode at 27 °C and at the slow corner's 125 °C, beside the plan's allowance for the wiring inside the blocks (PS 0.6 Ω, PD 0.27 Ω, NS 1.2 Ω, ND 0.5 Ω), and gives each block's part of the PD path.
+``resistance paths`` sums the blocks' figures along the main path of each stress mode at 27 °C and at the slow corner's 125 °C, beside the allowance that the stress budget leaves for the wiring inside the blocks (PS 0.6 Ω, PD 0.394 Ω, NS 1.2 Ω and ND 0.273 Ω, see :doc:`iosafe_in`, Wire resistance), and gives each block's part of the PD path against its share (0.06 Ω for each clamp).

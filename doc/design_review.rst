@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R65 to R71 are findings M1, M2, M3, M5, V1, V2 and V4 of the plan's review of the measured redraw, by reviewers who saw the project's CI logs at commit f074e00, a second resistance extraction and the limits file, and their fixes as built. Row R72 came up when PAD was fed from its bond pad. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -153,8 +153,8 @@ Findings
    * - R27
      - The PD budget with the rings open leaves less than the 0.4 V that the plan asks of the pad cells. The deck's source peaks at 1.29 A, not the budget's 1.33 A, and scaled to 1.33 A the open-ring pad reads about 4.93 V at slow. The stand-in's buses stop at the clamp's edge, while the bank and the BigFET sit inside a 240 µm block, and counting that wiring raises the figure by up to 0.26 V. The plan's return term of 1.1 V also leaves out the return's own buses (0.2 V).
      - medium
-     - Not fixed in this part. The row is met as the deck reads it (4.86 V at slow), and :doc:`clamps` states the room and what the stand-in leaves out. D3 stays at eight, because iosafe_in must fit 80 µm, and the bank at eighteen, which fills the room that clamp_vdd has.
-     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_stress_rows.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit b2e52d7, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Not covered yet: the PD decks of the pad cells and the slice, with iosafe_in and the slice.
+     - Partly fixed. The stand-in's row is met as its deck reads it (4.86 V at slow), and :doc:`clamps` states the room and what the stand-in leaves out. The pad cell now has its own PD deck, with twelve D3 on a 160 µm block (R55), and the bank stays at eighteen, which fills the room that clamp_vdd has. Fed from its bond pad, iosafe_in's open-ring PD pad reads 5.00 V at slow on the resistive netlists and 4.97 V on the full extraction, against the 5.3 V row.
+     - Row standin_pd_open_pad_peak, and on the resistive netlists of the clamps tests/test_stress_rows.py (test_rows_hold_on_the_resistive_netlists), which reads the open-ring pad at 4.95 V at slow at commit b2e52d7, a listed miss and the open item wiring:rows:standin_pd_open_pad_peak. The wiring inside the clamps adds 0.086 V there (:doc:`clamps`, Wire resistance). Row iosafe_in_pd_pad_peak on benches/stress_in_pd.sp, with tests/test_stress_rows.py and tests/test_wiring_runs.py. Not covered yet: the PD decks of iosafe_out and of the slice.
    * - R28
      - The early rows have little room. On the reduced netlists the early ratio is at most 0.98 (PS at fast). In a review run on rebuilt netlists, 3 pF more on GATE than extraction gives raised it to 1.00 to 1.03.
      - medium
@@ -184,7 +184,7 @@ Findings
      - The extracted netlist of iosafe_in holds no wiring resistance, because klayout-pex runs in capacitance mode. Inside the cell, PAD is on Metal3 and above only in the strip at y 0 to 3 µm, and the four DN hang on one 3.94 µm Metal2 stripe up to 115 µm long. A resistance grid of the Metal2 gives 1.3 to 2.3 Ω from the pad to each DN. With those resistances in front of the diodes, 2 kV at slow reads −5.44 to −5.59 V in ND against the 5.3 V row (−4.29 V without them), 4.61 to 4.72 V in PD and 4.12 V in PS. In NS and ND the DN stripe carries about 0.34 A per µm of width.
      - high
      - Fixed by the redraw. Every D3 and DN stands in the two rows right above the pad strip, and the PAD and VDD_ESD stripes span the gaps between the rings with Metal1 under them. PAD to DN falls from 2.03 to 0.25 Ω at 125 °C and PAD to D3 from 0.65 to 0.14 Ω. In the review run of R56, ND read 4.79 V and PD with the rings open 4.98 V at slow on the resistive netlist.
-     - ``python -m zapadfailsafe resistance iosafe_in`` and tests/test_network.py (test_path_sum_within_allowance, test_pd_share_of_each_block, test_dn_feed_is_sheet_times_squares). Not covered yet: rows iosafe_in_nd_pad_peak and iosafe_in_pd_pad_peak on the stress decks of iosafe_in, which are on the list of open items.
+     - ``python -m zapadfailsafe resistance iosafe_in`` and tests/test_network.py (test_path_sum_within_allowance, test_pd_share_of_each_block, test_dn_feed_is_sheet_times_squares). Rows iosafe_in_nd_pad_peak and iosafe_in_pd_pad_peak on benches/stress_in_nd.sp and stress_in_pd.sp, which hold at every corner on the resistive netlists (tests/test_stress_rows.py) and at slow on the full extraction (tests/test_wiring_runs.py).
    * - R34
      - A host that keeps toggling a powered-down pad holds clamp_esdbus on far longer than one edge does. The clamp pulls VDD_ESD down in each low half period, D3 lifts it by about 0.8 V in each high one, and the coupling capacitor of clamp_esdbus lifts the BigFET gate with it. At ff and 125 °C the reviewer's run lost 279 high half periods (5.6 µs) below 2.0 V, against 1.46 µs for a single edge, with a mean pad current of 16.7 mA over the first 3 µs.
      - medium
@@ -268,8 +268,8 @@ Findings
    * - R50
      - The PD allowance does not keep the 0.1 V that it is meant to. 0.27 Ω at 1.33 A on the budget's 4.92 V gives 5.28 V, 0.02 V under the 5.3 V row, and 0.21 Ω would keep 0.1 V. The stand-in's 4.9 V row already leaves room for wiring, so reading it on the resistive netlists counts the clamps' wiring twice.
      - medium
-     - Not changed in this part. The allowances are the plan's, and the project's 4.9 V row stays read on the resistive netlists, which is the stricter reading. Both are to be set again when the plan's budget is recounted with the pad cells' own wiring.
-     - tests/test_network.py (test_path_sum_within_allowance) and tests/test_stress_rows.py.
+     - Fixed by R65. The allowances are counted again from the budget's terms, with D3 and DN from the kit's model card, and PD's is 0.394 Ω. The project's 4.9 V row of the stand-in stays read on the resistive netlists, which is the stricter reading.
+     - tests/test_network.py (test_path_sum_within_allowance and the budget's own tests) and tests/test_stress_rows.py.
    * - R51
      - No stress figure includes the pad cell's wiring, because the stand-in is bare kit devices. In the reviewer's run with iosafe_in's resistive netlist in place of the stand-in, PD with the rings open read 5.88 V at slow (4.89 V on the reduced netlist), PD with the rings in 5.26 V and ND 6.18 V. Twelve D3 would buy 0.25 V against PD's excess of 0.58 V.
      - high
@@ -293,8 +293,8 @@ Findings
    * - R55
      - In 80 µm a row holds at most five diode columns with no room for a stripe between the rings, so the eight D3 and four DN need a third row whose feeds are 75 µm or more long. The first layout did so and took 0.85 Ω of the PD path against a share of 0.10 Ω.
      - high
-     - iosafe_in takes 160 µm and twelve D3, which drop 1.35 V at 1.33 A, 0.25 V less than eight. The room goes to the pad cell's share, so PS and PD gain 0.19 Ω of allowance (0.788 and 0.458 Ω) and iosafe_in's PD share is 0.288 Ω. No drawn trial at 80 µm was made. The allowances still leave PD 0.02 V under 5.3 V at 1.33 A, as R50 found for eight.
-     - tests/test_powerdown.py (test_twelve_d3_buy_the_budgeted_room, 1.592 V for eight and 1.346 V for twelve at 1.33 A and 125 °C from the kit's model parameters), tests/test_network.py (test_path_sum_within_allowance).
+     - iosafe_in takes 160 µm and twelve D3, which drop 1.35 V at 1.33 A, 0.25 V less than eight. No drawn trial at 80 µm was made. The room that the twelve buy is now counted in the budget itself (R65), not added to the allowance by hand.
+     - tests/test_powerdown.py (test_twelve_d3_buy_the_budgeted_room, which checks that eight D3 would leave PD 0.25 V less room at 1.33 A and 125 °C by the kit's model parameters), tests/test_network.py (test_path_sum_within_allowance).
    * - R56
      - The network's VDD band of iosafe_in has the full band height, but the VDD_ESD islands of the plate, of Mp_in, of D1 and of the upper clamp cut Metal3 to Metal5 away over much of it. Across the cell the drawn VDD takes 4.76 squares a layer against 3.11, and only 8.4 µm of it is left at one place. With a slice bus made of such cells (0.21 Ω against the deck's 0.133 Ω), PD with the rings open and each block fed from its worse edge rose from 5.095 to 5.177 V at slow, and ND with both clamps west from 4.838 to 4.946 V.
      - medium
@@ -329,18 +329,58 @@ Findings
    * - R62
      - On the redrawn cell, the lumped network reads less than half of klayout-pex's full-resolution resistance extraction, with each group's terminals joined: PAD to DN 0.121 Ω against 0.366 Ω, and PAD to D3 0.067 Ω against 0.147 Ω at 27 °C. On the first layout the two agreed within 10 % and 20 %. The full extraction follows each diode's own Metal2 combs and Metal1 fingers, which the network leaves out at the spine's centre, and it counts Metal1 under the stripes only where klayout-pex joins it.
      - high
-     - Not found yet. The point-to-point tables and path sums of the redrawn cell may be optimistic by a factor of two to three. The stress decks of iosafe_in were therefore run at slow on a copy of the full extraction that ngspice can read (each resistor with the tc1 of its metal, no capacitance), with the resistive clamps. PD with the rings open reads 5.037 V there against 4.971 V on the lumped network, and ND 5.158 V against 4.826 V, so both rows hold with the full wiring, ND with 0.14 V to spare. The cell's own wiring term, the pad on each netlist less the pad on the reduced one, is 0.295 V lumped against 0.361 V in full for PD, and 0.279 V against 0.611 V for ND, less than half.
-     - tests/test_wiring_runs.py (test_lumped_against_full_resolution and test_stress_rows_on_the_full_extraction, and test_wiring_term_against_the_full_extraction, whose ND case is a listed miss), and the open item wiring:network:full_resolution.
+     - Found. Two things differed. The lumped network held the whole pad strip at the port, while klayout-pex fed PAD at the cell's one label a layer, at x = 80 µm, and neither fed it where a bond pad does (R66). Fed from the bond pad's edge in both, the gap that remains lies inside the diodes: the kit's LVS deck gives each ESD diode's pad terminal as a 1 µm square at the device's middle, so klayout-pex draws each diode's current through its Metal2 comb to that point, 0.1245 Ω for one diodevdd_4kv and 0.1265 Ω for one diodevss_4kv, where the lumped network joins the diode at its spine's centre. With that access in series with each diode, the lumped network reads PAD to D3 at 0.098 Ω against 0.0995 Ω and PAD to DN at 0.270 Ω against 0.285 Ω. The stress wiring terms at slow agree within 20 % (PD 0.322 V lumped against 0.290 V full, ND 0.427 V against 0.476 V).
+     - tests/test_fullres.py (test_full_extraction_feeds_a_diode_at_its_centre) and tests/test_wiring_runs.py (test_lumped_against_full_resolution, four listed misses with their causes, test_pad_feed_agrees_with_the_diodes_own_access and test_wiring_term_against_the_full_extraction), and the open item wiring:network:full_resolution.
    * - R63
      - At 4 kV (2.57 A at the current peak) at typ, iosafe_in's pad reads 6.13 V in PD with the rings open and 6.46 V in ND, against 5.3 V. The wiring terms double with the current, and each diode and clamp term grows by 0.5 to 1.0 V.
      - low
      - No change in this part. 4 kV is a stretch goal, and its rows are stretch rows. Meeting it would take more D3 and DN and a wider return path, which was not tried.
-     - The stretch rows iosafe_in_pd_pad_peak_4kv and iosafe_in_nd_pad_peak_4kv in signoff/zapadfailsafe.toml, printed by signoff.
+     - The specification's stretch rows iosafe_in_pd_4kv_pad_peak and iosafe_in_nd_4kv_pad_peak, printed by signoff from the 2 kV decks at zap_volts = 4000 (R67). In the stress command at typ and 4 kV on the tree of commit 5860095, PD reads 6.16 V with the rings open and ND 6.67 V.
    * - R64
      - In a row of abutted blocks, the VDD_ESD islands of iosafe_in came within 0.18 µm of its west edge, so the VDD bus of the clamp to the west came within 0.18 µm of them on Metal3 to Metal5, against the spacing rules M3.b and M3.f (M4 and M5 alike). Each block alone was clean.
      - high
      - Fixed. The islands keep 1 µm from both abutment edges, the clearance that they keep from the cell's own VDD metal, and a hole that would leave a sliver of VDD at an edge is carried out to it.
      - signoff's drc of padrow_in. Two iosafe_in side by side are in no checked row (open item release:row:pad_pair).
+   * - R65
+     - The PD allowance of 0.27 Ω was said to keep the pad 0.1 V under the 5.3 V row, but 4.92 V and 0.27 Ω at 1.33 A give 5.28 V (R50). The 0.19 Ω that twelve D3 buy was then added by hand, so the allowance of 0.46 Ω carried the slip.
+     - medium
+     - Fixed. zapadfailsafe/wiring.py counts the budget at 1.33 A and slow. It takes D3's drop (twelve diodevdd_4kv, 1.346 V) and DN's (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the clamp and bus terms from the budget. PD holds 4.676 V before wiring, so its allowance is 0.394 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. PS and NS are held to 0.6 and 1.2 Ω, about half of their room. Fed from its bond pad, iosafe_in takes 0.285 Ω of PD, and PD sums to 0.410 Ω at 125 °C.
+     - tests/test_network.py (the budget against the model card and the plan's figures, the path sums and shares just past each limit, test_path_sum_within_allowance and test_pd_share_of_each_block, whose PD and iosafe_in cases are listed misses), and the open items wiring:paths:pd and wiring:share:iosafe_in.
+   * - R66
+     - The two resistance models fed PAD at different places, and neither where a bond pad does. The lumped network held the whole 150 µm pad strip at the port, and klayout-pex joined the port to two nodes a metal at the cell's one PAD label, at x = 80 µm, so they read PAD to D3 at 0.067 and 0.147 Ω and PAD to DN at 0.121 and 0.366 Ω. The platform's place_bondpad would put a 70 µm bond pad over the west 70 µm of a 160 µm block.
+     - high
+     - Fixed. The bond pad is the kit's bondpad PCell, square, 70 µm, Metal2 to TopMetal2, centred below the pad edge at x 45 to 115 µm, as :doc:`iosafe_in` states. PAD's pin is that edge, with its labels every 2 µm along it on every metal, so klayout-pex feeds PAD there. The lumped network takes the strip inside that span as the port, and beyond it each metal of the strip as a ladder of its own joined by its drawn vias. Fed so, the lumped network reads PAD to D3 at 0.079 Ω and PAD to DN at 0.217 Ω against 0.0995 and 0.285 Ω in full at 27 °C. What remains is inside the diodes (R62).
+     - tests/test_layout.py (the pin, the labels and the bondpad PCell's metals over the pin's edge), tests/test_network.py (the strip's ladder against the parallel stack and with its vias), tests/test_wiring_runs.py.
+   * - R67
+     - The specification's 4 kV stretch rows named benches stress4k_in_ps and so on, which don't exist, so signoff printed "not measured" for each, while copies of the same rows under other names were measured.
+     - medium
+     - Fixed. The locked limits file now reads them from the 2 kV decks at zap_volts = 4000, and the project's copies of the four pad rows are gone. The project keeps its own 4 kV gate and share rows. The four rows of iosafe_out stay unmeasured until iosafe_out is built.
+     - signoff's spec check, whose 4 kV rows of iosafe_in are measured at typ. The rows of iosafe_out come with iosafe_out (open item release:cell:iosafe_out).
+   * - R68
+     - Slew thresholds of 30 % and 70 % for the whole library would read the pads' edges within a few tens of millivolts of VDDO at the cold corner, where 70 % of 3.0 V is 2.1 V. In a run of four D2 and 440 µm of Mp_out into 10 pF, the pad took 1.42 ns from 30 % to 70 % but 0.52 ns from 30 % to 60 %.
+     - medium
+     - The pad blocks get a Liberty library of their own, with slew thresholds inside the reduced swing at every corner, stated in its header. Not built in this part.
+     - Not covered yet: signoff's liberty and arcs checks on the pads' library at the cold corner, with the pads' Liberty (open item release:view:liberty).
+   * - R69
+     - Holding every stress mode of both pads on the full extraction at full length would cost about 24 core-minutes more. A PD deck took 354 s and an ND deck 196 s on that netlist.
+     - high
+     - Fixed. PD and ND run on the full extraction at slow only, cut to the first 50 ns, which hold the early peak and the current peak that the pad and gate rows read. The decks guard their late measures, so a cut run prints no late figure, and a full-length run prints what it did before. In a run of all ten cases at full length, every figure of the cut runs was the same. PD took 89 s (1.5 core-minutes) and ND 43 s (0.7). PS and NS are held on the lumped figure with the wiring term scaled by the ratio of PD and ND.
+     - tests/test_wiring_runs.py (the rows on the full extraction, the scaled PS and NS, the cut figure list, the guard in every deck and each run's core-minutes as printed).
+   * - R70
+     - ND, not PD, has the least room. Its terms left out the slice's bus from the pad to clamp_vdd (about 0.21 Ω at 125 °C), and on the full extraction ND read 5.158 V at slow, 0.14 V under the row.
+     - high
+     - Partly fixed. ND's budget holds the slice's bus (0.28 V at 1.33 A), so it sums to 4.837 V before wiring and its allowance is 0.273 Ω. Fed from the bond pad, ND reads 4.97 V on the resistive netlists and 5.02 V on the full extraction at slow, and its path sums to 0.485 Ω. The room is to be bought by widening clamp_vdd's BigFET, in the part that does so.
+     - tests/test_network.py (test_path_sum_within_allowance, whose ND case is a listed miss), tests/test_wiring_runs.py (the ND rows on the full extraction), and the open item wiring:paths:nd.
+   * - R71
+     - A bond pad joins the cell along the pad edge on every metal of its stack. Feeding PAD on TopMetal2 alone would force the whole current through one row of TopVia2 in the 3 µm pad strip (31 to 63 mΩ), and the kit's bondpad PCell stacks from Metal3 by default.
+     - medium
+     - Fixed. PAD is fed on Metal2 to TopMetal2 along x 45 to 115 µm in both models, and the user guide names the PCell's bottom metal (Metal2). The strip's own vias are counted beyond the bond pad.
+     - tests/test_layout.py (the labels on every metal of the pin, and the PCell's metals), tests/test_network.py (test_strip_ladder_counts_its_cuts). Not covered yet: the slice's DRC and LVS with its bond pads, with the slice.
+   * - R72
+     - The four DN stand 6 to 15 µm east of the bond pad's span, on a pad strip 3 µm tall, so their feed crosses that strip and its vias. Fed from the bond pad, PAD to DN rises from 0.250 to 0.379 Ω at 125 °C, iosafe_in takes 0.407 Ω of ND, and NS and ND read 0.1 to 0.15 V higher at slow.
+     - medium
+     - Not changed in this part. Every row holds (ND 4.97 V at slow on the resistive netlists, 5.02 V on the full extraction). Moving DN under the bond pad, or a taller strip beside it, would cut this term. iosafe_out takes the same feeds, so its layout should weigh it.
+     - ``python -m zapadfailsafe resistance iosafe_in`` and tests/test_network.py (the ND listed miss), and the open item wiring:paths:nd.
 
 Checks of the hand figures
 --------------------------

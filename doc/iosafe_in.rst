@@ -204,6 +204,39 @@ The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 
 
 The sums are from ``python -m zapadfailsafe resistance paths`` at commit 6f354ac. The allowances are the plan's stress budget at 1.33 A and the slow corner, which keeps the pad 0.1 V under the 5.3 V row. ``zapadfailsafe/wiring.py`` takes the drop of D3 (twelve diodevdd_4kv, 1.346 V) and of DN (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the other terms from the budget. PD holds 4.68 V before its wiring, so its allowance is 0.39 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. ND holds 4.84 V with the slice's bus from the pad to clamp_vdd (about 0.21 Ω), so its allowance is 0.27 Ω until clamp_vdd's BigFET is widened. PS and NS are held to about half of their room. iosafe_in takes 0.285 Ω of PD against its share of 0.22 Ω, and PD and ND are over their allowances even with both edges fed. Those misses are listed in signoff/pending (wiring:share:iosafe_in and wiring:paths), and the stress decks below show what they cost at the pad.
 
+klayout-pex's full-resolution resistance extraction of the cell (``--mode R``), fed through PAD's labels along the bond pad's edge, reads the group feeds as below, with each group's terminals joined (tests/test_wiring_runs.py, on the tree of commit 23b7982).
+
+.. list-table:: Group feeds at 27 °C, lumped network against the full extraction (Ω)
+   :header-rows: 1
+
+   * - From
+     - To
+     - Lumped
+     - Full
+     - Lumped with one diode's access
+   * - PAD
+     - D3 anodes
+     - 0.079
+     - 0.0995
+     - 0.098
+   * - PAD
+     - DN cathodes
+     - 0.217
+     - 0.285
+     - 0.270
+   * - VDD_ESD
+     - D3 cathodes
+     - 0.059
+     - 0.047
+     -
+   * - VSS
+     - DN anodes
+     - 0.018
+     - 0.012
+     -
+
+None of the four agrees within 20 %, and the causes lie inside the diodes. The kit's LVS deck gives each ESD diode's pad terminal as a 1 µm square at the middle of the device, and klayout-pex takes that square as the terminal's one node, so the full extraction draws every diode's current through its Metal2 comb to that point. One diode labelled PAD on its spine at the centre height shows this term: klayout-pex reads 0.1245 Ω to the terminal of a diodevdd_4kv and 0.1265 Ω to that of a diodevss_4kv, where the lumped network, which joins each diode at its spine's centre, reads none (tests/test_fullres.py). With that access in series with each of its diodes, the lumped network reads the PAD feeds within 1 % and 5 % of the full extraction. The real diode takes its current along its fingers, so the full figure is the higher bound. The terminals on VDD_ESD and VSS are whole diffusion regions, which klayout-pex holds at one potential on the conductor that overlaps them most (Metal3 for DN's anodes, above the Via1 and Via2 that the lumped network counts), so there the full extraction reads less. The stress rows hold on both models (see Human-body stress).
+
 Human-body stress
 -----------------
 
@@ -260,36 +293,74 @@ You run one deck with its table as follows. The stress command simulates the res
      - Wiring term (V)
    * - PS
      - typ / slow / fast
-     - 3.34 / 3.62 / 3.14
-     - 3.34 / 3.62 / 3.14 (Mn_in)
+     - 3.36 / 3.65 / 3.16
+     - 3.36 / 3.65 / 3.16 (Mn_in)
      - 1.000 at every corner
-     - 0.23 / 0.32 / 0.18
+     - 0.25 / 0.34 / 0.19
    * - NS
      - typ / slow / fast
-     - 2.04 / 2.07 / 2.01
-     - 2.04 / 2.07 / 2.01 (Mn_in)
+     - 2.15 / 2.22 / 2.10
+     - 2.15 / 2.22 / 2.10 (Mn_in)
      -
-     - 0.20 / 0.28 / 0.15
+     - 0.31 / 0.42 / 0.24
    * - PD, rings open
      - typ / slow / fast
-     - 4.71 / 4.97 / 4.50
-     - 4.45 / 4.68 / 4.25 (first inverter)
+     - 4.73 / 5.00 / 4.51
+     - 4.46 / 4.70 / 4.26 (first inverter)
      - 1.000 at every corner
-     - 0.28 / 0.38 / 0.21
+     - 0.30 / 0.41 / 0.22
    * - PD, rings in
      - typ / slow / fast
-     - 4.16 / 4.31 / 4.03
-     - 3.92 / 4.02 / 3.88 (first inverter)
+     - 4.18 / 4.34 / 4.05
+     - 3.92 / 4.04 / 3.89 (first inverter)
      - 1.000, rings' share 0.48 / 0.49 / 0.46
-     - 0.25 / 0.34 / 0.19
+     - 0.27 / 0.37 / 0.21
    * - ND
      - typ / slow / fast
-     - 4.38 / 4.83 / 4.05
-     - 3.96 / 4.39 / 3.74 (first inverter)
+     - 4.49 / 4.97 / 4.14
+     - 4.01 / 4.48 / 3.75 (first inverter)
      -
-     - 0.22 / 0.31 / 0.17
+     - 0.33 / 0.45 / 0.25
 
-The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 556d764, and its runs after the islands of the VDD_ESD plate were pulled back from the abutment edges (commit a882d45) read the same within 1 mV. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it.
+The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 5860095, with PAD fed from the bond pad's edge. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it. Fed from the bond pad, the pad reads 0.02 to 0.15 V higher at slow than with the whole pad strip as the port (PD 4.97 V and ND 4.83 V before), most of all in NS and ND, whose DN stand east of the bond pad.
+
+The PD and ND rows also hold at slow on klayout-pex's full-resolution resistance extraction of the cell, fed through PAD's labels along the same edge (tests/test_wiring_runs.py). Those runs stop at 50 ns, which hold the early peak and the current peak near 6.5 ns that the pad and gate rows read, because a full-length run on that netlist takes several minutes. Their figures equal those of full-length runs, and the late and share rows are read on the lumped netlist. PS and NS are not run on the full extraction. Each is held on the lumped figure with its wiring term scaled by the ratio of full to lumped wiring in the mode of the same polarity (PD's for PS, ND's for NS).
+
+.. list-table:: iosafe_in at 2 kV and slow on both resistance models
+   :header-rows: 1
+
+   * - Mode
+     - Lumped pad (V)
+     - Full pad (V)
+     - Full worst gate (V)
+     - Wiring term, lumped / full (V)
+     - Full run (s, core-minutes)
+   * - PS
+     - 3.65
+     - 3.62, scaled by PD's ratio 0.90
+     -
+     -
+     -
+   * - NS
+     - 2.22
+     - 2.26, scaled by ND's ratio 1.12
+     -
+     -
+     -
+   * - PD, rings open
+     - 5.00
+     - 4.97
+     - 4.61 (first inverter)
+     - 0.322 / 0.290
+     - 89, 1.5
+   * - ND
+     - 4.97
+     - 5.02
+     - 4.19 (first inverter)
+     - 0.427 / 0.476
+     - 43, 0.7
+
+The full-resolution figures are from ``pytest tests/test_wiring_runs.py`` on the tree of commit 23b7982. ND on the full extraction keeps 0.28 V to the 5.3 V row, the least room of the four modes.
 
 The plan's stress budget sets the terms of each path at 1.33 A and the slow corner. The decks read the same terms at the current peak (1.29 A), from the cell's ports, so the measured terms include the cell's wiring.
 
@@ -302,8 +373,8 @@ The plan's stress budget sets the terms of each path at 1.33 A and the slow corn
      - Deck at 1.29 A, resistive netlists
    * - PS
      - D3 (PAD to VDD_ESD)
-     - 1.59
-     - 1.60
+     - 1.35
+     - 1.62
    * - PS
      - buses of the slice
      - 0.09
@@ -314,30 +385,28 @@ The plan's stress budget sets the terms of each path at 1.33 A and the slow corn
      - 1.93
    * - PS
      - pad
-     - 3.6
-     - 3.62
+     - 3.38
+     - 3.65
    * - PD
      - return from VSS to VDD, rings open
      - 1.30
      - 1.35
    * - PD
      - pad, rings open
-     - 4.92
-     - 4.97
+     - 4.68
+     - 5.00
    * - NS
      - DN (PAD to VSS)
      - 1.94
-     - 2.07
+     - 2.22
    * - ND
-     - DN and clamp_vdd
-     - 1.94 + 2.62
-     - 2.07 + 2.76
+     - DN, buses of the slice and clamp_vdd
+     - 1.94 + 0.28 + 2.62
+     - 2.21 + 2.76
 
-One diode drop is checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps, written out by ngspice from the PS deck at typ on the reduced netlists, and the result agrees with the deck's own figure within 1 %.
+The deck's D3 and DN terms hold the cell's wiring (0.285 Ω and 0.407 Ω at 125 °C in the table above), which the budget leaves to the allowance, and its ND term from VDD to VSS holds the slice's buses with clamp_vdd. One diode drop is checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps, written out by ngspice from the PS deck at typ on the reduced netlists, and the result agrees with the deck's own figure within 1 %.
 
-At 4 kV (2.57 A) the rows are stretch rows at typ. PS reads 4.59 V and NS 3.08 V, within 5.3 V. PD reads 6.13 V with the rings open and 5.46 V with them in, and ND 6.46 V, so the cell doesn't meet 5.3 V at 4 kV in those modes. Every gate stays within 6.0 V (5.63 V at most, the first inverter in PD). These figures are from ``stress iosafe_in --corner typ --volts 4000`` at commit 556d764, and signoff prints the stretch rows on the reduced netlists.
-
-The lumped network reads the cell's wiring low against klayout-pex's full-resolution extraction (:doc:`design_review`, R62), so the PD and ND decks were also run at slow with a copy of the full extraction in place of the resistive netlist (tests/test_wiring_runs.py). PD reads 5.04 V there with the rings open and ND 5.16 V, so both rows hold with the full wiring too, ND with 0.14 V to spare. The cell's own wiring term in ND is 0.61 V in the full extraction against 0.28 V in the lumped network.
+At 4 kV (2.57 A) the rows are stretch rows at typ. PS reads 4.63 V and NS 3.30 V, within 5.3 V. PD reads 6.16 V with the rings open and 5.50 V with them in, and ND 6.67 V, so the cell doesn't meet 5.3 V at 4 kV in those modes. Every gate stays within 6.0 V (5.75 V at most, the first inverter in ND). These figures are from ``stress iosafe_in --corner typ --volts 4000`` at commit 5860095, and signoff prints the specification's 4 kV rows (iosafe_in_ps_4kv_pad_peak and the others) on the reduced netlists.
 
 A copy of the project without the BigFET of clamp_esdbus fails the PS row. That copy is the planted fault no_esdbus_clamp (tests/faults/no_esdbus_clamp.patch), which keeps the clamp's trigger and ports so that the deck still runs, and signoff's faults check reads 12.09 V on it at fast, against 5.3 V (``signoff run signoff/zapadfailsafe.toml --only faults`` on the tree of this change).
 
@@ -439,4 +508,4 @@ Limits of use
 - Below VSS, DN conducts from VSS into the pad, and nothing is drawn from VDD. Keep undershoot within a diode drop, because the second stage passes most of it to the receiver's gates (R39).
 - The power-down figures hold for one pad on one VDD_ESD bus. Each further pad that the host holds low while one is high adds the current given under Power-down.
 - The toggle bench lets VDD discharge only through the cells' own leakage. At −40 °C that leakage is at ngspice's gmin, and a pad held high for long would leave a floating VDD near 0.5 to 0.7 V in the models (R38). On a real chip, the core's own leakage sets that level.
-- The stress figures hold for 2 kV. At 4 kV the pad passes 5.3 V in PD and ND (see Human-body stress).
+- The stress figures hold for 2 kV, with the bond pad placed as Bond pad states. A bond pad placed elsewhere along the pad edge feeds the diodes through other lengths of the pad strip. At 4 kV the pad passes 5.3 V in PD and ND (see Human-body stress).
