@@ -140,7 +140,7 @@ def strip_ladder(network, counter, pieces, strip, port_span):
     stripes = [(network.stripe(pieces.net, strip, [layer], f"{pieces.net} strip {layer}"), layer, cut)
                for layer, cut in STRIP_LAYERS]
 
-    # every metal at each station, and the cuts between them
+    # Count each station's cuts on [left, right), so that a cut centred on an edge counts once.
     drawn = 0
     for left, right in zip(edges, edges[1:]):
         x = (left + right) // 2
@@ -151,13 +151,13 @@ def strip_ladder(network, counter, pieces, strip, port_span):
             node = network.tap(stripe, x, middle, node=pieces.net if inside else None, tag=f"strip_{layer}")
             if below is None:
                 for box, piece in found:
-                    count = counter.count(cut, max(box.left, left), box.bottom, min(box.right, right), box.top) \
-                        if box.left < right and left < box.right else 0
+                    count = counter.count(cut, max(box.left, left), box.bottom, min(box.right, right) - 1,
+                                          box.top - 1) if box.left < right and left < box.right else 0
                     if count:
                         network.cuts(piece, node, cut, count, f"{what}, Metal2 to {layer}")
                         drawn += count
             else:
-                count = counter.count(cut, left, strip.bottom, right, strip.top)
+                count = counter.count(cut, left, strip.bottom, right - 1, strip.top - 1)
                 if count:
                     network.cuts(below, node, cut, count, f"{what}, up to {layer}")
             below = node
