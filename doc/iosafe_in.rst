@@ -151,8 +151,8 @@ Wire resistance
      - 0.173
    * - PAD
      - Mn_in drains
-     - 0.659
-     - 0.886
+     - 0.661
+     - 0.889
    * - VSS
      - Mn_in sources
      - 0.078
@@ -166,7 +166,7 @@ Wire resistance
      - 0.128
      - 0.172
 
-The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 6f354ac, with the buses fed from both edges. That command also prints each figure with the buses fed from one edge alone. Each is the current-weighted mean drop per ampere, with the group's current shared among its devices by count. Fed from the bond pad's edge, PAD reads higher than it did with the whole strip as the port (0.142 Ω to D3 and 0.250 Ω to DN at 125 °C), most of all to DN, whose pad stripe stands 6 to 15 µm east of the bond pad and draws the strip's current down through the vias at its foot. One entry is checked by hand: the first DN hangs on the shared pad stripe of the DN columns, which runs 19.0 µm from the top of the pad strip to the diode's centre, 8.9 µm of Metal2 over 5.7 µm of Metal1 in the gap between the rings. At 88 and 110 mΩ/sq in parallel that is 0.12 Ω, and the network reads it within 10 % from the strip's Metal2 (tests/test_network.py). Note that the network's VDD band counts the whole band height, though the VDD_ESD islands cut part of it away (:doc:`design_review`, R56).
+The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 007ddfc, with the buses fed from both edges. That command also prints each figure with the buses fed from one edge alone. Each is the current-weighted mean drop per ampere, with the group's current shared among its devices by count. Fed from the bond pad's edge, PAD reads higher than it did with the whole strip as the port (0.142 Ω to D3 and 0.250 Ω to DN at 125 °C), most of all to DN, whose pad stripe stands 6 to 15 µm east of the bond pad and draws the strip's current down through the vias at its foot. One entry is checked by hand: the first DN hangs on the shared pad stripe of the DN columns, which runs 19.0 µm from the top of the pad strip to the diode's centre, 8.9 µm of Metal2 over 5.7 µm of Metal1 in the gap between the rings. At 88 and 110 mΩ/sq in parallel that is 0.12 Ω, and the network reads it within 10 % from the strip's Metal2 (tests/test_network.py). Note that the network's VDD band counts the whole band height, though the VDD_ESD islands cut part of it away (:doc:`design_review`, R56).
 
 .. list-table:: Wiring inside the blocks along each stress path, at 125 °C (Ω)
    :header-rows: 1
@@ -202,7 +202,7 @@ The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 
      - 0.650
      - 0.273
 
-The sums are from ``python -m zapadfailsafe resistance paths`` at commit 6f354ac. The allowances are the plan's stress budget at 1.33 A and the slow corner, which keeps the pad 0.1 V under the 5.3 V row. ``zapadfailsafe/wiring.py`` takes the drop of D3 (twelve diodevdd_4kv, 1.346 V) and of DN (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the other terms from the budget. PD holds 4.68 V before its wiring, so its allowance is 0.39 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. ND holds 4.84 V with the slice's bus from the pad to clamp_vdd (about 0.21 Ω), so its allowance is 0.27 Ω until clamp_vdd's BigFET is widened. PS and NS are held to about half of their room. iosafe_in takes 0.285 Ω of PD against its share of 0.22 Ω, and PD and ND are over their allowances even with both edges fed. Those misses are listed in signoff/pending (wiring:share:iosafe_in and wiring:paths), and the stress decks below show what they cost at the pad.
+The sums are from ``python -m zapadfailsafe resistance paths`` at commit 007ddfc. The allowances are the plan's stress budget at 1.33 A and the slow corner, which keeps the pad 0.1 V under the 5.3 V row. ``zapadfailsafe/wiring.py`` takes the drop of D3 (twelve diodevdd_4kv, 1.346 V) and of DN (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the other terms from the budget. PD holds 4.68 V before its wiring, so its allowance is 0.39 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. ND holds 4.84 V with the slice's bus from the pad to clamp_vdd (about 0.21 Ω), so its allowance is 0.27 Ω until clamp_vdd's BigFET is widened. PS and NS are held to about half of their room. iosafe_in takes 0.285 Ω of PD against its share of 0.22 Ω, and PD and ND are over their allowances even with both edges fed. Those misses are listed in signoff/pending (wiring:share:iosafe_in and wiring:paths), and the stress decks below show what they cost at the pad.
 
 klayout-pex's full-resolution resistance extraction of the cell (``--mode R``), fed through PAD's labels along the bond pad's edge, reads the group feeds as below, with each group's terminals joined (tests/test_wiring_runs.py, on the tree of commit 23b7982).
 
