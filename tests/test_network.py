@@ -157,13 +157,14 @@ def test_metal1_beyond_the_stripe_fails():
         two_stripes([kdb.Box(2_000, 0, 6_000, 44_000)])
 
 
-@pytest.mark.parametrize("box, extra, cuts", [((0, 300, 100, 16_000), (), [300, 8_000, 16_000]),
-                                              ((0, 0, 100, 8_000), (), [0, 8_000]),
-                                              ((0, 0, 100, 8_001), (), [0, 8_000, 8_001]),
-                                              ((0, 0, 24_000, 100), (), [0, 8_000, 16_000, 24_000]),
-                                              ((0, 0, 24_000, 100), (5_000, 8_000, 24_000, 30_000),
+@pytest.mark.parametrize("box, extra, cuts", [((0, 300, 100, 16_000), ((), ()), [300, 8_000, 16_000]),
+                                              ((0, 0, 100, 8_000), ((), ()), [0, 8_000]),
+                                              ((0, 0, 100, 8_001), ((), ()), [0, 8_000, 8_001]),
+                                              ((0, 0, 24_000, 100), ((), ()), [0, 8_000, 16_000, 24_000]),
+                                              ((0, 0, 24_000, 100), ((5_000, 8_000, 24_000, 30_000), (50,)),
                                                [0, 5_000, 8_000, 16_000, 24_000]),
-                                              ((0, 0, 100, 16_000), (50,), [0, 8_000, 16_000])])
+                                              ((0, 300, 100, 16_000), ((50,), (3_000, 300)),
+                                               [300, 3_000, 8_000, 16_000])])
 def test_pieces_are_cut_on_one_grid(box, extra, cuts):
     import klayout.db as kdb
 
@@ -191,7 +192,7 @@ def strip_reading(per_um):
 
     network = Network("strip", ("PAD",))
     strip = kdb.Box(0, 0, 20_000, 3_000)
-    pieces = wires.Pieces(network, "PAD", [strip], 8_000, kdb.Box(0, 0, 4_000, 3_000), cuts=(4_000,))
+    pieces = wires.Pieces(network, "PAD", [strip], 8_000, kdb.Box(0, 0, 4_000, 3_000), cuts=((4_000,), ()))
     layout_wiring.strip_ladder(network, EvenCuts(per_um), pieces, strip, (0, 4_000))
     network.close()
     return resistance(network.resistors, {"PAD"}, {pieces.at(18_000, 1_500): 1.0})
@@ -288,18 +289,44 @@ def test_every_group_reaches_its_ports(cell, networks):
 
 
 @pytest.fixture(scope="module")
-def drawn_pad():
-    """iosafe_in's network as drawn, before its inner nodes are eliminated."""
-    from zapadfailsafe.cells import cell
-    from zapadfailsafe.layout.build import network
+def drawn_block():
+    """iosafe_in as drawn, and its network before its inner nodes are eliminated."""
+    print("drawing iosafe_in and its network", flush=True)
+    drawer = pad.InputPad()
+    drawer.draw()
+    return drawer, pad.network(drawer)
 
-    print("drawing iosafe_in's network", flush=True)
-    return network(cell("iosafe_in"))
+
+@pytest.fixture(scope="module")
+def drawn_pad(drawn_block):
+    return drawn_block[1]
 
 
 def strip_pieces(drawn):
     """Nodes of the Metal2 pieces of the pad strip, which its Via2 join to Metal3."""
     return {resistor.a for resistor in drawn.resistors if ", Metal2 to Metal3, " in resistor.what}
+
+
+def test_strip_counts_every_cut_beyond_the_bond_pad(drawn_block):
+    # Every cut of the pad strip outside the bond pad's span joins two of the ladder's metals.
+    import re
+
+    from zapadfailsafe.layout import wiring as layout_wiring
+
+    drawer, drawn = drawn_block
+    counter = layout_wiring.cuts(drawer.drawing)
+    counted = {}
+    for resistor in drawn.resistors:
+        found = re.search(r"^PAD strip at x .*, (?:Metal2|up) to \w+, (\d+) (\w+)$", resistor.what)
+        if found:
+            counted[found[2]] = counted.get(found[2], 0) + int(found[1])
+    x0, y0, x1, y1 = pad.PAD_BOX
+    for _, cut in layout_wiring.STRIP_LAYERS:
+        drawn_count = sum(counter.count(cut, low, y0, high - 1, y1 - 1)
+                          for low, high in ((x0, pad.BOND_PAD[0]), (pad.BOND_PAD[1], x1)))
+        print(f"{cut}: {counted.get(cut, 0)} counted in the ladder, {drawn_count} drawn beyond the bond pad",
+              flush=True)
+        assert counted.get(cut, 0) == drawn_count > 0
 
 
 def test_dn_feed_is_sheet_times_squares(drawn_pad):
@@ -323,13 +350,13 @@ def test_dn_feed_is_sheet_times_squares(drawn_pad):
 # the budget: listed misses where a block breaks its share today, each held under a ceiling
 # 2 % above its figure, so that a change that makes it worse still fails
 
-KNOWN_OVER = {"PD": ("fed from the bond pad, D3's PAD and VDD_ESD wiring in iosafe_in takes 0.285 ohm, so the PD "
-                      "path sums to 0.410 ohm at 125 C against 0.394", 0.4099),
-              "ND": ("fed from the bond pad, DN's wiring in iosafe_in (0.407 ohm) and clamp_vdd's BigFET (0.077 ohm) "
-                     "take 0.485 ohm at 125 C against 0.273", 0.4845)}
-SHARE_OVER = {("iosafe_in", "both"): ("fed from the bond pad, D3's PAD and VDD_ESD wiring takes 0.285 ohm at 125 C "
-                                      "against 0.22", 0.2847),
-              ("iosafe_in", "worse"): ("fed from its east edge alone, iosafe_in takes 0.297 ohm", 0.2974),
+KNOWN_OVER = {"PD": ("fed from the bond pad, D3's PAD and VDD_ESD wiring in iosafe_in takes 0.291 ohm, so the PD "
+                      "path sums to 0.416 ohm at 125 C against 0.394", 0.4157),
+              "ND": ("fed from the bond pad, DN's wiring in iosafe_in (0.394 ohm) and clamp_vdd's BigFET (0.077 ohm) "
+                     "take 0.471 ohm at 125 C against 0.273", 0.4713)}
+SHARE_OVER = {("iosafe_in", "both"): ("fed from the bond pad, D3's PAD and VDD_ESD wiring takes 0.291 ohm at 125 C "
+                                      "against 0.22", 0.2905),
+              ("iosafe_in", "worse"): ("fed from its east edge alone, iosafe_in takes 0.303 ohm", 0.3032),
               ("clamp_vdd", "both"): ("the return bank's Metal2 stripes take 0.076 ohm at 125 C against 0.06", 0.0759),
               ("clamp_vdd", "worse"): ("fed from its west edge alone, the return bank takes 0.195 ohm", 0.195),
               ("clamp_esdbus", "worse"): ("fed from its east edge alone, clamp_esdbus takes 0.088 ohm", 0.0877)}

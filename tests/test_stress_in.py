@@ -208,25 +208,37 @@ def reduced_lines(model, nodes):
             and words[1:3] == nodes]
 
 
-def test_d3_drop_at_1a33_against_hand_figure(tmp_path):
+# D3 on PAD and VDD_ESD, DN on VDD, PAD and VSS: the kit's ports VDD, PAD and VSS of each
+@pytest.mark.parametrize("name, model, card, nets, count", [
+    ("D3", "diodevdd_4kv", "diodevdd_mod", ["VDD_ESD", "PAD"], 12),
+    ("DN", "diodevss_4kv", "diodevss_mod", ["VDD", "PAD", "VSS"], 4)])
+def test_pad_diode_drop_at_1a33_against_hand_figure(name, model, card, nets, count, tmp_path):
     corner = kit.corner("slow")
-    groups = reduced_lines("diodevdd_4kv", ["VDD_ESD", "PAD"])
-    count = sum(int(next((word[2:] for word in words if word.startswith("m=")), "1")) for words in groups)
-    print(f"{PAD} as extracted: {count} diodevdd_4kv from PAD to VDD_ESD in {len(groups)} lines", flush=True)
-    assert count == 12
+    groups = reduced_lines(model, nets[:2])
+    if len(nets) == 3:
+        groups = [words for words in groups if words[3] == nets[2]]
+    found = sum(int(next((word[2:] for word in words if word.startswith("m=")), "1")) for words in groups)
+    print(f"{PAD} as extracted: {found} {model} in {name} in {len(groups)} lines", flush=True)
+    assert found == count
 
-    # the extracted lines alone, VDD_ESD and VSS grounded, 1.33 A into the pad
-    devices = "\n".join(" ".join(["x" + words[0][1:].replace("$", "d"), "0", "pad", "0"] + words[4:])
-                        for words in groups)
-    deck = (f"* D3 of {PAD} as extracted, at 1.33 A\n{stress.header(corner)}{devices}\n"
-            "iforce 0 pad 1.33\n.control\nop\nlet d3_drop_v = v(pad)\nprint d3_drop_v\n.endc\n.end\n")
-    simulated = stress.parse_figures(stress.simulate(deck, tmp_path), ["d3_drop_v"])["d3_drop_v"]
+    # The extracted lines alone, with 1.33 A into the pad for D3 and out of it for DN. The guard
+    # rings of DN are open, as the budget counts only the fitted diode.
+    if name == "D3":
+        devices = "\n".join(" ".join(["x" + words[0][1:].replace("$", "d"), "0", "pad", "0"] + words[4:])
+                            for words in groups)
+        force, drop = "iforce 0 pad 1.33", "v(pad)"
+    else:
+        devices = "\n".join(" ".join(["x" + words[0][1:].replace("$", "d"), "rings", "pad", "0"] + words[4:])
+                            for words in groups)
+        force, drop = "iforce pad 0 1.33\nrrings rings 0 1e12", "-v(pad)"
+    deck = (f"* {name} of {PAD} as extracted, at 1.33 A\n{stress.header(corner)}{devices}\n{force}\n"
+            f".control\naltermod dsub_4kv_mod is=1e-40\nop\nlet drop_v = {drop}\nprint drop_v\n.endc\n.end\n")
+    simulated = stress.parse_figures(stress.simulate(deck, tmp_path), ["drop_v"])["drop_v"]
 
     text = esd_library().read_text()
-    hand = forward_voltage(1.33, model_card(text, "diodevdd_mod"), device_area(text, "diodevdd_4kv"), count,
-                           corner.temp)
-    print(f"at 1.33 A and {corner.temp:g} C: ngspice {simulated:.4f} V, hand figure {hand:.4f} V", flush=True)
-    assert simulated == pytest.approx(hand, rel=0.03)
+    hand = forward_voltage(1.33, model_card(text, card), device_area(text, model), count, corner.temp)
+    print(f"{name} at 1.33 A and {corner.temp:g} C: ngspice {simulated:.4f} V, hand figure {hand:.4f} V", flush=True)
+    assert simulated == pytest.approx(hand, rel=1e-3)
 
 
 def integral(path, column):

@@ -319,11 +319,12 @@ class Pieces:
     """The Metal2 of one net, cut into rectangles no longer than a given length, each a node.
 
     Pieces inside the doubled boxes have Metal1 under them, joined by Via1 arrays, and take
-    the two metals' parallel sheet. Horizontal boxes are also cut at the x places in cuts, so
-    that a port area or a strip of other metals can end where a piece ends.
+    the two metals' parallel sheet. Boxes are also cut at the places in cuts, a tuple of x
+    places for horizontal boxes and one of y places for vertical ones, so that a port area or a
+    strip of other metals ends where a piece ends.
     """
 
-    def __init__(self, network, net, boxes, longest, port_area=None, doubled=(), cuts=()):
+    def __init__(self, network, net, boxes, longest, port_area=None, doubled=(), cuts=((), ())):
         import klayout.db as kdb
 
         self.network = network
@@ -386,17 +387,16 @@ class Pieces:
         return zip(self.boxes, self.nodes)
 
 
-def split(box, longest, cuts=()):
+def split(box, longest, cuts=((), ())):
     """A box cut along its longer side at the multiples of longest, so that the cuts of
     neighbouring boxes line up and no piece joins two pieces of its neighbour that lie apart.
-    A horizontal box is also cut at each x of cuts that lies inside it."""
+    It is also cut at each place of cuts (x places, y places) along that side that lies inside it."""
     import klayout.db as kdb
 
     vertical = box.height() >= box.width()
     low, high = (box.bottom, box.top) if vertical else (box.left, box.right)
     places = {step * longest for step in range(low // longest + 1, -(-high // longest))}
-    if not vertical:
-        places |= {place for place in cuts if low < place < high}
+    places |= {place for place in cuts[1 if vertical else 0] if low < place < high}
     places = [low] + sorted(places) + [high]
     pieces = []
     for start, end in zip(places, places[1:]):

@@ -622,7 +622,8 @@ def network(pad):
                                  + ([strip] if name == "PAD" else []), wiring.PIECE,
                                  kdb.Box(*PAD_PIN) if name == "PAD" else None,
                                  [box for one, box in pad.doubled if one == name],
-                                 BOND_PAD + (PAD_BOX[0], PAD_BOX[2]) if name == "PAD" else ())
+                                 (BOND_PAD + (PAD_BOX[0], PAD_BOX[2]), (PAD_BOX[3],)) if name == "PAD"
+                                 else ((), ()))
               for name in ("PAD", "VDD_ESD", "VSS", "VDD")}
     wiring.strip_ladder(net, counter, pieces["PAD"], strip, BOND_PAD)
     for name in ("VDD_ESD", "VSS", "VDD"):
