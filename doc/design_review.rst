@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R65 to R71 are findings M1, M2, M3, M5, V1, V2 and V4 of the plan's review of the measured redraw, by reviewers who saw the project's CI logs at commit f074e00, a second resistance extraction and the limits file, and their fixes as built. Row R72 came up when PAD was fed from its bond pad. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R65 to R71 are findings M1, M2, M3, M5, V1, V2 and V4 of the plan's review of the measured redraw, by reviewers who saw the project's CI logs at commit f074e00, a second resistance extraction and the limits file, and their fixes as built. Row R72 came up when PAD was fed from its bond pad. Rows R73 to R75 come from a review of that change at commit fabb7d0 by a reviewer who saw the plan, its review, the project's code and its netlists, and worked cases in Python on the built networks and netlists. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -329,13 +329,13 @@ Findings
    * - R62
      - On the redrawn cell, the lumped network reads less than half of klayout-pex's full-resolution resistance extraction, with each group's terminals joined: PAD to DN 0.121 Ω against 0.366 Ω, and PAD to D3 0.067 Ω against 0.147 Ω at 27 °C. On the first layout the two agreed within 10 % and 20 %. The full extraction follows each diode's own Metal2 combs and Metal1 fingers, which the network leaves out at the spine's centre, and it counts Metal1 under the stripes only where klayout-pex joins it.
      - high
-     - Found. Two things differed. The lumped network held the whole pad strip at the port, while klayout-pex fed PAD at the cell's one label a layer, at x = 80 µm, and neither fed it where a bond pad does (R66). Fed from the bond pad's edge in both, the gap that remains lies inside the diodes: the kit's LVS deck gives each ESD diode's pad terminal as a 1 µm square at the device's middle, so klayout-pex draws each diode's current through its Metal2 comb to that point, 0.1245 Ω for one diodevdd_4kv and 0.1265 Ω for one diodevss_4kv, where the lumped network joins the diode at its spine's centre. With that access in series with each diode, the lumped network reads PAD to D3 at 0.098 Ω against 0.0995 Ω and PAD to DN at 0.270 Ω against 0.285 Ω. The stress wiring terms at slow agree within 20 % (PD 0.322 V lumped against 0.290 V full, ND 0.427 V against 0.476 V).
-     - tests/test_fullres.py (test_full_extraction_feeds_a_diode_at_its_centre) and tests/test_wiring_runs.py (test_lumped_against_full_resolution, four listed misses with their causes, test_pad_feed_agrees_with_the_diodes_own_access and test_wiring_term_against_the_full_extraction), and the open item wiring:network:full_resolution.
+     - Found. Two things differed. The lumped network held the whole pad strip at the port, while klayout-pex fed PAD at the cell's one label a layer, at x = 80 µm, and neither fed it where a bond pad does (R66). Fed from the bond pad's edge in both, the gap that remains lies inside the diodes: the kit's LVS deck gives each ESD diode's pad terminal as a 1 µm square at the device's middle, so klayout-pex draws each diode's current through its Metal2 comb to that point, 0.1245 Ω for one diodevdd_4kv and 0.1265 Ω for one diodevss_4kv, where the lumped network joins the diode at its spine's centre. With that access in series with each diode, the lumped network reads PAD to D3 at 0.103 Ω against 0.0995 Ω and PAD to DN at 0.260 Ω against 0.285 Ω. The cell's own wiring terms in the stress decks at slow agree within 20 % (PD 0.328 V lumped against 0.290 V full, ND 0.415 V against 0.476 V).
+     - tests/test_fullres.py (test_full_extraction_feeds_a_diode_at_its_centre) and tests/test_wiring_runs.py (test_lumped_against_full_resolution, three listed misses with their causes, test_pad_feed_agrees_with_the_diodes_own_access and test_wiring_term_against_the_full_extraction), and the open item wiring:network:full_resolution.
    * - R63
      - At 4 kV (2.57 A at the current peak) at typ, iosafe_in's pad reads 6.13 V in PD with the rings open and 6.46 V in ND, against 5.3 V. The wiring terms double with the current, and each diode and clamp term grows by 0.5 to 1.0 V.
      - low
      - No change in this part. 4 kV is a stretch goal, and its rows are stretch rows. Meeting it would take more D3 and DN and a wider return path, which was not tried.
-     - The specification's stretch rows iosafe_in_pd_4kv_pad_peak and iosafe_in_nd_4kv_pad_peak, printed by signoff from the 2 kV decks at zap_volts = 4000 (R67). In the stress command at typ and 4 kV on the tree of commit 5860095, PD reads 6.16 V with the rings open and ND 6.67 V.
+     - The specification's stretch rows iosafe_in_pd_4kv_pad_peak and iosafe_in_nd_4kv_pad_peak, printed by signoff from the 2 kV decks at zap_volts = 4000 (R67). In the stress command at typ and 4 kV at commit 95ff68e, PD reads 6.17 V with the rings open and ND 6.66 V.
    * - R64
      - In a row of abutted blocks, the VDD_ESD islands of iosafe_in came within 0.18 µm of its west edge, so the VDD bus of the clamp to the west came within 0.18 µm of them on Metal3 to Metal5, against the spacing rules M3.b and M3.f (M4 and M5 alike). Each block alone was clean.
      - high
@@ -344,13 +344,13 @@ Findings
    * - R65
      - The PD allowance of 0.27 Ω was said to keep the pad 0.1 V under the 5.3 V row, but 4.92 V and 0.27 Ω at 1.33 A give 5.28 V (R50). The 0.19 Ω that twelve D3 buy was then added by hand, so the allowance of 0.46 Ω carried the slip.
      - medium
-     - Fixed. zapadfailsafe/wiring.py counts the budget at 1.33 A and slow. It takes D3's drop (twelve diodevdd_4kv, 1.346 V) and DN's (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the clamp and bus terms from the budget. PD holds 4.676 V before wiring, so its allowance is 0.394 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. PS and NS are held to 0.6 and 1.2 Ω, about half of their room. Fed from its bond pad, iosafe_in takes 0.285 Ω of PD, and PD sums to 0.410 Ω at 125 °C.
+     - Fixed. zapadfailsafe/wiring.py counts the budget at 1.33 A and slow. It takes D3's drop (twelve diodevdd_4kv, 1.346 V) and DN's (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the clamp and bus terms from the budget. PD holds 4.676 V before wiring, so its allowance is 0.394 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. PS and NS are held to 0.6 and 1.2 Ω, about half of their room. Fed from its bond pad, iosafe_in takes 0.290 Ω of PD, and PD sums to 0.416 Ω at 125 °C.
      - tests/test_network.py (the budget against the model card and the plan's figures, the path sums and shares just past each limit, test_path_sum_within_allowance and test_pd_share_of_each_block, whose PD and iosafe_in cases are listed misses), and the open items wiring:paths:pd and wiring:share:iosafe_in.
    * - R66
      - The two resistance models fed PAD at different places, and neither where a bond pad does. The lumped network held the whole 150 µm pad strip at the port, and klayout-pex joined the port to two nodes a metal at the cell's one PAD label, at x = 80 µm, so they read PAD to D3 at 0.067 and 0.147 Ω and PAD to DN at 0.121 and 0.366 Ω. The platform's place_bondpad would put a 70 µm bond pad over the west 70 µm of a 160 µm block.
      - high
-     - Fixed. The bond pad is the kit's bondpad PCell, square, 70 µm, Metal2 to TopMetal2, centred below the pad edge at x 45 to 115 µm, as :doc:`iosafe_in` states. PAD's pin is that edge, with its labels every 2 µm along it on every metal, so klayout-pex feeds PAD there. The lumped network takes the strip inside that span as the port, and beyond it each metal of the strip as a ladder of its own joined by its drawn vias. Fed so, the lumped network reads PAD to D3 at 0.079 Ω and PAD to DN at 0.217 Ω against 0.0995 and 0.285 Ω in full at 27 °C. What remains is inside the diodes (R62).
-     - tests/test_layout.py (the pin, the labels and the bondpad PCell's metals over the pin's edge), tests/test_network.py (the strip's ladder against the parallel stack and with its vias), tests/test_wiring_runs.py.
+     - Fixed. The bond pad is the kit's bondpad PCell, square, 70 µm, Metal2 to TopMetal2, centred below the pad edge at x 45 to 115 µm, as :doc:`iosafe_in` states. PAD's pin is that edge, with its labels every 2 µm along it on every metal, so klayout-pex feeds PAD there. The lumped network takes the strip inside that span as the port, and beyond it each metal of the strip as a ladder of its own joined by its drawn vias. Fed so, the lumped network reads PAD to D3 at 0.084 Ω and PAD to DN at 0.207 Ω against 0.0995 and 0.285 Ω in full at 27 °C. What remains is inside the diodes (R62).
+     - tests/test_layout.py (the pin, the labels and the bondpad PCell's metals over the pin's edge), tests/test_network.py (the strip's ladder against the parallel stack and with its vias, and every cut of the strip beyond the bond pad counted once), tests/test_wiring_runs.py.
    * - R67
      - The specification's 4 kV stretch rows named benches stress4k_in_ps and so on, which don't exist, so signoff printed "not measured" for each, while copies of the same rows under other names were measured.
      - medium
@@ -364,12 +364,12 @@ Findings
    * - R69
      - Holding every stress mode of both pads on the full extraction at full length would cost about 24 core-minutes more. A PD deck took 354 s and an ND deck 196 s on that netlist.
      - high
-     - Fixed. PD and ND run on the full extraction at slow only, cut to the first 50 ns, which hold the early peak and the current peak that the pad and gate rows read. The decks guard their late measures, so a cut run prints no late figure, and a full-length run prints what it did before. In a run of all ten cases at full length, every figure of the cut runs was the same. PD took 89 s (1.5 core-minutes) and ND 43 s (0.7). PS and NS are held on the lumped figure with the wiring term scaled by the ratio of PD and ND.
-     - tests/test_wiring_runs.py (the rows on the full extraction, the scaled PS and NS, the cut figure list, the guard in every deck and each run's core-minutes as printed).
+     - Fixed. PD and ND run on the full extraction at slow only, cut to the first 50 ns, which hold the early peak and the current peak that the pad and gate rows read. The decks guard their late measures, so a cut run prints no late figure, and a full-length run prints what it did before. In a run of all ten cases at full length, every figure of the cut runs was the same. On the tree of commit 95ff68e, PD took 66 s (1.1 core-minutes) and ND 38 s (0.6). PS and NS are held on the lumped figure with the wiring term scaled by the ratio of PD and ND, taken as at least 1.
+     - tests/test_wiring_runs.py (the rows on the full extraction, the pad's peak before 25 ns, the scaled PS and NS, the cut figure list, the guard in every deck and each run's core-minutes as printed).
    * - R70
      - ND, not PD, has the least room. Its terms left out the slice's bus from the pad to clamp_vdd (about 0.21 Ω at 125 °C), and on the full extraction ND read 5.158 V at slow, 0.14 V under the row.
      - high
-     - Partly fixed. ND's budget holds the slice's bus (0.28 V at 1.33 A), so it sums to 4.837 V before wiring and its allowance is 0.273 Ω. Fed from the bond pad, ND reads 4.97 V on the resistive netlists and 5.02 V on the full extraction at slow, and its path sums to 0.485 Ω. The room is to be bought by widening clamp_vdd's BigFET, in the part that does so.
+     - Partly fixed. ND's budget holds the slice's bus (0.28 V at 1.33 A), so it sums to 4.837 V before wiring and its allowance is 0.273 Ω. Fed from the bond pad, ND reads 4.96 V on the resistive netlists and 5.02 V on the full extraction at slow, and its path sums to 0.471 Ω. The room is to be bought by widening clamp_vdd's BigFET, in the part that does so.
      - tests/test_network.py (test_path_sum_within_allowance, whose ND case is a listed miss), tests/test_wiring_runs.py (the ND rows on the full extraction), and the open item wiring:paths:nd.
    * - R71
      - A bond pad joins the cell along the pad edge on every metal of its stack. Feeding PAD on TopMetal2 alone would force the whole current through one row of TopVia2 in the 3 µm pad strip (31 to 63 mΩ), and the kit's bondpad PCell stacks from Metal3 by default.
@@ -377,10 +377,25 @@ Findings
      - Fixed. PAD is fed on Metal2 to TopMetal2 along x 45 to 115 µm in both models, and the user guide names the PCell's bottom metal (Metal2). The strip's own vias are counted beyond the bond pad.
      - tests/test_layout.py (the labels on every metal of the pin, and the PCell's metals), tests/test_network.py (test_strip_ladder_counts_its_cuts). Not covered yet: the slice's DRC and LVS with its bond pads, with the slice.
    * - R72
-     - The four DN stand 6 to 15 µm east of the bond pad's span, on a pad strip 3 µm tall, so their feed crosses that strip and its vias. Fed from the bond pad, PAD to DN rises from 0.250 to 0.379 Ω at 125 °C, iosafe_in takes 0.407 Ω of ND, and NS and ND read 0.1 to 0.15 V higher at slow.
+     - The four DN stand 6 to 15 µm east of the bond pad's span, on a pad strip 3 µm tall, so their feed crosses that strip and its vias. Fed from the bond pad, PAD to DN rises from 0.250 to 0.366 Ω at 125 °C, iosafe_in takes 0.394 Ω of ND, and NS and ND read 0.13 V higher at slow.
      - medium
-     - Not changed in this part. Every row holds (ND 4.97 V at slow on the resistive netlists, 5.02 V on the full extraction). Moving DN under the bond pad, or a taller strip beside it, would cut this term. iosafe_out takes the same feeds, so its layout should weigh it.
+     - Not changed in this part. Every row holds (ND 4.96 V at slow on the resistive netlists, 5.02 V on the full extraction). Moving DN under the bond pad, or a taller strip beside it, would cut this term. iosafe_out takes the same feeds, so its layout should weigh it.
      - ``python -m zapadfailsafe resistance iosafe_in`` and tests/test_network.py (the ND listed miss), and the open item wiring:paths:nd.
+   * - R73
+     - The pad strip's ladder left out the Via2 at the feet of the pad stripes that have Metal1 under them, because those stripes were one piece from y 0.3 to 8 µm and the ladder took only pieces inside the strip. 85 of the 830 Via2 beyond the bond pad were missing, 60 of them at the foot of DN's pad stripe, so the lumped network read PAD to DN at 0.379 Ω at 125 °C where its own cuts give 0.352 Ω.
+     - medium
+     - Fixed. The pad stripes are cut at the strip's top, and the ladder counts every cut of the strip beyond the bond pad (830 Via2, Via3 and Via4, 188 TopVia1 and 31 TopVia2). PAD to DN reads 0.366 Ω at 125 °C, and PAD to D3 0.172 Ω.
+     - tests/test_network.py (test_strip_counts_every_cut_beyond_the_bond_pad, which counts 745 Via2 on the old pieces).
+   * - R74
+     - The scaled PS figure came out below the lumped one. PD's ratio of full to lumped wiring is below 1 (0.90) only because the full extraction reads VDD_ESD to D3 low, which is a terminal of the kit's deck held at one node (R62), so PS on the full extraction was estimated at 3.62 V against 3.65 V lumped.
+     - low
+     - Fixed. The ratio is taken as at least 1, so the estimate never falls below the lumped figure.
+     - tests/test_wiring_runs.py (test_stress_pad_row_with_the_scaled_wiring_term).
+   * - R75
+     - Nothing checked that the pad peaks inside the 50 ns of a cut run, so a peak at the end of the window, or after it, would pass unseen. In every full-length run the pad peaks at 0.4 to 7.1 ns.
+     - low
+     - Fixed. The rows on the full extraction also hold the pad's peak time below 25 ns. The gates' peak times are not printed by the decks and are not checked.
+     - tests/test_wiring_runs.py (test_stress_rows_on_the_full_extraction, which reads 5.96 ns in PD and 6.40 ns in ND).
 
 Checks of the hand figures
 --------------------------

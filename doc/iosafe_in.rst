@@ -127,16 +127,16 @@ Wire resistance
      - 125 °C
    * - PAD
      - D3 anodes
-     - 0.124
-     - 0.166
+     - 0.128
+     - 0.172
    * - VDD_ESD
      - D3 cathodes
      - 0.088
      - 0.118
    * - PAD
      - DN cathodes
-     - 0.282
-     - 0.379
+     - 0.272
+     - 0.366
    * - VSS
      - DN anodes
      - 0.021
@@ -151,22 +151,22 @@ Wire resistance
      - 0.173
    * - PAD
      - Mn_in drains
-     - 0.661
-     - 0.889
+     - 0.682
+     - 0.916
    * - VSS
      - Mn_in sources
      - 0.078
      - 0.105
    * - PAD
      - Mp_in drains
-     - 0.851
-     - 1.143
+     - 0.841
+     - 1.130
    * - VDD_ESD
      - Mp_in sources
      - 0.128
      - 0.172
 
-The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 007ddfc, with the buses fed from both edges. That command also prints each figure with the buses fed from one edge alone. Each is the current-weighted mean drop per ampere, with the group's current shared among its devices by count. Fed from the bond pad's edge, PAD reads higher than it did with the whole strip as the port (0.142 Ω to D3 and 0.250 Ω to DN at 125 °C), most of all to DN, whose pad stripe stands 6 to 15 µm east of the bond pad and draws the strip's current down through the vias at its foot. One entry is checked by hand: the first DN hangs on the shared pad stripe of the DN columns, which runs 19.0 µm from the top of the pad strip to the diode's centre, 8.9 µm of Metal2 over 5.7 µm of Metal1 in the gap between the rings. At 88 and 110 mΩ/sq in parallel that is 0.12 Ω, and the network reads it within 10 % from the strip's Metal2 (tests/test_network.py). Note that the network's VDD band counts the whole band height, though the VDD_ESD islands cut part of it away (:doc:`design_review`, R56).
+The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 95ff68e, with the buses fed from both edges. That command also prints each figure with the buses fed from one edge alone. Each is the current-weighted mean drop per ampere, with the group's current shared among its devices by count. Fed from the bond pad's edge, PAD reads higher than it did with the whole strip as the port (0.142 Ω to D3 and 0.250 Ω to DN at 125 °C), most of all to DN, whose pad stripe stands 6 to 15 µm east of the bond pad and draws the strip's current down through the vias at its foot. One entry is checked by hand: the first DN hangs on the shared pad stripe of the DN columns, which runs 19.0 µm from the top of the pad strip to the diode's centre, 8.9 µm of Metal2 over 5.7 µm of Metal1 in the gap between the rings. At 88 and 110 mΩ/sq in parallel that is 0.12 Ω, and the network reads it within 10 % from the strip's Metal2 (tests/test_network.py). Note that the network's VDD band counts the whole band height, though the VDD_ESD islands cut part of it away (:doc:`design_review`, R56).
 
 .. list-table:: Wiring inside the blocks along each stress path, at 125 °C (Ω)
    :header-rows: 1
@@ -178,33 +178,33 @@ The figures are from ``python -m zapadfailsafe resistance iosafe_in`` at commit 
      - Sum, worse edge
      - Allowance
    * - PS
-     - 0.285
+     - 0.290
      - 0.049
-     - 0.334
-     - 0.385
+     - 0.340
+     - 0.391
      - 0.600
    * - PD
-     - 0.285
+     - 0.290
      - 0.125
-     - 0.410
-     - 0.580
+     - 0.416
+     - 0.586
      - 0.394
    * - NS
-     - 0.407
+     - 0.394
      -
+     - 0.394
      - 0.407
-     - 0.420
      - 1.200
    * - ND
-     - 0.407
+     - 0.394
      - 0.077
-     - 0.485
-     - 0.650
+     - 0.471
+     - 0.637
      - 0.273
 
-The sums are from ``python -m zapadfailsafe resistance paths`` at commit 007ddfc. The allowances are the plan's stress budget at 1.33 A and the slow corner, which keeps the pad 0.1 V under the 5.3 V row. ``zapadfailsafe/wiring.py`` takes the drop of D3 (twelve diodevdd_4kv, 1.346 V) and of DN (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the other terms from the budget. PD holds 4.68 V before its wiring, so its allowance is 0.39 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. ND holds 4.84 V with the slice's bus from the pad to clamp_vdd (about 0.21 Ω), so its allowance is 0.27 Ω until clamp_vdd's BigFET is widened. PS and NS are held to about half of their room. iosafe_in takes 0.285 Ω of PD against its share of 0.22 Ω, and PD and ND are over their allowances even with both edges fed. Those misses are listed in signoff/pending (wiring:share:iosafe_in and wiring:paths), and the stress decks below show what they cost at the pad.
+The sums are from ``python -m zapadfailsafe resistance paths`` at commit 95ff68e. The allowances are the plan's stress budget at 1.33 A and the slow corner, which keeps the pad 0.1 V under the 5.3 V row. ``zapadfailsafe/wiring.py`` takes the drop of D3 (twelve diodevdd_4kv, 1.346 V) and of DN (four diodevss_4kv, 1.937 V) from the kit's model card at 125 °C, with the counts read from the schematic, and the other terms from the budget. PD holds 4.68 V before its wiring, so its allowance is 0.39 Ω, shared as 0.22 Ω in the pad block, 0.06 Ω in each clamp and 0.05 Ω for the slice. ND holds 4.84 V with the slice's bus from the pad to clamp_vdd (about 0.21 Ω), so its allowance is 0.27 Ω until clamp_vdd's BigFET is widened. PS and NS are held to about half of their room. iosafe_in takes 0.290 Ω of PD against its share of 0.22 Ω, and PD and ND are over their allowances even with both edges fed. Those misses are listed in signoff/pending (wiring:share:iosafe_in, wiring:paths:pd and wiring:paths:nd), and the stress decks below show what they cost at the pad.
 
-klayout-pex's full-resolution resistance extraction of the cell (``--mode R``), fed through PAD's labels along the bond pad's edge, reads the group feeds as below, with each group's terminals joined (tests/test_wiring_runs.py, on the tree of commit 23b7982).
+klayout-pex's full-resolution resistance extraction of the cell (``--mode R``), fed through PAD's labels along the bond pad's edge, reads the group feeds as below, with each group's terminals joined (tests/test_wiring_runs.py, on the tree of commit 95ff68e).
 
 .. list-table:: Group feeds at 27 °C, lumped network against the full extraction (Ω)
    :header-rows: 1
@@ -216,14 +216,14 @@ klayout-pex's full-resolution resistance extraction of the cell (``--mode R``), 
      - Lumped with one diode's access
    * - PAD
      - D3 anodes
-     - 0.079
+     - 0.084
      - 0.0995
-     - 0.098
+     - 0.103
    * - PAD
      - DN cathodes
-     - 0.217
+     - 0.207
      - 0.285
-     - 0.270
+     - 0.260
    * - VDD_ESD
      - D3 cathodes
      - 0.059
@@ -235,7 +235,7 @@ klayout-pex's full-resolution resistance extraction of the cell (``--mode R``), 
      - 0.012
      -
 
-None of the four agrees within 20 %, and the causes lie inside the diodes. The kit's LVS deck gives each ESD diode's pad terminal as a 1 µm square at the middle of the device, and klayout-pex takes that square as the terminal's one node, so the full extraction draws every diode's current through its Metal2 comb to that point. One diode labelled PAD on its spine at the centre height shows this term: klayout-pex reads 0.1245 Ω to the terminal of a diodevdd_4kv and 0.1265 Ω to that of a diodevss_4kv, where the lumped network, which joins each diode at its spine's centre, reads none (tests/test_fullres.py). With that access in series with each of its diodes, the lumped network reads the PAD feeds within 1 % and 5 % of the full extraction. The real diode takes its current along its fingers, so the full figure is the higher bound. The terminals on VDD_ESD and VSS are whole diffusion regions, which klayout-pex holds at one potential on the conductor that overlaps them most (Metal3 for DN's anodes, above the Via1 and Via2 that the lumped network counts), so there the full extraction reads less. The stress rows hold on both models (see Human-body stress).
+PAD to D3 agrees within 20 %. The other three don't, and the causes lie inside the diodes. The kit's LVS deck gives each ESD diode's pad terminal as a 1 µm square at the middle of the device, and klayout-pex takes that square as the terminal's one node, so the full extraction draws every diode's current through its Metal2 comb to that point. One diode labelled PAD on its spine at the centre height shows this term: klayout-pex reads 0.1245 Ω to the terminal of a diodevdd_4kv and 0.1265 Ω to that of a diodevss_4kv, where the lumped network, which joins each diode at its spine's centre, reads none (tests/test_fullres.py). With that access in series with each of its diodes, the lumped network reads the PAD feeds within about 4 % and 9 % of the full extraction. The real diode takes its current along its fingers, so the full figure is the higher bound. The terminals on VDD_ESD and VSS are whole diffusion regions, which klayout-pex holds at one potential on the conductor that overlaps them most (Metal3 for DN's anodes, above the Via1 and Via2 that the lumped network counts), so there the full extraction reads less. The stress rows hold on both models (see Human-body stress).
 
 Human-body stress
 -----------------
@@ -293,38 +293,38 @@ You run one deck with its table as follows. The stress command simulates the res
      - Wiring term (V)
    * - PS
      - typ / slow / fast
-     - 3.36 / 3.65 / 3.16
-     - 3.36 / 3.65 / 3.16 (Mn_in)
+     - 3.37 / 3.65 / 3.16
+     - 3.37 / 3.65 / 3.16 (Mn_in)
      - 1.000 at every corner
-     - 0.25 / 0.34 / 0.19
+     - 0.26 / 0.35 / 0.20
    * - NS
      - typ / slow / fast
-     - 2.15 / 2.22 / 2.10
-     - 2.15 / 2.22 / 2.10 (Mn_in)
+     - 2.14 / 2.20 / 2.09
+     - 2.14 / 2.20 / 2.09 (Mn_in)
      -
-     - 0.31 / 0.42 / 0.24
+     - 0.30 / 0.41 / 0.23
    * - PD, rings open
      - typ / slow / fast
-     - 4.73 / 5.00 / 4.51
+     - 4.73 / 5.00 / 4.52
      - 4.46 / 4.70 / 4.26 (first inverter)
      - 1.000 at every corner
-     - 0.30 / 0.41 / 0.22
+     - 0.30 / 0.41 / 0.23
    * - PD, rings in
      - typ / slow / fast
      - 4.18 / 4.34 / 4.05
-     - 3.92 / 4.04 / 3.89 (first inverter)
+     - 3.93 / 4.04 / 3.89 (first inverter)
      - 1.000, rings' share 0.48 / 0.49 / 0.46
      - 0.27 / 0.37 / 0.21
    * - ND
      - typ / slow / fast
-     - 4.49 / 4.97 / 4.14
-     - 4.01 / 4.48 / 3.75 (first inverter)
+     - 4.48 / 4.96 / 4.13
+     - 4.01 / 4.47 / 3.75 (first inverter)
      -
-     - 0.33 / 0.45 / 0.25
+     - 0.32 / 0.44 / 0.25
 
-The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 5860095, with PAD fed from the bond pad's edge. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it. Fed from the bond pad, the pad reads 0.02 to 0.15 V higher at slow than with the whole pad strip as the port (PD 4.97 V and ND 4.83 V before), most of all in NS and ND, whose DN stand east of the bond pad.
+The rows are 5.3 V for the pad (the minimum BVDSS of the HV nMOS), 6.0 V for a gate and at least 0.5 for the share, and every figure holds them at every corner. The figures are from the stress command at commit 95ff68e, with PAD fed from the bond pad's edge. tests/test_stress_rows.py holds the same rows on the resistive netlists at typ, slow and fast, and signoff holds them on the reduced netlists, which it simulates. The worst gate in PD and ND is the first inverter's pMOS, whose gate follows the pad through the second stage while its source sits on VDD. clamp_esdbus carries all the charge in PS and PD, because clamp_vdd's VDD_ESD only passes through it. Fed from the bond pad, the pad reads 0.03 to 0.13 V higher at slow than with the whole pad strip as the port (PD 4.97 V and ND 4.83 V before), most of all in NS and ND, whose DN stand east of the bond pad.
 
-The PD and ND rows also hold at slow on klayout-pex's full-resolution resistance extraction of the cell, fed through PAD's labels along the same edge (tests/test_wiring_runs.py). Those runs stop at 50 ns, which hold the early peak and the current peak near 6.5 ns that the pad and gate rows read, because a full-length run on that netlist takes several minutes. Their figures equal those of full-length runs, and the late and share rows are read on the lumped netlist. PS and NS are not run on the full extraction. Each is held on the lumped figure with its wiring term scaled by the ratio of full to lumped wiring in the mode of the same polarity (PD's for PS, ND's for NS).
+The PD and ND rows also hold at slow on klayout-pex's full-resolution resistance extraction of the cell, fed through PAD's labels along the same edge (tests/test_wiring_runs.py). Those runs stop at 50 ns, which hold the early peak and the current peak near 6.5 ns that the pad and gate rows read, because a full-length run on that netlist takes several minutes. Their figures equal those of full-length runs, and the late and share rows are read on the lumped netlist. PS and NS are not run on the full extraction. Each is held on the lumped figure with its wiring term scaled by the ratio of full to lumped wiring in the mode of the same polarity (PD's for PS, ND's for NS), taken as at least 1, because a ratio below 1 comes from the supply feeds that klayout-pex reads low.
 
 .. list-table:: iosafe_in at 2 kV and slow on both resistance models
    :header-rows: 1
@@ -333,17 +333,17 @@ The PD and ND rows also hold at slow on klayout-pex's full-resolution resistance
      - Lumped pad (V)
      - Full pad (V)
      - Full worst gate (V)
-     - Wiring term, lumped / full (V)
+     - iosafe_in's own wiring term, lumped / full (V)
      - Full run (s, core-minutes)
    * - PS
      - 3.65
-     - 3.62, scaled by PD's ratio 0.90
+     - 3.65, PD's ratio of 0.88 taken as 1
      -
      -
      -
    * - NS
-     - 2.22
-     - 2.26, scaled by ND's ratio 1.12
+     - 2.20
+     - 2.26, scaled by ND's ratio of 1.15
      -
      -
      -
@@ -351,16 +351,16 @@ The PD and ND rows also hold at slow on klayout-pex's full-resolution resistance
      - 5.00
      - 4.97
      - 4.61 (first inverter)
-     - 0.322 / 0.290
-     - 89, 1.5
+     - 0.328 / 0.290
+     - 66, 1.1
    * - ND
-     - 4.97
+     - 4.96
      - 5.02
      - 4.19 (first inverter)
-     - 0.427 / 0.476
-     - 43, 0.7
+     - 0.415 / 0.476
+     - 38, 0.6
 
-The full-resolution figures are from ``pytest tests/test_wiring_runs.py`` on the tree of commit 23b7982. ND on the full extraction keeps 0.28 V to the 5.3 V row, the least room of the four modes.
+The full-resolution figures are from ``pytest tests/test_wiring_runs.py`` on the tree of commit 95ff68e. The own wiring term is the pad at the current peak less the same with iosafe_in's reduced netlist, the clamps resistive in both. ND on the full extraction keeps 0.28 V to the 5.3 V row, the least room of the four modes.
 
 The plan's stress budget sets the terms of each path at 1.33 A and the slow corner. The decks read the same terms at the current peak (1.29 A), from the cell's ports, so the measured terms include the cell's wiring.
 
@@ -374,7 +374,7 @@ The plan's stress budget sets the terms of each path at 1.33 A and the slow corn
    * - PS
      - D3 (PAD to VDD_ESD)
      - 1.35
-     - 1.62
+     - 1.63
    * - PS
      - buses of the slice
      - 0.09
@@ -398,15 +398,15 @@ The plan's stress budget sets the terms of each path at 1.33 A and the slow corn
    * - NS
      - DN (PAD to VSS)
      - 1.94
-     - 2.22
+     - 2.20
    * - ND
      - DN, buses of the slice and clamp_vdd
      - 1.94 + 0.28 + 2.62
-     - 2.21 + 2.76
+     - 2.20 + 2.76
 
-The deck's D3 and DN terms hold the cell's wiring (0.285 Ω and 0.407 Ω at 125 °C in the table above), which the budget leaves to the allowance, and its ND term from VDD to VSS holds the slice's buses with clamp_vdd. One diode drop is checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps, written out by ngspice from the PS deck at typ on the reduced netlists, and the result agrees with the deck's own figure within 1 %.
+The deck's D3 and DN terms hold the cell's wiring (0.290 Ω and 0.394 Ω at 125 °C in the table above), which the budget leaves to the allowance, and its ND term from VDD to VSS holds the slice's buses with clamp_vdd. Two diode drops are checked by hand. The twelve diodevdd_4kv of D3, as the extraction writes them, drop 1.3456 V at 1.33 A and 125 °C in ngspice, and the four diodevss_4kv of DN 1.9373 V, and the kit's model card gives the same to four digits (tests/test_stress_in.py). The share is checked by integrating the currents of both clamps, written out by ngspice from the PS deck at typ on the reduced netlists, and the result agrees with the deck's own figure within 1 %.
 
-At 4 kV (2.57 A) the rows are stretch rows at typ. PS reads 4.63 V and NS 3.30 V, within 5.3 V. PD reads 6.16 V with the rings open and 5.50 V with them in, and ND 6.67 V, so the cell doesn't meet 5.3 V at 4 kV in those modes. Every gate stays within 6.0 V (5.75 V at most, the first inverter in ND). These figures are from ``stress iosafe_in --corner typ --volts 4000`` at commit 5860095, and signoff prints the specification's 4 kV rows (iosafe_in_ps_4kv_pad_peak and the others) on the reduced netlists.
+At 4 kV (2.57 A) the rows are stretch rows at typ. PS reads 4.64 V and NS 3.28 V, within 5.3 V. PD reads 6.17 V with the rings open and 5.51 V with them in, and ND 6.66 V, so the cell doesn't meet 5.3 V at 4 kV in those modes. Every gate stays within 6.0 V (5.74 V at most, the first inverter in ND). These figures are from ``stress iosafe_in --corner typ --volts 4000`` at commit 95ff68e, and signoff prints the specification's 4 kV rows (iosafe_in_ps_4kv_pad_peak and the others) on the reduced netlists.
 
 A copy of the project without the BigFET of clamp_esdbus fails the PS row. That copy is the planted fault no_esdbus_clamp (tests/faults/no_esdbus_clamp.patch), which keeps the clamp's trigger and ports so that the deck still runs, and signoff's faults check reads 12.09 V on it at fast, against 5.3 V (``signoff run signoff/zapadfailsafe.toml --only faults`` on the tree of this change).
 
