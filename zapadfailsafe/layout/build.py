@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from .. import ZapadError
 from . import clamp, lef, pad, row
-from .layers import METAL1, METAL2, METAL3, METAL4, METAL5
+from .layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2
 
 RAILS = ("VDD", "VDD_ESD")
 PADS = {"iosafe_in": pad.InputPad}
@@ -80,7 +80,7 @@ def write_gds(component, path):
 
 
 def abstract(drawer, size, path, name):
-    """Bus and signal pins; Metal1 and Metal2 blocked, and on Metal3 to Metal5 whatever is no pin."""
+    """Bus and signal pins; Metal1 and Metal2 blocked, and above them whatever is no pin."""
     drawing = drawer.drawing
     pins = drawer.merged_pins() if isinstance(drawer, row.Row) else row.block_pins(drawer)
     obstructions = []
@@ -89,7 +89,7 @@ def abstract(drawer, size, path, name):
         for pieces in pins.values():
             blocked -= sum((region for pin_layer, region in pieces if pin_layer == layer), kdb.Region())
         obstructions.append((layer, blocked))
-    for layer in (METAL3, METAL4, METAL5):
+    for layer in (METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2):
         pinned = sum((region for pieces in pins.values() for pin_layer, region in pieces if pin_layer == layer),
                      kdb.Region())
         obstructions.append((layer, drawing.merged(layer) - pinned))
