@@ -284,11 +284,6 @@ def test_commands_write_nothing_without_the_netlist(command, tmp_path, monkeypat
 
 # hand figure of the traditional scheme from the kit's diode model
 
-def d3_count():
-    lines = [line.split() for line in cell("iosafe_in").schematic.read_text().splitlines()]
-    return sum(1 for words in lines if words and words[-1] == "diodevdd_4kv" and words[1:3] == ["VDD_ESD", "PAD"])
-
-
 def d3_current(voltage, count, temp_c):
     """Current of count diodevdd_4kv in parallel at this voltage, by bisection on the current."""
     text = esd_library().read_text()
@@ -337,7 +332,7 @@ def test_hand_figure_inverts_the_forward_voltage():
 # current and at most a fifth more, so a wrong probe or a pad with half its diodes fails.
 @pytest.mark.parametrize("netlist", ["schematic", "reduced"])
 def test_traditional_current_against_hand_figure(netlist, tmp_path):
-    count = d3_count()
+    count = wiring.pad_diodes()["D3"]
     assert count == 12
     hand = d3_current(HOST_V, count, TYP.temp)
     print(f"hand figure: {count} diodevdd_4kv at {HOST_V} V and {TYP.temp:g} C: {hand:.4g} A", flush=True)

@@ -158,7 +158,6 @@ def test_wiring_term_against_a_hand_figure(cell, clamp_runs):
 # discharge, so their rows are held on the full-length lumped runs of tests/test_stress_rows.py.
 
 FULL_STRESS_MODES = ("PD", "ND")
-FULL_STRESS_MISSES = {}
 
 CUT = {"stop_time": "50n"}
 PEAK_BEFORE_S = 25e-9
@@ -231,7 +230,7 @@ def test_wiring_term_against_the_full_extraction(mode, full_stress_runs, request
     lumped = full_stress_runs[(mode, "lumped")]["current_peak_pad_v"] - reduced
     full = full_stress_runs[(mode, "full")]["current_peak_pad_v"] - reduced
     print(f"{mode} at slow: wiring term {lumped:.4f} V lumped, {full:.4f} V on the full extraction", flush=True)
-    agrees_with_full(lumped, full, FULL_STRESS_MISSES.get(mode), f"{mode}'s lumped wiring term", request)
+    agrees_with_full(lumped, full, None, f"{mode}'s lumped wiring term", request)
 
 
 @pytest.mark.parametrize("mode", list(SCALED_MODES))

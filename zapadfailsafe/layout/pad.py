@@ -26,7 +26,7 @@ PAD_METALS = [METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 # that an extraction feeds PAD there and not at one point.
 BOND_PAD = (45_000, 115_000)
 BOND_SIZE = BOND_PAD[1] - BOND_PAD[0]
-BOND_PCELL = {"shape": "square", "diameter": "70u", "bottomMetal": "2", "topMetal": "TM2"}
+BOND_PCELL = {"shape": "square", "diameter": f"{BOND_SIZE // 1000}u", "bottomMetal": "2", "topMetal": "TM2"}
 PAD_PIN = (BOND_PAD[0], 0, BOND_PAD[1], PAD_BOX[3])
 LABEL_PITCH = 2_000
 LABEL_Y = 500
@@ -611,8 +611,9 @@ def network(pad):
 
     PAD is joined along the pad edge where the bond pad meets it, on every metal of the strip,
     and each metal of the strip beside that is a ladder of its own over the Metal2. Where Metal1
-    lies under a stripe with a Via1 array, the two count in parallel. The diodes meet their spines at their centres, and each
-    stack of Mn_in and Mp_in meets its Metal2 every SEGMENT fingers.
+    lies under a stripe with a Via1 array, the two count in parallel. The diodes meet their
+    spines at their centres, and each stack of Mn_in and Mp_in meets its Metal2 every SEGMENT
+    fingers.
     """
     net = wires.Network(pad.name, ("PAD", "Y", "VDD", "VDD_ESD", "VSS"))
     counter = wiring.cuts(pad.drawing)
