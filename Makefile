@@ -21,10 +21,16 @@ EXTRACTED := $(MAGIC_CELLS:%=build/extracted/%.spice) $(KPEX_CELLS:%=build/pex/%
 REDUCED := $(CELLS:%=build/reduced/%.spice)
 RESISTIVE := $(patsubst %,build/resistive/%.spice,$(filter-out $(ROW_CELLS),$(CELLS)))
 NETWORK_SOURCES := zapadfailsafe/network.py zapadfailsafe/wiring.py zapadfailsafe/layout/wiring.py
-LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py $(NETWORK_SOURCES), \
+LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py zapadfailsafe/timed.py $(NETWORK_SOURCES), \
 	$(wildcard zapadfailsafe/*.py zapadfailsafe/layout/*.py)) $(CELLS:%=cells/%.spice)
 
-.PHONY: all setup build extract blocks test tests pytest rowtests stress check clean lock
+# Every step prints its wall time and core-minutes, and when ZAPAD_STEPS names a file (as .ci/run
+# does), it records them there for the table of steps.
+TIMED := python3 $(dir $(abspath $(firstword $(MAKEFILE_LIST))))zapadfailsafe/timed.py
+# make test runs its steps side by side on this many cores
+JOBS ?= $(shell nproc)
+
+.PHONY: all setup build extract blocks test pytest rowtests stress check clean lock
 
 all: build
 
@@ -48,7 +54,7 @@ lock:
 build: $(GDS)
 
 build/gds/%.gds: $(VENV)/.done $(LAYOUT_SOURCES)
-	$(PYTHON) -m zapadfailsafe build $*
+	$(TIMED) "build $*" $(PYTHON) -m zapadfailsafe build $*
 
 extract: $(EXTRACTED) $(REDUCED) $(RESISTIVE)
 
@@ -59,7 +65,7 @@ blocks: $(filter-out $(ROW_CELLS:%=build/pex/%.spice),$(EXTRACTED)) $(BLOCKS:%=b
 # Extract with the reduced var empty, because [library] names the reduced netlist as the extracted
 # one and signoff extract refuses a netlist that isn't written yet.
 build/extracted/%.spice: build/gds/%.gds
-	signoff extract -D reduced= $(CONFIG) $*
+	$(TIMED) "signoff extract $*" signoff extract -D reduced= $(CONFIG) $*
 
 # Extract the cells with ESD diodes by klayout-pex, in one run folder a cell and on one thread.
 # The old netlist is removed first, so that a run that fails or writes nothing leaves none behind.
@@ -67,48 +73,47 @@ build/extracted/%.spice: build/gds/%.gds
 $(KPEX_CELLS:%=build/pex/%.spice): build/pex/%.spice: build/gds/%.gds cells/%.spice
 	rm -rf build/pex/$* $@
 	mkdir -p build/pex
-	@echo "klayout-pex $*: started, log in build/pex/$*.log"
-	@start=$$(date +%s); \
-	$(KPEX) extract --pdk $(PDK) --2.5D --gds $< --schematic cells/$*.spice --cell $* \
+	@echo "klayout-pex $*: log in build/pex/$*.log"
+	@$(TIMED) "klayout-pex $*" $(KPEX) extract --pdk $(PDK) --2.5D --gds $< --schematic cells/$*.spice --cell $* \
 		--out-dir build/pex/$* --out-netlist $@ --threads 1 --mode CC > build/pex/$*.log 2>&1 \
-		|| { tail -40 build/pex/$*.log; rm -f $@; exit 1; }; \
-	echo "klayout-pex $*: done in $$(( $$(date +%s) - start )) s"
+		|| { tail -40 build/pex/$*.log; grep '^=== ' build/pex/$*.log; rm -f $@; exit 1; }
+	@grep '^=== ' build/pex/$*.log
 	@test -s $@ || { echo "error: klayout-pex wrote no netlist $@" >&2; rm -f $@; exit 1; }
 
 # merge the fingers and diodes for the benches
 $(MAGIC_CELLS:%=build/reduced/%.spice): build/reduced/%.spice: build/extracted/%.spice
 $(KPEX_CELLS:%=build/reduced/%.spice): build/reduced/%.spice: build/pex/%.spice
 $(REDUCED): zapadfailsafe/reduce.py zapadfailsafe/cells.py
-	$(PYTHON) -m zapadfailsafe reduce $(@F:.spice=)
+	$(TIMED) "reduce $(@F:.spice=)" $(PYTHON) -m zapadfailsafe reduce $(@F:.spice=)
 
 # join each block's lumped wiring resistance, drawn again from its generator, to its reduced netlist
 $(RESISTIVE): build/resistive/%.spice: build/reduced/%.spice build/gds/%.gds $(NETWORK_SOURCES)
-	$(PYTHON) -m zapadfailsafe network $*
+	$(TIMED) "network $*" $(PYTHON) -m zapadfailsafe network $*
 
+# The tests are spread over the cores by pytest-xdist, a test file to a worker, so that each
+# file's module fixtures run once and each worker keeps to the run folders of its own files.
 pytest: $(VENV)/.done build blocks
-	$(PYTHON) -m pytest -q -m "not row" tests --ignore=tests/test_stress_rows.py
+	$(TIMED) pytest $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile -m "not row" tests \
+		--ignore=tests/test_stress_rows.py
 
 # the tests that read a row's extraction
-rowtests: $(VENV)/.done build extract
-	$(PYTHON) -m pytest -q -m row tests --ignore=tests/test_stress_rows.py
+rowtests: $(VENV)/.done build/reduced/padrow_in.spice
+	$(TIMED) "row tests" $(PYTHON) -m pytest -q -m row tests --ignore=tests/test_stress_rows.py
 
 # the stress and clamp rows on the resistive netlists, which signoff does not simulate
 stress: $(VENV)/.done build blocks
-	$(PYTHON) -m pytest -q -s tests/test_stress_rows.py
+	$(TIMED) "stress rows" $(PYTHON) -m pytest -q -s tests/test_stress_rows.py
 
 check: build extract
-	signoff run $(CONFIG)
+	$(TIMED) "signoff run" signoff run $(CONFIG)
 
-# The row's klayout-pex run takes about ten minutes and no test reads it, so it runs beside
-# pytest and the stress rows, which run one after the other.
-test: $(VENV)/.done build blocks
-	$(MAKE) -j2 extract tests
-	$(MAKE) rowtests
-	signoff run $(CONFIG)
-
-tests:
-	$(MAKE) pytest
-	$(MAKE) stress
+# Every test and signoff run, side by side. The row's layout, its klayout-pex run (over ten
+# minutes on one thread) and signoff run (its DRC on one thread) make the longest chain, so the
+# row's extraction is named first and starts as soon as its layout is written; the blocks, pytest
+# and the stress rows run beside it. -k runs every step that can run after one fails, and make
+# still fails. --output-sync prints each step's output whole when it ends.
+test: $(VENV)/.done
+	$(MAKE) -k -j$(JOBS) --output-sync=target build/pex/padrow_in.spice pytest stress rowtests check
 
 clean:
 	rm -rf build

@@ -97,7 +97,7 @@ def test_stress_missing_netlist(netlist, cell, mode, tmp_path, monkeypatch, caps
     # the extracted netlists lie in the folder of each cell's route
     from zapadfailsafe import cells
     if netlist == "reduced":
-        monkeypatch.setattr(stress, "REDUCED", tmp_path / "reduced")
+        monkeypatch.setattr(cells, "REDUCED", tmp_path / "reduced")
     else:
         for route in ("magic", "kpex"):
             monkeypatch.setitem(cells.ROUTES, route, tmp_path / route)

@@ -2,10 +2,10 @@
 
 import pytest
 
-from zapadfailsafe import RESISTIVE, ROOT, ZapadError, diodes
+from zapadfailsafe import ROOT, ZapadError, diodes
 from zapadfailsafe import network as wires
 from zapadfailsafe import wiring
-from zapadfailsafe.cells import cell
+from zapadfailsafe.cells import CELLS as LIBRARY, cell
 from zapadfailsafe.layout import pad
 from zapadfailsafe.network import Network, Resistor, resistance, shares, wire_text
 
@@ -275,7 +275,7 @@ def networks():
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_instance_count_is_capped(cell):
-    text = (RESISTIVE / f"{cell}.spice").read_text()
+    text = LIBRARY[cell].netlist("resistive").read_text()
     count = sum(1 for line in text.splitlines() if line.startswith("X"))
     print(f"{cell}: {count} device lines", flush=True)
     assert count <= INSTANCE_CAP

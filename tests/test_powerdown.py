@@ -2,7 +2,7 @@
 
 import pytest
 
-from zapadfailsafe import ROOT, ZapadError, kit, wiring
+from zapadfailsafe import ROOT, ZapadError, cells, kit, wiring
 from zapadfailsafe.benches import powerdown, stress
 from zapadfailsafe.cells import cell
 from zapadfailsafe.diodes import device_area, esd_library, forward_voltage, model_card
@@ -275,7 +275,7 @@ def test_commands_refuse_a_clamp_or_unknown_cell(command, capsys):
 @pytest.mark.parametrize("command", ["powerdown", "toggle"])
 def test_commands_write_nothing_without_the_netlist(command, tmp_path, monkeypatch, capsys):
     from zapadfailsafe.__main__ import main
-    monkeypatch.setattr(stress, "REDUCED", tmp_path / "reduced")
+    monkeypatch.setattr(cells, "REDUCED", tmp_path / "reduced")
     monkeypatch.setattr(stress, "RUNS", tmp_path / "benches")
     assert main([command, "iosafe_in", "--netlist", "reduced", "--clamps", "schematic"]) == 1
     assert "no reduced netlist" in capsys.readouterr().err

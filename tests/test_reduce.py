@@ -10,7 +10,7 @@ from collections import Counter, defaultdict
 
 import pytest
 
-from zapadfailsafe import REDUCED, ROOT, ZapadError, kit
+from zapadfailsafe import ROOT, ZapadError, kit
 from zapadfailsafe.benches import powerdown, stress
 from zapadfailsafe.layout.row import ROWS
 from zapadfailsafe.cells import CELLS
@@ -385,7 +385,9 @@ def run_rule(tmp_path, write, status, stale=False):
         os.utime(target, (1, 1))
     done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-C", str(tmp_path), "-o", "build/gds/clamp_vdd.gds",
                            f"KPEX={fake}", "build/pex/clamp_vdd.spice"],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True, timeout=60,
+                          # a stand-in run is no step of the build, so CI's table of steps doesn't get it
+                          env={name: value for name, value in os.environ.items() if name != "ZAPAD_STEPS"})
     print(done.stdout + done.stderr)
     return done, target, (fake.parent / "arguments").read_text() if (fake.parent / "arguments").exists() else ""
 
@@ -418,7 +420,7 @@ def point_command(command, monkeypatch, tmp_path):
     from zapadfailsafe import cells
     monkeypatch.setitem(cells.ROUTES, "magic", tmp_path / "extracted")
     monkeypatch.setitem(cells.ROUTES, "kpex", tmp_path / "pex")
-    monkeypatch.setattr(command, "REDUCED", tmp_path / "reduced")
+    monkeypatch.setattr(cells, "REDUCED", tmp_path / "reduced")
 
 
 @pytest.mark.parametrize("cell, folder, case, counts", [
@@ -482,7 +484,7 @@ def source_netlist(cell):
 
 
 def reduced_netlist(cell):
-    return checked(REDUCED / f"{cell}.spice")
+    return checked(CELLS[cell].reduced)
 
 
 @pytest.mark.parametrize("cell", [pytest.param(name, marks=pytest.mark.row) if name in ROWS else name

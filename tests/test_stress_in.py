@@ -5,9 +5,10 @@ import re
 import numpy
 import pytest
 
-from zapadfailsafe import REDUCED, ROOT, ZapadError, kit
+from zapadfailsafe import ROOT, ZapadError, kit
 from zapadfailsafe.__main__ import main
 from zapadfailsafe.benches import stress
+from zapadfailsafe.cells import cell
 from zapadfailsafe.diodes import device_area, esd_library, forward_voltage, model_card
 
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -203,7 +204,7 @@ def test_command_runs_the_pad_deck_with_its_cell(tmp_path, monkeypatch, capsys):
 # the cell's own netlists
 
 def reduced_lines(model, nodes):
-    lines = [line.split() for line in (REDUCED / f"{PAD}.spice").read_text().splitlines()]
+    lines = [line.split() for line in cell(PAD).netlist("reduced").read_text().splitlines()]
     return [words for words in lines if words and words[0].upper().startswith("X") and model in words
             and words[1:3] == nodes]
 

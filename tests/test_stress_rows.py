@@ -47,7 +47,7 @@ def stress_run(kind, mode, corner):
 
 @pytest.fixture(scope="module")
 def row_runs():
-    workers = max(1, min(4, (os.cpu_count() or 2)))
+    workers = max(1, min(4, len(os.sched_getaffinity(0))))
     start, before = time.monotonic(), children_cpu()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {case: pool.submit(stress_run, *case) for case in RUN_CASES}

@@ -4,10 +4,10 @@ import concurrent.futures
 
 import pytest
 
-from zapadfailsafe import BUILD, REDUCED, RESISTIVE, ZapadError, kit
+from zapadfailsafe import BUILD, ZapadError, kit
 from zapadfailsafe import fullres, wiring
 from zapadfailsafe.benches import stress
-from zapadfailsafe.cells import CELLS
+from zapadfailsafe.cells import CELLS, CLAMPS, FULLRES, netlists
 from zapadfailsafe.layout.build import network as draw_network
 from zapadfailsafe.network import wire_text
 from zapadfailsafe.reduce import schematic_ports, with_schematic_ports
@@ -39,9 +39,8 @@ FULL_MISSES = {
 
 @pytest.fixture(scope="module")
 def full_network():
-    folder = RUNS / "fullres"
     print("fullres iosafe_in: klayout-pex in resistance mode, about three minutes", flush=True)
-    return fullres.read_network(fullres.extract("iosafe_in", folder, timeout=1_800))
+    return fullres.read_network(fullres.extract("iosafe_in", FULLRES, timeout=1_800))
 
 
 @pytest.mark.parametrize("case", FULL + list(FULL_MISSES))
@@ -102,7 +101,7 @@ def test_pad_feed_agrees_with_the_diodes_own_access(group, full_network, diode_a
 
 def unmerged(cell):
     """The full extracted netlist with the same network, one instance a finger."""
-    source = CELLS[cell].extracted
+    source = CELLS[cell].netlist("extracted")
     text = with_schematic_ports(source.read_text(), source, schematic_ports(CELLS[cell].schematic, cell))
     wired = wire_text(text, source, draw_network(CELLS[cell]), f"* {cell}, unmerged with its wiring")
     path = RUNS / "unmerged" / f"{cell}.spice"
@@ -121,9 +120,9 @@ def clamp_bench(label, paths):
 
 @pytest.fixture(scope="module")
 def clamp_runs():
-    sets = {"resistive": [RESISTIVE / "clamp_vdd.spice", RESISTIVE / "clamp_esdbus.spice"],
-            "reduced": [REDUCED / "clamp_vdd.spice", REDUCED / "clamp_esdbus.spice"],
-            "unmerged": [RESISTIVE / "clamp_vdd.spice", unmerged("clamp_esdbus")]}
+    sets = {"resistive": netlists("resistive", CLAMPS),
+            "reduced": netlists("reduced", CLAMPS),
+            "unmerged": netlists("resistive", ["clamp_vdd"]) + [unmerged("clamp_esdbus")]}
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         futures = {label: pool.submit(clamp_bench, label, paths) for label, paths in sets.items()}
     return {label: future.result() for label, future in futures.items()}
@@ -174,7 +173,7 @@ SCALED_MODES = {"PS": "PD", "NS": "ND"}
 
 def pad_stress_run(mode, label, pad_netlist):
     folder = RUNS / f"stress-{mode}-{label}"
-    paths = [RESISTIVE / "clamp_vdd.spice", RESISTIVE / "clamp_esdbus.spice", pad_netlist]
+    paths = netlists("resistive", CLAMPS) + [pad_netlist]
     print(f"stress_in {mode} at slow with the {label} netlist of iosafe_in, first 50 ns, in {folder}", flush=True)
     cost = stress.Cost()
     figures = stress.run_deck(stress.mode(mode, "iosafe_in"), kit.corner("slow"), paths, folder,
@@ -187,13 +186,14 @@ def pad_stress_run(mode, label, pad_netlist):
 
 @pytest.fixture(scope="module")
 def full_stress_runs(full_network):
-    full = fullres.simulation_netlist(RUNS / "fullres" / "iosafe_in.spice", "iosafe_in",
-                                      RUNS / "fullres" / "iosafe_in.sim.spice")
-    netlists = {"full": full, "lumped": RESISTIVE / "iosafe_in.spice", "reduced": REDUCED / "iosafe_in.spice"}
-    cases = ([(mode, label) for mode in FULL_STRESS_MODES for label in netlists]
+    pad = CELLS["iosafe_in"]
+    fullres.simulation_netlist(pad.fullres_extraction, pad.name, pad.fullres)
+    kinds = {"full": "fullres", "lumped": "resistive", "reduced": "reduced"}
+    paths = {label: pad.netlist(kind) for label, kind in kinds.items()}
+    cases = ([(mode, label) for mode in FULL_STRESS_MODES for label in paths]
              + [(mode, label) for mode in SCALED_MODES for label in ("lumped", "reduced")])
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        futures = {case: pool.submit(pad_stress_run, *case, netlists[case[1]]) for case in cases}
+        futures = {case: pool.submit(pad_stress_run, *case, paths[case[1]]) for case in cases}
     runs = {case: future.result() for case, future in futures.items()}
 
     # the step's cost, for the CI budget

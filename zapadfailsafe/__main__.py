@@ -7,11 +7,11 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import BUILD, REDUCED, ROOT, ZapadError, write_staged
+from . import BUILD, ROOT, ZapadError, cells, write_staged
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
-NETLISTS = ("resistive", "reduced", "extracted", "schematic")
+NETLISTS = tuple(cells.KINDS)
 
 
 def build(args):
@@ -83,7 +83,7 @@ def reduce(args):
     cell = find_cell(args.cell)
     from .reduce import reduce_file, schematic_ports
     source = cell.extracted
-    target = REDUCED / f"{cell.name}.spice"
+    target = cell.reduced
     reduction = reduce_file(source, schematic_ports(cell.schematic, cell.name))
     shown = write_staged(target, reduction.text)
     counts = f"{reduction.mos_in} MOS in, {reduction.mos_out} out"

@@ -2,10 +2,23 @@
 
 from dataclasses import dataclass
 
-from . import EXTRACTED, PEX, ROOT, ZapadError
+from . import BUILD, EXTRACTED, PEX, REDUCED, RESISTIVE, ROOT, ZapadError
 
 # where each extraction route writes its netlist
 ROUTES = {"magic": EXTRACTED, "kpex": PEX}
+
+# klayout-pex's resistance-only extraction at full resolution, and its copy for the benches
+FULLRES = BUILD / "fullres"
+
+# Each kind of netlist that a cell hands out, with the step that writes it. The benches and the
+# tests find every netlist through Cell.netlist.
+KINDS = {
+    "schematic": "",
+    "extracted": "run `make extract` first",                 # one MOS instance a drawn finger
+    "reduced": "run `make extract` first",                   # fingers merged, no wire resistance
+    "resistive": "run `make extract` first",                 # the reduced one with the lumped wiring
+    "fullres": "run tests/test_wiring_runs.py first",        # klayout-pex, resistance only, every shape
+}
 
 
 @dataclass(frozen=True)
@@ -30,6 +43,35 @@ class Cell:
             raise ZapadError(f"{self.name}: unknown extraction '{self.extraction}'; "
                              f"choose one of {', '.join(ROUTES)}") from None
 
+    @property
+    def reduced(self):
+        return REDUCED / f"{self.name}.spice"
+
+    @property
+    def resistive(self):
+        return RESISTIVE / f"{self.name}.spice"
+
+    @property
+    def fullres_extraction(self):
+        """klayout-pex's resistance-only netlist, as fullres.extract writes it."""
+        return FULLRES / f"{self.name}.spice"
+
+    @property
+    def fullres(self):
+        """The full-resolution netlist with the schematic's ports, which the benches run."""
+        return FULLRES / f"{self.name}.sim.spice"
+
+    def netlist(self, kind):
+        """The path of this cell's netlist of one kind, which must exist."""
+        if kind not in KINDS:
+            raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
+        path = getattr(self, kind)
+        if not path.is_file():
+            if kind == "schematic":
+                raise ZapadError(f"schematic missing: {path}")
+            raise ZapadError(f"no {kind} netlist {path}; {KINDS[kind]}")
+        return path
+
 
 CELLS = {
     "clamp_vdd": Cell("clamp_vdd", ("VDD", "VDD_ESD", "VSS"), rail="VDD", width_um=240.0,
@@ -42,8 +84,46 @@ CELLS = {
 }
 
 
+# the two clamps of a ring, which every pad deck instantiates beside its pad
+CLAMPS = ("clamp_vdd", "clamp_esdbus")
+
+
 def cell(name):
     try:
         return CELLS[name]
     except KeyError:
         raise ZapadError(f"unknown cell '{name}'; choose one of {', '.join(CELLS)}") from None
+
+
+# klayout-pex orders the ports of its .subckt line by itself, so the benches take a copy of its
+# netlist with the schematic's ports, written here
+PORTED = BUILD / "benches" / "netlists"
+
+
+def netlists(kind, names):
+    """The netlist of one kind of each named cell, as the benches instantiate it."""
+    return find([(name, kind) for name in names])
+
+
+def find(wanted):
+    """The netlist of each (cell name, kind), as the benches instantiate it.
+
+    Every netlist is found before any is copied, so that a missing one leaves nothing behind. A
+    klayout-pex netlist is handed out as a copy with the schematic's ports in their order."""
+    for _, kind in wanted:
+        if kind not in KINDS:
+            raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
+    found = [(cell(name), kind) for name, kind in wanted]
+    paths = [each.netlist(kind) for each, kind in found]
+    return [with_schematic_ports(path, each) if kind == "extracted" and each.extraction == "kpex" else path
+            for (each, kind), path in zip(found, paths)]
+
+
+def with_schematic_ports(path, cell):
+    """A copy of a klayout-pex netlist whose .subckt line has the schematic's ports, in its order."""
+    from . import reduce, write_staged
+
+    text = reduce.with_schematic_ports(path.read_text(), path, reduce.schematic_ports(cell.schematic, cell.name))
+    # staged, so that a bench started beside this one never reads half a copy
+    write_staged(PORTED / path.name, text)
+    return PORTED / path.name

@@ -19,7 +19,6 @@ from .reduce import split_instance, statements, value
 KPEX = ROOT / ".venv" / "bin" / "kpex"
 GDS = BUILD / "gds"
 SCHEMATICS = ROOT / "cells"
-FULLRES = BUILD / "fullres"
 
 
 @dataclass(frozen=True)

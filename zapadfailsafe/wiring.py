@@ -128,9 +128,7 @@ def write_network(cell):
 
     start = time.monotonic()
     print(f"network {cell.name}: drawing", flush=True)
-    source = REDUCED / f"{cell.name}.spice"
-    if not source.is_file():
-        raise ZapadError(f"no reduced netlist {source}; run `make extract` first")
+    source = cell.netlist("reduced")
     wires = network(cell)
     drawn = len(wires.resistors)
     wires.simplify()
@@ -143,7 +141,7 @@ def write_network(cell):
               "resistors": [asdict(resistor) for resistor in wires.resistors],
               "sites": [asdict(site) for site in wires.sites]}
     write_staged(RESISTIVE / f"{cell.name}.json", json.dumps(record, indent=0) + "\n")
-    target = write_staged(RESISTIVE / f"{cell.name}.spice", text)
+    target = write_staged(cell.resistive, text)
     print(f"network {cell.name}: {drawn} resistors as drawn, {len(wires.resistors)} after eliminating inner "
           f"nodes, {len(wires.sites)} sites in "
           f"{', '.join(wires.groups())}; wrote {target} in {time.monotonic() - start:.1f} s", flush=True)

@@ -58,15 +58,7 @@ def pad_cell(name):
 
 def netlists(pad, netlist, clamps):
     """The pad's netlist of one kind and the clamps' of another, all found before any is copied."""
-    if netlist == clamps:
-        return stress.netlists(netlist, (pad, *stress.PREFIXES))
-
-    # Find the other kind first, because an extracted netlist is copied with the schematic's ports
-    if netlist == "extracted":
-        clamp_paths = stress.netlists(clamps)
-        return stress.netlists(netlist, (pad,)) + clamp_paths
-    pad_paths = stress.netlists(netlist, (pad,))
-    return pad_paths + stress.netlists(clamps)
+    return library.find([(pad, netlist)] + [(name, clamps) for name in library.CLAMPS])
 
 
 def limits(bench_name, corner=None, paths=None):

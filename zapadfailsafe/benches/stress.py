@@ -12,14 +12,14 @@ import time
 import tomllib
 from dataclasses import dataclass
 
-from .. import BUILD, REDUCED, RESISTIVE, ROOT, ZapadError
+from .. import BUILD, ROOT, ZapadError
 from .. import cells as library
 from .. import kit
 
 DECKS = ROOT / "benches"
 SPECIFICATION = ROOT / "signoff" / "zapadfailsafe.limits.toml"
 CONFIG = ROOT / "signoff" / "zapadfailsafe.toml"
-NETLISTS = ("resistive", "reduced", "extracted", "schematic")
+NETLISTS = tuple(library.KINDS)
 RUNS = BUILD / "benches"
 
 # A run that takes this long has hung; the budget of a transient is a minute.
@@ -194,42 +194,7 @@ def spiceinit():
 
 def netlists(netlist, cells=tuple(PREFIXES)):
     """The netlist of each of these cells, by default the clamps that the decks instantiate."""
-    if netlist not in NETLISTS:
-        raise ZapadError(f"unknown netlist '{netlist}'; choose one of {', '.join(NETLISTS)}")
-    paths = []
-    for name in cells:
-        cell = library.cell(name)
-        if netlist == "schematic":
-            path = cell.schematic
-        elif netlist == "resistive":
-            path = RESISTIVE / f"{name}.spice"
-        elif netlist == "reduced":
-            path = REDUCED / f"{name}.spice"
-        else:
-            path = cell.extracted
-        if not path.is_file():
-            if netlist != "schematic":
-                raise ZapadError(f"no {netlist} netlist {path}; run `make extract` first, "
-                                 "or use --netlist schematic")
-            raise ZapadError(f"schematic missing: {path}")
-        paths.append(path)
-
-    # Copy the klayout-pex netlists only once every netlist is found.
-    if netlist == "extracted":
-        paths = [with_schematic_ports(path, library.cell(name)) if library.cell(name).extraction == "kpex" else path
-                 for name, path in zip(cells, paths)]
-    return paths
-
-
-def with_schematic_ports(path, cell):
-    """A copy of a klayout-pex netlist whose .subckt line has the schematic's ports, in its order."""
-    from .. import reduce
-
-    text = reduce.with_schematic_ports(path.read_text(), path, reduce.schematic_ports(cell.schematic, cell.name))
-    copy = RUNS / "netlists" / path.name
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(text)
-    return copy
+    return library.netlists(netlist, cells)
 
 
 def flat_nodes(deck, cells):
