@@ -27,10 +27,11 @@ LAYOUT_SOURCES := $(filter-out zapadfailsafe/reduce.py zapadfailsafe/timed.py $(
 # Every step prints its wall time and core-minutes, and when ZAPAD_STEPS names a file (as .ci/run
 # does), it records them there for the table of steps.
 TIMED := python3 $(dir $(abspath $(firstword $(MAKEFILE_LIST))))zapadfailsafe/timed.py
-# make test runs its steps side by side on this many cores
-JOBS ?= $(shell nproc)
+# make test runs its steps side by side on this many cores. GNU nproc reads OMP_NUM_THREADS as a
+# limit, so that is left out.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
-.PHONY: all setup build extract blocks test pytest rowtests stress check clean lock
+.PHONY: all setup build extract blocks test tests pytest rowtests stress check clean lock
 
 all: build
 
@@ -92,17 +93,22 @@ $(RESISTIVE): build/resistive/%.spice: build/reduced/%.spice build/gds/%.gds $(N
 
 # The tests are spread over the cores by pytest-xdist, a test file to a worker, so that each
 # file's module fixtures run once and each worker keeps to the run folders of its own files.
+# pytest and the stress rows run at a lower priority, because the row's klayout-pex run beside
+# them is the longest step. The three pytest runs of make test write no cache, to avoid
+# overwriting each other's.
+PYTEST := nice -n 10 $(PYTHON) -m pytest -q -p no:cacheprovider
 pytest: $(VENV)/.done build blocks
-	$(TIMED) pytest $(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile -m "not row" tests \
-		--ignore=tests/test_stress_rows.py
+	$(TIMED) pytest $(PYTEST) -n $(JOBS) --dist loadfile -m "not row" tests --ignore=tests/test_stress_rows.py
 
 # the tests that read a row's extraction
 rowtests: $(VENV)/.done build/reduced/padrow_in.spice
-	$(TIMED) "row tests" $(PYTHON) -m pytest -q -m row tests --ignore=tests/test_stress_rows.py
+	$(TIMED) "row tests" $(PYTEST) -m row tests --ignore=tests/test_stress_rows.py
 
 # the stress and clamp rows on the resistive netlists, which signoff does not simulate
 stress: $(VENV)/.done build blocks
-	$(TIMED) "stress rows" $(PYTHON) -m pytest -q -s tests/test_stress_rows.py
+	$(TIMED) "stress rows" $(PYTEST) -s tests/test_stress_rows.py
+
+tests: pytest stress
 
 check: build extract
 	$(TIMED) "signoff run" signoff run $(CONFIG)
@@ -113,7 +119,8 @@ check: build extract
 # and the stress rows run beside it. -k runs every step that can run after one fails, and make
 # still fails. --output-sync prints each step's output whole when it ends.
 test: $(VENV)/.done
-	$(MAKE) -k -j$(JOBS) --output-sync=target build/pex/padrow_in.spice pytest stress rowtests check
+	$(MAKE) -k -j$(JOBS) --output-sync=target --no-print-directory build/pex/padrow_in.spice pytest stress \
+		rowtests check
 
 clean:
 	rm -rf build

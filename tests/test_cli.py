@@ -15,32 +15,39 @@ def run(*args, env=None):
                           capture_output=True, text=True, env=env, timeout=300)
 
 
-# folders that the extraction, signoff and other tests write, which may run beside these tests
-OTHERS = ("pex", "signoff", "tests")
+# What each command writes under build/: build its views through a staging folder at the top, and
+# stress its run folders under benches/. The extraction, signoff and the other test files write
+# elsewhere in build/ while these tests run, so only these places are compared.
+WRITES = {"build": ("gds", "lef", "cdl"), "stress": ("benches",)}
+SHARED = ("benches/netlists",)  # the copies of klayout-pex netlists, which any bench may write
 
 
-def build_listing():
+def build_listing(command):
     build = ROOT / "build"
     if not build.exists():
         return []
-    return sorted(str(path) for path in build.rglob("*") if path.relative_to(build).parts[0] not in OTHERS)
+    paths = [path for path in build.iterdir() if path.name.startswith(".")] if command == "build" else []
+    for folder in WRITES[command]:
+        paths += (build / folder).rglob("*")
+    return sorted(str(path) for path in paths
+                  if not any(path.is_relative_to(build / shared) for shared in SHARED))
 
 
 def test_build_unknown_cell():
-    before = build_listing()
+    before = build_listing("build")
     result = run("build", "clamp_nokit")
     assert result.returncode != 0
     assert "unknown cell 'clamp_nokit'" in result.stderr
-    assert build_listing() == before
+    assert build_listing("build") == before
 
 
 def test_build_missing_kit(tmp_path):
-    before = build_listing()
+    before = build_listing("build")
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
     result = run("build", "clamp_vdd", env=env)
     assert result.returncode != 0
     assert "kit not found" in result.stderr
-    assert build_listing() == before
+    assert build_listing("build") == before
 
 
 def test_no_command():
@@ -61,11 +68,11 @@ def test_no_command():
     (["standin", "--mode", "PS", "--temp", "125", "--netlist", "schematic"], "--temp applies to the edge mode"),
 ])
 def test_stress_unknown_name(args, message):
-    before = build_listing()
+    before = build_listing("stress")
     result = run("stress", *args)
     assert result.returncode != 0
     assert message in result.stderr
-    assert build_listing() == before
+    assert build_listing("stress") == before
 
 
 def test_stress_temp_not_a_number():
@@ -81,12 +88,12 @@ def test_stress_unknown_netlist():
 
 
 def test_stress_missing_kit(tmp_path):
-    before = build_listing()
+    before = build_listing("stress")
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
     result = run("stress", "clamp_vdd", "--mode", "clamp", "--netlist", "schematic", env=env)
     assert result.returncode != 0
     assert "kit not found" in result.stderr
-    assert build_listing() == before
+    assert build_listing("stress") == before
 
 
 @pytest.mark.parametrize("cell, mode", [("clamp_vdd", "pos"), ("standin", "PD")])

@@ -145,7 +145,8 @@ def test_simulated_pd_share_of_each_clamp(block, row_runs, unwired_pd):
 # the stand-in PD deck with each clamp fed from the edge of its buses that gives it more
 
 def worse_edge_netlists(folder):
-    from zapadfailsafe import REDUCED, wiring
+    from zapadfailsafe import wiring
+    from zapadfailsafe.cells import cell
     from zapadfailsafe.network import wire_text
 
     paths = []
@@ -153,7 +154,7 @@ def worse_edge_netlists(folder):
         wires = wiring.load(block)
         steps = [(port, group) for name, port, group in wiring.PATHS["PD"] if name == block]
         feed = wiring.worse_edge(wires, steps)
-        source = REDUCED / f"{block}.spice"
+        source = cell(block).netlist("reduced")
         path = folder / "netlists" / f"{block}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(wire_text(source.read_text(), source, wires, f"* {block}, fed from its {feed} edge", feed))

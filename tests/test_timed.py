@@ -41,6 +41,35 @@ def test_two_children_count_their_cpu_time_once_each(tmp_path):
     assert f"=== two burns: {wall_s:.0f} s wall, {cpu_s / 60:.2f} core-minutes, exit 0" in result.stdout
 
 
+def test_orphan_counts_in_its_step(tmp_path):
+    # The shell starts a burner and ends at once, as a killed process group leaves its children.
+    # The timer adopts the burner, waits for it, and counts its second of CPU time.
+    steps = tmp_path / "steps.tsv"
+    result = run_timed(["orphan", "/bin/sh", "-c", f"{' '.join(BURN[:2])} '{BURN[2]}' & exit 0"], steps)
+    print(result.stdout)
+    ((_, _, wall_s, cpu_s, status),) = timed.read_steps(steps)
+    assert status == 0
+    assert 1.0 <= cpu_s < 1.4 and wall_s >= 0.95
+    assert "1 processes outlived their parents" in result.stdout
+
+
+def test_step_inside_a_recorded_step_records_nothing(tmp_path):
+    # signoff's fault build runs make inside the signoff step, whose time already holds it
+    steps = tmp_path / "steps.tsv"
+    inner = f"{sys.executable} {SCRIPT} inner /bin/true"
+    result = run_timed(["outer", "/bin/sh", "-c", inner], steps)
+    print(result.stdout)
+    assert "=== inner:" in result.stdout
+    assert [step[0] for step in timed.read_steps(steps)] == ["outer"]
+
+
+def test_steps_inside_an_outer_step_record_theirs(tmp_path):
+    steps = tmp_path / "steps.tsv"
+    inner = f"{sys.executable} {SCRIPT} first /bin/true && {sys.executable} {SCRIPT} second /bin/true"
+    assert run_timed(["--outer", "make test", "/bin/sh", "-c", inner], steps).returncode == 0
+    assert [step[0] for step in timed.read_steps(steps)] == ["first", "second"]
+
+
 @pytest.mark.parametrize("command, status", [
     (["/bin/sh", "-c", "exit 3"], 3),
     (["/bin/sh", "-c", "kill -9 $$"], 137),
@@ -55,7 +84,7 @@ def test_failing_step_keeps_its_status(command, status, tmp_path):
     assert f"exit {status}" in result.stdout
 
 
-def test_outer_step_records_nothing(tmp_path):
+def test_outer_step_records_nothing_itself(tmp_path):
     steps = tmp_path / "steps.tsv"
     result = run_timed(["--outer", "outer", "/bin/true"], steps)
     assert result.returncode == 0

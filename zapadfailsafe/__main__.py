@@ -11,7 +11,7 @@ from . import BUILD, ROOT, ZapadError, cells, write_staged
 from .cells import cell as find_cell
 from .kit import corner as find_corner, pdk_root
 
-NETLISTS = tuple(cells.KINDS)
+NETLISTS = cells.BENCH_KINDS
 
 
 def build(args):

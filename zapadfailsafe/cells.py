@@ -13,12 +13,16 @@ FULLRES = BUILD / "fullres"
 # Each kind of netlist that a cell hands out, with the step that writes it. The benches and the
 # tests find every netlist through Cell.netlist.
 KINDS = {
-    "schematic": "",
-    "extracted": "run `make extract` first",                 # one MOS instance a drawn finger
-    "reduced": "run `make extract` first",                   # fingers merged, no wire resistance
     "resistive": "run `make extract` first",                 # the reduced one with the lumped wiring
-    "fullres": "run tests/test_wiring_runs.py first",        # klayout-pex, resistance only, every shape
+    "reduced": "run `make extract` first",                   # fingers merged, no wire resistance
+    "extracted": "run `make extract` first",                 # one MOS instance a drawn finger
+    "schematic": "",
+    "fullres": "tests/test_wiring_runs.py writes iosafe_in's",  # klayout-pex, resistance only, every shape
 }
+
+# The commands offer every kind but fullres, which only iosafe_in has, while a bench also takes
+# the clamps.
+BENCH_KINDS = tuple(kind for kind in KINDS if kind != "fullres")
 
 
 @dataclass(frozen=True)
@@ -61,15 +65,16 @@ class Cell:
         """The full-resolution netlist with the schematic's ports, which the benches run."""
         return FULLRES / f"{self.name}.sim.spice"
 
-    def netlist(self, kind):
-        """The path of this cell's netlist of one kind, which must exist."""
+    def netlist(self, kind, hint=""):
+        """The path of this cell's netlist of one kind, which must exist. The hint ends the message
+        of a missing netlist."""
         if kind not in KINDS:
             raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
         path = getattr(self, kind)
         if not path.is_file():
             if kind == "schematic":
                 raise ZapadError(f"schematic missing: {path}")
-            raise ZapadError(f"no {kind} netlist {path}; {KINDS[kind]}")
+            raise ZapadError(f"no {kind} netlist {path}; {KINDS[kind]}{hint}")
         return path
 
 
@@ -96,34 +101,37 @@ def cell(name):
 
 
 # klayout-pex orders the ports of its .subckt line by itself, so the benches take a copy of its
-# netlist with the schematic's ports, written here
+# netlist with the schematic's ports, by default written here
 PORTED = BUILD / "benches" / "netlists"
 
 
-def netlists(kind, names):
+def netlists(kind, names, copies=None, hint=""):
     """The netlist of one kind of each named cell, as the benches instantiate it."""
-    return find([(name, kind) for name in names])
+    if kind not in KINDS:
+        raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
+    return find([(name, kind) for name in names], copies, hint)
 
 
-def find(wanted):
+def find(wanted, copies=None, hint=""):
     """The netlist of each (cell name, kind), as the benches instantiate it.
 
     Every netlist is found before any is copied, so that a missing one leaves nothing behind. A
-    klayout-pex netlist is handed out as a copy with the schematic's ports in their order."""
+    klayout-pex netlist is handed out as a copy with the schematic's ports in their order, in the
+    folder copies."""
     for _, kind in wanted:
         if kind not in KINDS:
             raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
     found = [(cell(name), kind) for name, kind in wanted]
-    paths = [each.netlist(kind) for each, kind in found]
-    return [with_schematic_ports(path, each) if kind == "extracted" and each.extraction == "kpex" else path
-            for (each, kind), path in zip(found, paths)]
+    paths = [each.netlist(kind, hint) for each, kind in found]
+    return [with_schematic_ports(path, each, copies or PORTED) if kind == "extracted" and each.extraction == "kpex"
+            else path for (each, kind), path in zip(found, paths)]
 
 
-def with_schematic_ports(path, cell):
+def with_schematic_ports(path, cell, folder):
     """A copy of a klayout-pex netlist whose .subckt line has the schematic's ports, in its order."""
     from . import reduce, write_staged
 
     text = reduce.with_schematic_ports(path.read_text(), path, reduce.schematic_ports(cell.schematic, cell.name))
     # staged, so that a bench started beside this one never reads half a copy
-    write_staged(PORTED / path.name, text)
-    return PORTED / path.name
+    write_staged(folder / path.name, text)
+    return folder / path.name

@@ -1,22 +1,26 @@
-"""Run one step of the build and print its wall time and core-minutes.
+"""Step timer of the build and CI"""
 
-    python3 zapadfailsafe/timed.py NAME COMMAND [ARGUMENT ...]
-    python3 zapadfailsafe/timed.py --outer NAME COMMAND [ARGUMENT ...]
-    python3 zapadfailsafe/timed.py --table STEPS
-
-The core-minutes are the user and system time of the command and of every process below it that
-was waited for, as os.wait4 reports them. A process that is left running or is never waited for
-is not counted. When the environment names a file in ZAPAD_STEPS, the step appends one line to it
-(name, start, wall seconds, CPU seconds, exit status, tab-separated), and --table prints those
-lines as a table with their sums. A step run with --outer holds steps that record themselves, so
-it prints its figures but records none, lest its time count twice. The script uses only the standard library, so that it runs
-before the project's environment is set up.
-"""
-
+import ctypes
 import os
+import resource
 import subprocess
 import sys
 import time
+
+USAGE = """\
+usage: python3 zapadfailsafe/timed.py NAME COMMAND [ARGUMENT ...]
+       python3 zapadfailsafe/timed.py --outer NAME COMMAND [ARGUMENT ...]
+       python3 zapadfailsafe/timed.py --table STEPS
+
+Runs COMMAND and prints its wall time and core-minutes. The core-minutes are the user and system
+time of the command and of every process below it. The step ends when the last of them has ended,
+because the timer adopts each process that outlives its parent. With ZAPAD_STEPS naming a file,
+the step appends its figures to it, and the steps that the command runs record nothing, so that no
+time counts twice. --outer prints the figures of a step whose own steps record theirs, and records
+none. --table prints a steps file as a table with the sums.
+"""
+
+PR_SET_CHILD_SUBREAPER = 36
 
 FIELDS = ("name", "start", "wall_s", "cpu_s", "status")
 
@@ -27,25 +31,59 @@ class StepError(Exception):
 
 def run(name, command, steps=None):
     """Run the command, print its figures, record them, and return its exit status."""
+    adopt_orphans()
+    environment = {key: value for key, value in os.environ.items() if key != "ZAPAD_STEPS" or not steps}
     start_wall, start_mono = time.time(), time.monotonic()
+    before = cpu_of_children()
     print(f"=== {name}: started", flush=True)
+    left = 0
     try:
-        process = subprocess.Popen(command)
+        process = subprocess.Popen(command, env=environment)
     except OSError as error:
         print(f"error: {name}: can't run {command[0]}: {error.strerror}", file=sys.stderr, flush=True)
-        status, cpu_s = 127, 0.0
+        status = 127
     else:
-        _, wait_status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(wait_status)
-        status = process.returncode if process.returncode >= 0 else 128 - process.returncode
-        cpu_s = usage.ru_utime + usage.ru_stime
+        status, left = wait_for_all(process)
+    cpu_s = cpu_of_children() - before
     wall_s = time.monotonic() - start_mono
-    print(f"=== {name}: {wall_s:.0f} s wall, {cpu_s / 60:.2f} core-minutes, exit {status}", flush=True)
+    outlived = f", {left} processes outlived their parents" if left else ""
+    print(f"=== {name}: {wall_s:.0f} s wall, {cpu_s / 60:.2f} core-minutes, exit {status}{outlived}", flush=True)
     if steps:
         with open(steps, "a") as record:
             record.write("\t".join([name.replace("\t", " "), f"{start_wall:.1f}", f"{wall_s:.1f}",
                                     f"{cpu_s:.1f}", str(status)]) + "\n")
     return status
+
+
+def adopt_orphans():
+    """Become the parent of every process below this one whose own parent ends before it, so that
+    its CPU time is counted when it is reaped. A process group killed on a time-out leaves such
+    orphans."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_CHILD_SUBREAPER, 1, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_CHILD_SUBREAPER) failed")
+
+
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def wait_for_all(process):
+    """Reap the command and every orphan that it leaves; return its exit status and the count of
+    orphans."""
+    status, orphans = None, 0
+    while True:
+        try:
+            pid, wait_status = os.wait()
+        except ChildProcessError:
+            break
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(wait_status)
+            status = process.returncode if process.returncode >= 0 else 128 - process.returncode
+        else:
+            orphans += 1
+    return status, orphans
 
 
 def read_steps(path):
@@ -96,7 +134,7 @@ def main(arguments):
     if arguments and arguments[0] == "--outer":
         arguments, steps = arguments[1:], None
     if len(arguments) < 2 or arguments[0].startswith("-"):
-        print(__doc__.split("\n\n")[1], file=sys.stderr)
+        print(USAGE, file=sys.stderr, end="")
         return 2
     return run(arguments[0], arguments[1:], steps)
 

@@ -5,7 +5,7 @@ import json
 import time
 from dataclasses import asdict, dataclass
 
-from . import REDUCED, RESISTIVE, ROOT, ZapadError, diodes, kit, write_staged
+from . import ROOT, ZapadError, diodes, kit, write_staged
 from .cells import cell as find_cell
 from .network import EDGES, Network, Resistor, Site, wire_text
 from .reduce import read_parameters, split_instance, statements, value
@@ -140,7 +140,7 @@ def write_network(cell):
     record = {"cell": cell.name, "ports": list(wires.ports),
               "resistors": [asdict(resistor) for resistor in wires.resistors],
               "sites": [asdict(site) for site in wires.sites]}
-    write_staged(RESISTIVE / f"{cell.name}.json", json.dumps(record, indent=0) + "\n")
+    write_staged(cell.resistive.with_suffix(".json"), json.dumps(record, indent=0) + "\n")
     target = write_staged(cell.resistive, text)
     print(f"network {cell.name}: {drawn} resistors as drawn, {len(wires.resistors)} after eliminating inner "
           f"nodes, {len(wires.sites)} sites in "
@@ -148,9 +148,9 @@ def write_network(cell):
     return wires
 
 
-def load(name, folder=RESISTIVE):
-    """The network that `network CELL` wrote."""
-    path = folder / f"{name}.json"
+def load(name, folder=None):
+    """The network that `network CELL` wrote beside the cell's resistive netlist, or in folder."""
+    path = folder / f"{name}.json" if folder else find_cell(name).resistive.with_suffix(".json")
     if not path.is_file():
         raise ZapadError(f"no network {path}; run `make extract` first")
     try:

@@ -58,7 +58,8 @@ def pad_cell(name):
 
 def netlists(pad, netlist, clamps):
     """The pad's netlist of one kind and the clamps' of another, all found before any is copied."""
-    return library.find([(pad, netlist)] + [(name, clamps) for name in library.CLAMPS])
+    return library.find([(pad, netlist)] + [(name, clamps) for name in library.CLAMPS], stress.RUNS / "netlists",
+                        stress.HINT)
 
 
 def limits(bench_name, corner=None, paths=None):

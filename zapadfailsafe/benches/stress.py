@@ -19,7 +19,6 @@ from .. import kit
 DECKS = ROOT / "benches"
 SPECIFICATION = ROOT / "signoff" / "zapadfailsafe.limits.toml"
 CONFIG = ROOT / "signoff" / "zapadfailsafe.toml"
-NETLISTS = tuple(library.KINDS)
 RUNS = BUILD / "benches"
 
 # A run that takes this long has hung; the budget of a transient is a minute.
@@ -192,9 +191,12 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def netlists(netlist, cells=tuple(PREFIXES)):
+HINT = ", or use --netlist schematic"
+
+
+def netlists(netlist, cells=library.CLAMPS):
     """The netlist of each of these cells, by default the clamps that the decks instantiate."""
-    return library.netlists(netlist, cells)
+    return library.netlists(netlist, cells, RUNS / "netlists", HINT)
 
 
 def flat_nodes(deck, cells):
