@@ -3,7 +3,7 @@ Design review
 
 The table below lists every fault found in reviews of the zapadfailsafe design. Each row gives the failing case, its severity, the fix (or the reason there is none) and the testbench, test or run that covers it. When the architecture changes, it is reviewed again by someone who sees only the requirements and the plan, and every new finding is added as a row.
 
-Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R65 to R71 are findings M1, M2, M3, M5, V1, V2 and V4 of the plan's review of the measured redraw, by reviewers who saw the project's CI logs at commit f074e00, a second resistance extraction and the limits file, and their fixes as built. Row R72 came up when PAD was fed from its bond pad. Rows R73 to R75 come from a review of that change at commit fabb7d0 by a reviewer who saw the plan, its review, the project's code and its netlists, and worked cases in Python on the built networks and netlists. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
+Rows R1 to R11 come from the review of the plan, held before any design work. They were found by reading and hand calculation, and their figures are hand estimates from the kit's models and the SG13G2 Process Specification, not simulations. The covering runs are where they get measured. Rows R12 to R14 were found by simulation while the two rail clamps were sized and signed off. Rows R15 to R17 come from a second review of the plan, by reading. R17 was then run on the clamps, and R15 and R16 wait for the pad cells. Rows R18 to R25 come from the review of the clamp trigger change. R18 to R20 were measured on the netlists that signoff extracted at commit f214657, with a stand-in for one pad built from the kit's ESD devices. R21 to R25 were found in a review of the rewritten plan against the requirements alone, by hand calculation and short ngspice runs. Rows R26 to R32 come from the change of the return bank and the wider clamp_esdbus. R26 to R31 were found in a review of that change against the requirements and the plan alone, by hand calculation and ngspice runs of the reviewer's own netlists, and R32 while the cells were signed off. The fixes of R26 were measured on the reduced netlists of both clamps, and were not reviewed again. Rows R33 to R39 come from the review of iosafe_in as built, by a reviewer who saw the requirements, the plan and the cell's netlists, and worked cases by hand calculation, by ngspice runs of the reviewer's own decks on the reduced netlists of commit 91f44fd, and for R33 by a resistance grid of the cell's Metal2 read from its GDS. Rows R40 to R43 are findings W2 to W5 of the plan's review of the wiring change, by a reviewer who saw the requirements and the plan, and their fixes as built. Rows R44 to R46 were found while the lumped wiring networks were built and run. Rows R47 to R53 come from a review of the networks as built, by a reviewer who saw the requirements, the plan and the code, and worked cases by hand calculation and ngspice runs of the reviewer's own decks on the resistive netlists. Rows R54 and R55 came up while iosafe_in was redrawn for the discharge current. Row R62 came up in the comparison with the full extraction, R63 with the stress decks of iosafe_in, and R64 with the abutted row padrow_in. Rows R65 to R71 are findings M1, M2, M3, M5, V1, V2 and V4 of the plan's review of the measured redraw, by reviewers who saw the project's CI logs at commit f074e00, a second resistance extraction and the limits file, and their fixes as built. Row R72 came up when PAD was fed from its bond pad. Rows R73 to R75 come from a review of that change at commit fabb7d0 by a reviewer who saw the plan, its review, the project's code and its netlists, and worked cases in Python on the built networks and netlists. Rows R76 and R77 are findings M4 and V5 of the plan's review, with their fixes as built. Rows R78 to R88 come from a review of the parallel CI at commit 3daae4e by a reviewer who saw the plan, its review and the project's code, and showed R78, R79, R81, R85, R86 and R87 by runs on copies of the commit, the others by reading. Rows R56 to R61 come from a review of the redrawn cell at commit 8ac9b9b by a reviewer who saw the requirements, the plan and the cell's generator and netlists, and ran the pad stand-in decks at slow with the cell's resistive netlist in place of the stand-in (17 ngspice runs). The choice of R39 rests on 92 ngspice runs of the schematic in the same decks. The measured figures in the fixes of R14, R17, R18 and R19 are from ``python -m zapadfailsafe stress clamp_esdbus --mode MODE --corner CORNER`` at commit c0064fa on the reduced netlists. They are the figures of clamp_esdbus, and clamp_vdd reads within 1 % of them in the same runs.
 
 In the last column, a specification row is named as it appears in :doc:`specification`, and a bench or test is named by its path in the repository. Where that bench or test does not exist yet, the row says so and names the later part of the release that brings it. Until then, the item stays on the list of open items that CI prints.
 
@@ -396,6 +396,71 @@ Findings
      - low
      - Fixed. The rows on the full extraction also hold the pad's peak time below 25 ns. The gates' peak times are not printed by the decks and are not checked.
      - tests/test_wiring_runs.py (test_stress_rows_on_the_full_extraction, which reads 5.96 ns in PD and 6.40 ns in ND).
+   * - R76
+     - The clean-clone CI of f074e00 took 28.1 minutes wall and 65.7 core-minutes on 8 cores, with about 2.3 cores busy, and two thirds of the 2-core budget was spent with four of the thirteen blocks. pytest ran in one process, and the row's klayout-pex run waited for the blocks' extraction.
+     - high
+     - Fixed. ``make test`` runs every step side by side on every core, pytest is spread over the cores by pytest-xdist (one test file to a worker), and every step prints its wall time and core-minutes through zapadfailsafe/timed.py, which .ci/run gathers into a table. The clean-clone CI of 3daae4e took 59.9 core-minutes against the first release's 104, each line within its budget (README, Building and testing).
+     - .ci/run's table of steps, and tests/test_timed.py (two children of one second each read 2.0 to 2.6 s, agreeing with the test's own count).
+   * - R77
+     - The chain of environment, row layout, the row's klayout-pex run and signoff run was about 21 minutes at f074e00, so CI could not end within 20 minutes on 8 cores.
+     - medium
+     - Fixed to the plan's 23 minutes. The row's extraction starts as soon as its layout is written (41 s in), everything else runs beside it at a lower priority, and signoff run follows. The CI of 3daae4e took 22.8 minutes wall, of which the row's klayout-pex run took 706 s and signoff run 620 s. The margin is small: the same klayout-pex run took 807 s in the CI of 2312b55, which would have put that run at 24.5 minutes.
+     - .ci/run's table of steps (the start and wall time of each step).
+   * - R78
+     - Under pytest-xdist, tests/test_cli.py compared the whole of build/ before and after each failing command, while test_wiring_runs.py wrote klayout-pex's run into build/fullres in another worker, so a test failed whenever a file appeared there during its run (shown with a stand-in klayout-pex filling its run folder beside two of the tests).
+     - high
+     - Fixed. Each failing command compares only the folders that it writes itself (build/gds, build/lef, build/cdl and the staging folders for build, build/benches but the shared copies for stress).
+     - tests/test_cli.py
+   * - R79
+     - The benches' copies of klayout-pex netlists went to build/benches/netlists even where a test had pointed the benches' run folder elsewhere to keep its writes out of build/.
+     - low
+     - Fixed. The benches pass their own run folder for the copies.
+     - tests/test_cells.py (test_benches_copy_into_their_run_folder)
+   * - R80
+     - The three pytest runs of ``make test`` each wrote .pytest_cache at the end, so the last one overwrote the others' record of failed tests.
+     - low
+     - Fixed. ``make test`` runs pytest without its cache.
+     - the Makefile's PYTEST line (no test)
+   * - R81
+     - ``make tests`` printed "Nothing to be done" and passed, because the change dropped its rule and tests/ is a folder.
+     - low
+     - Fixed. ``tests`` runs pytest and the stress rows again.
+     - ``make -n tests``
+   * - R82
+     - make's job slots count pytest as one job, though it runs a worker a core and some of its fixtures start up to ten ngspice runs, and signoff run takes every core. While the row's single-thread klayout-pex run is the longest step, more processes can be runnable than there are cores. GNU nproc also reads OMP_NUM_THREADS as a limit.
+     - medium
+     - Partly fixed. pytest and the stress rows run at nice 10, so the row's extraction keeps its core, and JOBS is read from nproc with the OpenMP variables left out. The pools inside the tests are not counted by make.
+     - .ci/run's table of steps (the row's klayout-pex wall time)
+   * - R83
+     - ``--output-sync=target`` holds each step's output until the step ends, so pytest and signoff print nothing for minutes, and a CI killed at its time limit loses the output of the steps still running.
+     - low
+     - Not changed. Interleaved output of pytest, the stress rows and signoff would be unreadable, and each klayout-pex run writes its own log in build/pex. The directory lines of the inner make are left out.
+     - none
+   * - R84
+     - zapadfailsafe/cells.py, which now holds the netlist lookup, is one of the layout sources in the Makefile, so an edit of a hint redraws every cell and runs every extraction again.
+     - low
+     - Not changed. The cell's record holds its netlists by design, and every module of the package but the reduction, the networks and the step timer counts as a layout source, as before this change.
+     - none
+   * - R85
+     - signoff's fault build runs ``make`` in a copy with the environment of signoff run, so its steps were recorded beside the signoff step that already holds their time (0.55 core-minutes twice in the CI of 3daae4e).
+     - medium
+     - Fixed. A recorded step runs its command without ZAPAD_STEPS, so nothing inside it records. ``--outer`` marks the one step (``make test``) whose own steps record theirs.
+     - tests/test_timed.py (test_step_inside_a_recorded_step_records_nothing, test_steps_inside_an_outer_step_record_theirs)
+   * - R86
+     - The timer read only the CPU time of the processes that were waited for. When a time-out kills klayout-pex's process group, its KLayout child is adopted by init, and its CPU time was lost (about 3 s of a stand-in's child in a 3 s run).
+     - medium
+     - Fixed. The timer becomes the subreaper of its command, waits for every process that outlives its parent, counts the CPU time of all its children, and prints how many outlived their parents.
+     - tests/test_timed.py (test_orphan_counts_in_its_step)
+   * - R87
+     - The ``fullres`` kind was offered to the stress and power-down commands, which take the clamps in the same kind, though only iosafe_in has one, and the hint "or use --netlist schematic" was lost from the message of a missing netlist.
+     - medium
+     - Fixed. The commands offer every kind but fullres, the hint is back, and the kinds are listed in their old order.
+     - tests/test_cells.py, tests/test_cli.py
+   * - R88
+     - The step timer ran python3 before .ci/run installed it.
+     - low
+     - Fixed. .ci/run installs python3 first where it is missing.
+     - none (the machine has python3)
 
 Checks of the hand figures
 --------------------------

@@ -20,7 +20,23 @@ On a fresh machine with the tools below, two commands do everything, including t
     make            # builds every cell: build/gds, build/lef, build/cdl
     make test       # runs every test: pytest, the stress rows on the resistive netlists (make stress) and signoff run
 
-`make test` ends with `signoff run signoff/zapadfailsafe.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), the one list of unmet figures and of the cells, blocks and faults that are not built yet. CI runs `.ci/run`, which installs what it needs, calls `make test` and prints that list.
+`make test` runs its steps side by side on every core (`JOBS=N` sets another count) and ends with `signoff run signoff/zapadfailsafe.toml`. signoff's last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), the one list of unmet figures and of the cells, blocks and faults that are not built yet. CI runs `.ci/run`, which installs what it needs, calls `make test`, and prints the table of steps and that list.
+
+Every step prints its wall time and its core-minutes (the CPU time of all its processes) through zapadfailsafe/timed.py. The row's klayout-pex run and signoff run are the longest steps, and each spends most of its time on one thread (klayout-pex's 2.5D engine, whose `--threads` sets only FasterCap's, and signoff's DRC). The row's extraction therefore starts as soon as its layout is written, and the blocks' extraction, pytest (spread over the cores by pytest-xdist, one test file to a worker) and the stress rows run beside it at a lower priority. signoff run follows once every netlist is written.
+
+The clean-clone CI of commit 3daae4e on this 8-core machine took 22.8 minutes wall and 59.9 core-minutes. The table groups its steps by the budget lines of the architecture document (section Sign-off and CI).
+
+| Step | Wall | Core-minutes | Budget for the first release |
+|---|---|---|---|
+| install, environment and the four layouts | 41 s | 1.8 | 4 |
+| extraction of the blocks, reduction and networks | 177 s | 5.0 | 10 |
+| klayout-pex of padrow_in | 706 s | 11.2 | 15 |
+| pytest (744 tests) and the row tests | 252 s | 13.5 | 25 |
+| stress rows on the resistive netlists | 129 s | 5.3 | 10 |
+| signoff run, with its fault | 620 s | 23.1 | 25 |
+| all steps | 1367 s | 59.9 | 104 |
+
+The wall times overlap, so they don't add up. In that run, signoff's fault build also recorded its three steps (0.55 core-minutes) beside the signoff step that holds them. They are left out above, and since commit 805023f a step inside a recorded step records nothing. On 2 cores, in the clean-clone CI of commit 805023f run under `taskset -c 0,1` on the same machine, the same steps took 35.5 minutes wall and 68.9 core-minutes, within the specification's 60 minutes. There the row's klayout-pex run (802 s) held one core while pytest (814 s) ran on the other. signoff run took 906 s and 26.2 core-minutes, which is above its budget line of 25. Every other step stayed within its line, and the cause of signoff's extra CPU time on 2 cores was not looked into.
 
 You can also run single steps with the environment's Python:
 
@@ -33,7 +49,9 @@ You can also run single steps with the environment's Python:
     .venv/bin/python -m zapadfailsafe toggle iosafe_in --corner typ
     .venv/bin/python -m zapadfailsafe resistance clamp_vdd
 
-`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, iosafe_in and the row padrow_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice. The row gets no resistive netlist, because the network is drawn block by block. `make blocks` does all of this but the row, whose klayout-pex run takes about ten minutes and which only signoff reads, and `make test` runs the row's extraction beside the tests, then the tests that read it (pytest marker row).
+`make extract` extracts each cell, one MOS instance a drawn finger: clamp_esdbus with `signoff extract` (Magic) into build/extracted/CELL.spice, and clamp_vdd, iosafe_in and the row padrow_in, which hold the kit's ESD diodes that Magic can't extract, with klayout-pex (engine 2.5D, the kit's KLayout LVS deck) into build/pex/CELL.spice. It then runs `python -m zapadfailsafe reduce CELL`, which merges the fingers that share all four nets and every instance parameter into one kit device with m = N and writes build/reduced/CELL.spice. Last, `python -m zapadfailsafe network CELL` draws the block again and joins the lumped resistance of the metal that carries a discharge to the reduced netlist, with one node for every 16 fingers of a BigFET column and one for each diode, in build/resistive/CELL.spice. The row gets no resistive netlist, because the network is drawn block by block. `make blocks` does all of this but the row, whose klayout-pex run takes about twelve minutes and which only signoff and the row tests (pytest marker row) read.
+
+Each kind of netlist has one place, and the cell's record in zapadfailsafe/cells.py hands it out (`cell(name).netlist(kind)`), so that every bench and test finds its netlists the same way. The kinds are schematic, extracted, reduced, resistive and fullres. fullres is klayout-pex's resistance-only extraction of iosafe_in at full resolution, which tests/test_wiring_runs.py writes to build/fullres, and the commands don't offer it, because the clamps have none.
 
 The stress command simulates the resistive netlists unless you give `--netlist reduced`, `--netlist extracted` or `--netlist schematic`, and prints each wiring term from a second run on the reduced netlists. signoff and the power-down commands simulate the reduced netlists (`extracted` in signoff/zapadfailsafe.toml), because ngspice's DC sweep of the power-down deck fails on the resistive ones and signoff gives every bench the one netlist of a cell. tests/test_stress_rows.py holds the stress and clamp rows on the resistive netlists at typ, slow and fast in its place, and signoff/pending says so. `python -m zapadfailsafe resistance CELL` prints the point-to-point resistance from each port to each group of ESD devices, and `resistance paths` prints the stress budget, with D3's and DN's drops from the kit's model card, and sums the resistance along each stress mode against the allowance that the budget leaves. iosafe_in's PAD is fed along the edge where its bond pad joins the pad strip (x 45 to 115 µm), in the lumped network and, through PAD's labels along that edge, in klayout-pex. tests/test_wiring_runs.py compares the two, and holds iosafe_in's PD and ND rows at slow on klayout-pex's full-resolution extraction too, in runs cut to the first 50 ns.
 
@@ -49,6 +67,8 @@ The clamp modes of `stress` are clamp (BigFET at 1.33 A), ramp (supply ramps of 
 | klayout-pex 0.6.12 | extraction of the cells that hold ESD diodes (clamp_vdd, iosafe_in), pinned in requirements.in, and the full-resolution resistance extraction that a test compares with the lumped network |
 | Python 3.12 with uv | the environment in .venv (requirements.txt, pinned by `make lock` from requirements.in) |
 | gdsfactory 9.51, ihp-gdsfactory 2.0.1 | layout generators (ihp-gdsfactory is installed with --no-deps) |
+| pytest 9.2 with pytest-xdist 3.9 | the tests, spread over the cores |
+| python3 (any 3.9 or later) | the step timer, which runs before the environment is set up |
 
 ## Layout route
 
