@@ -404,8 +404,8 @@ Findings
    * - R77
      - The chain of environment, row layout, the row's klayout-pex run and signoff run was about 21 minutes at f074e00, so CI could not end within 20 minutes on 8 cores.
      - medium
-     - Fixed to the plan's 23 minutes. The row's extraction starts as soon as its layout is written (41 s in), everything else runs beside it at a lower priority, and signoff run follows. The CI of 3daae4e took 22.8 minutes wall, of which the row's klayout-pex run took 706 s and signoff run 620 s. The margin is small: the same klayout-pex run took 807 s in the CI of 2312b55, which would have put that run at 24.5 minutes.
-     - .ci/run's table of steps (the start and wall time of each step).
+     - Partly fixed. The row's extraction starts as soon as its layout is written (41 s in), everything else runs beside it at a lower priority, and signoff run follows. The CI of 3daae4e took 22.8 minutes wall, of which the row's klayout-pex run took 706 s and signoff run 620 s. The CI of 1268d2d took 26.9 minutes, with 812 s and 756 s, when every step ran about 20 % slower. The plan's 23 minutes lies inside that spread, so the row stays open.
+     - .ci/run's table of steps (the start and wall time of each step), and the open item ci:wall:8_cores.
    * - R78
      - Under pytest-xdist, tests/test_cli.py compared the whole of build/ before and after each failing command, while test_wiring_runs.py wrote klayout-pex's run into build/fullres in another worker, so a test failed whenever a file appeared there during its run (shown with a stand-in klayout-pex filling its run folder beside two of the tests).
      - high
