@@ -399,7 +399,7 @@ Findings
    * - R76
      - The clean-clone CI of f074e00 took 28.1 minutes wall and 65.7 core-minutes on 8 cores, with about 2.3 cores busy, and two thirds of the 2-core budget was spent with four of the thirteen blocks. pytest ran in one process, and the row's klayout-pex run waited for the blocks' extraction.
      - high
-     - Fixed. ``make test`` runs every step side by side on every core, pytest is spread over the cores by pytest-xdist (one test file to a worker), and every step prints its wall time and core-minutes through zapadfailsafe/timed.py, which .ci/run gathers into a table. The clean-clone CI of 3daae4e took 59.9 core-minutes against the first release's 104, each line within its budget (README, Building and testing).
+     - Fixed. ``make test`` runs every step side by side on every core, pytest is spread over the cores by pytest-xdist (one test file to a worker), and every step prints its wall time and core-minutes through zapadfailsafe/timed.py, which .ci/run gathers into a table. The clean-clone CI of 3daae4e took 59.9 core-minutes against the first release's 104, each line within its budget, and that of 1268d2d 74.8, when signoff run took 28.3 core-minutes against its line of 25 (README, Building and testing, and the open item ci:budget:signoff).
      - .ci/run's table of steps, and tests/test_timed.py (two children of one second each read 2.0 to 2.6 s, agreeing with the test's own count).
    * - R77
      - The chain of environment, row layout, the row's klayout-pex run and signoff run was about 21 minutes at f074e00, so CI could not end within 20 minutes on 8 cores.
