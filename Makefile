@@ -75,10 +75,9 @@ $(KPEX_CELLS:%=build/pex/%.spice): build/pex/%.spice: build/gds/%.gds cells/%.sp
 	rm -rf build/pex/$* $@
 	mkdir -p build/pex
 	@echo "klayout-pex $*: log in build/pex/$*.log"
-	@$(TIMED) "klayout-pex $*" $(KPEX) extract --pdk $(PDK) --2.5D --gds $< --schematic cells/$*.spice --cell $* \
-		--out-dir build/pex/$* --out-netlist $@ --threads 1 --mode CC > build/pex/$*.log 2>&1 \
-		|| { tail -40 build/pex/$*.log; grep '^=== ' build/pex/$*.log; rm -f $@; exit 1; }
-	@grep '^=== ' build/pex/$*.log
+	@$(TIMED) "klayout-pex $*" sh -c '$(KPEX) extract --pdk $(PDK) --2.5D --gds $< --schematic cells/$*.spice \
+		--cell $* --out-dir build/pex/$* --out-netlist $@ --threads 1 --mode CC > build/pex/$*.log 2>&1' \
+		|| { tail -40 build/pex/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "error: klayout-pex wrote no netlist $@" >&2; rm -f $@; exit 1; }
 
 # merge the fingers and diodes for the benches

@@ -385,9 +385,7 @@ def run_rule(tmp_path, write, status, stale=False):
         os.utime(target, (1, 1))
     done = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-C", str(tmp_path), "-o", "build/gds/clamp_vdd.gds",
                            f"KPEX={fake}", "build/pex/clamp_vdd.spice"],
-                          capture_output=True, text=True, timeout=60,
-                          # a stand-in run is no step of the build, so CI's table of steps doesn't get it
-                          env={name: value for name, value in os.environ.items() if name != "ZAPAD_STEPS"})
+                          capture_output=True, text=True, timeout=60)
     print(done.stdout + done.stderr)
     return done, target, (fake.parent / "arguments").read_text() if (fake.parent / "arguments").exists() else ""
 

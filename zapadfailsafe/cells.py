@@ -25,6 +25,12 @@ KINDS = {
 BENCH_KINDS = tuple(kind for kind in KINDS if kind != "fullres")
 
 
+def known(kind):
+    if kind not in KINDS:
+        raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
+    return kind
+
+
 @dataclass(frozen=True)
 class Cell:
     name: str
@@ -68,9 +74,7 @@ class Cell:
     def netlist(self, kind, hint=""):
         """The path of this cell's netlist of one kind, which must exist. The hint ends the message
         of a missing netlist."""
-        if kind not in KINDS:
-            raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
-        path = getattr(self, kind)
+        path = getattr(self, known(kind))
         if not path.is_file():
             if kind == "schematic":
                 raise ZapadError(f"schematic missing: {path}")
@@ -107,8 +111,7 @@ PORTED = BUILD / "benches" / "netlists"
 
 def netlists(kind, names, copies=None, hint=""):
     """The netlist of one kind of each named cell, as the benches instantiate it."""
-    if kind not in KINDS:
-        raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
+    kind = known(kind)
     return find([(name, kind) for name in names], copies, hint)
 
 
@@ -118,9 +121,6 @@ def find(wanted, copies=None, hint=""):
     Every netlist is found before any is copied, so that a missing one leaves nothing behind. A
     klayout-pex netlist is handed out as a copy with the schematic's ports in their order, in the
     folder copies."""
-    for _, kind in wanted:
-        if kind not in KINDS:
-            raise ZapadError(f"unknown netlist '{kind}'; choose one of {', '.join(KINDS)}")
     found = [(cell(name), kind) for name, kind in wanted]
     paths = [each.netlist(kind, hint) for each, kind in found]
     return [with_schematic_ports(path, each, copies or PORTED) if kind == "extracted" and each.extraction == "kpex"

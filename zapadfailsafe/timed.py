@@ -32,7 +32,9 @@ class StepError(Exception):
 def run(name, command, steps=None):
     """Run the command, print its figures, record them, and return its exit status."""
     adopt_orphans()
-    environment = {key: value for key, value in os.environ.items() if key != "ZAPAD_STEPS" or not steps}
+    environment = dict(os.environ)
+    if steps:
+        del environment["ZAPAD_STEPS"]
     start_wall, start_mono = time.time(), time.monotonic()
     before = cpu_of_children()
     print(f"=== {name}: started", flush=True)
