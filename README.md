@@ -38,7 +38,7 @@ The clean-clone CI of commit 3daae4e on this 8-core machine took 22.8 minutes wa
 
 The wall times overlap, so they don't add up. In that run, signoff's fault build also recorded its three steps (0.55 core-minutes) beside the signoff step that holds them. They are left out above, and since commit 805023f a step inside a recorded step records nothing. On 2 cores, in the clean-clone CI of commit 805023f run under `taskset -c 0,1` on the same machine, the same steps took 35.5 minutes wall and 68.9 core-minutes, within the specification's 60 minutes. There the row's klayout-pex run (802 s) held one core while pytest (814 s) ran on the other. signoff run took 906 s and 26.2 core-minutes, which is above its budget line of 25. Every other step stayed within its line, and the cause of signoff's extra CPU time on 2 cores was not looked into.
 
-The same CI varies by about 20 % from run to run on this machine. The clean-clone CI of commit 1268d2d on 8 cores took 26.9 minutes wall and 74.8 core-minutes, with the row's klayout-pex run at 812 s and signoff run at 756 s (28.3 core-minutes), and every other step slower by about as much. A lone klayout-pex run of iosafe_in on the idle machine afterwards took 69 s, against 53 s inside the CI of 3daae4e. The plan's 23 minutes on 8 cores is therefore met only on a fast run, and the 25 core-minutes of signoff's budget line were exceeded in two of the three runs. Both stay open in signoff/pending (ci:wall:8_cores and ci:budget:signoff).
+The same CI varies by about 20 % from run to run on this machine. The clean-clone CI of commit 1268d2d on 8 cores took 26.9 minutes wall and 74.8 core-minutes, with the row's klayout-pex run at 812 s and signoff run at 756 s (28.3 core-minutes), and every other step slower by about as much. A lone klayout-pex run of iosafe_in on the idle machine afterwards took 69 s, against 53 s inside the CI of 3daae4e. The plan's 23 minutes on 8 cores is therefore met only on a fast run, and the 25 core-minutes of signoff's budget line were exceeded in two of the three runs. The clean-clone CI of commit cb91889 took 30.0 minutes and 82.8 core-minutes, with the row's klayout-pex run at 914 s and 15.2 core-minutes, just above its line of 15. These stay open in signoff/pending (ci:wall:8_cores, ci:budget:row_extraction and ci:budget:signoff).
 
 You can also run single steps with the environment's Python:
 
