@@ -461,6 +461,11 @@ Findings
      - low
      - Fixed. .ci/run installs python3 first where it is missing.
      - none (the machine has python3)
+   * - R89
+     - The stress limit named only the bond pad, but ND grows with distance to clamp_vdd, and five pads a bus place the farthest well beyond 240 µm.
+     - medium
+     - Limits of use and Power-down bound each clamp to 240 µm.
+     - none
 
 Checks of the hand figures
 --------------------------

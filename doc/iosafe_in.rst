@@ -437,7 +437,7 @@ With VDD and VSS at 0 V and the pad at 3.3 V, the pad forward-biases D3 and Mp_i
 
 Ker and Lin measured 136 pA on the input pad of their 0.35 µm test chip (section III), which is of the order of the figures at 25 °C. Note that ngspice puts 1 pS across every junction, which adds tens of picoamperes at 3.3 V, so the figures at −40 °C are mostly that. The same deck runs the traditional scheme, the same extracted cell with VDD_ESD tied to VDD, and reads 7.02 A at typ and 25 °C, against the row traditional_in_powerdown_current of at least 100 µA. Twelve diodevdd_4kv carry most of it by the kit's model parameters (tests/test_powerdown.py), and Mp_in's drain and channel carry the rest.
 
-The pad current grows with the number of pads on the same VDD_ESD bus, because each further pad that the host holds at 0 V leaks from VDD_ESD through its D3 in reverse, its Mp_in and its D1. The deck measures this with a second bus that holds one pad high and one low (in_pair_current_a), and ``python -m zapadfailsafe powerdown iosafe_in --corner CORNER`` prints the difference as in_added_pad_current_a. In those runs at commit 71c4845, on the redrawn cell with twelve D3, each further pad adds 90 nA at typ and 125 °C, 81 nA at slow and 116 nA at fast and 125 °C. At 25 °C it adds 1.1 nA or less. So at 125 °C, one VDD_ESD bus with one clamp_esdbus holds at most five iosafe_in at the fast corner (0.48 µA for the high pad and 4 × 116 nA) and nine at typ, if the power-down current of a high pad must stay within 1 µA while the host holds the others low. If the host drives all pads high, they share the bus's leakage instead.
+The pad current grows with the number of pads on the same VDD_ESD bus, because each further pad that the host holds at 0 V leaks from VDD_ESD through its D3 in reverse, its Mp_in and its D1. The deck measures this with a second bus that holds one pad high and one low (in_pair_current_a), and ``python -m zapadfailsafe powerdown iosafe_in --corner CORNER`` prints the difference as in_added_pad_current_a. In those runs at commit 71c4845, on the redrawn cell with twelve D3, each further pad adds 90 nA at typ and 125 °C, 81 nA at slow and 116 nA at fast and 125 °C. At 25 °C it adds 1.1 nA or less. So at 125 °C, one VDD_ESD bus with one clamp_esdbus holds at most five iosafe_in at the fast corner (0.48 µA for the high pad and 4 × 116 nA) and nine at typ, if the power-down current of a high pad must stay within 1 µA while the host holds the others low. This count is for the power-down current alone. The stress figures need each clamp within 240 µm of the pad. If the host drives all pads high, they share the bus's leakage instead.
 
 First host edge
 ---------------
@@ -508,4 +508,4 @@ Limits of use
 - Below VSS, DN conducts from VSS into the pad, and nothing is drawn from VDD. Keep undershoot within a diode drop, because the second stage passes most of it to the receiver's gates (R39).
 - The power-down figures hold for one pad on one VDD_ESD bus. Each further pad that the host holds low while one is high adds the current given under Power-down.
 - The toggle bench lets VDD discharge only through the cells' own leakage. At −40 °C that leakage is at ngspice's gmin, and a pad held high for long would leave a floating VDD near 0.5 to 0.7 V in the models (R38). On a real chip, the core's own leakage sets that level.
-- The stress figures hold for 2 kV, with the bond pad placed as Bond pad states. A bond pad placed elsewhere along the pad edge feeds the diodes through other lengths of the pad strip. At 4 kV the pad passes 5.3 V in PD and ND (see Human-body stress).
+- The stress figures hold for 2 kV, with the bond pad placed as Bond pad states and each clamp at most 240 µm from the pad along the buses. A bond pad placed elsewhere along the pad edge feeds the diodes through other lengths of the pad strip. At 4 kV the pad passes 5.3 V in PD and ND (see Human-body stress).
